@@ -1,0 +1,80 @@
+* moivo_dac leakage bench: off legs into IINTA at range A, F = 0
+
+.param rng=0 fc=0 qc=0 pdc=0
+
+vdd vdd 0 {vdd}
+ibias ibias 0 {iref}
+* ICGM stands in for the constant-gm cell at 0.64 x iref (64 nA at tt).
+icgm icgm 0 {0.64*iref}
+
+* code pins
+vrange range_s 0 {vdd*rng}
+vf0 f0_s 0 {vdd*(fc-2*floor(fc/2))}
+vf1 f1_s 0 {vdd*(floor(fc/2)-2*floor(fc/4))}
+vf2 f2_s 0 {vdd*floor(fc/4)}
+vq0 q0_s 0 {vdd*(qc-2*floor(qc/2))}
+vq1 q1_s 0 {vdd*(floor(qc/2)-2*floor(qc/4))}
+vq2 q2_s 0 {vdd*floor(qc/4)}
+vpd pd_s 0 {vdd*pdc}
+rrange range_s range 1k
+rf0 f0_s f0 1k
+rf1 f1_s f1 1k
+rf2 f2_s f2 1k
+rq0 q0_s q0 1k
+rq1 q1_s q1 1k
+rq2 q2_s q2 1k
+rpd pd_s pd 1k
+
+xdac ibias icgm inta intb iq php pap pbs range f0 f1 f2 q0 q1 q2 pd vdd 0 moivo_dac
+
+* NMOS diode loads
+vm_inta inta inta_l 0
+vm_intb intb intb_l 0
+vm_iq iq iq_l 0
+vm_php php php_l 0
+vm_pap pap pap_l 0
+vm_pbs pbs pbs_l 0
+xl_inta inta_l inta_l 0 0 sg13_lv_nmos w=1u l=4u
+xl_intb intb_l intb_l 0 0 sg13_lv_nmos w=1u l=4u
+xl_iq iq_l iq_l 0 0 sg13_lv_nmos w=1u l=4u
+xl_php php_l php_l 0 0 sg13_lv_nmos w=1u l=4u
+xl_pap pap_l pap_l 0 0 sg13_lv_nmos w=1u l=4u
+xl_pbs pbs_l pbs_l 0 0 sg13_lv_nmos w=1u l=4u
+.control
+set noaskquit
+
+* Off legs are found as the F = 0 current less one eighth of F = 7, since
+* every leg of the IINTA bank is the same unit.
+alterparam rng=0
+alterparam fc=0
+reset
+op
+let t = i(vm_inta)*1e9
+set iinta_f0 = $&t
+let t = abs(i(vm_intb))*1e9
+set iintb_off = $&t
+alterparam fc=7
+reset
+op
+let t = i(vm_inta)*1e9
+set iinta_f7 = $&t
+
+alterparam fc=0
+alterparam pdc=1
+reset
+op
+let t = abs(i(vm_inta))*1e9
+set iinta_pd = $&t
+
+let t = abs($iinta_f0 - $iinta_f7/8)
+set leak = $&t
+let t = $iinta_f7/8
+set unit = $&t
+echo "dac_off_leak_na = $leak"
+echo "iinta_f0_na = $iinta_f0"
+echo "iinta_unit_na = $unit"
+echo "iinta_pd_na = $iinta_pd"
+echo "iintb_off_range_a_na = $iintb_off"
+.endc
+
+.end

@@ -1,0 +1,25 @@
+* moivo: gm-C universal biquad, top level
+
+.include ip/moivo_core.sp
+.include ip/moivo_pool.sp
+.include ip/moivo_follower.sp
+
+.subckt moivo VIN VREF IBIAS RANGE F0 F1 F2 Q0 Q1 Q2 PD LP BP HP BS AP VDD VSS
+
+* bias
+xdac IBIAS ICGM IINTA IINTB IQ IPOOL_HP IPOOL_AP IPOOL_BS RANGE F0 F1 F2 Q0 Q1 Q2 PD VDD VSS moivo_dac
+xcgm R2A R2B ICGM PD VDD VSS moivo_cgm
+
+* integrators and Q
+xcore VIN VREF X BP LP IINTA IINTB IQ R2A R2B RANGE VDD VSS moivo_core
+
+* HP = X - LP, formed by OTA B alone so that pool mismatch is a flat gain error
+xhp VREF LP X HP HP IPOOL_HP VDD VSS moivo_pool
+
+* AP = 2 X - VIN
+xap X VIN X AP AP IPOOL_AP VDD VSS moivo_pool
+
+* BS buffer
+xbs X BS BS IPOOL_BS VDD VSS moivo_follower
+
+.ends moivo

@@ -1,0 +1,66 @@
+* moivo_core: integrators, Q OTA, C1, C2, R1 and R2
+
+.subckt moivo_core VIN VREF X BP LP IINTA IINTB IQ R2A R2B RANGE VDD VSS
+
+* first integrator, bp = (x - lp)/(s tau)
+xint1a X LP BP IINTA tail_a mirror_a VDD VSS moivo_ota_a
+xint1b X LP BP IINTB tail_b mirror_b VDD VSS moivo_ota_b
+
+* second integrator, lp = bp/(s tau)
+xint2a BP VREF LP IINTA tail_a mirror_a VDD VSS moivo_ota_a
+xint2b BP VREF LP IINTB tail_b mirror_b VDD VSS moivo_ota_b
+
+* range select
+* The idle range has its tail sources pulled to VDD and its mirror sources cut by a T switch. A tail at
+* Vgs = 0 leaks about 2 nA at fast_hot, and a single PMOS switch at Vsg = 0 still fed about 0.5 nA into
+* the idle mirror, which then reached the integrator node through the pair. The T switch holds its middle
+* node at VSS, so the inner PMOS sits at negative Vsg. Each diode has a matched switch that is always on,
+* at half the width because it carries half the current, so diode and tails see the same drop.
+xinvn range_n RANGE VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1
+xinvp range_n RANGE VDD VDD sg13_lv_pmos w=0.6u l=0.5u ng=1
+
+xswa tail_a range_n VSS VSS sg13_lv_nmos w=2u l=0.5u ng=2
+xupa tail_a range_n VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1
+xmsa1 cut_a RANGE VDD VDD sg13_lv_pmos w=2u l=0.5u ng=2
+xmsa2 mirror_a RANGE cut_a VDD sg13_lv_pmos w=2u l=0.5u ng=2
+xdna cut_a RANGE VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1
+
+xswb tail_b RANGE VSS VSS sg13_lv_nmos w=8u l=0.5u ng=8
+xupb tail_b RANGE VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1
+xmsb1 cut_b range_n VDD VDD sg13_lv_pmos w=8u l=0.5u ng=8
+xmsb2 mirror_b range_n cut_b VDD sg13_lv_pmos w=8u l=0.5u ng=8
+xdnb cut_b range_n VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1
+
+xsda diode_a VDD VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1
+xsdb diode_b VDD VSS VSS sg13_lv_nmos w=4u l=0.5u ng=4
+
+* Q OTA, drives x = v - gm3 R1 bp
+xqota VREF BP X IQ VSS VDD VDD VSS moivo_ota
+
+* bias diodes
+* Each matches its tails 1:1, so the DAC's smallest code still lands a few nA here.
+xda IINTA IINTA diode_a VSS sg13_lv_nmos w=0.3u l=40u ng=2
+xdb IINTB IINTB diode_b VSS sg13_lv_nmos w=1u l=20u ng=4
+xdq IQ IQ VSS VSS sg13_lv_nmos w=1u l=20u ng=4
+
+* integrating capacitors, bottom plate on VSS
+xc1 BP VSS cap_cmim w=81.6u l=81.6u
+xc2 LP VSS cap_cmim w=81.6u l=81.6u
+
+* R1 and R2, 250 kOhm units
+* R2 is four units in series so that Q rests on the ratio of matched units.
+xr1 VIN X VSS rhigh w=1.5u l=261u b=0
+xr2a R2A r2n1 VSS rhigh w=1.5u l=261u b=0
+xr2b r2n1 r2n2 VSS rhigh w=1.5u l=261u b=0
+xr2c r2n2 r2n3 VSS rhigh w=1.5u l=261u b=0
+xr2d r2n3 R2B VSS rhigh w=1.5u l=261u b=0
+
+* wire loads
+xwx X VSS cparasitic c=30f
+xwbp BP VSS cparasitic c=40f
+xwlp LP VSS cparasitic c=40f
+xwa IINTA VSS cparasitic c=10f
+xwb IINTB VSS cparasitic c=10f
+xwq IQ VSS cparasitic c=10f
+
+.ends moivo_core

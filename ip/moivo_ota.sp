@@ -1,0 +1,18 @@
+* moivo_ota: Q OTA
+
+.subckt moivo_ota INP INN OUT NB TS MS VDD VSS
+
+* input pair
+* W/L = 1 keeps gm3 = I/(2 n UT) within a few percent at the top Q code. L = 8 um because its
+* output resistance loads X against R1, a flat loss on every response.
+xm1 mirror INP tail VSS sg13_lv_nmos w=8u l=8u ng=16
+xm2 OUT INN tail VSS sg13_lv_nmos w=8u l=8u ng=16
+
+* mirror
+xm3 mirror mirror MS VDD sg13_lv_pmos w=4u l=4u ng=2
+xm4 OUT mirror MS VDD sg13_lv_pmos w=4u l=4u ng=2
+
+* tail
+xm5 tail NB TS VSS sg13_lv_nmos w=1u l=20u ng=4
+
+.ends moivo_ota

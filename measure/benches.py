@@ -1,0 +1,62 @@
+"""Figures of the ac and codes benches from the files they write."""
+
+from pathlib import Path
+
+from .biquad import measure_sweep
+
+CODES = range(8)
+Q_CODE_NOMINAL = 1
+
+
+def measure_ac(directory):
+    directory = Path(directory)
+    a, b = (measure_sweep(directory / f"ac_{name}.dat") for name in ("a", "b"))
+    phase_errors = {
+        "ap_phase_err_a_deg": a.ap_phase_err_deg,
+        "ap_phase_err_b_deg": b.ap_phase_err_deg,
+        "hp_phase_err_a_deg": a.hp_phase_err_deg,
+        "hp_phase_err_b_deg": b.hp_phase_err_deg,
+    }
+    return {
+        "f0_a_hz": a.f0,
+        "f0_b_hz": b.f0,
+        "q_a": a.q,
+        "q_b": b.q,
+        "shape_db": max(a.shape_db, b.shape_db),
+        **phase_errors,
+        "phase_err_deg": max(phase_errors.values()),
+    }
+
+
+def code_figures(name, f0_by_f, f0_by_q, q_by_q):
+    """Span, monotonicity, step, f0 shift and Q ratio of range `name`."""
+    steps = [f0_by_f[code + 1] / f0_by_f[code] - 1 for code in CODES[:-1]]
+    return {
+        f"span_{name}": f0_by_f[7] / f0_by_f[0],
+        f"monotonic_{name}": 1 if all(step > 0 for step in steps) else 0,
+        f"step_min_{name}_pct": 100 * min(steps),
+        f"f0_shift_{name}_pct": 100 * max(abs(f0 / f0_by_q[Q_CODE_NOMINAL] - 1)
+                                          for f0 in f0_by_q),
+        f"q_ratio_{name}": q_by_q[0] / q_by_q[7],
+    }
+
+
+def measure_codes(directory):
+    directory = Path(directory)
+    by_range = {}
+    shapes = []
+    for name in ("a", "b"):
+        by_f = [measure_sweep(directory / f"codes_{name}_f{code}.dat") for code in CODES]
+        by_q = [measure_sweep(directory / f"codes_{name}_q{code}.dat") for code in CODES]
+        by_range[name] = code_figures(name, [result.f0 for result in by_f],
+                                      [result.f0 for result in by_q],
+                                      [result.q for result in by_q])
+        shapes += [result.shape_db for result in by_f + by_q]
+
+    # a and b side by side for each figure
+    figures = {}
+    for a_key, b_key in zip(by_range["a"], by_range["b"]):
+        figures[a_key] = by_range["a"][a_key]
+        figures[b_key] = by_range["b"][b_key]
+    figures["shape_worst_db"] = max(shapes)
+    return figures

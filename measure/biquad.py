@@ -1,0 +1,226 @@
+"""f0, Q, shape and phase figures of one AC sweep of the five outputs."""
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from .wrdata import MeasureError, read_wrdata
+
+OUTPUTS = ("lp", "bp", "hp", "bs", "ap")
+AC_COLUMNS = ("frequency",) + tuple(f"{output}_{part}" for output in OUTPUTS
+                                    for part in ("re", "im"))
+
+GRID_PER_DECADE = 40
+GRID_LOW = -GRID_PER_DECADE
+GRID_HIGH = round(GRID_PER_DECADE * np.log10(4))
+FLOOR_DB = -20.0
+
+# ngspice prints nine significant digits, so a grid end can miss the sweep end by that much
+RANGE_TOLERANCE = 1e-7
+
+REFINEMENTS = 5
+BISECTIONS = 40
+
+
+@dataclass
+class Sweep:
+    path: Path
+    frequency: np.ndarray
+    outputs: dict
+
+
+def read_sweep(path):
+    data = read_wrdata(path, AC_COLUMNS)
+    frequency = data["frequency"]
+    if frequency[0] <= 0:
+        raise MeasureError(path, f"frequency {frequency[0]:g} is not positive")
+    outputs = {output: data[f"{output}_re"] + 1j * data[f"{output}_im"] for output in OUTPUTS}
+    return Sweep(Path(path), frequency, outputs)
+
+
+def denominator(frequency, f0, q):
+    s = 1j * np.asarray(frequency, dtype=float) / f0
+    return s * s + s / q + 1
+
+
+def ideal(output, frequency, f0, q):
+    s = 1j * np.asarray(frequency, dtype=float) / f0
+    numerator = {
+        "lp": 1.0,
+        "bp": s,
+        "hp": s * s,
+        "bs": s * s + 1,
+        "ap": s * s - s / q + 1,
+    }[output]
+    return numerator / denominator(frequency, f0, q)
+
+
+def passband_gain(output, q):
+    return q if output == "bp" else 1.0
+
+
+def phase_deg(response):
+    return np.degrees(np.unwrap(np.angle(response)))
+
+
+def dc_phase_deg(phase):
+    """LP's DC phase, its phase at the lowest frequency snapped to 0 or 180 deg."""
+    return 180.0 * np.round(phase[0] / 180.0)
+
+
+class Response:
+    """The five complex outputs between the sweep points, interpolated against log f.
+
+    Each value is a cubic through the four nearest points, taken on the real and imaginary
+    parts, which stay smooth through a notch where magnitude and phase do not. Given f0
+    and q, we interpolate each output times the biquad denominator and divide it out
+    again. The poles lie f0/2Q off the frequency axis, about one step at 20 points a
+    decade, and a plain cubic misreads a Q = 4 peak and notch by more than a dB there.
+    """
+
+    def __init__(self, sweep, f0=None, q=None):
+        self.f0, self.q = f0, q
+        self.log_f = np.log10(sweep.frequency)
+        self.values = np.column_stack([sweep.outputs[output] for output in OUTPUTS])
+        if f0 is not None:
+            self.values = self.values * denominator(sweep.frequency, f0, q)[:, None]
+
+    def at(self, output, frequency):
+        frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
+        x = np.log10(frequency)
+        column = OUTPUTS.index(output)
+
+        # nearest four points, shifted inwards at the sweep ends
+        count = min(4, len(self.log_f))
+        first = np.clip(np.searchsorted(self.log_f, x) - count // 2, 0,
+                        len(self.log_f) - count)
+        index = first[:, None] + np.arange(count)
+        nodes = self.log_f[index]
+
+        # Lagrange form
+        value = np.zeros(len(x), dtype=complex)
+        for j in range(count):
+            weight = np.ones(len(x))
+            for m in range(count):
+                if m != j:
+                    weight *= (x - nodes[:, m]) / (nodes[:, j] - nodes[:, m])
+            value += weight * self.values[index[:, j], column]
+
+        if self.f0 is not None:
+            value = value / denominator(frequency, self.f0, self.q)
+        return value
+
+
+def find_f0(sweep, response=None):
+    # Lag is counted from LP's own DC phase, so an inverted LP gives the same f0.
+    # We snap the lowest-frequency phase to 0 or 180 deg because LP(0) is real. The lag
+    # already present at the sweep's start (1.1 deg at f0/100 with Q = 0.5) would
+    # otherwise move f0 by 2 %.
+    if response is None:
+        response = Response(sweep)
+    lp = sweep.outputs["lp"]
+    phase = phase_deg(lp)
+    dc_phase = dc_phase_deg(phase)
+    lag = dc_phase - phase
+    above = np.nonzero(lag >= 90.0)[0]
+    if above.size == 0:
+        raise MeasureError(sweep.path, f"f0 not found, LP lags at most {lag.max():.1f} deg "
+                                       f"up to {sweep.frequency[-1]:g} Hz")
+    k = above[0]
+    if lag[k] == 90.0:
+        return float(sweep.frequency[k])
+
+    # bisect the crossing on the interpolant
+    def lag_at(log_f):
+        value = response.at("lp", 10 ** log_f)[0]
+        return lag[k - 1] - np.degrees(np.angle(value / lp[k - 1]))
+
+    low, high = np.log10(sweep.frequency[k - 1:k + 1])
+    for _ in range(BISECTIONS):
+        middle = 0.5 * (low + high)
+        if lag_at(middle) < 90.0:
+            low = middle
+        else:
+            high = middle
+    return float(10 ** (0.5 * (low + high)))
+
+
+def find_q(sweep, f0, response=None):
+    if response is None:
+        response = Response(sweep)
+    low = abs(sweep.outputs["lp"][0])
+    if low == 0:
+        raise MeasureError(sweep.path, "LP is zero at the lowest frequency")
+    return float(abs(response.at("lp", f0)[0]) / low)
+
+
+def shape_grid(sweep, f0):
+    grid = f0 * 10 ** (np.arange(GRID_LOW, GRID_HIGH + 1) / GRID_PER_DECADE)
+    low, high = sweep.frequency[0], sweep.frequency[-1]
+    if grid[0] < low * (1 - RANGE_TOLERANCE) or grid[-1] > high * (1 + RANGE_TOLERANCE):
+        raise MeasureError(sweep.path, f"shape grid {grid[0]:g} to {grid[-1]:g} Hz lies outside "
+                                       f"the sweep, {low:g} to {high:g} Hz")
+    return np.clip(grid, low, high)
+
+
+def shape_errors(sweep, f0, q, response=None):
+    """Worst |measured - ideal| in dB for each output, both floored at FLOOR_DB."""
+    if response is None:
+        response = Response(sweep)
+    grid = shape_grid(sweep, f0)
+    errors = {}
+    for output in OUTPUTS:
+        gain_db = 20 * np.log10(passband_gain(output, q))
+
+        # A notch exactly on a grid point is held at -300 dB to keep the log finite.
+        measured = np.abs(response.at(output, grid))
+        measured_db = 20 * np.log10(np.maximum(measured, 1e-15)) - gain_db
+
+        ideal_magnitude = np.abs(ideal(output, grid, f0, q)) / passband_gain(output, q)
+        ideal_db = 20 * np.log10(np.maximum(ideal_magnitude, 10 ** (FLOOR_DB / 20)))
+
+        difference = np.abs(np.maximum(measured_db, FLOOR_DB) - ideal_db)
+        errors[output] = float(difference.max())
+    return errors
+
+
+def phase_error(sweep, output, f0, target_deg, response=None):
+    """Angular distance, 0 to 180 deg, of the output's phase at f0 from target_deg."""
+    if response is None:
+        response = Response(sweep)
+    phase = np.degrees(np.angle(response.at(output, f0)[0]))
+    return float(abs((phase - target_deg + 180.0) % 360.0 - 180.0))
+
+
+# Ideal phases at f0, relative to VIN: AP(f0) = -1 and HP(f0) = +jQ.
+AP_PHASE_DEG = 180.0
+HP_PHASE_DEG = 90.0
+
+
+@dataclass
+class Figures:
+    f0: float
+    q: float
+    shape_db: float
+    shape_by_output: dict
+    ap_phase_err_deg: float
+    hp_phase_err_deg: float
+
+
+def measure_sweep(path):
+    sweep = read_sweep(path)
+    response = Response(sweep)
+    for _ in range(REFINEMENTS):
+        f0 = find_f0(sweep, response)
+        q = find_q(sweep, f0, response)
+        response = Response(sweep, f0, q)
+    errors = shape_errors(sweep, f0, q, response)
+    return Figures(
+        f0=f0,
+        q=q,
+        shape_db=max(errors.values()),
+        shape_by_output=errors,
+        ap_phase_err_deg=phase_error(sweep, "ap", f0, AP_PHASE_DEG, response),
+        hp_phase_err_deg=phase_error(sweep, "hp", f0, HP_PHASE_DEG, response),
+    )

@@ -1,0 +1,90 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT), str(ROOT / "tests" / "cases")]
+
+import make_cases  # noqa: E402
+from measure import measure_codes  # noqa: E402
+
+UNIT = {"a": 1e3, "b": 10e3}
+NOMINAL_F = [code + 1 for code in range(8)]
+NOMINAL_Q = [4 / (code + 1) for code in range(8)]
+GRID = make_cases.log_grid(10.0, 1e6, 200)
+
+
+def write_codes(folder, f_codes=None, f0_at_q=None, lp_gain=None):
+    """Write all 32 files. f_codes and f0_at_q hold f0 in units of 1 kHz (a) or 10 kHz (b)."""
+    f_codes = f_codes or {}
+    f0_at_q = f0_at_q or {}
+    lp_gain = lp_gain or {}
+    for name, unit in UNIT.items():
+        for code in range(8):
+            cases = {
+                f"codes_{name}_f{code}": (f_codes.get(name, NOMINAL_F)[code], 2.0),
+                f"codes_{name}_q{code}": (f0_at_q.get(name, [5.0] * 8)[code], NOMINAL_Q[code]),
+            }
+            for stem, (f0, q) in cases.items():
+                outputs = make_cases.biquad(GRID, f0 * unit, q)
+                outputs["lp"] = outputs["lp"] * lp_gain.get(stem, 1.0)
+                make_cases.write_sweep(folder / f"{stem}.dat", GRID, outputs)
+
+
+def test_nominal_codes(tmp_path):
+    write_codes(tmp_path)
+    figures = measure_codes(tmp_path)
+    assert list(figures) == [
+        "span_a", "span_b", "monotonic_a", "monotonic_b", "step_min_a_pct", "step_min_b_pct",
+        "f0_shift_a_pct", "f0_shift_b_pct", "q_ratio_a", "q_ratio_b", "shape_worst_db",
+    ]
+    for name in UNIT:
+        assert figures[f"span_{name}"] == pytest.approx(8.0, rel=1e-4)
+        assert figures[f"monotonic_{name}"] == 1
+        assert figures[f"step_min_{name}_pct"] == pytest.approx(100 / 7, abs=0.01)
+        assert figures[f"f0_shift_{name}_pct"] < 0.01
+        assert figures[f"q_ratio_{name}"] == pytest.approx(8.0, rel=2e-3)
+    assert figures["shape_worst_db"] < 0.05
+
+
+@pytest.mark.parametrize("f_codes_a", [
+    [1, 2, 3, 2.85, 5, 6, 5.88, 8],
+    [1, 2, 3, 2.94, 5, 6, 5.7, 8],
+])
+def test_one_falling_step_in_either_place(tmp_path, f_codes_a):
+    write_codes(tmp_path, f_codes={"a": f_codes_a})
+    figures = measure_codes(tmp_path)
+    assert figures["monotonic_a"] == 0
+    assert figures["step_min_a_pct"] == pytest.approx(-5.0, abs=0.01)
+    assert figures["span_a"] == pytest.approx(8.0, rel=1e-4)
+    assert figures["monotonic_b"] == 1
+    assert figures["step_min_b_pct"] == pytest.approx(100 / 7, abs=0.01)
+
+
+def test_span_follows_the_end_codes(tmp_path):
+    write_codes(tmp_path, f_codes={"b": [1.2, 2, 3, 4, 5, 6, 7, 7.5]})
+    figures = measure_codes(tmp_path)
+    assert figures["span_b"] == pytest.approx(7.5 / 1.2, rel=1e-4)
+    assert figures["span_a"] == pytest.approx(8.0, rel=1e-4)
+
+
+@pytest.mark.parametrize("first, last", [(1.03, 0.96), (0.96, 1.03)])
+def test_f0_shift_takes_the_largest_move_either_way(tmp_path, first, last):
+    write_codes(tmp_path, f0_at_q={"b": [5 * first] + [5.0] * 6 + [5 * last]})
+    figures = measure_codes(tmp_path)
+    assert figures["f0_shift_b_pct"] == pytest.approx(4.0, abs=0.01)
+    assert figures["f0_shift_a_pct"] < 0.01
+
+
+def test_f0_shift_is_taken_from_q_code_1(tmp_path):
+    write_codes(tmp_path, f0_at_q={"a": [5.0, 5.2] + [5.0] * 6})
+    assert measure_codes(tmp_path)["f0_shift_a_pct"] == pytest.approx(100 * (1 - 5 / 5.2),
+                                                                      abs=0.01)
+
+
+@pytest.mark.parametrize("worse, better", [("codes_a_f0", "codes_b_q7"),
+                                           ("codes_b_q7", "codes_a_f0")])
+def test_shape_worst_over_all_files_either_way(tmp_path, worse, better):
+    write_codes(tmp_path, lp_gain={worse: 10 ** (3 / 20), better: 10 ** (2 / 20)})
+    assert measure_codes(tmp_path)["shape_worst_db"] == pytest.approx(3.0, abs=0.01)
