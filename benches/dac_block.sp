@@ -1,4 +1,4 @@
-* moivo_dac block bench: output currents over the codes
+Moivo DAC block bench: output currents over the codes
 
 .param rng=0 fc=0 qc=0 pdc=0
 

@@ -1,4 +1,4 @@
-* moivo_dac leakage bench: off legs into IINTA at range A, F = 0
+Moivo DAC leakage: off legs into IINTA at range A, F = 0
 
 .param rng=0 fc=0 qc=0 pdc=0
 
@@ -43,8 +43,8 @@ xl_pbs pbs_l pbs_l 0 0 sg13_lv_nmos w=1u l=4u
 .control
 set noaskquit
 
-* Off legs are found as the F = 0 current less one eighth of F = 7, since
-* every leg of the IINTA bank is the same unit.
+* Off legs are found as the F = 0 current less the base leg, which is 0.75 of the unit that
+* the step from F = 0 to F = 7 gives. Seven units are off at F = 0 and none at F = 7.
 alterparam rng=0
 alterparam fc=0
 reset
@@ -66,9 +66,9 @@ op
 let t = abs(i(vm_inta))*1e9
 set iinta_pd = $&t
 
-let t = abs($iinta_f0 - $iinta_f7/8)
+let t = abs($iinta_f0 - 0.75*($iinta_f7 - $iinta_f0)/7)
 set leak = $&t
-let t = $iinta_f7/8
+let t = ($iinta_f7 - $iinta_f0)/7
 set unit = $&t
 echo "dac_off_leak_na = $leak"
 echo "iinta_f0_na = $iinta_f0"

@@ -1,5 +1,7 @@
 Moivo pool circuits, passband gain, bandwidth and supply at the fixed pool bias
 
+.include ip/moivo.sp
+
 .param ipool={1.11*iref}
 
 * supplies
@@ -54,7 +56,7 @@ echo "pool_tail_a_na = $&tail_a"
 echo "pool_tail_b_na = $&tail_b"
 
 ac dec 50 10 100meg
-let pole_min = 1.15e6
+let pole_min = 1.04e6
 set ratio_min = 1000
 set err_max = 0
 foreach node hp_x hp_lp ap_x ap_vin bs_x

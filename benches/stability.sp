@@ -1,5 +1,7 @@
 Moivo pool followers, loop gain by voltage injection at FB
 
+.include ip/moivo.sp
+
 * RANGE 0 gives the lowest pool bias, RANGE 1 the highest
 .param range_code=0
 

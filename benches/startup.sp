@@ -1,4 +1,6 @@
-* moivo start-up bench: constant-gm cell after PD falls and at power-up
+Moivo start-up bench: constant-gm cell after PD falls and at power-up
+
+.include ip/moivo.sp
 
 * mode 0 holds VDD and drops PD at 20 us, mode 1 ramps VDD from 10 to 20 us with PD low
 .param mode=0
@@ -24,7 +26,7 @@ rq1 low_s q1 1k
 rq2 low_s q2 1k
 
 * top-level wiring
-xcore vin vref x bp lp iinta iintb iq r2a r2b vdd 0 moivo_core
+xcore vin vref x bp lp iinta iintb iq r2a r2b range vdd 0 moivo_core
 xcgm r2a r2b icgm_m pd vdd 0 moivo_cgm
 vmeter icgm icgm_m 0
 xdac ibias icgm iinta iintb iq php pap pbs range f0 f1 f2 q0 q1 q2 pd vdd 0 moivo_dac
