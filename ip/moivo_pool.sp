@@ -5,7 +5,7 @@
 * The B tail gets one extra finger, so its gm runs about 3 % high. That cancels most of the
 * gain lost to the two OTA output conductances on the V2 and V3 paths.
 xa V1 FB OUT IB VDD VSS moivo_pool_ota
-xb V3 V2 OUT IB VDD VSS moivo_pool_ota tail_fingers=33
+xb V3 V2 OUT IB VDD VSS moivo_pool_ota tail_fingers=37
 
 * bias diode
 xm1 IB IB VSS VSS sg13_lv_nmos w=0.6u l=10u ng=4 $ four tail fingers

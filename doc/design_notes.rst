@@ -1,0 +1,129 @@
+Design notes
+============
+
+Each entry is a failure met while the first cut was designed: what was seen, why, what was done,
+and the run that showed it. "Development deck" means a deck outside the project, in a private run
+folder, on the schematic cells of that day. Figures come from the schematic unless stated.
+
+Integrator gain of 300 is out of reach
+--------------------------------------
+
+:Symptom: The four-transistor integrator OTA gave a DC gain of 29 to 34 dB (28 to 50) for every
+  pair size tried, from 0.3 um to 20 um wide and 4 um to 16 um long.
+:Cause: The sg13_lv NMOS has a low output resistance even at long L (halo implant). In weak
+  inversion gm/gds of the output-side pair device is 30 to 55 at L = 4 to 30 um, and about 72 with
+  0.15 um fingers. The PMOS mirror is not the limit (gm/gds in the thousands).
+:Fix: The gain is left near 40 and its phase lead at f0 (1/A) is cancelled by the lag of the
+  mirror pole. Both scale with the bias current in weak inversion, so one trim capacitor on the
+  mirror node holds over the codes of a range. Range A needs 0.45 pF (cap_cmim 17.3 x 17.3 um),
+  range B 0.1 pF.
+:Run: Development decks ``otag.py``, ``integ.py`` (OTA in unity feedback through 1e15 H, and as an
+  integrator on 12.3 pF) at tt, slow_cold and fast_hot. After the trim, the integrator phase error
+  at the middle code is -0.1 to +0.3 deg at tt.
+
+Range-A pairs leave saturation at fast_hot
+------------------------------------------
+
+:Symptom: With one pair for both ranges, range A at fast_hot had its output-side pair device at
+  Vds = Vgs = 40 to 60 mV, and the integrator gain fell to 15 to 20 dB.
+:Cause: The output and both inputs sit at VREF, so that device has Vds = Vgs, and a weak-inversion
+  pair at a tenth of the range-B current has little Vgs where Vth is low.
+:Fix: Each integrator has one OTA per range (moivo_ota_a with W/L = 0.1, moivo_ota_b with W/L = 1),
+  so both ranges run at the same inversion level.
+:Run: Development deck ``otag.py`` at fast_hot.
+
+Tail mirrors copy high at low current
+-------------------------------------
+
+:Symptom: f0 at F = 0 came out 27 % above its share of the middle code, so span_a was 6.4.
+:Cause: The same low NMOS output resistance: the diode sits at its Vgs (0.1 to 0.3 V) and the tail
+  at 0.4 to 0.57 V. A 1 um by 10 um tail copied 1.16 times at 5 nA (tt) and 1.35 times at fast_hot.
+:Fix: Tails and diodes of narrow, long fingers (0.15 um by 40 um in range A, 0.25 um by 20 um in
+  range B), which copy within 3 % at tt and 13 % at fast_hot at F = 0. The DAC's F = 0 branch is
+  0.75 of a unit, which keeps span above 7 with the remaining compression of gm.
+:Run: Development deck ``tail.py`` at three corners; bench codes at tt (span_a 8.0, span_b 7.7).
+
+The idle range loads the integrators
+------------------------------------
+
+:Symptom: In range A the allpass lost up to 1 dB at tt, and at fast_hot range A was unusable
+  (|AP(f0)| of -18 dB at F = 0).
+:Cause: A tail at Vgs = 0 leaks 84 pA at tt and about 2 nA at fast_hot, and a PMOS switch at
+  Vsg = 0 fed 0.5 nA into the idle mirror. The idle pair then carried leakage-biased current and
+  its output device, at Vds near zero, put several nS on the integrator node.
+:Fix: The core pulls the idle range's tail sources to VDD and cuts its mirror sources with a T
+  switch whose middle node is held at VSS, so every idle device sits at negative Vgs or Vsg.
+:Run: Development deck ``acdev.py`` at tt and fast_hot (core with ideal bias currents).
+
+Operating point does not converge
+---------------------------------
+
+:Symptom: ngspice failed gmin and source stepping at slow_cold and fell back to a transient
+  operating point with the loop latched (BP and LP near 0.1 V).
+:Cause: The nodes that the idle range leaves floating.
+:Fix: The benches run with ``rshunt=1e12`` (1 pS from every node), set in the sign-off
+  configuration, and with ``.nodeset`` on the outputs. This is a simulator setting, not part of the
+  IP.
+:Run: Development deck ``acdev.py`` at slow_cold.
+
+Pool bandwidth in range B
+-------------------------
+
+:Symptom: With the pool bias following RANGE, the range-B unity-gain frequency was 556 kHz against
+  1.04 MHz.
+:Cause: One pair size cannot serve a 10:1 bias: wide enough for weak inversion at range B leaves
+  range A deep in weak inversion with its output device in triode at fast_hot.
+:Fix: The pools and the BS follower run at one bias in both ranges (111 nA into each pool diode at
+  tt, tails 1:8). Range A then draws about 6 uA more than its stretch goal allows.
+:Run: Development decks in the pool run folder, bench pool_block.
+
+Pool output device in triode at fast_hot
+----------------------------------------
+
+:Symptom: With 0.15 um fingers and L = 4 um the pool OTA's output device sat at Vds = 95 mV
+  against Vdsat 122 mV at fast_hot, and the gain error was -0.6 dB.
+:Cause: Narrow and long NMOS have the lowest Vth on this kit.
+:Fix: L = 1 um, where the halo raises Vth, still with 0.15 um fingers.
+:Run: Development pool sweeps at fast_hot.
+
+Constant-gm mirror and DAC units
+--------------------------------
+
+:Symptom: The constant-gm cell ran 9 % high with plain NMOS mirrors. DAC units much narrower than
+  their diode drifted -7 to +11 % over corners. At fast_hot the gate leakage of long range-A legs
+  took 6 % of the unit, and minimum-length off switches leaked about 1 nA into the bias lines.
+:Cause: NMOS output resistance, narrow-width dependence, gate leakage and short-channel leakage.
+:Fix: Self-cascoded NMOS stacks in the cell. Every DAC unit at the diode's width with the ratio set
+  by stack depth, 5 um segments, and 1 um long gate switches.
+:Run: Development decks of the bias run folder; benches dac_block and dac_leak at three corners.
+
+Measurement on a coarse sweep
+-----------------------------
+
+:Symptom: At 20 to 50 points a decade, Q read up to 9 % off and the shape figure of an exact biquad
+  read 0.5 to 8 dB near the bandstop notch.
+:Cause: Magnitude was interpolated in dB and phase linearly. Even a plain cubic on the complex
+  response cannot follow poles about one step off the axis at Q = 4.
+:Fix: The complex response is interpolated with the estimated biquad denominator divided out,
+  refined five times.
+:Run: The analytic cases of ``tests/test_measure_ac.py``.
+
+Allpass low at low frequency for low Q
+--------------------------------------
+
+:Symptom: In bench codes at tt, AP reads -1.0 to -1.5 dB at f0/10 for Q codes 3 to 7, so the row
+  function_all_codes misses (1.48 dB). BS near the notch in range B reads up to 1.1 dB low.
+:Cause: The Q OTA's output conductance loads X against R1. X falls by 1/(Q A3), and AP = 2X - VIN
+  doubles that. A3 is about 44 at tt with the 8 um by 8 um pair, and lower at the top Q code.
+:Fix: Not found yet. Narrow-finger pairs raise A3 to 90 to 120 at tt but fall to 7 to 22 at
+  fast_hot, where their Vgs collapses.
+:Run: Bench codes at tt; development deck ``qg.py``.
+
+Supply bench stops in range A
+-----------------------------
+
+:Symptom: The PD edge in range A stops ngspice with "timestep too small" about 3 us after the edge
+  (node VREF).
+:Cause: Not found.
+:Fix: The range-A current is taken with PD held low from the start. Range B keeps the PD edge.
+:Run: Bench supply at tt.

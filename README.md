@@ -1,0 +1,100 @@
+# Moivo
+
+Moivo is a microwatt, electronically tunable gm-C universal biquad, hard IP for IHP SG13G2 on
+sg13_lv devices (1.08 to 1.32 V, 0 to 70 C). From one input it gives lowpass, bandpass,
+highpass, bandstop and allpass outputs at once. f0 is set by the bias of two integrator OTAs in
+two ranges (about 1 to 8 kHz and 10 to 80 kHz, 3-bit code), Q by a third OTA against one rhigh
+resistor R1, biased from a weak-inversion constant-gm cell on a matched resistor R2, so Q rests
+on the ratio R2/R1. The host supplies the mid-supply reference VREF and a PTAT current of 100 nA
+at 27 C on IBIAS.
+
+The circuit follows "Electronically Tunable Voltage-Mode Universal Filter Using Simple OTAs"
+(Sarasri, Knobnob and Kumngern, CSAE 2011), Section II: simple OTAs for the integrators and
+pool-circuit adders for the other outputs.
+
+## Block diagram
+
+```
+ VIN --R1--+------- X --------> INT1 in+          BP                LP
+           |              LP -> INT1 in-  --+--> INT2 in+ --+------> LP
+           +<-- QOTA out                    |  VREF -> in-  |
+                QOTA in+ VREF, in- BP <-----+---------------|------> BP
+                                           C1              C2
+ HP pool: VREF - LP + X        AP pool: X - VIN + X        BS: follower of X
+
+ IBIAS -> DAC (RANGE, F2..F0, Q2..Q0, PD) -> IINTA, IINTB (integrator tails), IQ, pool biases
+ constant-gm cell on R2 -> ICGM -> DAC Q bank -> IQ (Q OTA tail)
+```
+
+Each integrator is a pair of simple OTAs, one per range, with the idle one cut off at its tail
+and mirror sources. The integrator gain on this kit is near 40, and its phase lead at f0 is
+cancelled by a trim capacitor on each OTA's mirror node (see `doc/design_notes.rst`).
+
+| file | block |
+|---|---|
+| `ip/moivo_ota_a.sp`, `ip/moivo_ota_b.sp` | integrator OTAs, range A and range B |
+| `ip/moivo_ota.sp` | Q OTA |
+| `ip/moivo_core.sp` | integrators, Q OTA, C1, C2, R1, R2, bias diodes, range switches |
+| `ip/moivo_pool_ota.sp`, `ip/moivo_pool.sp`, `ip/moivo_follower.sp` | pool adders and BS buffer |
+| `ip/moivo_cgm.sp` | constant-gm cell with start-up and power-down |
+| `ip/moivo_dac.sp` | bias DAC, code inverters, PD gating |
+| `ip/moivo.sp` | top level |
+
+## Results
+
+All figures come from one `signoff run signoff/moivo.toml` on the schematic (transistors, kit
+passives, estimated wire loads), at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot
+(ff, 1.32 V, 70 C). Mismatch rows are at tt with fixed seeds. Nothing here is from an extracted
+layout yet, because the core is not drawn. The pool rows were rerun with `signoff sim` after the
+pool tails went from 1:8 to 1:9; the whole run in CI repeats every row.
+
+| figure | limit | worst over corners | status |
+|---|---|---|---|
+| LP f0, range A, F = 4 | 3750 to 6250 Hz | 4528 (slow_cold) to 5367 Hz (fast_hot) | met |
+| LP f0, range B, F = 4 | 37.5 to 62.5 kHz | 44.8 (slow_cold) to 54.2 kHz (fast_hot) | met |
+| f0 over mismatch, 3 sigma, 20 samples | as above | 4691 Hz, 47.6 kHz | met |
+| span, range A / B | at least 7 | 7.25 / 7.41 (fast_hot) | met |
+| monotonic in F, both ranges, and over 10 mismatch samples | 1 | 1 | met |
+| f0 move over Q codes, range A / B | at most 5 % | 0.40 % / 0.30 % | met |
+| Q at Q code 1, range A / B | 1.5 to 2.7 | 1.97 to 2.11 | met |
+| Q over mismatch, 3 sigma | 1.5 to 2.7 | 1.71 (range A) | met |
+| LP noise, 10 Hz to 1 MHz | at most 150 uV | 91.9 uV (fast_hot) | met |
+| LP THD, range A / B, 100 mVpp at f0/4 | at most -30 dBc | -37.0 / -39.8 dBc (fast_hot) | met |
+| supply, range B, F = 7, Q code 7, tt | at most 9 uA | 7.68 uA (pool tails 1:8) | met |
+| shape error, middle codes | at most 1 dB | 1.50 dB (fast_hot), 0.81 dB (tt) | missed |
+| shape error, every code, tt | at most 1 dB | 1.56 dB | missed |
+| shape error over mismatch, 20 samples | at most 1 dB | 0.89 dB | met |
+| pool phase margin | at least 60 deg | 89.2 deg | met |
+| constant-gm settle after PD / after VDD ramp | at most 100 us | 5.2 / 1.6 us (slow_cold) | met |
+| stretch: THD at most -40 dBc | | -37.0 dBc (fast_hot) | missed |
+| stretch: range A current at most 2 uA | | 6.48 uA | missed |
+
+The open rows, with their causes, are listed in `signoff/pending`. The main one is the
+attenuation of X by the Q OTA's output conductance.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| VIN | in | filter input, DC at VREF |
+| VREF | in | mid-supply reference from the host |
+| IBIAS | in | PTAT reference current, 100 nA at 27 C, sunk by the host |
+| RANGE | in | 0: range A, 1: range B |
+| F2, F1, F0 | in | f0 code, F = 4 is the middle code |
+| Q2, Q1, Q0 | in | Q code, Q = 4/(Qc + 1) nominal, Q code 1 gives Q = 2 |
+| PD | in | 1: every current off |
+| LP, BP, HP, BS, AP | out | the five responses; LP and BP are the integrator nodes, so their 2 pF load is part of the integrating capacitance |
+| VDD, VSS | supply | 1.08 to 1.32 V |
+
+## Use
+
+Tools needed: ngspice 45 with the IHP SG13G2 PDK in `$PDK_ROOT`, Python 3 with numpy and pytest,
+and `signoff`, the sign-off command installed on the machine. Only a run whose last line is
+SIGNOFF PASS is signed off.
+
+```
+make          # the main benches at tt, one table per bench
+make test     # measurement tests, then signoff run on every configuration, then signoff/pending
+```
+
+`.ci/run` installs what it needs and runs `make test`.
