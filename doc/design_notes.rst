@@ -74,7 +74,7 @@ Pool bandwidth in range B
 :Cause: One pair size cannot serve a 10:1 bias: wide enough for weak inversion at range B leaves
   range A deep in weak inversion with its output device in triode at fast_hot.
 :Fix: The pools and the BS follower run at one bias in both ranges (111 nA into each pool diode at
-  tt, tails 1:8). Range A then draws about 6 uA more than its stretch goal allows.
+  tt, tails 1:9). Range A then draws 7.05 uA against its stretch goal of 2 uA.
 :Run: Development decks in the pool run folder, bench pool_block.
 
 Pool output device in triode at fast_hot

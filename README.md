@@ -42,11 +42,10 @@ cancelled by a trim capacitor on each OTA's mirror node (see `doc/design_notes.r
 
 ## Results
 
-All figures come from one `signoff run signoff/moivo.toml` on the schematic (transistors, kit
-passives, estimated wire loads), at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot
-(ff, 1.32 V, 70 C). Mismatch rows are at tt with fixed seeds. Nothing here is from an extracted
-layout yet, because the core is not drawn. The pool rows were rerun with `signoff sim` after the
-pool tails went from 1:8 to 1:9; the whole run in CI repeats every row.
+All figures come from the `signoff run signoff/moivo.toml` of `.ci/run` on a clean clone of this
+revision, on the schematic (transistors, kit passives, estimated wire loads), at tt (1.2 V, 27 C),
+slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C). Mismatch rows are at tt with fixed
+seeds. Nothing here is from an extracted layout yet, because the core is not drawn.
 
 | figure | limit | worst over corners | status |
 |---|---|---|---|
@@ -60,14 +59,18 @@ pool tails went from 1:8 to 1:9; the whole run in CI repeats every row.
 | Q over mismatch, 3 sigma | 1.5 to 2.7 | 1.71 (range A) | met |
 | LP noise, 10 Hz to 1 MHz | at most 150 uV | 91.9 uV (fast_hot) | met |
 | LP THD, range A / B, 100 mVpp at f0/4 | at most -30 dBc | -37.0 / -39.8 dBc (fast_hot) | met |
-| supply, range B, F = 7, Q code 7, tt | at most 9 uA | 7.68 uA (pool tails 1:8) | met |
-| shape error, middle codes | at most 1 dB | 1.50 dB (fast_hot), 0.81 dB (tt) | missed |
+| supply, range B, F = 7, Q code 7, tt | at most 9 uA | 8.24 uA | met |
+| shape error, middle codes | at most 1 dB | 1.30 dB (fast_hot), 0.81 dB (tt) | missed |
 | shape error, every code, tt | at most 1 dB | 1.56 dB | missed |
-| shape error over mismatch, 20 samples | at most 1 dB | 0.89 dB | met |
-| pool phase margin | at least 60 deg | 89.2 deg | met |
+| shape error over mismatch, 20 samples | at most 1 dB | 0.87 dB | met |
+| pool phase margin | at least 60 deg | 89.1 deg | met |
+| AP phase at f0 from 180 deg, HP from +90 deg (own row) | at most 20 deg | 4.2 deg | met |
+| pool bandwidth over 1.04 MHz (own row) | at least 1 | 1.07 (slow_cold) | met |
+| pool gain error (own row) | at most 0.2 dB | 0.27 dB (fast_hot) | missed |
+| DAC off-leg current at range A, F = 0 (own row) | at most 0.8 nA | 0.36 nA (fast_hot) | met |
 | constant-gm settle after PD / after VDD ramp | at most 100 us | 5.2 / 1.6 us (slow_cold) | met |
 | stretch: THD at most -40 dBc | | -37.0 dBc (fast_hot) | missed |
-| stretch: range A current at most 2 uA | | 6.48 uA | missed |
+| stretch: range A current at most 2 uA | | 7.05 uA (the pools keep the range-B bias) | missed |
 
 The open rows, with their causes, are listed in `signoff/pending`. The main one is the
 attenuation of X by the Q OTA's output conductance.
