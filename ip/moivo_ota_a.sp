@@ -16,9 +16,4 @@ xm4 OUT mirror MS VDD sg13_lv_pmos w=2u l=8u ng=1
 * tail, 1:1 with the diode in the core
 xm5 tail NB TS VSS sg13_lv_nmos w=0.3u l=40u ng=2
 
-* phase trim
-* The mirror pole is set so its phase lag at f0 cancels the lead that the pair's low output resistance
-* gives (gain near 40 on this kit). Both scale with the bias current, so one size holds at every code.
-xcp mirror MS cap_cmim w=17.3u l=17.3u
-
 .ends moivo_ota_a

@@ -4,18 +4,14 @@
 
 * input pair
 * W/L = 1 keeps the pair in weak inversion up to the top code of range B, 0.5 um fingers
-xm1 mirror INP tail VSS sg13_lv_nmos w=8u l=8u ng=16
-xm2 OUT INN tail VSS sg13_lv_nmos w=8u l=8u ng=16
+xm1 mirror INP tail VSS sg13_lv_nmos w=1.05u l=1u ng=7
+xm2 OUT INN tail VSS sg13_lv_nmos w=1.05u l=1u ng=7
 
 * mirror
-xm3 mirror mirror MS VDD sg13_lv_pmos w=2u l=8u ng=1
-xm4 OUT mirror MS VDD sg13_lv_pmos w=2u l=8u ng=1
+xm3 mirror mirror MS VDD sg13_lv_pmos w=1u l=4u ng=1
+xm4 OUT mirror MS VDD sg13_lv_pmos w=1u l=4u ng=1
 
 * tail, 1:1 with the diode in the core
 xm5 tail NB TS VSS sg13_lv_nmos w=1u l=20u ng=4
-
-* phase trim
-* The mirror pole is set so its phase lag at f0 cancels the lead from the pair's output resistance.
-xcp mirror MS cap_cmim w=8u l=8u
 
 .ends moivo_ota_b
