@@ -49,7 +49,7 @@ set noaskquit
 foreach m 0 1
   alterparam mode=$m
   reset
-  tran 20n 150u 0 50n
+  tran 5n 150u 0 10n
   let icgm = i(vmeter)
   let ifinal = icgm[length(icgm)-1]
   let vfinal = v(vdd)[length(icgm)-1]
@@ -61,6 +61,10 @@ foreach m 0 1
   end
   meas tran tout when band=0 cross=last
   let settle = (tout-tstart)*1e6
+  * a current already inside the band when VDD reaches 90 % counts as settled at once
+  if settle < 0
+    let settle = 0
+  end
   let ina = ifinal*1e9
   if $m = 0
     echo "pd_settle_us = $&settle"

@@ -13,13 +13,35 @@ Integrator gain of 300 is out of reach
 :Cause: The sg13_lv NMOS has a low output resistance even at long L (halo implant). In weak
   inversion gm/gds of the output-side pair device is 30 to 55 at L = 4 to 30 um, and about 72 with
   0.15 um fingers. The PMOS mirror is not the limit (gm/gds in the thousands).
-:Fix: The gain is left near 40 and its phase lead at f0 (1/A) is cancelled by the lag of the
-  mirror pole. Both scale with the bias current in weak inversion, so one trim capacitor on the
-  mirror node holds over the codes of a range. Range A needs 0.45 pF (cap_cmim 17.3 x 17.3 um),
-  range B 0.1 pF.
-:Run: Development decks ``otag.py``, ``integ.py`` (OTA in unity feedback through 1e15 H, and as an
-  integrator on 12.3 pF) at tt, slow_cold and fast_hot. After the trim, the integrator phase error
-  at the middle code is -0.1 to +0.3 deg at tt.
+:Fix: The gain is left near 40 and the loss is cancelled instead. Each integrator node (per range)
+  and X carry a moivo_negg cell, a simple OTA in positive feedback whose tail is copied from the
+  same diode at a fixed fraction (1/40 in range A, 1/48 in range B, about 1/28 of the Q OTA). The
+  output conductance of a weak-inversion OTA and the canceller's gm both scale with the bias
+  current, so one ratio holds at every code.
+:Run: Development decks ``otag.py`` and ``integ.py`` (OTA in unity feedback through 1e15 H, and as
+  an integrator on 12.3 pF) at tt, slow_cold and fast_hot; bench ac at three corners.
+
+Mirror-pole trim fails away from f0
+-----------------------------------
+
+:Symptom: A first fix trimmed the phase lead with a capacitor on each OTA's mirror node. It met
+  the shape limit at the middle codes, but at low Q codes AP, BP, HP and BS read 0.4 to 1.07 dB
+  high at 4 f0, and in range B |AP(f0)| moved from -0.78 dB at F = 0 to +0.45 dB at F = 7.
+:Cause: The mirror pole adds a lag that grows with frequency, while the lead from the loss falls
+  with frequency, so they cancel at f0 alone. Above f0 the net lag acts as negative damping.
+:Fix: The trim capacitors were removed and the loss itself is cancelled (see above).
+:Run: Bench codes at tt (function_all_codes 1.08 dB before, 0.89 dB after).
+
+Canceller weak at fast_hot
+--------------------------
+
+:Symptom: With canceller pairs of W/L = 1, |AP(f0)| fell to -2.1 dB at fast_hot in range A and
+  rose to +0.7 dB at slow_cold.
+:Cause: At its tiny tail the canceller pair sat deep in weak inversion, so at fast_hot its
+  output-side device (Vds = Vgs) went into triode and its gm collapsed.
+:Fix: Each canceller pair is sized (pair_l) for the inversion level of the OTA that it trims, so
+  it has the same Vds and tracks that OTA over corners.
+:Run: Bench ac at three corners (shape 0.43, 0.69 and 0.72 dB at tt, slow_cold and fast_hot after).
 
 Range-A pairs leave saturation at fast_hot
 ------------------------------------------
@@ -111,19 +133,22 @@ Measurement on a coarse sweep
 Allpass low at low frequency for low Q
 --------------------------------------
 
-:Symptom: In bench codes at tt, AP reads -1.0 to -1.5 dB at f0/10 for Q codes 3 to 7, so the row
-  function_all_codes misses (1.48 dB). BS near the notch in range B reads up to 1.1 dB low.
+:Symptom: In bench codes at tt, AP read -1.0 to -1.5 dB at f0/10 for Q codes 3 to 7, and at
+  fast_hot HP = X - LP read 1.5 dB low near f0/3.
 :Cause: The Q OTA's output conductance loads X against R1. X falls by 1/(Q A3), and AP = 2X - VIN
-  doubles that. A3 is about 44 at tt with the 8 um by 8 um pair, and lower at the top Q code.
-:Fix: Not found yet. Narrow-finger pairs raise A3 to 90 to 120 at tt but fall to 7 to 22 at
-  fast_hot, where their Vgs collapses.
+  doubles that. A3 is about 44 at tt and lower at the top Q code.
+:Fix: A canceller on X biased from the Q diode, so it follows the Q code. Narrow-finger pairs were
+  tried first and raised A3 to 90 to 120 at tt, but fell to 7 to 22 at fast_hot.
 :Run: Bench codes at tt; development deck ``qg.py``.
 
-Supply bench stops in range A
------------------------------
+Transients stop at the PD edge
+------------------------------
 
-:Symptom: The PD edge in range A stops ngspice with "timestep too small" about 3 us after the edge
-  (node VREF).
-:Cause: Not found.
-:Fix: The range-A current is taken with PD held low from the start. Range B keeps the PD edge.
-:Run: Bench supply at tt.
+:Symptom: In range A the PD edge stopped ngspice with "timestep too small" about 3 us after the edge
+  (bench supply), and after the cancellers were added the start-up bench stopped the same way at tt
+  and slow_cold (node PD).
+:Cause: Not found in full. The idle range leaves nodes that only leakage defines, and the edge wakes
+  every bias at once.
+:Fix: Both benches limit the time step to 10 ns. The supply bench then takes about 5 minutes, the
+  longest run in CI.
+:Run: Bench supply at tt (8.28 uA in range B, 7.07 uA in range A) and bench startup at three corners.

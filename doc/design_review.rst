@@ -41,7 +41,8 @@ open are also in ``signoff/pending``.
      - Finite integrator gain puts loss into the poles that the allpass zeros do not see.
      - high
      - A gain of 300 is out of reach on this kit (NMOS gm/gds of 30 to 55, see the design notes).
-       The gain is about 40 and its phase lead at f0 is cancelled by the mirror pole.
+       The gain is about 40 and its loss is cancelled by a negative-conductance OTA on each
+       integrator node, biased at a fixed fraction of the integrator tail.
      - rows function, function_all_codes; an integrator phase block bench is not built (pending)
    * - R6
      - A notch sampled 0.3 % from f0 reads 8 to 14 dB off, so pass or fail rests on the grid.

@@ -27,14 +27,16 @@ pool-circuit adders for the other outputs.
 ```
 
 Each integrator is a pair of simple OTAs, one per range, with the idle one cut off at its tail
-and mirror sources. The integrator gain on this kit is near 40, and its phase lead at f0 is
-cancelled by a trim capacitor on each OTA's mirror node (see `doc/design_notes.rst`).
+and mirror sources. The integrator gain on this kit is near 40, so each integrator node and X
+carry a small OTA in positive feedback that cancels the OTAs' output conductance, biased at a
+fixed fraction of the current it trims (see `doc/design_notes.rst`).
 
 | file | block |
 |---|---|
 | `ip/moivo_ota_a.sp`, `ip/moivo_ota_b.sp` | integrator OTAs, range A and range B |
 | `ip/moivo_ota.sp` | Q OTA |
-| `ip/moivo_core.sp` | integrators, Q OTA, C1, C2, R1, R2, bias diodes, range switches |
+| `ip/moivo_negg.sp` | negative-conductance canceller |
+| `ip/moivo_core.sp` | integrators, Q OTA, cancellers, C1, C2, R1, R2, bias diodes, range switches |
 | `ip/moivo_pool_ota.sp`, `ip/moivo_pool.sp`, `ip/moivo_follower.sp` | pool adders and BS buffer |
 | `ip/moivo_cgm.sp` | constant-gm cell with start-up and power-down |
 | `ip/moivo_dac.sp` | bias DAC, code inverters, PD gating |
