@@ -108,6 +108,16 @@ Pool output device in triode at fast_hot
 :Fix: L = 1 um, where the halo raises Vth, still with 0.15 um fingers.
 :Run: Development pool sweeps at fast_hot.
 
+Pool gain error at fast_hot
+---------------------------
+
+:Symptom: The pool paths lost up to 0.27 dB at fast_hot against the project's 0.2 dB, and a fixed
+  3 % gm trim on OTA B left +0.2 dB at tt.
+:Cause: Two OTA output conductances load each pool output, and they grow at fast_hot.
+:Fix: A moivo_negg canceller on each pool and follower output, referred to VREF (a new port), biased
+  from the pool diode. The gm trim was dropped.
+:Run: Bench pool_block at three corners (0.03 to 0.19 dB after).
+
 Constant-gm mirror and DAC units
 --------------------------------
 
