@@ -49,78 +49,12 @@ xnbp_b BP VREF ntail_b_bp mirror_b VDD VSS moivo_negg pair_l=10u
 xnlp_b LP VREF ntail_b_lp mirror_b VDD VSS moivo_negg pair_l=10u
 xnx X VREF ntail_x VDD VDD VSS moivo_negg pair_l=4u
 
-* canceller tails: 1/40 of a range-A tail, 1/48 of a range-B tail, about 1/28 of the Q OTA tail
-xta_bp1 ntail_a_bp IINTA na_bp1 VSS sg13_lv_nmos w=0.15u l=40u ng=1
-xta_bp2 na_bp1 IINTA na_bp2 VSS sg13_lv_nmos w=0.15u l=40u ng=1
-xta_bp3 na_bp2 IINTA na_bp3 VSS sg13_lv_nmos w=0.15u l=40u ng=1
-xta_bp4 na_bp3 IINTA na_bp4 VSS sg13_lv_nmos w=0.15u l=40u ng=1
-xta_bp5 na_bp4 IINTA na_bp5 VSS sg13_lv_nmos w=0.15u l=40u ng=1
-xta_bp6 na_bp5 IINTA na_bp6 VSS sg13_lv_nmos w=0.15u l=40u ng=1
-xta_bp7 na_bp6 IINTA na_bp7 VSS sg13_lv_nmos w=0.15u l=40u ng=1
-xta_bp8 na_bp7 IINTA na_bp8 VSS sg13_lv_nmos w=0.15u l=40u ng=1
-xta_bp9 na_bp8 IINTA na_bp9 VSS sg13_lv_nmos w=0.15u l=40u ng=1
-xta_bp10 na_bp9 IINTA na_bp10 VSS sg13_lv_nmos w=0.15u l=40u ng=1
-xta_bp11 na_bp10 IINTA na_bp11 VSS sg13_lv_nmos w=0.15u l=40u ng=1
-xta_bp12 na_bp11 IINTA na_bp12 VSS sg13_lv_nmos w=0.15u l=40u ng=1
-xta_bp13 na_bp12 IINTA na_bp13 VSS sg13_lv_nmos w=0.15u l=40u ng=1
-xta_bp14 na_bp13 IINTA na_bp14 VSS sg13_lv_nmos w=0.15u l=40u ng=1
-xta_bp15 na_bp14 IINTA na_bp15 VSS sg13_lv_nmos w=0.15u l=40u ng=1
-xta_bp16 na_bp15 IINTA na_bp16 VSS sg13_lv_nmos w=0.15u l=40u ng=1
-xta_bp17 na_bp16 IINTA na_bp17 VSS sg13_lv_nmos w=0.15u l=40u ng=1
-xta_bp18 na_bp17 IINTA na_bp18 VSS sg13_lv_nmos w=0.15u l=40u ng=1
-xta_bp19 na_bp18 IINTA na_bp19 VSS sg13_lv_nmos w=0.15u l=40u ng=1
-xta_bp20 na_bp19 IINTA tail_a VSS sg13_lv_nmos w=0.15u l=40u ng=1
-xta_lp1 ntail_a_lp IINTA na_lp1 VSS sg13_lv_nmos w=0.15u l=40u ng=1
-xta_lp2 na_lp1 IINTA na_lp2 VSS sg13_lv_nmos w=0.15u l=40u ng=1
-xta_lp3 na_lp2 IINTA na_lp3 VSS sg13_lv_nmos w=0.15u l=40u ng=1
-xta_lp4 na_lp3 IINTA na_lp4 VSS sg13_lv_nmos w=0.15u l=40u ng=1
-xta_lp5 na_lp4 IINTA na_lp5 VSS sg13_lv_nmos w=0.15u l=40u ng=1
-xta_lp6 na_lp5 IINTA na_lp6 VSS sg13_lv_nmos w=0.15u l=40u ng=1
-xta_lp7 na_lp6 IINTA na_lp7 VSS sg13_lv_nmos w=0.15u l=40u ng=1
-xta_lp8 na_lp7 IINTA na_lp8 VSS sg13_lv_nmos w=0.15u l=40u ng=1
-xta_lp9 na_lp8 IINTA na_lp9 VSS sg13_lv_nmos w=0.15u l=40u ng=1
-xta_lp10 na_lp9 IINTA na_lp10 VSS sg13_lv_nmos w=0.15u l=40u ng=1
-xta_lp11 na_lp10 IINTA na_lp11 VSS sg13_lv_nmos w=0.15u l=40u ng=1
-xta_lp12 na_lp11 IINTA na_lp12 VSS sg13_lv_nmos w=0.15u l=40u ng=1
-xta_lp13 na_lp12 IINTA na_lp13 VSS sg13_lv_nmos w=0.15u l=40u ng=1
-xta_lp14 na_lp13 IINTA na_lp14 VSS sg13_lv_nmos w=0.15u l=40u ng=1
-xta_lp15 na_lp14 IINTA na_lp15 VSS sg13_lv_nmos w=0.15u l=40u ng=1
-xta_lp16 na_lp15 IINTA na_lp16 VSS sg13_lv_nmos w=0.15u l=40u ng=1
-xta_lp17 na_lp16 IINTA na_lp17 VSS sg13_lv_nmos w=0.15u l=40u ng=1
-xta_lp18 na_lp17 IINTA na_lp18 VSS sg13_lv_nmos w=0.15u l=40u ng=1
-xta_lp19 na_lp18 IINTA na_lp19 VSS sg13_lv_nmos w=0.15u l=40u ng=1
-xta_lp20 na_lp19 IINTA tail_a VSS sg13_lv_nmos w=0.15u l=40u ng=1
-xtb_bp1 ntail_b_bp IINTB nb_bp1 VSS sg13_lv_nmos w=0.25u l=20u ng=1
-xtb_bp2 nb_bp1 IINTB nb_bp2 VSS sg13_lv_nmos w=0.25u l=20u ng=1
-xtb_bp3 nb_bp2 IINTB nb_bp3 VSS sg13_lv_nmos w=0.25u l=20u ng=1
-xtb_bp4 nb_bp3 IINTB nb_bp4 VSS sg13_lv_nmos w=0.25u l=20u ng=1
-xtb_bp5 nb_bp4 IINTB nb_bp5 VSS sg13_lv_nmos w=0.25u l=20u ng=1
-xtb_bp6 nb_bp5 IINTB nb_bp6 VSS sg13_lv_nmos w=0.25u l=20u ng=1
-xtb_bp7 nb_bp6 IINTB nb_bp7 VSS sg13_lv_nmos w=0.25u l=20u ng=1
-xtb_bp8 nb_bp7 IINTB nb_bp8 VSS sg13_lv_nmos w=0.25u l=20u ng=1
-xtb_bp9 nb_bp8 IINTB nb_bp9 VSS sg13_lv_nmos w=0.25u l=20u ng=1
-xtb_bp10 nb_bp9 IINTB nb_bp10 VSS sg13_lv_nmos w=0.25u l=20u ng=1
-xtb_bp11 nb_bp10 IINTB nb_bp11 VSS sg13_lv_nmos w=0.25u l=20u ng=1
-xtb_bp12 nb_bp11 IINTB tail_b VSS sg13_lv_nmos w=0.25u l=20u ng=1
-xtb_lp1 ntail_b_lp IINTB nb_lp1 VSS sg13_lv_nmos w=0.25u l=20u ng=1
-xtb_lp2 nb_lp1 IINTB nb_lp2 VSS sg13_lv_nmos w=0.25u l=20u ng=1
-xtb_lp3 nb_lp2 IINTB nb_lp3 VSS sg13_lv_nmos w=0.25u l=20u ng=1
-xtb_lp4 nb_lp3 IINTB nb_lp4 VSS sg13_lv_nmos w=0.25u l=20u ng=1
-xtb_lp5 nb_lp4 IINTB nb_lp5 VSS sg13_lv_nmos w=0.25u l=20u ng=1
-xtb_lp6 nb_lp5 IINTB nb_lp6 VSS sg13_lv_nmos w=0.25u l=20u ng=1
-xtb_lp7 nb_lp6 IINTB nb_lp7 VSS sg13_lv_nmos w=0.25u l=20u ng=1
-xtb_lp8 nb_lp7 IINTB nb_lp8 VSS sg13_lv_nmos w=0.25u l=20u ng=1
-xtb_lp9 nb_lp8 IINTB nb_lp9 VSS sg13_lv_nmos w=0.25u l=20u ng=1
-xtb_lp10 nb_lp9 IINTB nb_lp10 VSS sg13_lv_nmos w=0.25u l=20u ng=1
-xtb_lp11 nb_lp10 IINTB nb_lp11 VSS sg13_lv_nmos w=0.25u l=20u ng=1
-xtb_lp12 nb_lp11 IINTB tail_b VSS sg13_lv_nmos w=0.25u l=20u ng=1
-xtx1 ntail_x IQ nx1 VSS sg13_lv_nmos w=0.25u l=20u ng=1
-xtx2 nx1 IQ nx2 VSS sg13_lv_nmos w=0.25u l=20u ng=1
-xtx3 nx2 IQ nx3 VSS sg13_lv_nmos w=0.25u l=20u ng=1
-xtx4 nx3 IQ nx4 VSS sg13_lv_nmos w=0.25u l=20u ng=1
-xtx5 nx4 IQ nx5 VSS sg13_lv_nmos w=0.25u l=20u ng=1
-xtx6 nx5 IQ nx6 VSS sg13_lv_nmos w=0.25u l=20u ng=1
-xtx7 nx6 IQ VSS VSS sg13_lv_nmos w=0.25u l=20u ng=1
+* canceller tails
+xta_bp ntail_a_bp IINTA tail_a VSS moivo_tail_a
+xta_lp ntail_a_lp IINTA tail_a VSS moivo_tail_a
+xtb_bp ntail_b_bp IINTB tail_b VSS moivo_tail_b
+xtb_lp ntail_b_lp IINTB tail_b VSS moivo_tail_b
+xtx ntail_x IQ VSS VSS moivo_tail_x
 
 * bias diodes
 * Each matches its tails 1:1, so the DAC's smallest code still lands a few nA here.

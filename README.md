@@ -36,6 +36,7 @@ fixed fraction of the current it trims (see `doc/design_notes.rst`).
 | `ip/moivo_ota_a.sp`, `ip/moivo_ota_b.sp` | integrator OTAs, range A and range B |
 | `ip/moivo_ota.sp` | Q OTA |
 | `ip/moivo_negg.sp` | negative-conductance canceller |
+| `ip/moivo_tails.sp` | stacked canceller tails, typed out by `ip/moivo_tails.py` |
 | `ip/moivo_core.sp` | integrators, Q OTA, cancellers, C1, C2, R1, R2, bias diodes, range switches |
 | `ip/moivo_pool_ota.sp`, `ip/moivo_pool.sp`, `ip/moivo_follower.sp` | pool adders and BS buffer |
 | `ip/moivo_cgm.sp` | constant-gm cell with start-up and power-down |
