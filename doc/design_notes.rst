@@ -41,7 +41,8 @@ Canceller weak at fast_hot
   output-side device (Vds = Vgs) went into triode and its gm collapsed.
 :Fix: Each canceller pair is sized (pair_l) for the inversion level of the OTA that it trims, so
   it has the same Vds and tracks that OTA over corners.
-:Run: Bench ac at three corners (shape 0.43, 0.69 and 0.72 dB at tt, slow_cold and fast_hot after).
+:Run: Bench ac at three corners (shape 0.43, 0.69 and 0.72 dB at tt, slow_cold and fast_hot after,
+  before the pool cancellers).
 
 Range-A pairs leave saturation at fast_hot
 ------------------------------------------

@@ -50,33 +50,37 @@ revision, on the schematic (transistors, kit passives, estimated wire loads), at
 slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C). Mismatch rows are at tt with fixed
 seeds. Nothing here is from an extracted layout yet, because the core is not drawn.
 
-| figure | limit | worst over corners | status |
+| figure | limit | over corners (worst named) | status |
 |---|---|---|---|
-| LP f0, range A, F = 4 | 3750 to 6250 Hz | 4528 (slow_cold) to 5367 Hz (fast_hot) | met |
-| LP f0, range B, F = 4 | 37.5 to 62.5 kHz | 44.8 (slow_cold) to 54.2 kHz (fast_hot) | met |
-| f0 over mismatch, 3 sigma, 20 samples | as above | 4691 Hz, 47.6 kHz | met |
-| span, range A / B | at least 7 | 7.25 / 7.41 (fast_hot) | met |
+| LP f0, range A, F = 4 | 3750 to 6250 Hz | 4517 (slow_cold) to 5292 Hz (fast_hot) | met |
+| LP f0, range B, F = 4 | 37.5 to 62.5 kHz | 45.4 (slow_cold) to 55.6 kHz (fast_hot) | met |
+| f0 over mismatch, 3 sigma, 20 samples | as above | 4599 to 5282 Hz, 47.5 to 53.2 kHz | met |
+| span, range A / B | at least 7 | 7.23 / 7.48 (fast_hot) | met |
 | monotonic in F, both ranges, and over 10 mismatch samples | 1 | 1 | met |
-| f0 move over Q codes, range A / B | at most 5 % | 0.40 % / 0.30 % | met |
-| Q at Q code 1, range A / B | 1.5 to 2.7 | 1.97 to 2.11 | met |
-| Q over mismatch, 3 sigma | 1.5 to 2.7 | 1.71 (range A) | met |
-| LP noise, 10 Hz to 1 MHz | at most 150 uV | 91.9 uV (fast_hot) | met |
-| LP THD, range A / B, 100 mVpp at f0/4 | at most -30 dBc | -37.0 / -39.8 dBc (fast_hot) | met |
-| supply, range B, F = 7, Q code 7, tt | at most 9 uA | 8.24 uA | met |
-| shape error, middle codes | at most 1 dB | 1.30 dB (fast_hot), 0.81 dB (tt) | missed |
-| shape error, every code, tt | at most 1 dB | 1.56 dB | missed |
-| shape error over mismatch, 20 samples | at most 1 dB | 0.87 dB | met |
-| pool phase margin | at least 60 deg | 89.1 deg | met |
-| AP phase at f0 from 180 deg, HP from +90 deg (own row) | at most 20 deg | 4.2 deg | met |
-| pool bandwidth over 1.04 MHz (own row) | at least 1 | 1.07 (slow_cold) | met |
-| pool gain error (own row) | at most 0.2 dB | 0.27 dB (fast_hot) | missed |
-| DAC off-leg current at range A, F = 0 (own row) | at most 0.8 nA | 0.36 nA (fast_hot) | met |
+| f0 move over Q codes, range A / B | at most 5 % | 0.71 % / 0.28 % (slow_cold) | met |
+| Q at Q code 1, range A / B | 1.5 to 2.7 | 1.91 to 2.09 | met |
+| Q over mismatch, 3 sigma | 1.5 to 2.7 | 1.62 to 2.40 | met |
+| LP noise, 10 Hz to 1 MHz | at most 150 uV | 93.2 uV (fast_hot) | met |
+| LP THD, range A / B, 100 mVpp at f0/4 | at most -30 dBc | -36.2 / -37.1 dBc (fast_hot) | met |
+| supply, range B, F = 7, Q code 7, tt | at most 9 uA | 8.31 uA | met |
+| shape error, middle codes | at most 1 dB | 0.79 dB (slow_cold) | met |
+| shape error, every code, tt | at most 1 dB | 0.91 dB | met |
+| shape error over mismatch, 20 samples | at most 1 dB | 0.67 dB | met |
+| pool phase margin | at least 60 deg | 88.1 deg (slow_cold) | met |
 | constant-gm settle after PD / after VDD ramp | at most 100 us | 5.2 / 1.6 us (slow_cold) | met |
-| stretch: THD at most -40 dBc | | -37.0 dBc (fast_hot) | missed |
-| stretch: range A current at most 2 uA | | 7.05 uA (the pools keep the range-B bias) | missed |
+| model LP f0 against the transistors | at most 5 % | no model yet | open |
+| AP phase at f0 from 180 deg, HP from +90 deg (own row) | at most 20 deg | 4.6 deg (fast_hot) | met |
+| integrator phase error at unity gain (own row, the loss of a gain of 300) | at most 0.19 deg | 0.63 deg (fast_hot) | missed |
+| integrator gm over tail current, range A / B, tt (own row) | at least 13 /V | 13.1 / 13.6 /V | met |
+| gm3 R1 at Q code 1 (own row) | 0.45 to 0.55 | 0.503 to 0.511 | met |
+| pool bandwidth over 1.04 MHz (own row) | at least 1 | 1.03 (slow_cold) | met |
+| pool gain error (own row) | at most 0.2 dB | 0.19 dB (fast_hot) | met |
+| DAC off-leg current at range A, F = 0 (own row) | at most 0.8 nA | 0.36 nA (fast_hot) | met |
+| stretch: THD at most -40 dBc | | -36.2 dBc (fast_hot) | missed |
+| stretch: range A current at most 2 uA | | 7.11 uA (the pools keep the range-B bias) | missed |
 
-The open rows, with their causes, are listed in `signoff/pending`. The main one is the
-attenuation of X by the Q OTA's output conductance.
+The open rows and the parts not built yet, with their causes, are listed in `signoff/pending`.
+A whole CI run took 800 s on 8 cores.
 
 ## Pins
 
