@@ -23,6 +23,7 @@ pytest:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 signoff:
+	@mkdir -p build
 	@status=0; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
