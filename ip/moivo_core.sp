@@ -1,4 +1,4 @@
-* moivo_core: integrators, Q OTA, C1, C2, R1 and R2
+* moivo_core: integrators, Q OTA, loss cancellers, C1, C2, R1 and R2
 
 .subckt moivo_core VIN VREF X BP LP IINTA IINTB IQ R2A R2B RANGE VDD VSS
 
@@ -16,23 +16,23 @@ xint2b BP VREF LP IINTB tail_b mirror_b VDD VSS moivo_ota_b
 * the idle mirror, which then reached the integrator node through the pair. The T switch holds its middle
 * node at VSS, so the inner PMOS sits at negative Vsg. Each diode has a matched switch that is always on,
 * at half the width because it carries half the current, so diode and tails see the same drop.
-xinvn range_n RANGE VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1
-xinvp range_n RANGE VDD VDD sg13_lv_pmos w=0.6u l=0.5u ng=1
+xinvn range_n RANGE VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 $ minimum inverter for the range select
+xinvp range_n RANGE VDD VDD sg13_lv_pmos w=0.6u l=0.5u ng=1 $ twice the NMOS width for a centred threshold
 
-xswa tail_a range_n VSS VSS sg13_lv_nmos w=2u l=0.5u ng=2
-xupa tail_a range_n VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1
-xmsa1 cut_a RANGE VDD VDD sg13_lv_pmos w=2u l=0.5u ng=2
-xmsa2 mirror_a RANGE cut_a VDD sg13_lv_pmos w=2u l=0.5u ng=2
-xdna cut_a RANGE VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1
+xswa tail_a range_n VSS VSS sg13_lv_nmos w=2u l=0.5u ng=2 $ drop under 1 mV at the range-A tail currents
+xupa tail_a range_n VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 $ only has to beat leakage
+xmsa1 cut_a RANGE VDD VDD sg13_lv_pmos w=2u l=0.5u ng=2 $ drop under 1 mV at the range-A mirror currents
+xmsa2 mirror_a RANGE cut_a VDD sg13_lv_pmos w=2u l=0.5u ng=2 $ matches xmsa1
+xdna cut_a RANGE VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 $ holds the T-switch middle node, only leakage
 
-xswb tail_b RANGE VSS VSS sg13_lv_nmos w=8u l=0.5u ng=8
-xupb tail_b RANGE VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1
-xmsb1 cut_b range_n VDD VDD sg13_lv_pmos w=8u l=0.5u ng=8
-xmsb2 mirror_b range_n cut_b VDD sg13_lv_pmos w=8u l=0.5u ng=8
-xdnb cut_b range_n VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1
+xswb tail_b RANGE VSS VSS sg13_lv_nmos w=8u l=0.5u ng=8 $ drop under 1 mV at 1 uA of range-B tails
+xupb tail_b RANGE VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 $ only has to beat leakage
+xmsb1 cut_b range_n VDD VDD sg13_lv_pmos w=8u l=0.5u ng=8 $ drop under 1 mV at the range-B mirror currents
+xmsb2 mirror_b range_n cut_b VDD sg13_lv_pmos w=8u l=0.5u ng=8 $ matches xmsb1
+xdnb cut_b range_n VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 $ holds the T-switch middle node, only leakage
 
-xsda diode_a VDD VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1
-xsdb diode_b VDD VSS VSS sg13_lv_nmos w=4u l=0.5u ng=4
+xsda diode_a VDD VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1 $ half of xswa, half the current
+xsdb diode_b VDD VSS VSS sg13_lv_nmos w=4u l=0.5u ng=4 $ half of xswb, half the current
 
 * Q OTA, drives x = v - gm3 R1 bp
 xqota VREF BP X IQ VSS VDD VDD VSS moivo_ota
@@ -58,21 +58,21 @@ xtx ntail_x IQ VSS VSS moivo_tail_x
 
 * bias diodes
 * Each matches its tails 1:1, so the DAC's smallest code still lands a few nA here.
-xda IINTA IINTA diode_a VSS sg13_lv_nmos w=0.3u l=40u ng=2
-xdb IINTB IINTB diode_b VSS sg13_lv_nmos w=1u l=20u ng=4
-xdq IQ IQ VSS VSS sg13_lv_nmos w=1u l=20u ng=4
+xda IINTA IINTA diode_a VSS sg13_lv_nmos w=0.3u l=40u ng=2 $ same fingers as the range-A tails, 1:1
+xdb IINTB IINTB diode_b VSS sg13_lv_nmos w=1u l=20u ng=4 $ same fingers as the range-B tails, 1:1
+xdq IQ IQ VSS VSS sg13_lv_nmos w=1u l=20u ng=4 $ same fingers as the Q OTA tail, 1:1
 
 * integrating capacitors, bottom plate on VSS
-xc1 BP VSS cap_cmim w=81.6u l=81.6u
-xc2 LP VSS cap_cmim w=81.6u l=81.6u
+xc1 BP VSS cap_cmim w=81.6u l=81.6u $ 10 pF, with the 2 pF pin load and gates about 12.3 pF
+xc2 LP VSS cap_cmim w=81.6u l=81.6u $ 10 pF, as C1
 
 * R1 and R2, 250 kOhm units
 * R2 is four units in series so that Q rests on the ratio of matched units.
-xr1 VIN X VSS rhigh w=1.5u l=261u b=0
-xr2a R2A r2n1 VSS rhigh w=1.5u l=261u b=0
-xr2b r2n1 r2n2 VSS rhigh w=1.5u l=261u b=0
-xr2c r2n2 r2n3 VSS rhigh w=1.5u l=261u b=0
-xr2d r2n3 R2B VSS rhigh w=1.5u l=261u b=0
+xr1 VIN X VSS rhigh w=1.5u l=261u b=0 $ 250 kOhm, 184 squares
+xr2a R2A r2n1 VSS rhigh w=1.5u l=261u b=0 $ R2 unit, equal to R1
+xr2b r2n1 r2n2 VSS rhigh w=1.5u l=261u b=0 $ R2 unit
+xr2c r2n2 r2n3 VSS rhigh w=1.5u l=261u b=0 $ R2 unit
+xr2d r2n3 R2B VSS rhigh w=1.5u l=261u b=0 $ R2 unit
 
 * wire loads
 xwx X VSS cparasitic c=30f

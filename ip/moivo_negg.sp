@@ -9,7 +9,7 @@ xm1 mirror OUT TAIL VSS sg13_lv_nmos w=0.15u l={pair_l} ng=1
 xm2 OUT VREF TAIL VSS sg13_lv_nmos w=0.15u l={pair_l} ng=1
 
 * mirror
-xm3 mirror mirror MS VDD sg13_lv_pmos w=1u l=4u ng=1
-xm4 OUT mirror MS VDD sg13_lv_pmos w=1u l=4u ng=1
+xm3 mirror mirror MS VDD sg13_lv_pmos w=1u l=4u ng=1 $ small, its current is a few nA
+xm4 OUT mirror MS VDD sg13_lv_pmos w=1u l=4u ng=1 $ matches xm3
 
 .ends moivo_negg

@@ -9,10 +9,10 @@ xm1 mirror INP tail VSS sg13_lv_nmos w=8u l=8u ng=16
 xm2 OUT INN tail VSS sg13_lv_nmos w=8u l=8u ng=16
 
 * mirror
-xm3 mirror mirror MS VDD sg13_lv_pmos w=4u l=4u ng=2
-xm4 OUT mirror MS VDD sg13_lv_pmos w=4u l=4u ng=2
+xm3 mirror mirror MS VDD sg13_lv_pmos w=4u l=4u ng=2 $ weak inversion up to the top Q code
+xm4 OUT mirror MS VDD sg13_lv_pmos w=4u l=4u ng=2 $ matches xm3
 
 * tail
-xm5 tail NB TS VSS sg13_lv_nmos w=1u l=20u ng=4
+xm5 tail NB TS VSS sg13_lv_nmos w=1u l=20u ng=4 $ same fingers as the Q diode, 1:1
 
 .ends moivo_ota

@@ -9,11 +9,10 @@ xm1 mirror INP tail VSS sg13_lv_nmos w=0.8u l=8u ng=2
 xm2 OUT INN tail VSS sg13_lv_nmos w=0.8u l=8u ng=2
 
 * mirror
-* long L for matching, W/L small enough that the mirror pole sits in weak inversion at every code
-xm3 mirror mirror MS VDD sg13_lv_pmos w=2u l=8u ng=1
-xm4 OUT mirror MS VDD sg13_lv_pmos w=2u l=8u ng=1
+xm3 mirror mirror MS VDD sg13_lv_pmos w=2u l=8u ng=1 $ long L for matching
+xm4 OUT mirror MS VDD sg13_lv_pmos w=2u l=8u ng=1 $ matches xm3
 
 * tail, 1:1 with the diode in the core
-xm5 tail NB TS VSS sg13_lv_nmos w=0.3u l=40u ng=2
+xm5 tail NB TS VSS sg13_lv_nmos w=0.3u l=40u ng=2 $ narrow long fingers copy within 3 % despite the Vds difference
 
 .ends moivo_ota_a
