@@ -19,13 +19,14 @@ open are also in ``signoff/pending``.
      - Pool pole at 8 f0 costs HP, BS and AP about 1 dB at 4 f0 at the top code.
      - high
      - Pool pole at 13 f0 or more at the top of range B, one bias for both ranges, BS buffered by
-       one OTA.
-     - rows function and function_all_codes, pool_bandwidth (bench pool_block), pool_stability
+       one OTA, output conductance cancelled.
+     - rows function and function_all_codes, pool_bandwidth and pool_gain (bench pool_block),
+       pool_stability
    * - R2
      - Tails sized from the short-channel slope give gm 15 to 20 % high.
      - high
      - DAC units set from simulated f0 at the middle codes (wint_a, wint_b).
-     - rows f0_mid_a, f0_mid_b; a gm/Id block bench is not built (pending)
+     - rows f0_mid_a, f0_mid_b; rows integrator_gm_id_a and integrator_gm_id_b (bench gm_id)
    * - R3
      - Gate-switched DAC legs leak enough at fast_hot to pull span_a under 7.
      - high
@@ -36,14 +37,14 @@ open are also in ``signoff/pending``.
      - high
      - PMOS constant-gm cell with the K device in its own well on its source. The Q unit is
        trimmed by one width (wq).
-     - rows q_nom_a, q_nom_b and their mismatch rows; a gm3 R1 block bench is not built (pending)
+     - rows q_nom_a, q_nom_b and their mismatch rows; row q_loop_gain (bench gm3r1)
    * - R5
      - Finite integrator gain puts loss into the poles that the allpass zeros do not see.
      - high
      - A gain of 300 is out of reach on this kit (NMOS gm/gds of 30 to 55, see the design notes).
        The gain is about 40 and its loss is cancelled by a negative-conductance OTA on each
        integrator node, biased at a fixed fraction of the integrator tail.
-     - rows function, function_all_codes; an integrator phase block bench is not built (pending)
+     - rows function, function_all_codes; row integrator_phase (bench integ), open at 0.63 deg
    * - R6
      - A notch sampled 0.3 % from f0 reads 8 to 14 dB off, so pass or fail rests on the grid.
      - high
