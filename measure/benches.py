@@ -28,13 +28,15 @@ def measure_ac(directory):
     }
 
 
-def code_figures(name, f0_by_f, f0_by_q, q_by_q):
-    """Span, monotonicity, step, f0 shift and Q ratio of range `name`."""
+def code_figures(name, f0_by_f, q_by_f, f0_by_q, q_by_q):
+    """Span, monotonicity, step, Q over F, f0 shift and Q ratio of range `name`."""
     steps = [f0_by_f[code + 1] / f0_by_f[code] - 1 for code in CODES[:-1]]
     return {
         f"span_{name}": f0_by_f[7] / f0_by_f[0],
         f"monotonic_{name}": 1 if all(step > 0 for step in steps) else 0,
         f"step_min_{name}_pct": 100 * min(steps),
+        f"q_min_{name}": min(q_by_f),
+        f"q_max_{name}": max(q_by_f),
         f"f0_shift_{name}_pct": 100 * max(abs(f0 / f0_by_q[Q_CODE_NOMINAL] - 1)
                                           for f0 in f0_by_q),
         f"q_ratio_{name}": q_by_q[0] / q_by_q[7],
@@ -49,6 +51,7 @@ def measure_codes(directory):
         by_f = [measure_sweep(directory / f"codes_{name}_f{code}.dat") for code in CODES]
         by_q = [measure_sweep(directory / f"codes_{name}_q{code}.dat") for code in CODES]
         by_range[name] = code_figures(name, [result.f0 for result in by_f],
+                                      [result.q for result in by_f],
                                       [result.f0 for result in by_q],
                                       [result.q for result in by_q])
         shapes += [result.shape_db for result in by_f + by_q]
@@ -58,5 +61,7 @@ def measure_codes(directory):
     for a_key, b_key in zip(by_range["a"], by_range["b"]):
         figures[a_key] = by_range["a"][a_key]
         figures[b_key] = by_range["b"][b_key]
+    figures["q_every_code_min"] = min(figures["q_min_a"], figures["q_min_b"])
+    figures["q_every_code_max"] = max(figures["q_max_a"], figures["q_max_b"])
     figures["shape_worst_db"] = max(shapes)
     return figures

@@ -19,6 +19,10 @@ FLOOR_DB = -20.0
 # ngspice prints nine significant digits, so a grid end can miss the sweep end by that much
 RANGE_TOLERANCE = 1e-7
 
+# Every bench sweeps "ac dec N", a log grid of equal steps. A step that differs from the
+# median by more than this share means rows are missing or were added.
+STEP_TOLERANCE = 0.01
+
 REFINEMENTS = 5
 BISECTIONS = 40
 
@@ -35,8 +39,23 @@ def read_sweep(path):
     frequency = data["frequency"]
     if frequency[0] <= 0:
         raise MeasureError(path, f"frequency {frequency[0]:g} is not positive")
+    check_grid(path, frequency)
     outputs = {output: data[f"{output}_re"] + 1j * data[f"{output}_im"] for output in OUTPUTS}
     return Sweep(Path(path), frequency, outputs)
+
+
+def check_grid(path, frequency):
+    """Raise MeasureError unless the frequencies form a log grid of equal steps."""
+    if len(frequency) < 3:
+        raise MeasureError(path, f"{len(frequency)} frequencies, at least 3 needed")
+    steps = np.diff(np.log10(frequency))
+    typical = np.median(steps)
+    off = np.nonzero(np.abs(steps / typical - 1) > STEP_TOLERANCE)[0]
+    if off.size:
+        index = int(off[0])
+        raise MeasureError(path, f"frequency grid breaks between {frequency[index]:g} and "
+                                 f"{frequency[index + 1]:g} Hz ({steps[index] / typical:.3g} steps "
+                                 f"of {1 / typical:.4g} a decade), rows missing or added")
 
 
 def denominator(frequency, f0, q):

@@ -15,15 +15,17 @@ NOMINAL_Q = [4 / (code + 1) for code in range(8)]
 GRID = make_cases.log_grid(10.0, 1e6, 200)
 
 
-def write_codes(folder, f_codes=None, f0_at_q=None, lp_gain=None):
+def write_codes(folder, f_codes=None, f0_at_q=None, lp_gain=None, q_at_f=None):
     """Write all 32 files. f_codes and f0_at_q hold f0 in units of 1 kHz (a) or 10 kHz (b)."""
     f_codes = f_codes or {}
+    q_at_f = q_at_f or {}
     f0_at_q = f0_at_q or {}
     lp_gain = lp_gain or {}
     for name, unit in UNIT.items():
         for code in range(8):
             cases = {
-                f"codes_{name}_f{code}": (f_codes.get(name, NOMINAL_F)[code], 2.0),
+                f"codes_{name}_f{code}": (f_codes.get(name, NOMINAL_F)[code],
+                                           q_at_f.get(name, [2.0] * 8)[code]),
                 f"codes_{name}_q{code}": (f0_at_q.get(name, [5.0] * 8)[code], NOMINAL_Q[code]),
             }
             for stem, (f0, q) in cases.items():
@@ -37,7 +39,8 @@ def test_nominal_codes(tmp_path):
     figures = measure_codes(tmp_path)
     assert list(figures) == [
         "span_a", "span_b", "monotonic_a", "monotonic_b", "step_min_a_pct", "step_min_b_pct",
-        "f0_shift_a_pct", "f0_shift_b_pct", "q_ratio_a", "q_ratio_b", "shape_worst_db",
+        "q_min_a", "q_min_b", "q_max_a", "q_max_b", "f0_shift_a_pct", "f0_shift_b_pct",
+        "q_ratio_a", "q_ratio_b", "q_every_code_min", "q_every_code_max", "shape_worst_db",
     ]
     for name in UNIT:
         assert figures[f"span_{name}"] == pytest.approx(8.0, rel=1e-4)
@@ -45,6 +48,8 @@ def test_nominal_codes(tmp_path):
         assert figures[f"step_min_{name}_pct"] == pytest.approx(100 / 7, abs=0.01)
         assert figures[f"f0_shift_{name}_pct"] < 0.01
         assert figures[f"q_ratio_{name}"] == pytest.approx(8.0, rel=2e-3)
+        assert figures[f"q_min_{name}"] == pytest.approx(2.0, rel=1e-3)
+        assert figures[f"q_max_{name}"] == pytest.approx(2.0, rel=1e-3)
     assert figures["shape_worst_db"] < 0.05
 
 
@@ -88,3 +93,16 @@ def test_f0_shift_is_taken_from_q_code_1(tmp_path):
 def test_shape_worst_over_all_files_either_way(tmp_path, worse, better):
     write_codes(tmp_path, lp_gain={worse: 10 ** (3 / 20), better: 10 ** (2 / 20)})
     assert measure_codes(tmp_path)["shape_worst_db"] == pytest.approx(3.0, abs=0.01)
+
+
+@pytest.mark.parametrize("q_a, q_b", [
+    ([2.0, 1.4, 2.0, 2.0, 2.0, 2.0, 2.0, 2.0], [2.0, 2.0, 2.0, 2.0, 2.0, 2.0, 2.9, 2.0]),
+    ([2.0, 2.0, 2.0, 2.0, 2.0, 2.0, 2.9, 2.0], [2.0, 1.4, 2.0, 2.0, 2.0, 2.0, 2.0, 2.0]),
+])
+def test_q_over_f_codes_picks_the_extremes_in_either_range(tmp_path, q_a, q_b):
+    write_codes(tmp_path, q_at_f={"a": q_a, "b": q_b})
+    figures = measure_codes(tmp_path)
+    assert figures["q_min_a"] == pytest.approx(min(q_a), rel=2e-3)
+    assert figures["q_max_b"] == pytest.approx(max(q_b), rel=2e-3)
+    assert figures["q_every_code_min"] == pytest.approx(1.4, rel=2e-3)
+    assert figures["q_every_code_max"] == pytest.approx(2.9, rel=2e-3)

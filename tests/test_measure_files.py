@@ -80,6 +80,27 @@ def repeated_frequency(path):
     path.write_text("\n".join(lines) + "\n")
 
 
+def rows_deleted(path):
+    lines = lines_of(path)
+    del lines[50:151]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def row_added(path):
+    lines = lines_of(path)
+    low, high = (float(lines[k].split()[0]) for k in (120, 121))
+    fields = lines[120].split()
+    fields[0] = f"{(low * high) ** 0.5 * 1.01:.9e}"
+    lines.insert(121, " ".join(fields))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def last_row_deleted_after_gap(path):
+    lines = lines_of(path)
+    del lines[-3]
+    path.write_text("\n".join(lines) + "\n")
+
+
 def no_f0(path):
     frequency = make_cases.log_grid(10.0, 3e3, 100)
     make_cases.write_sweep(path, frequency, make_cases.biquad(frequency, 5e3, 2.0))
@@ -95,6 +116,9 @@ FAULTS = {
     wrong_columns: "columns are",
     no_header: "no column names",
     repeated_frequency: "repeats",
+    rows_deleted: "frequency grid breaks",
+    row_added: "frequency grid breaks",
+    last_row_deleted_after_gap: "frequency grid breaks",
     no_f0: "f0 not found",
 }
 
