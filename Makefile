@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac codes noise thd_a thd_b supply startup stability
 
-.PHONY: all benches test pytest signoff clean
+.PHONY: all benches test pytest signoff crossings mismatch clean
 
 all: benches
 
@@ -29,6 +29,27 @@ signoff:
 		signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
 		tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -q "^SIGNOFF \(PASS\|OPEN\)" || status=1; \
 	done; exit $$status
+
+# records too long for CI; a missed row still prints every table, then fails the target
+
+CROSSINGS := slow_cold_high,fast_hot_low,slow_hot_low,fast_cold_high,slow_passives_low,fast_passives_high
+CROSSING_BENCHES := gm_id integ gm3r1 pool_block dac_leak stability startup ac codes
+
+crossings:
+	@status=0; \
+	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
+		--out build/crossings || status=$$?; \
+	cat build/crossings/spec/table.md; \
+	$(PYTHON) -m measure corners build/crossings/spec/ac f0_a_hz f0_b_hz q_a q_b shape_db || status=1; \
+	$(PYTHON) -m measure corners build/crossings/spec/codes span_a span_b q_every_code_min \
+		q_every_code_max shape_worst_db || status=1; \
+	exit $$status
+
+mismatch:
+	@status=0; \
+	signoff sim signoff/moivo.toml ac --corner tt --samples 100 --out build/mismatch || status=$$?; \
+	$(PYTHON) -m measure samples build/mismatch/spec/ac f0_a_hz f0_b_hz q_a q_b shape_db || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-"""Command line: python3 -m measure {ac,codes,thd} [--dir DIR]."""
+"""Command line: python3 -m measure {ac,codes,thd,corners,samples} ..."""
 
 import argparse
 import math
@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 from .benches import measure_ac, measure_codes
+from .records import gather, statistics
 from .thd import measure_thd
 from .wrdata import MeasureError
 
@@ -37,7 +38,26 @@ def parse(argv):
     thd.add_argument("--name", default="lp_thd_dbc", help="name of the THD figure")
     thd.add_argument("--fund-name", default="lp_fund_mv",
                      help="name of the fundamental figure")
+
+    for name, about in (("corners", "one figure per corner run of a bench"),
+                        ("samples", "mean, sigma and extremes over the mismatch samples")):
+        record = commands.add_parser(name, help=about)
+        record.add_argument("bench_folder", type=Path,
+                            help="a bench's folder of a signoff sim, e.g. build/x/spec/ac")
+        record.add_argument("figures", nargs="+", help="figure names")
     return parser.parse_args(argv)
+
+
+def print_records(args):
+    table = gather(args.bench_folder, args.figures, samples=args.command == "samples")
+    if args.command == "corners":
+        print(" ".join(["run"] + args.figures))
+        for run, row in table.items():
+            print(" ".join([run] + [f"{row[name]:.5g}" for name in args.figures]))
+        return
+    print("figure count mean sigma least greatest")
+    for name, values in statistics(table, args.figures).items():
+        print(" ".join([name, str(values[0])] + [f"{value:.5g}" for value in values[1:]]))
 
 
 def run_folder(args):
@@ -60,6 +80,14 @@ def measure(args):
 
 def main(argv=None):
     args = parse(argv)
+
+    if args.command in ("corners", "samples"):
+        try:
+            print_records(args)
+        except MeasureError as error:
+            print(f"measure {args.command}: {error}", file=sys.stderr)
+            return EXIT_BAD_DATA
+        return 0
 
     # Every figure is computed before any is printed, so failed data prints none.
     try:
