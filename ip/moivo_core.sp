@@ -62,17 +62,12 @@ xda IINTA IINTA diode_a VSS sg13_lv_nmos w=0.3u l=40u ng=2 $ same fingers as the
 xdb IINTB IINTB diode_b VSS sg13_lv_nmos w=1u l=20u ng=4 $ same fingers as the range-B tails, 1:1
 xdq IQ IQ VSS VSS sg13_lv_nmos w=1u l=20u ng=4 $ same fingers as the Q OTA tail, 1:1
 
-* integrating capacitors, bottom plate on VSS
-xc1 BP VSS cap_cmim w=81.6u l=81.6u $ 10 pF, with the 2 pF pin load and gates about 12.3 pF
-xc2 LP VSS cap_cmim w=81.6u l=81.6u $ 10 pF, as C1
+* integrating capacitors C1 (BP) and C2 (LP), 10 pF each, bottom plate on VSS
+* With the 2 pF pin load and the gates, each integrator node carries about 12.3 pF.
+xcap BP LP VSS moivo_cap
 
-* R1 and R2, 250 kOhm units
-* R2 is four units in series so that Q rests on the ratio of matched units.
-xr1 VIN X VSS rhigh w=1.5u l=261u b=0 $ 250 kOhm, 184 squares
-xr2a R2A r2n1 VSS rhigh w=1.5u l=261u b=0 $ R2 unit, equal to R1
-xr2b r2n1 r2n2 VSS rhigh w=1.5u l=261u b=0 $ R2 unit
-xr2c r2n2 r2n3 VSS rhigh w=1.5u l=261u b=0 $ R2 unit
-xr2d r2n3 R2B VSS rhigh w=1.5u l=261u b=0 $ R2 unit
+* R1 (VIN to X) and R2 (R2A to R2B), one array of 250 kOhm units
+xres VIN X R2A R2B VSS moivo_res
 
 * wire loads
 xwx X VSS cparasitic c=30f
