@@ -1,10 +1,13 @@
-# Moivo: benches at the typical corner, the tests, and sign-off.
+# Moivo: benches at the typical corner, the layout, the tests, and sign-off.
 
 PYTHON ?= python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_CELLS := moivo_cap moivo_res
+LAYOUTS := $(LAYOUT_CELLS:%=build/layout/%.gds)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac codes noise thd_a thd_b supply startup stability
 
-.PHONY: all benches test pytest signoff clean
+.PHONY: all benches layout rules picture test pytest signoff clean
 
 all: benches
 
@@ -15,14 +18,32 @@ benches:
 		cat build/signoff/moivo.sim.$$bench/spec/table.md; \
 	done
 
-test: pytest signoff
+# Magic draws every cell, then the implant layers that its GDS lacks on rhigh are added
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/*.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/moivo_core.tcl < /dev/null > build/layout/magic.log 2>&1 \
+		|| { tail -n 20 build/layout/magic.log; exit 1; }
+	@for gds in $(LAYOUTS); do \
+		[ -s $$gds ] || { echo "magic wrote no $$gds (build/layout/magic.log)"; exit 1; }; \
+	done
+	$(PYTHON) layout/add_rhigh_layers.py $(LAYOUTS)
+
+# LU.b and the wide-metal spaces, measured on our own
+rules: layout
+	$(PYTHON) scripts/kit_rules.py $(LAYOUTS)
+
+picture: layout
+	$(PYTHON) doc/layout_png.py $(LAYOUTS) --out doc/moivo_passives.png
+
+test: pytest rules signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
 pytest:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff:
+signoff: layout
 	@mkdir -p build
 	@status=0; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \

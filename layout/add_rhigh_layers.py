@@ -1,0 +1,42 @@
+#!/usr/bin/env python3
+"""Add the implant layers that Magic leaves out of IHP poly resistors in its GDS."""
+
+import sys
+
+import klayout.db as db
+
+PSD = (14, 0)
+NSD = (7, 0)
+EXTBLOCK = (111, 0)
+
+# Magic names each generated resistor cell after its device. rhigh needs nSD and EXTBlock over its
+# pSD, rppd needs EXTBlock alone.
+MISSING = {"rhigh": [NSD, EXTBLOCK], "rppd": [EXTBLOCK]}
+
+
+def add_layers(path):
+    layout = db.Layout()
+    layout.read(path)
+    psd = layout.layer(*PSD)
+    added = 0
+    for cell in layout.each_cell():
+        device = cell.name.split("_")[0]
+        if device not in MISSING:
+            continue
+        implant = db.Region(cell.shapes(psd)).merged()
+        if implant.is_empty():
+            sys.exit(f"{path}: {cell.name} has no pSD to copy")
+        for layer in MISSING[device]:
+            target = layout.layer(*layer)
+            cell.shapes(target).clear()
+            cell.shapes(target).insert(implant)
+        added += 1
+    layout.write(path)
+    print(f"{path}: implant layers added to {added} resistor cells")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) < 2:
+        sys.exit("usage: add_rhigh_layers.py GDS...")
+    for path in sys.argv[1:]:
+        add_layers(path)
