@@ -45,57 +45,70 @@ proc write_cell {cell} {
 }
 
 # moivo_cap
-# Sixteen 28.82 um MIM units on a 31 um pitch, columns C1 C2 C2 C1, so both capacitors share one
-# centroid. Top plates are joined per column on TopMetal1, C1 to a bar above the array and C2 to a
-# bar below it, so the two nets never cross. Bottom plates are joined by Metal5 bridges to VSS.
+# Sixteen 28.82 um MIM units in columns C1 C2 C2 C1, so both capacitors share one centroid. Top
+# plates are joined per column on TopMetal1, C1 to a bar above the array and C2 to a bar below it,
+# so the two nets never cross. Bottom plates are joined by Metal5 bridges to VSS.
+# A grounded TopMetal1 shield runs between each C1 and C2 column, because bare plates 2.6 um apart
+# coupled 16 fF from LP to BP, which acts as a phase lead on the first integrator.
 proc moivo_cap {} {
     load moivo_cap -force
-    set pitch 31.0
-    set unit 28.82
     set plate 30.02
+    set row_pitch 31.0
     set columns {BP LP LP BP}
+    set column_x {0 33.52 64.52 98.04}
     set index [dict create BP 0 LP 0]
 
     # units
-    for {set column 0} {$column < 4} {incr column} {
-        set net [lindex $columns $column]
+    foreach net $columns x $column_x {
         for {set row 0} {$row < 4} {incr row} {
             set letter [string index "abcdefgh" [dict get $index $net]]
             dict incr index $net
             set name [expr {$net eq "BP" ? "xc1$letter" : "xc2$letter"}]
-            device cap_cmim $name [expr {$column * $pitch}] [expr {$row * $pitch}] w $unit l $unit
+            device cap_cmim $name $x [expr {$row * $row_pitch}] w 28.82 l 28.82
         }
     }
 
     # top plates, one strap per column
-    set top [expr {3 * $pitch + $plate - 0.8}]
-    for {set column 0} {$column < 4} {incr column} {
-        set middle [expr {$column * $pitch + $plate / 2.0}]
-        if {[lindex $columns $column] eq "BP"} {
-            rect m6 [expr {$middle - 5}] 0.8 [expr {$middle + 5}] 133
+    set top [expr {3 * $row_pitch + $plate - 0.8}]
+    foreach net $columns x $column_x {
+        set middle [expr {$x + $plate / 2.0}]
+        if {$net eq "BP"} {
+            rect m6 [expr {$middle - 5}] 0.8 [expr {$middle + 5}] 136
         } else {
-            rect m6 [expr {$middle - 5}] -8 [expr {$middle + 5}] $top
+            rect m6 [expr {$middle - 5}] -11 [expr {$middle + 5}] $top
         }
     }
-    set left [expr {$plate / 2.0 - 5}]
-    set right [expr {3 * $pitch + $plate / 2.0 + 5}]
-    pin BP m6 $left 127 $right 133
-    pin LP m6 $left -8 $right -2
+    set left [expr {[lindex $column_x 0] + $plate / 2.0 - 5}]
+    set right [expr {[lindex $column_x 3] + $plate / 2.0 + 5}]
+    pin BP m6 $left 130 $right 136
+    pin LP m6 $left -11 $right -5
 
-    # bottom plates, Metal5 bridges
+    # bottom plates, Metal5 bridges between neighbours
     for {set column 0} {$column < 4} {incr column} {
+        set x [lindex $column_x $column]
         for {set row 0} {$row < 4} {incr row} {
-            set x [expr {$column * $pitch}]
-            set y [expr {$row * $pitch}]
+            set y [expr {$row * $row_pitch}]
             if {$column < 3} {
-                rect m5 [expr {$x + $plate - 0.5}] [expr {$y + 13}] [expr {$x + $pitch + 0.5}] [expr {$y + 17}]
+                set next [lindex $column_x [expr {$column + 1}]]
+                rect m5 [expr {$x + $plate - 0.5}] [expr {$y + 13}] [expr {$next + 0.5}] [expr {$y + 17}]
             }
             if {$row < 3} {
-                rect m5 [expr {$x + 13}] [expr {$y + $plate - 0.5}] [expr {$x + 17}] [expr {$y + $pitch + 0.5}]
+                rect m5 [expr {$x + 13}] [expr {$y + $plate - 0.5}] [expr {$x + 17}] [expr {$y + $row_pitch + 0.5}]
             }
         }
     }
     pin VSS m5 -6 13 0.5 17
+
+    # shields, 1.7 um of TopMetal1 held 1.7 um from the plates, down to each bridge
+    # The vias sit 0.35 um inside the shield for the 0.42 um TopMetal1 enclosure (TV1.d).
+    foreach column {0 2} {
+        set x [expr {[lindex $column_x $column] + $plate + 0.9}]
+        rect m6 $x 0.8 [expr {$x + 1.7}] $top
+        for {set row 0} {$row < 4} {incr row} {
+            set y [expr {$row * $row_pitch}]
+            rect via5 [expr {$x + 0.35}] [expr {$y + 13.5}] [expr {$x + 1.35}] [expr {$y + 16.5}]
+        }
+    }
 
     write_cell moivo_cap
 }
