@@ -140,10 +140,15 @@ def least_wide_space(layout, top, layers, layer, width, run, value):
     wide = metal.sized(-half).sized(half)
     if wide.is_empty():
         return math.inf
+    wide_edges = wide.edges()
+
+    # The kit's deck separates the metal from its wide part, which misses a notch in one polygon,
+    # so every space and notch is taken here and kept where one side is a wide edge.
     search = round(10 * value / layout.dbu)
     projection = round((run + 0.001) / layout.dbu)
-    pairs = metal.separation_check(wide, search, False, db.Region.Euclidian, None, projection, None)
-    distances = [pair.distance() for pair in pairs.each() if pair.distance() > 0]
+    pairs = metal.space_check(search, False, db.Region.Euclidian, None, projection, None)
+    distances = [pair.distance() for pair in pairs.each()
+                 if not (db.Edges([pair.first, pair.second]) & wide_edges).is_empty()]
     return min(distances) * layout.dbu if distances else math.inf
 
 

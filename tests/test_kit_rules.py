@@ -101,6 +101,12 @@ def test_least_space_in_both_orders(cases, name):
     assert figures["TOP.M2.e_space_um"] == pytest.approx(0.25, abs=0.001)
 
 
+def test_notch_in_one_polygon(cases):
+    result, figures = run(cases["m2_notch"])
+    assert result.returncode == 1, result.stdout
+    assert figures["TOP.M2.e_space_um"] == pytest.approx(0.22, abs=0.001)
+
+
 def test_worst_file_fails_the_run(cases):
     result, _ = run(cases["clean"], cases["lu_outside"])
     assert result.returncode == 1

@@ -112,6 +112,13 @@ def write_cases(folder):
         case.box(METAL["Metal2"], 10.5 + spaces[1], 0, 10.5 + spaces[1] + 0.2, 3)
         keep(name, case)
 
+    # a notch of 0.22 um in one Metal2 polygon, beside its 0.5 um arm
+    notch = Case()
+    notch.box(METAL["Metal2"], 0, 0, 0.5, 3)
+    notch.box(METAL["Metal2"], 0.72, 0, 0.92, 3)
+    notch.box(METAL["Metal2"], 0, 3, 0.92, 3.5)
+    keep("m2_notch", notch)
+
     garbled = folder / "garbled.gds"
     garbled.write_bytes(b"\x00\x06\x00\x02\x00\x03not a stream file\n" * 4)
     cases["garbled"] = garbled
