@@ -37,7 +37,9 @@ fixed fraction of the current it trims (see `doc/design_notes.rst`).
 | `ip/moivo_ota.sp` | Q OTA |
 | `ip/moivo_negg.sp` | negative-conductance canceller |
 | `ip/moivo_tails.sp` | stacked canceller tails, typed out by `ip/moivo_tails.py` |
-| `ip/moivo_core.sp` | integrators, Q OTA, cancellers, C1, C2, R1, R2, bias diodes, range switches |
+| `ip/moivo_core.sp` | integrators, Q OTA, cancellers, bias diodes, range switches, and the two passive arrays |
+| `ip/moivo_cap.sp` | C1 and C2, eight 1.25 pF MIM units each |
+| `ip/moivo_res.sp` | R1 and the four units of R2, equal rhigh stripes |
 | `ip/moivo_pool_ota.sp`, `ip/moivo_pool.sp`, `ip/moivo_follower.sp` | pool adders and BS buffer |
 | `ip/moivo_cgm.sp` | constant-gm cell with start-up and power-down |
 | `ip/moivo_dac.sp` | bias DAC, code inverters, PD gating |
@@ -79,6 +81,32 @@ seeds. Nothing here is from an extracted layout yet, because the core is not dra
 | stretch: THD at most -40 dBc | | -36.2 dBc (fast_hot) | missed |
 | stretch: range A current at most 2 uA | | 7.11 uA (the pools keep the range-B bias) | missed |
 
+## Layout
+
+The core is drawn in Magic by `layout/moivo_core.tcl`, which places the kit's own device
+generators and draws every wire, tie and label at explicit coordinates. So far it draws the two
+passive arrays as cells of their own. The OTAs follow once their sizes are settled.
+
+![moivo_cap (left) and moivo_res (right)](doc/moivo_passives.png)
+
+moivo_cap holds sixteen 28.82 um MIM units in four columns (C1, C2, C2, C1), so C1 and C2 share one
+centroid. The top plates are joined per column on TopMetal1, C1 to a bar above the array and C2 to
+a bar below it, and a grounded TopMetal1 shield runs between each C1 and C2 column. moivo_res is
+one row of seven rhigh stripes (w = 1.5 um, l = 261 um): a dummy, R2a, R2b, R1, R2c, R2d and a
+dummy, inside a substrate tie ring that also holds the dummies.
+
+These figures come from `signoff run signoff/moivo_core.toml` on the extracted cells.
+
+| cell | DRC | LVS | area | row | figure at tt, slow_cold, fast_hot | limit |
+|---|---|---|---|---|---|---|
+| moivo_cap | no violation | 16 devices, 3 ports match | 19707 um^2 | C1/C2 | 1.00071, 1.00065, 1.00079 | 0.98 to 1.02 |
+| moivo_res | no violation | 5 devices, 5 ports match | 7690 um^2 | R2/R1 | 4.000 at every corner | 3.92 to 4.08 |
+
+Over 20 mismatch samples at tt, R2/R1 lies between 3.987 and 4.025 and C1/C2 between 1.0005 and
+1.0010. LVS does not compare resistor bodies, so the R2/R1 row is what holds the lengths of the
+stripes. `make rules` measures LU.b and the wide-metal spaces on the GDS with
+`scripts/kit_rules.py`, and exits non-zero on a violation.
+
 The open rows and the parts not built yet, with their causes, are listed in `signoff/pending`.
 A whole CI run took 800 s on 8 cores.
 
@@ -98,13 +126,16 @@ A whole CI run took 800 s on 8 cores.
 
 ## Use
 
-Tools needed: ngspice 45 with the IHP SG13G2 PDK in `$PDK_ROOT`, Python 3 with numpy and pytest,
-and `signoff`, the sign-off command installed on the machine. Only a run whose last line is
+Tools needed: ngspice 45 and Magic 8.3 with the IHP SG13G2 PDK in `$PDK_ROOT`, Python 3 with
+numpy, pytest and the klayout module, and `signoff`, the sign-off command installed on the machine. Only a run whose last line is
 SIGNOFF PASS is signed off.
 
 ```
 make          # the main benches at tt, one table per bench
-make test     # measurement tests, then signoff run on every configuration, then signoff/pending
+make layout   # build/layout/*.gds from layout/moivo_core.tcl
+make rules    # LU.b and the wide-metal spaces on build/layout/*.gds
+make picture  # doc/moivo_passives.png from the GDS
+make test     # tests, kit rules, then signoff run on every configuration, then signoff/pending
 ```
 
 `.ci/run` installs what it needs and runs `make test`.
