@@ -59,6 +59,12 @@ def test_tie_distance(cases, name, distance, code):
     assert figures["TOP.LU.b_distance_um"] == pytest.approx(distance, abs=0.03)
 
 
+def test_far_end_of_long_nplus(cases):
+    result, figures = run(cases["lu_long_strip"])
+    assert result.returncode == 1, result.stdout
+    assert figures["TOP.LU.b_distance_um"] == pytest.approx(39, abs=0.05)
+
+
 def test_uncontacted_tap_is_no_tie(cases):
     result, figures = run(cases["lu_uncontacted"])
     assert result.returncode == 1

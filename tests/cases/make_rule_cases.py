@@ -91,6 +91,13 @@ def write_cases(folder):
     keep("lu_uncontacted", lu_case([5], contact=False))
     keep("lu_in_nwell", lu_case([40], nwell=True))
 
+    # An N+ strip from 4 um to 39 um of the tie. The kit's deck flags an N+ area only when no part
+    # of it is within 20 um, so it passes this one.
+    long_strip = Case()
+    long_strip.tie(0, 0)
+    long_strip.nplus(5, 0, 40, 1)
+    keep("lu_long_strip", long_strip)
+
     # wide-line spaces
     for rule, (layer, wide, run, outside, inside) in SPACING.items():
         for label, space in (("outside", outside), ("inside", inside)):
