@@ -54,6 +54,9 @@ def lu_case(distances, contact=True, nwell=False):
     return case
 
 
+# the neighbour of each wide line, at least the layer's minimum width
+NARROW = {"Metal1": 0.16, **{f"Metal{n}": 0.2 for n in range(2, 6)}, "TopMetal2": 2.0}
+
 # Parallel runs of the wide-line rules: width of the wide line, run, violating and inside spaces
 SPACING = {
     "M1.e": ("Metal1", 0.5, 3.0, 0.20, 0.23),
@@ -79,7 +82,7 @@ def write_cases(folder):
     x = 20
     for rule, (layer, wide, run, _, inside) in SPACING.items():
         clean.box(METAL[layer], x, 0, x + wide, run)
-        clean.box(METAL[layer], x + wide + inside + 0.2, 0, x + wide + inside + 0.2 + 1, run)
+        clean.box(METAL[layer], x + wide + inside + 0.2, 0, x + wide + inside + 0.2 + NARROW[layer], run)
         x += wide + 10
     keep("clean", clean)
 
@@ -102,7 +105,7 @@ def write_cases(folder):
     for rule, (layer, wide, run, outside, inside) in SPACING.items():
         for label, space in (("outside", outside), ("inside", inside)):
             case = Case()
-            case.pair(layer, wide, 1.0 if wide > 1 else 0.16, space, run)
+            case.pair(layer, wide, NARROW[layer], space, run)
             keep(f"{rule}_{label}", case)
 
     # Metal1 at 0.20 um over a run of 0.9 um only, which the rule allows
