@@ -3,7 +3,7 @@ Moivo drawn passives: R2/R1 of moivo_res and C1/C2 of moivo_cap
 .include ip/moivo_res.sp
 .include ip/moivo_cap.sp
 
-* resistors, 50 mV across each around VREF, through 10 kOhm
+* resistors, 50 mV across each unit around VREF, through 10 kOhm
 * The far ends sit on VREF sources that read the current.
 vin_src vin_s 0 {vref + 0.05}
 rvin vin_s vin 10k
