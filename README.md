@@ -103,8 +103,10 @@ These figures come from `signoff run signoff/moivo_core.toml` on the extracted c
 | moivo_res | no violation | 5 devices, 5 ports match | 7690 um^2 | R2/R1 | 4.000 at every corner | 3.92 to 4.08 |
 
 Over 20 mismatch samples at tt, R2/R1 lies between 3.987 and 4.025 and C1/C2 between 1.0005 and
-1.0010. LVS does not compare resistor bodies, so the R2/R1 row is what holds the lengths of the
-stripes. `make rules` measures LU.b and the wide-metal spaces on the GDS with
+1.0010. LVS compares the w and l of every stripe within 1 %, but it merges parallel stripes by
+their total width. The kit's model narrows every rhigh stripe by 0.08 um, so a unit drawn as two
+half-width stripes passes LVS and reads 6 % high. The R2/R1 row catches that, and the planted fault
+`r1_split_stripes` of `signoff/moivo_core.toml` is this case. `make rules` measures LU.b and the wide-metal spaces on the GDS with
 `scripts/kit_rules.py`, and exits non-zero on a violation.
 
 The open rows and the parts not built yet, with their causes, are listed in `signoff/pending`.
