@@ -39,6 +39,28 @@ proc ptap_ring {x0 y0 x1 y1 {width 0.8}} {
     }
 }
 
+# via stacks and well ties, for the OTA rows
+proc via2_pad {x y} {
+    rect m2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect via2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+}
+
+proc via1_pad {x y} {
+    rect m1 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect via1 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+}
+
+proc bus {y x0 x1} {
+    rect m3 $x0 [expr {$y - 0.25}] $x1 [expr {$y + 0.25}]
+}
+
+# N-well tie strip (nsd under contacts, Metal1 on top)
+proc ntap_strip {x0 y0 x1} {
+    rect nsd $x0 $y0 $x1 [expr {$y0 + 0.8}]
+    rect nsc [expr {$x0 + 0.2}] [expr {$y0 + 0.2}] [expr {$x1 - 0.2}] [expr {$y0 + 0.6}]
+    rect m1 $x0 $y0 $x1 [expr {$y0 + 0.8}]
+}
+
 proc write_cell {cell} {
     global out
     gds write $out/$cell.gds
@@ -158,6 +180,171 @@ proc moivo_res {} {
     }
 
     write_cell moivo_res
+}
+
+# simple OTA
+# PMOS pair (dummy A B B A dummy) in its own n-well on the common source, NMOS mirror, PMOS tail,
+# single-finger units. Each row sends its gates to Metal3 buses on one side and its sources and
+# drains on the other, so Metal2 lines of different nets never share a column. The offsets are
+# those of the kit's generator with the gate contact on one side (topc 0 on PMOS, botc 0 on NMOS),
+# and they need l of at least 0.6 um, because the dummy gate ties and gate risers sit on the pad.
+proc simple_ota {cell pair_w pair_l mirror_w mirror_l tail_w tail_l} {
+    load $cell -force
+    set gap 1.2
+    set margin 4.0
+
+    # columns
+    set pair_pitch [expr {$pair_l + 0.68 + $gap}]
+    set mirror_pitch [expr {$mirror_l + 0.68 + $gap}]
+    set tail_pitch [expr {$tail_l + 0.68 + $gap}]
+    set pair_span [expr {6 * $pair_pitch}]
+    set mirror_span [expr {4 * $mirror_pitch}]
+    set tail_span [expr {3 * $tail_pitch}]
+    set span [expr {max($pair_span, $mirror_span, $tail_span)}]
+    set pair_x [expr {$margin + ($span - $pair_span) / 2.0}]
+    set mirror_x [expr {$margin + ($span - $mirror_span) / 2.0}]
+    set tail_x [expr {$margin + ($span - $tail_span) / 2.0}]
+    set bus_left [expr {$margin - 3.0}]
+    set bus_right [expr {$margin + $span + 3.0}]
+    set left_vdd [expr {$margin - 2.5}]
+    set left_da [expr {$margin - 1.5}]
+    set right_tail [expr {$margin + $span + 1.0}]
+    set right_vss [expr {$margin + $span + 2.0}]
+    set right_out [expr {$margin + $span + 3.0}]
+    set width [expr {$span + 2 * $margin}]
+
+    # rows and buses, bottom up
+    set y_nb 2.0
+    set tail_well [expr {$y_nb + 1.2}]
+    set tail_tap [expr {$tail_well + 0.5}]
+    set tail_y [expr {$tail_tap + 1.4}]
+    set tail_top [expr {$tail_y + $tail_w + 0.68}]
+    set y_vdd [expr {$tail_top + 1.0}]
+    set y_tail_low [expr {$y_vdd + 1.0}]
+    set y_inp [expr {$y_tail_low + 1.0}]
+    set y_inn [expr {$y_inp + 1.0}]
+    set pair_well [expr {$y_inn + 1.0}]
+    set pair_tap [expr {$pair_well + 0.5}]
+    set pair_y [expr {$pair_tap + 1.4}]
+    set pair_top [expr {$pair_y + $pair_w + 0.68}]
+    set y_tail [expr {$pair_top + 1.0}]
+    set y_da [expr {$y_tail + 1.0}]
+    set y_out [expr {$y_da + 1.0}]
+    set y_vss [expr {$y_out + 1.0}]
+    set y_out_mirror [expr {$y_vss + 1.0}]
+    set y_da_mirror [expr {$y_out_mirror + 1.0}]
+    set mirror_y [expr {$y_da_mirror + 1.0}]
+    set y_gate [expr {$mirror_y + $mirror_w + 1.5}]
+    set height [expr {$y_gate + 2.0}]
+
+    # tail row: dummy, tail, dummy, in an n-well on VDD
+    rect nwell [expr {$tail_x - 0.6}] $tail_well [expr {$tail_x + $tail_span - $gap + 1.2}] [expr {$tail_top + 0.4}]
+    ntap_strip [expr {$tail_x - 0.3}] $tail_tap [expr {$tail_x + $tail_span - $gap + 0.9}]
+    rect m1 $left_vdd $tail_tap [expr {$tail_x - 0.3}] [expr {$tail_tap + 0.8}]
+    via1_pad $left_vdd [expr {$tail_tap + 0.4}]
+    rect m2 [expr {$left_vdd - 0.15}] [expr {$tail_tap + 0.4}] [expr {$left_vdd + 0.15}] $y_vdd
+    via2_pad $left_vdd $y_vdd
+    foreach index {0 1 2} role {dummy tail dummy} {
+        set x [expr {$tail_x + $index * $tail_pitch}]
+        device sg13_lv_pmos xtail$index $x $tail_y w $tail_w l $tail_l nf 1 topc 0
+        set source [expr {$x + 0.46}]
+        set drain [expr {$x + $tail_l + 0.84}]
+        set gate [expr {$x + 0.65 + $tail_l / 2.0}]
+        set stub [expr {$tail_y + 0.4}]
+        rect m2 [expr {$source - 0.1}] $stub [expr {$source + 0.1}] $y_vdd
+        via2_pad $source $y_vdd
+        set drain_bus [expr {$role eq "tail" ? $y_tail_low : $y_vdd}]
+        rect m2 [expr {$drain - 0.1}] $stub [expr {$drain + 0.1}] $drain_bus
+        via2_pad $drain $drain_bus
+        if {$role eq "tail"} {
+            rect m2 [expr {$gate - 0.15}] $y_nb [expr {$gate + 0.15}] [expr {$tail_y + 0.15}]
+            via2_pad $gate $y_nb
+        } else {
+            rect m2 [expr {$x + 0.36}] [expr {$tail_y + 0.005}] [expr {$x + 1.06}] [expr {$tail_y + 0.5}]
+        }
+    }
+
+    # pair row: dummy, A, B, B, A, dummy, in an n-well on the common source
+    rect nwell [expr {$pair_x - 0.6}] $pair_well [expr {$pair_x + $pair_span - $gap + 1.2}] [expr {$pair_top + 0.4}]
+    ntap_strip [expr {$pair_x - 0.3}] $pair_tap [expr {$pair_x + $pair_span - $gap + 0.9}]
+    rect m1 [expr {$pair_x + $pair_span - $gap + 0.9}] $pair_tap $right_tail [expr {$pair_tap + 0.8}]
+    via1_pad $right_tail [expr {$pair_tap + 0.4}]
+    rect m2 [expr {$right_tail - 0.15}] $y_tail_low [expr {$right_tail + 0.15}] $y_tail
+    via2_pad $right_tail $y_tail_low
+    via2_pad $right_tail $y_tail
+    foreach index {0 1 2 3 4 5} role {dummy a b b a dummy} {
+        set x [expr {$pair_x + $index * $pair_pitch}]
+        device sg13_lv_pmos xpair$index $x $pair_y w $pair_w l $pair_l nf 1 topc 0
+        set source [expr {$x + 0.46}]
+        set drain [expr {$x + $pair_l + 0.84}]
+        set gate [expr {$x + 0.65 + $pair_l / 2.0}]
+        set stub [expr {$pair_y + 0.4}]
+        rect m2 [expr {$source - 0.1}] $stub [expr {$source + 0.1}] $y_tail
+        via2_pad $source $y_tail
+        set drain_bus [dict get [dict create dummy $y_tail a $y_da b $y_out] $role]
+        rect m2 [expr {$drain - 0.1}] $stub [expr {$drain + 0.1}] $drain_bus
+        via2_pad $drain $drain_bus
+        if {$role eq "dummy"} {
+            rect m2 [expr {$x + 0.36}] [expr {$pair_y + 0.005}] [expr {$x + 1.06}] [expr {$pair_y + 0.5}]
+        } else {
+            set gate_bus [expr {$role eq "a" ? $y_inp : $y_inn}]
+            rect m2 [expr {$gate - 0.15}] $gate_bus [expr {$gate + 0.15}] [expr {$pair_y + 0.15}]
+            via2_pad $gate $gate_bus
+        }
+    }
+
+    # mirror row: dummy, diode, output, dummy, on the substrate
+    foreach index {0 1 2 3} role {dummy diode output dummy} {
+        set x [expr {$mirror_x + $index * $mirror_pitch}]
+        device sg13_lv_nmos xmirror$index $x $mirror_y w $mirror_w l $mirror_l nf 1 botc 0
+        set source [expr {$x + 0.15}]
+        set drain [expr {$x + $mirror_l + 0.53}]
+        set gate [expr {$x + 0.34 + $mirror_l / 2.0}]
+        set stub [expr {$mirror_y + $mirror_w + 0.15}]
+        rect m2 [expr {$source - 0.1}] $y_vss [expr {$source + 0.1}] $stub
+        via2_pad $source $y_vss
+        set drain_bus [dict get [dict create dummy $y_vss diode $y_da_mirror output $y_out_mirror] $role]
+        rect m2 [expr {$drain - 0.1}] $drain_bus [expr {$drain + 0.1}] $stub
+        via2_pad $drain $drain_bus
+        set pad_top [expr {$mirror_y + $mirror_w + 0.545}]
+        if {$role eq "dummy"} {
+            rect m2 [expr {$x + 0.05}] [expr {$pad_top - 0.5}] [expr {$x + 0.75}] $pad_top
+        } else {
+            rect m2 [expr {$gate - 0.15}] [expr {$pad_top - 0.15}] [expr {$gate + 0.15}] $y_gate
+            via2_pad $gate $y_gate
+        }
+    }
+
+    # links at the sides
+    rect m2 [expr {$left_da - 0.15}] $y_da [expr {$left_da + 0.15}] $y_gate
+    foreach y [list $y_da $y_da_mirror $y_gate] {
+        via2_pad $left_da $y
+    }
+    rect m2 [expr {$right_out - 0.15}] $y_out [expr {$right_out + 0.15}] $y_out_mirror
+    via2_pad $right_out $y_out
+    via2_pad $right_out $y_out_mirror
+    rect m2 [expr {$right_vss - 0.15}] $y_vss [expr {$right_vss + 0.15}] [expr {$height - 0.4}]
+    via2_pad $right_vss $y_vss
+    via1_pad $right_vss [expr {$height - 0.4}]
+
+    # buses
+    foreach y [list $y_nb $y_vdd $y_inp $y_inn $y_da $y_vss $y_out_mirror $y_da_mirror $y_gate] {
+        bus $y $bus_left $bus_right
+    }
+    bus $y_tail_low $bus_left [expr {$right_tail + 0.25}]
+    bus $y_tail $bus_left [expr {$right_tail + 0.25}]
+    bus $y_out $bus_left [expr {$right_out + 0.25}]
+    foreach {name y} [list NB $y_nb VDD $y_vdd INP $y_inp INN $y_inn OUT $y_out] {
+        pin $name m3 $bus_left [expr {$y - 0.25}] [expr {$bus_left + 1.0}] [expr {$y + 0.25}]
+    }
+
+    # substrate tie ring on VSS
+    ptap_ring 0 0 [expr {$width + 1.0}] $height
+    box 0um 1um 0.8um 1.5um
+    label VSS c m1
+    port make
+
+    write_cell $cell
 }
 
 # cells, leaves first
