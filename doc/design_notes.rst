@@ -1,9 +1,10 @@
 Design notes
 ============
 
-Each entry is a failure met while the first cut was designed: what was seen, why, what was done,
-and the run that showed it. "Development deck" means a deck outside the project, in a private run
-folder, on the schematic cells of that day. Figures come from the schematic unless stated.
+Each entry is a failure met while the filter was designed: what was seen, why, what was done,
+and the run of the project that shows it (a bench and corner, or a make target). A run on an
+earlier revision is named with that revision's circuit, for example "first cut". Figures come from
+the schematic unless stated.
 
 Integrator gain of 300 is out of reach
 --------------------------------------
@@ -18,8 +19,8 @@ Integrator gain of 300 is out of reach
   same diode at a fixed fraction (1/40 in range A, 1/48 in range B, about 1/28 of the Q OTA). The
   output conductance of a weak-inversion OTA and the canceller's gm both scale with the bias
   current, so one ratio holds at every code.
-:Run: Development decks ``otag.py`` and ``integ.py`` (OTA in unity feedback through 1e15 H, and as
-  an integrator on 12.3 pF) at tt, slow_cold and fast_hot; bench ac at three corners.
+:Run: The gain was first measured on decks outside the project. Bench integ at three corners on
+  the first cut reads the loss that remains with the cancellers in place (0.63 deg at fast_hot).
 
 Mirror-pole trim fails away from f0
 -----------------------------------
@@ -53,7 +54,7 @@ Range-A pairs leave saturation at fast_hot
   pair at a tenth of the range-B current has little Vgs where Vth is low.
 :Fix: Each integrator has one OTA per range (moivo_ota_a with W/L = 0.1, moivo_ota_b with W/L = 1),
   so both ranges run at the same inversion level.
-:Run: Development deck ``otag.py`` at fast_hot.
+:Run: Bench codes at fast_hot on the first cut (C1 of the design review).
 
 Tail mirrors copy high at low current
 -------------------------------------
@@ -64,7 +65,7 @@ Tail mirrors copy high at low current
 :Fix: Tails and diodes of narrow, long fingers (0.15 um by 40 um in range A, 0.25 um by 20 um in
   range B), which copy within 3 % at tt and 13 % at fast_hot at F = 0. The DAC's F = 0 branch is
   0.75 of a unit, which keeps span above 7 with the remaining compression of gm.
-:Run: Development deck ``tail.py`` at three corners; bench codes at tt (span_a 8.0, span_b 7.7).
+:Run: Bench dac_block at three corners; bench codes at tt (span_a 8.0, span_b 7.7).
 
 The idle range loads the integrators
 ------------------------------------
@@ -76,7 +77,8 @@ The idle range loads the integrators
   its output device, at Vds near zero, put several nS on the integrator node.
 :Fix: The core pulls the idle range's tail sources to VDD and cuts its mirror sources with a T
   switch whose middle node is held at VSS, so every idle device sits at negative Vgs or Vsg.
-:Run: Development deck ``acdev.py`` at tt and fast_hot (core with ideal bias currents).
+:Run: Seen on decks outside the project (core with ideal bias currents) at tt and fast_hot. No
+  project run repeats it, because the range switches went in with the fix.
 
 Operating point does not converge
 ---------------------------------
@@ -87,7 +89,9 @@ Operating point does not converge
 :Fix: The benches run with ``rshunt=1e12`` (1 pS from every node), set in the sign-off
   configuration, and with ``.nodeset`` on the outputs. This is a simulator setting, not part of the
   IP.
-:Run: Development deck ``acdev.py`` at slow_cold.
+:Run: Bench ac at slow_cold from a copy of ``signoff/moivo.toml`` with ``rshunt`` left out of its
+  options, on the first cut with the drawn passives: gmin and source stepping fail, and the filter
+  reads f0 = 113 Hz and Q = 0.09 in range A.
 
 Pool bandwidth in range B
 -------------------------
@@ -98,7 +102,7 @@ Pool bandwidth in range B
   range A deep in weak inversion with its output device in triode at fast_hot.
 :Fix: The pools and the BS follower run at one bias in both ranges (111 nA into each pool diode at
   tt, tails 1:9). Range A then draws 7.05 uA against its stretch goal of 2 uA.
-:Run: Development decks in the pool run folder, bench pool_block.
+:Run: Bench pool_block at three corners.
 
 Pool output device in triode at fast_hot
 ----------------------------------------
@@ -107,7 +111,7 @@ Pool output device in triode at fast_hot
   against Vdsat 122 mV at fast_hot, and the gain error was -0.6 dB.
 :Cause: Narrow and long NMOS have the lowest Vth on this kit.
 :Fix: L = 1 um, where the halo raises Vth, still with 0.15 um fingers.
-:Run: Development pool sweeps at fast_hot.
+:Run: Bench pool_block at fast_hot.
 
 Pool gain error at fast_hot
 ---------------------------
@@ -128,7 +132,7 @@ Constant-gm mirror and DAC units
 :Cause: NMOS output resistance, narrow-width dependence, gate leakage and short-channel leakage.
 :Fix: Self-cascoded NMOS stacks in the cell. Every DAC unit at the diode's width with the ratio set
   by stack depth, 5 um segments, and 1 um long gate switches.
-:Run: Development decks of the bias run folder; benches dac_block and dac_leak at three corners.
+:Run: Benches dac_block, dac_leak and startup at three corners.
 
 Measurement on a coarse sweep
 -----------------------------
@@ -150,7 +154,7 @@ Allpass low at low frequency for low Q
   doubles that. A3 is about 44 at tt and lower at the top Q code.
 :Fix: A canceller on X biased from the Q diode, so it follows the Q code. Narrow-finger pairs were
   tried first and raised A3 to 90 to 120 at tt, but fell to 7 to 22 at fast_hot.
-:Run: Bench codes at tt; development deck ``qg.py``.
+:Run: Bench codes at tt; bench gm3r1 at tt and fast_hot.
 
 Transients stop at the PD edge
 ------------------------------

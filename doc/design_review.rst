@@ -67,3 +67,170 @@ open are also in ``signoff/pending``.
      - high
      - AP phase at f0 checked against 180 deg and HP phase against +90 deg.
      - row allpass_highpass_phase (bench ac); ``tests/test_measure_ac.py`` (VIN copy, inverted HP)
+
+Review of the first cut
+-----------------------
+
+The first cut was read as a design review reads it, by one reviewer with no part in it, with short
+runs on single benches at the worst corner of each case. Each case was kept as a row of
+``signoff/moivo.toml`` or a test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - C1
+     - Bench codes at fast_hot, F = 0: the integrator output-side pair device sits at Vds 69 mV
+       against Vdsat 121 mV, so Q falls to 1.43 and the shape error reaches 7.3 dB.
+     - high
+     - Integrator OTAs in segments at constant current density, with a PMOS pair (see the
+       review of the segmented integrators below).
+     - rows function_every_code, q_every_code_min, q_every_code_max (bench codes, every corner)
+   * - C2
+     - Fixed-fraction cancellers over-cancel at slow_cold (|AP(f0)| +1.48 dB at Q code 0) and in
+       three of ten mismatch samples (1.02 to 1.09 dB).
+     - high
+     - The PMOS-pair integrator has a gain above 139 at every corner, so the integrator nodes
+       carry no canceller.
+     - rows function_every_code, function_all_codes_mismatch (bench codes, 10 samples)
+   * - C3
+     - Supply 8.31 uA at tt (7.7 % margin), 10.58 uA at fast_hot.
+     - high
+     - PLACEHOLDER_C3
+     - row supply_every_corner (bench supply)
+   * - C4
+     - Output DC offsets up to +54 mV (AP) at fast_hot, pool output device at Vds 124 mV against
+       Vdsat 122 mV.
+     - medium
+     - PLACEHOLDER_C4
+     - row output_offset
+   * - C5
+     - Range-B integrator tails at Vds 199 to 203 mV against Vdsat 207 mV at slow_cold, F = 7.
+     - medium
+     - Constant density keeps the pair's Vsg at its middle-code value at every code, and the
+       tails are PMOS copies of a diode of their own type and length.
+     - THD at F = 7 at slow_cold and fast_hot (design notes), rows function_every_code
+   * - C6
+     - Transients stop at PD and RANGE edges ("timestep too small", node vref).
+     - high
+     - PLACEHOLDER_C6
+     - rows of bench modes at every corner
+   * - C7
+     - 278 nA drawn in power-down at fast_hot besides the IBIAS sink.
+     - medium
+     - PLACEHOLDER_C7
+     - row pd_current
+   * - C8
+     - measure accepts a sweep with rows 50 to 150 removed (f0 = 1177 Hz, Q = 51434).
+     - medium
+     - Every sweep must be a log grid of equal steps, within 1 %.
+     - ``tests/test_measure_files.py`` (rows deleted, a row added, a gap near the end)
+   * - C9
+     - The start-up bench can inherit an earlier measure, and no figure judges the final current.
+     - medium
+     - PLACEHOLDER_C9
+     - rows startup_pd, startup_ramp and the final-current row
+   * - C10
+     - Design notes cite decks that the project does not hold.
+     - low
+     - Every note names a bench and corner or a make target of the project.
+     - ``doc/design_notes.rst``
+
+Review of the segmented integrators
+-----------------------------------
+
+The change for C1 and C2 was reviewed three times before its design work, each time by a reviewer
+with no part in it, working from the specification and the changed plan with hand calculation and
+single-device runs. Each review found faults, the plan was fixed, and the fixed plan went to the
+next reviewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - P1
+     - NMOS pair, 100 mVpp at f0/4: the output-side Vds dips by 53 mV. No single density keeps
+       that device saturated at fast_hot and the tail saturated at slow_cold (range B: tail Vds
+       185 mV against Vdsat 207 mV).
+     - high
+     - PMOS pair (P8), weak-inversion PMOS tails, signal dip written into the sizing rule.
+     - rows thd_a, thd_b; THD at F = 7 (design notes)
+   * - P2
+     - Cut-off segments with gate and drain at VREF put 2.1 to 2.7 nS on the integrator node at
+       fast_hot, gm/25 of the base segment.
+     - high
+     - Each segment reaches the node through a transmission gate, held at VREF on its own side
+       when off.
+     - rows function_every_code, q_every_code_min at fast_hot
+   * - P3
+     - Range-B NMOS pair at L = 1 um has gm/gds 18 to 26 over the corners, too wide for one
+       canceller fraction.
+     - medium
+     - PMOS pair with a long NMOS mirror, no canceller on the integrator nodes.
+     - row function_every_code
+   * - P4
+     - 1:4 diodes without quarter DAC legs raise f0 and gm3 fourfold.
+     - medium
+     - Leg currents and diode ratios changed together.
+     - rows f0_mid_a, f0_mid_b, q_nom_a, q_nom_b
+   * - P5
+     - Range-A pair with a 0.75 base in repeated fingers needs L of 46 um and loads each node with
+       0.27 to 0.68 pF.
+     - medium
+     - Base weight of one unit.
+     - rows f0_mid_a, span_a
+   * - P6
+     - A 0.75 base at constant density gives f0 proportional to 0.75 + F.
+     - low
+     - Base weight of one unit, f0 = (F + 1) units.
+     - rows span_a, span_b
+   * - P7
+     - A tail-source switch drops I Ron in the tail but not the diode.
+     - low
+     - Segments switched at the tail gate instead.
+     - rows f0_mid_a, f0_mid_b
+   * - P8
+     - Second review: no NMOS pair on this kit reaches the Vgs that fast_hot with the signal dip
+       needs (range-A unit at the dip: Vds 64 mV against Vdsat 122 mV, gm/gds 5).
+     - high
+     - The complementary simple OTA: PMOS pair in its own n-well tied to its common source, NMOS
+       mirror, PMOS tail (range-A unit Vsd 157 mV at the dip against Vdsat 119 mV).
+     - rows function_every_code, thd_a, thd_b at every corner
+   * - P9
+     - Weak-inversion NMOS tails copy their diode 1.2 to 1.44 times at fast_hot.
+     - medium
+     - PMOS tails gate-shared with a PMOS diode of their own type and length.
+     - rows f0_mid_a, f0_mid_b at fast_hot
+   * - P10
+     - A one-unit base at 5.6 nA puts f0 14.6 % high at every code.
+     - medium
+     - The unit is set from the simulated f0 of the final unit cell.
+     - rows f0_mid_a, f0_mid_b
+   * - P11
+     - The segments' gates add 0.29 pF to an input node, over the 0.3 pF budget.
+     - low
+     - Node capacitance budgeted at the simulated value when the unit is set.
+     - rows f0_mid_a, f0_mid_b
+   * - P12
+     - Third review: an NMOS turnaround from the DAC's PMOS legs copies 1.15 to 1.73 times at
+       fast_hot, and legs used as tails lose 30 % of their current at the common-mode peak at
+       slow_cold.
+     - high
+     - Tails gate-shared from a PMOS diode of their own type and length, switched at the gate.
+     - rows f0_mid_a, f0_mid_b, thd_a, thd_b
+   * - P13
+     - An NMOS mirror of the pair's geometry leaves gm/gds of 36 to 59 and a systematic offset of
+       21 to 26 mV.
+     - high
+     - Long narrow NMOS mirrors (W/L at most 0.02), gain counted on the whole output node.
+     - rows function_every_code, output_offset
