@@ -44,6 +44,18 @@ xu2 d G d1 VDD sg13_lv_pmos w={w} l=5u
 xs OUT ENB d VDD sg13_lv_pmos w=0.5u l=0.13u
 .ends
 
+.subckt moivo_dac_leg8 OUT G ENB VDD w=1u
+xu1 d1 G VDD VDD sg13_lv_pmos w={w} l=5u
+xu2 d2 G d1 VDD sg13_lv_pmos w={w} l=5u
+xu3 d3 G d2 VDD sg13_lv_pmos w={w} l=5u
+xu4 d4 G d3 VDD sg13_lv_pmos w={w} l=5u
+xu5 d5 G d4 VDD sg13_lv_pmos w={w} l=5u
+xu6 d6 G d5 VDD sg13_lv_pmos w={w} l=5u
+xu7 d7 G d6 VDD sg13_lv_pmos w={w} l=5u
+xu8 d G d7 VDD sg13_lv_pmos w={w} l=5u
+xs OUT ENB d VDD sg13_lv_pmos w=0.5u l=0.13u
+.ends
+
 .subckt moivo_dac_chain10 S D G VDD w=1u
 xu1 d1 G S VDD sg13_lv_pmos w={w} l=5u
 xu2 d2 G d1 VDD sg13_lv_pmos w={w} l=5u
@@ -68,17 +80,19 @@ xc2 mid d G VDD moivo_dac_chain10 w={w}
 xs OUT ENB d VDD sg13_lv_pmos w=0.5u l=0.13u
 .ends
 
-.subckt moivo_dac IBIAS ICGM IINTA IINTB IQ IPOOL_HP IPOOL_AP IPOOL_BS RANGE F0 F1 F2 Q0 Q1 Q2 PD VDD VSS
+.subckt moivo_dac IBIAS ICGM IINTA0 IINTA1 IINTA2 IINTA3 IINTB0 IINTB1 IINTB2 IINTB3 IQ IPOOL_HP IPOOL_AP IPOOL_BS
++ RANGE F0 F1 F2 Q0 Q1 Q2 PD A_ON A0_ON A1_ON A2_ON A_OFF A0_OFF A1_OFF A2_OFF
++ B_ON B0_ON B1_ON B2_ON B_OFF B0_OFF B1_OFF B2_OFF VDD VSS
 
 * unit widths, L = 5 um segments throughout
 * Each unit is a ratio of the IBIAS diode and is retuned by its width alone.
-* Range-A legs are the range-B legs stacked ten times deeper at the same width,
+* Range-A legs are stacked 20 deep and range-B legs 8 deep at about the same width,
 * because units much narrower than the diode drifted 7 to 11 % over corners.
 * Segments are kept at 5 um because the gate leakage of 10 um segments took
 * 6 % of the range-A unit at fast_hot.
 .param wref=0.5u
-.param wint_a=0.576u
-.param wint_b=0.58u
+.param wint_a=0.6u
+.param wint_b=0.55u
 .param wpool=0.56u
 .param wcgm=0.5u
 .param wq=0.49u
@@ -140,25 +154,27 @@ xg_q0 ICGM g_q0 q0_on q0_off VDD VSS moivo_dac_gate
 xg_q1 ICGM g_q1 q1_on q1_off VDD VSS moivo_dac_gate
 xg_q2 ICGM g_q2 q2_on q2_off VDD VSS moivo_dac_gate
 
-* IINTA bank, range A
-xla IINTA g_a a_off VDD moivo_dac_leg20 w={0.75*wint_a}
-xla0 IINTA g_a0 a0_off VDD moivo_dac_leg20 w={wint_a}
-xla1_1 IINTA g_a1 a1_off VDD moivo_dac_leg20 w={wint_a}
-xla1_2 IINTA g_a1 a1_off VDD moivo_dac_leg20 w={wint_a}
-xla2_1 IINTA g_a2 a2_off VDD moivo_dac_leg20 w={wint_a}
-xla2_2 IINTA g_a2 a2_off VDD moivo_dac_leg20 w={wint_a}
-xla2_3 IINTA g_a2 a2_off VDD moivo_dac_leg20 w={wint_a}
-xla2_4 IINTA g_a2 a2_off VDD moivo_dac_leg20 w={wint_a}
+* range-A banks, one output per integrator segment
+* Each leg feeds its own segment diode in the core, so the legs no longer sum and an off leg leaves its
+* segment without current. The base leg is one whole unit, so f0 follows F + 1 units.
+xla IINTA0 g_a a_off VDD moivo_dac_leg20 w={wint_a}
+xla0 IINTA1 g_a0 a0_off VDD moivo_dac_leg20 w={wint_a}
+xla1_1 IINTA2 g_a1 a1_off VDD moivo_dac_leg20 w={wint_a}
+xla1_2 IINTA2 g_a1 a1_off VDD moivo_dac_leg20 w={wint_a}
+xla2_1 IINTA3 g_a2 a2_off VDD moivo_dac_leg20 w={wint_a}
+xla2_2 IINTA3 g_a2 a2_off VDD moivo_dac_leg20 w={wint_a}
+xla2_3 IINTA3 g_a2 a2_off VDD moivo_dac_leg20 w={wint_a}
+xla2_4 IINTA3 g_a2 a2_off VDD moivo_dac_leg20 w={wint_a}
 
-* IINTB bank, range B
-xlb IINTB g_b b_off VDD moivo_dac_leg2 w={0.75*wint_b}
-xlb0 IINTB g_b0 b0_off VDD moivo_dac_leg2 w={wint_b}
-xlb1_1 IINTB g_b1 b1_off VDD moivo_dac_leg2 w={wint_b}
-xlb1_2 IINTB g_b1 b1_off VDD moivo_dac_leg2 w={wint_b}
-xlb2_1 IINTB g_b2 b2_off VDD moivo_dac_leg2 w={wint_b}
-xlb2_2 IINTB g_b2 b2_off VDD moivo_dac_leg2 w={wint_b}
-xlb2_3 IINTB g_b2 b2_off VDD moivo_dac_leg2 w={wint_b}
-xlb2_4 IINTB g_b2 b2_off VDD moivo_dac_leg2 w={wint_b}
+* range-B banks, a quarter of the tail current for the 1:4 segment diodes
+xlb IINTB0 g_b b_off VDD moivo_dac_leg8 w={wint_b}
+xlb0 IINTB1 g_b0 b0_off VDD moivo_dac_leg8 w={wint_b}
+xlb1_1 IINTB2 g_b1 b1_off VDD moivo_dac_leg8 w={wint_b}
+xlb1_2 IINTB2 g_b1 b1_off VDD moivo_dac_leg8 w={wint_b}
+xlb2_1 IINTB3 g_b2 b2_off VDD moivo_dac_leg8 w={wint_b}
+xlb2_2 IINTB3 g_b2 b2_off VDD moivo_dac_leg8 w={wint_b}
+xlb2_3 IINTB3 g_b2 b2_off VDD moivo_dac_leg8 w={wint_b}
+xlb2_4 IINTB3 g_b2 b2_off VDD moivo_dac_leg8 w={wint_b}
 
 * pools, one bias in both ranges
 xlp_hp IPOOL_HP g_p pd_t VDD moivo_dac_leg w={wpool}

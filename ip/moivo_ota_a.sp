@@ -1,18 +1,19 @@
-* moivo_ota_a: range-A integrator OTA
+* moivo_ota_a: range-A integrator segment OTA, fingers repeated per unit of weight
 
-.subckt moivo_ota_a INP INN OUT NB TS MS VDD VSS
+.subckt moivo_ota_a INP INN OUT NB VDD VSS weight=1
 
 * input pair
-* W/L = 0.1 keeps the pair at the inversion level of the range-B pair at a tenth of the current.
-* L = 8 um for output resistance, which is poor on this kit's NMOS even when long.
-xm1 mirror INP tail VSS sg13_lv_nmos w=0.8u l=8u ng=2
-xm2 OUT INN tail VSS sg13_lv_nmos w=0.8u l=8u ng=2
+* Every selected segment runs at one density (about 240 nA per W/L a side at fast_hot), so Vgs and the
+* output device's Vds = Vgs do not move with the code. 0.5 um fingers because 0.15 um fingers sit
+* 40 mV lower in Vgs at fast_hot (narrow-width Vth).
+xm1 mirror INP tail VSS sg13_lv_nmos w={weight*0.5u} l=40u ng={weight}
+xm2 OUT INN tail VSS sg13_lv_nmos w={weight*0.5u} l=40u ng={weight}
 
 * mirror
-xm3 mirror mirror MS VDD sg13_lv_pmos w=2u l=8u ng=1 $ long L for matching
-xm4 OUT mirror MS VDD sg13_lv_pmos w=2u l=8u ng=1 $ matches xm3
+xm3 mirror mirror VDD VDD sg13_lv_pmos w={weight*0.3u} l=8u ng={weight} $ small gate area for the mirror pole
+xm4 OUT mirror VDD VDD sg13_lv_pmos w={weight*0.3u} l=8u ng={weight}
 
-* tail, 1:1 with the diode in the core
-xm5 tail NB TS VSS sg13_lv_nmos w=0.3u l=40u ng=2 $ narrow long fingers copy within 3 % despite the Vds difference
+* tail, 1:1 with its segment diode
+xm5 tail NB VSS VSS sg13_lv_nmos w={weight*0.3u} l=40u ng={2*weight} $ narrow long fingers, Vdsat near 110 mV at slow_cold
 
 .ends moivo_ota_a

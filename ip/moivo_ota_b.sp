@@ -1,17 +1,17 @@
-* moivo_ota_b: range-B integrator OTA
+* moivo_ota_b: range-B integrator segment OTA, fingers repeated per unit of weight
 
-.subckt moivo_ota_b INP INN OUT NB TS MS VDD VSS
+.subckt moivo_ota_b INP INN OUT NB VDD VSS weight=1
 
 * input pair
-* W/L = 1 keeps the pair in weak inversion up to the top code of range B
-xm1 mirror INP tail VSS sg13_lv_nmos w=1.05u l=1u ng=7 $ 0.15 um fingers at L = 1 um, where the halo keeps Vgs up at fast_hot
-xm2 OUT INN tail VSS sg13_lv_nmos w=1.05u l=1u ng=7 $ as xm1
+* L = 3 um keeps gm/gds between 29 and 38 over the corners, narrow enough for one canceller fraction.
+xm1 mirror INP tail VSS sg13_lv_nmos w={weight*0.5u} l=3u ng={weight}
+xm2 OUT INN tail VSS sg13_lv_nmos w={weight*0.5u} l=3u ng={weight}
 
 * mirror
-xm3 mirror mirror MS VDD sg13_lv_pmos w=1u l=4u ng=1 $ small gate area keeps the mirror pole far above f0
-xm4 OUT mirror MS VDD sg13_lv_pmos w=1u l=4u ng=1 $ matches xm3
+xm3 mirror mirror VDD VDD sg13_lv_pmos w={weight*1u} l=4u ng={weight} $ small gate area for the mirror pole
+xm4 OUT mirror VDD VDD sg13_lv_pmos w={weight*1u} l=4u ng={weight}
 
-* tail, 1:1 with the diode in the core
-xm5 tail NB TS VSS sg13_lv_nmos w=1u l=20u ng=4 $ narrow long fingers copy within 3 % despite the Vds difference
+* tail, four fingers to one in its segment diode
+xm5 tail NB VSS VSS sg13_lv_nmos w={weight*4u} l=40u ng={4*weight} $ Vdsat 110 mV at slow_cold
 
 .ends moivo_ota_b
