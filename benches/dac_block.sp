@@ -25,30 +25,18 @@ rq1 q1_s q1 1k
 rq2 q2_s q2 1k
 rpd pd_s pd 1k
 
-xdac ibias icgm inta0 inta1 inta2 inta3 intb0 intb1 intb2 intb3 iq php pap pbs range f0 f1 f2 q0 q1 q2 pd
+xdac ibias icgm inta intb iq php pap pbs range f0 f1 f2 q0 q1 q2 pd
 + on_a0 on_a1 on_a2 on_a3 off_a0 off_a1 off_a2 off_a3 on_b0 on_b1 on_b2 on_b3 off_b0 off_b1 off_b2 off_b3 vdd 0 moivo_dac
 
 * NMOS diode loads
-vm_inta0 inta0 inta0_l 0
-vm_inta1 inta1 inta1_l 0
-vm_inta2 inta2 inta2_l 0
-vm_inta3 inta3 inta3_l 0
-vm_intb0 intb0 intb0_l 0
-vm_intb1 intb1 intb1_l 0
-vm_intb2 intb2 intb2_l 0
-vm_intb3 intb3 intb3_l 0
+vm_inta inta inta_l 0
+vm_intb intb intb_l 0
 vm_iq iq iq_l 0
 vm_php php php_l 0
 vm_pap pap pap_l 0
 vm_pbs pbs pbs_l 0
-xl_inta0 inta0_l inta0_l 0 0 sg13_lv_nmos w=1u l=4u
-xl_inta1 inta1_l inta1_l 0 0 sg13_lv_nmos w=1u l=4u
-xl_inta2 inta2_l inta2_l 0 0 sg13_lv_nmos w=1u l=4u
-xl_inta3 inta3_l inta3_l 0 0 sg13_lv_nmos w=1u l=4u
-xl_intb0 intb0_l intb0_l 0 0 sg13_lv_nmos w=1u l=4u
-xl_intb1 intb1_l intb1_l 0 0 sg13_lv_nmos w=1u l=4u
-xl_intb2 intb2_l intb2_l 0 0 sg13_lv_nmos w=1u l=4u
-xl_intb3 intb3_l intb3_l 0 0 sg13_lv_nmos w=1u l=4u
+xl_inta inta_l inta_l 0 0 sg13_lv_nmos w=1u l=4u
+xl_intb intb_l intb_l 0 0 sg13_lv_nmos w=1u l=4u
 xl_iq iq_l iq_l 0 0 sg13_lv_nmos w=1u l=4u
 xl_php php_l php_l 0 0 sg13_lv_nmos w=1u l=4u
 xl_pap pap_l pap_l 0 0 sg13_lv_nmos w=1u l=4u
@@ -62,7 +50,7 @@ alterparam rng=0
 alterparam fc=0
 reset
 op
-let t = (i(vm_inta0)+i(vm_inta1)+i(vm_inta2)+i(vm_inta3))*1e9
+let t = i(vm_inta)*1e9
 set iinta_f0 = $&t
 let t = i(vm_php)*1e9
 set ipool_a = $&t
@@ -77,14 +65,14 @@ set icgm_ref = $&t
 alterparam fc=4
 reset
 op
-let t = (i(vm_inta0)+i(vm_inta1)+i(vm_inta2)+i(vm_inta3))*1e9
+let t = i(vm_inta)*1e9
 set iinta_f4 = $&t
 alterparam fc=7
 reset
 op
-let t = (i(vm_inta0)+i(vm_inta1)+i(vm_inta2)+i(vm_inta3))*1e9
+let t = i(vm_inta)*1e9
 set iinta_f7 = $&t
-let t = abs((i(vm_intb0)+i(vm_intb1)+i(vm_intb2)+i(vm_intb3)))*1e9
+let t = abs(i(vm_intb))*1e9
 set iintb_off_a = $&t
 
 * range B
@@ -92,7 +80,7 @@ alterparam rng=1
 alterparam fc=0
 reset
 op
-let t = (i(vm_intb0)+i(vm_intb1)+i(vm_intb2)+i(vm_intb3))*1e9
+let t = i(vm_intb)*1e9
 set iintb_f0 = $&t
 let t = i(vm_php)*1e9
 set ipool_b = $&t
@@ -103,14 +91,14 @@ set ipool_bs_b = $&t
 alterparam fc=4
 reset
 op
-let t = (i(vm_intb0)+i(vm_intb1)+i(vm_intb2)+i(vm_intb3))*1e9
+let t = i(vm_intb)*1e9
 set iintb_f4 = $&t
 alterparam fc=7
 reset
 op
-let t = (i(vm_intb0)+i(vm_intb1)+i(vm_intb2)+i(vm_intb3))*1e9
+let t = i(vm_intb)*1e9
 set iintb_f7 = $&t
-let t = abs((i(vm_inta0)+i(vm_inta1)+i(vm_inta2)+i(vm_inta3)))*1e9
+let t = abs(i(vm_inta))*1e9
 set iinta_off_b = $&t
 
 * Q codes
@@ -136,7 +124,7 @@ set iddq_b_f7_q7 = $&t
 alterparam pdc=1
 reset
 op
-let t = (abs((i(vm_inta0)+i(vm_inta1)+i(vm_inta2)+i(vm_inta3)))+abs((i(vm_intb0)+i(vm_intb1)+i(vm_intb2)+i(vm_intb3)))+abs(i(vm_iq))+abs(i(vm_php))+abs(i(vm_pap))+abs(i(vm_pbs)))*1e9
+let t = (abs(i(vm_inta))+abs(i(vm_intb))+abs(i(vm_iq))+abs(i(vm_php))+abs(i(vm_pap))+abs(i(vm_pbs)))*1e9
 set ioff_pd = $&t
 let t = abs(i(vdd))*1e9
 set iddq_pd = $&t

@@ -25,18 +25,11 @@ rq2 code_hi q2 1k
 rpd code_lo pd 1k
 
 * bias
-xdac ibias icgm iinta0 iinta1 iinta2 iinta3 iintb0 iintb1 iintb2 iintb3 iq ipool_hp ipool_ap ipool_bs
-+ range f0 f1 f2 q0 q1 q2 pd on_a0 on_a1 on_a2 on_a3 off_a0 off_a1 off_a2 off_a3
-+ on_b0 on_b1 on_b2 on_b3 off_b0 off_b1 off_b2 off_b3 vdd 0 moivo_dac
+xdac ibias icgm iinta iintb iq ipool_hp ipool_ap ipool_bs range f0 f1 f2 q0 q1 q2 pd
++ on_a0 on_a1 on_a2 on_a3 off_a0 off_a1 off_a2 off_a3 on_b0 on_b1 on_b2 on_b3 off_b0 off_b1 off_b2 off_b3 vdd 0 moivo_dac
 xdcgm icgm icgm 0 0 sg13_lv_nmos w=1u l=4u
-xdinta0 iinta0 iinta0 0 0 sg13_lv_nmos w=1u l=4u
-xdinta1 iinta1 iinta1 0 0 sg13_lv_nmos w=1u l=4u
-xdinta2 iinta2 iinta2 0 0 sg13_lv_nmos w=1u l=4u
-xdinta3 iinta3 iinta3 0 0 sg13_lv_nmos w=1u l=4u
-xdintb0 iintb0 iintb0 0 0 sg13_lv_nmos w=1u l=4u
-xdintb1 iintb1 iintb1 0 0 sg13_lv_nmos w=1u l=4u
-xdintb2 iintb2 iintb2 0 0 sg13_lv_nmos w=1u l=4u
-xdintb3 iintb3 iintb3 0 0 sg13_lv_nmos w=1u l=4u
+xdinta iinta iinta 0 0 sg13_lv_nmos w=1u l=4u
+xdintb iintb iintb 0 0 sg13_lv_nmos w=1u l=4u
 xdq iq iq 0 0 sg13_lv_nmos w=1u l=4u
 
 * filter nodes held at VREF

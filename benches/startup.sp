@@ -26,14 +26,13 @@ rq1 low_s q1 1k
 rq2 low_s q2 1k
 
 * top-level wiring
-xcore vin vref x bp lp iinta0 iinta1 iinta2 iinta3 iintb0 iintb1 iintb2 iintb3
+xcore vin vref x bp lp iinta iintb
 + on_a0 on_a1 on_a2 on_a3 off_a0 off_a1 off_a2 off_a3 on_b0 on_b1 on_b2 on_b3 off_b0 off_b1 off_b2 off_b3
 + iq r2a r2b vdd 0 moivo_core
 xcgm r2a r2b icgm_m pd vdd 0 moivo_cgm
 vmeter icgm icgm_m 0
-xdac ibias icgm iinta0 iinta1 iinta2 iinta3 iintb0 iintb1 iintb2 iintb3 iq php pap pbs
-+ range f0 f1 f2 q0 q1 q2 pd on_a0 on_a1 on_a2 on_a3 off_a0 off_a1 off_a2 off_a3
-+ on_b0 on_b1 on_b2 on_b3 off_b0 off_b1 off_b2 off_b3 vdd 0 moivo_dac
+xdac ibias icgm iinta iintb iq php pap pbs range f0 f1 f2 q0 q1 q2 pd
++ on_a0 on_a1 on_a2 on_a3 off_a0 off_a1 off_a2 off_a3 on_b0 on_b1 on_b2 on_b3 off_b0 off_b1 off_b2 off_b3 vdd 0 moivo_dac
 
 * loads
 cbp bp 0 2p

@@ -80,19 +80,18 @@ xc2 mid d G VDD moivo_dac_chain10 w={w}
 xs OUT ENB d VDD sg13_lv_pmos w=0.5u l=0.13u
 .ends
 
-.subckt moivo_dac IBIAS ICGM IINTA0 IINTA1 IINTA2 IINTA3 IINTB0 IINTB1 IINTB2 IINTB3 IQ IPOOL_HP IPOOL_AP IPOOL_BS
-+ RANGE F0 F1 F2 Q0 Q1 Q2 PD A_ON A0_ON A1_ON A2_ON A_OFF A0_OFF A1_OFF A2_OFF
-+ B_ON B0_ON B1_ON B2_ON B_OFF B0_OFF B1_OFF B2_OFF VDD VSS
+.subckt moivo_dac IBIAS ICGM IINTA IINTB IQ IPOOL_HP IPOOL_AP IPOOL_BS RANGE F0 F1 F2 Q0 Q1 Q2 PD
++ A_ON A0_ON A1_ON A2_ON A_OFF A0_OFF A1_OFF A2_OFF B_ON B0_ON B1_ON B2_ON B_OFF B0_OFF B1_OFF B2_OFF VDD VSS
 
 * unit widths, L = 5 um segments throughout
 * Each unit is a ratio of the IBIAS diode and is retuned by its width alone.
-* Range-A legs are stacked 20 deep and range-B legs 8 deep at about the same width,
-* because units much narrower than the diode drifted 7 to 11 % over corners.
+* The range-A leg is stacked 20 deep and the range-B leg 8 deep at about the same
+* width, because units much narrower than the diode drifted 7 to 11 % over corners.
 * Segments are kept at 5 um because the gate leakage of 10 um segments took
 * 6 % of the range-A unit at fast_hot.
 .param wref=0.5u
-.param wint_a=0.6u
-.param wint_b=0.55u
+.param wint_a=0.525u
+.param wint_b=0.53u
 .param wpool=0.56u
 .param wcgm=0.5u
 .param wq=0.49u
@@ -119,7 +118,7 @@ xd_a_on a_off a_on VDD VSS moivo_dac_inv
 xd_b pd_n range_t b_off VDD VSS moivo_dac_nand
 xd_b_on b_off b_on VDD VSS moivo_dac_inv
 
-* bit decode
+* segment enables
 xd_a0 a_off f0_n a0_on VDD VSS moivo_dac_nor
 xd_a1 a_off f1_n a1_on VDD VSS moivo_dac_nor
 xd_a2 a_off f2_n a2_on VDD VSS moivo_dac_nor
@@ -141,40 +140,18 @@ xd_q2_off q2_on q2_off VDD VSS moivo_dac_inv
 
 * gate switches
 xg_a IBIAS g_a a_on a_off VDD VSS moivo_dac_gate
-xg_a0 IBIAS g_a0 a0_on a0_off VDD VSS moivo_dac_gate
-xg_a1 IBIAS g_a1 a1_on a1_off VDD VSS moivo_dac_gate
-xg_a2 IBIAS g_a2 a2_on a2_off VDD VSS moivo_dac_gate
 xg_b IBIAS g_b b_on b_off VDD VSS moivo_dac_gate
-xg_b0 IBIAS g_b0 b0_on b0_off VDD VSS moivo_dac_gate
-xg_b1 IBIAS g_b1 b1_on b1_off VDD VSS moivo_dac_gate
-xg_b2 IBIAS g_b2 b2_on b2_off VDD VSS moivo_dac_gate
 xg_p IBIAS g_p pd_n pd_t VDD VSS moivo_dac_gate
 xg_q ICGM g_q pd_n pd_t VDD VSS moivo_dac_gate
 xg_q0 ICGM g_q0 q0_on q0_off VDD VSS moivo_dac_gate
 xg_q1 ICGM g_q1 q1_on q1_off VDD VSS moivo_dac_gate
 xg_q2 ICGM g_q2 q2_on q2_off VDD VSS moivo_dac_gate
 
-* range-A banks, one output per integrator segment
-* Each leg feeds its own segment diode in the core, so the legs no longer sum and an off leg leaves its
-* segment without current. The base leg is one whole unit, so f0 follows F + 1 units.
-xla IINTA0 g_a a_off VDD moivo_dac_leg20 w={wint_a}
-xla0 IINTA1 g_a0 a0_off VDD moivo_dac_leg20 w={wint_a}
-xla1_1 IINTA2 g_a1 a1_off VDD moivo_dac_leg20 w={wint_a}
-xla1_2 IINTA2 g_a1 a1_off VDD moivo_dac_leg20 w={wint_a}
-xla2_1 IINTA3 g_a2 a2_off VDD moivo_dac_leg20 w={wint_a}
-xla2_2 IINTA3 g_a2 a2_off VDD moivo_dac_leg20 w={wint_a}
-xla2_3 IINTA3 g_a2 a2_off VDD moivo_dac_leg20 w={wint_a}
-xla2_4 IINTA3 g_a2 a2_off VDD moivo_dac_leg20 w={wint_a}
-
-* range-B banks, a quarter of the tail current for the 1:4 segment diodes
-xlb IINTB0 g_b b_off VDD moivo_dac_leg8 w={wint_b}
-xlb0 IINTB1 g_b0 b0_off VDD moivo_dac_leg8 w={wint_b}
-xlb1_1 IINTB2 g_b1 b1_off VDD moivo_dac_leg8 w={wint_b}
-xlb1_2 IINTB2 g_b1 b1_off VDD moivo_dac_leg8 w={wint_b}
-xlb2_1 IINTB3 g_b2 b2_off VDD moivo_dac_leg8 w={wint_b}
-xlb2_2 IINTB3 g_b2 b2_off VDD moivo_dac_leg8 w={wint_b}
-xlb2_3 IINTB3 g_b2 b2_off VDD moivo_dac_leg8 w={wint_b}
-xlb2_4 IINTB3 g_b2 b2_off VDD moivo_dac_leg8 w={wint_b}
+* integrator references, one unit in range A and a quarter unit in range B
+* The F code no longer reaches a current. It selects integrator segments in the core through the
+* enables, and every segment's tails copy the one reference of its range.
+xla IINTA g_a a_off VDD moivo_dac_leg20 w={wint_a}
+xlb IINTB g_b b_off VDD moivo_dac_leg8 w={wint_b}
 
 * pools, one bias in both ranges
 xlp_hp IPOOL_HP g_p pd_t VDD moivo_dac_leg w={wpool}

@@ -1,19 +1,23 @@
-* moivo_ota_a: range-A integrator segment OTA, fingers repeated per unit of weight
+* moivo_ota_a: range-A integrator segment OTA, PMOS pair, fingers repeated per unit of weight
 
-.subckt moivo_ota_a INP INN OUT NB VDD VSS weight=1
+.subckt moivo_ota_a INP INN OUT G VDD VSS weight=1
 
-* input pair
-* Every selected segment runs at one density (about 240 nA per W/L a side at fast_hot), so Vgs and the
-* output device's Vds = Vgs do not move with the code. 0.5 um fingers because 0.15 um fingers sit
-* 40 mV lower in Vgs at fast_hot (narrow-width Vth).
-xm1 mirror INP tail VSS sg13_lv_nmos w={weight*0.5u} l=40u ng={weight}
-xm2 OUT INN tail VSS sg13_lv_nmos w={weight*0.5u} l=40u ng={weight}
+* input pair, its n-well tied to the common source
+* Every selected segment runs at one density, so Vsg (220 mV at fast_hot, 370 mV at slow_cold) and the
+* output device's Vsd = Vsg do not move with the code.
+xm1 mirror INP tail tail sg13_lv_pmos w={weight*0.4u} l=6.4u ng={weight}
+xm2 OUT INN tail tail sg13_lv_pmos w={weight*0.4u} l=6.4u ng={weight}
 
 * mirror
-xm3 mirror mirror VDD VDD sg13_lv_pmos w={weight*0.3u} l=8u ng={weight} $ small gate area for the mirror pole
-xm4 OUT mirror VDD VDD sg13_lv_pmos w={weight*0.3u} l=8u ng={weight}
+* Narrow fingers for gm/gds near 150 at fast_hot. A longer mirror gains little more and its pole
+* would lag by more than the remaining loss leads at F = 7.
+xm3 mirror mirror VSS VSS sg13_lv_nmos w={weight*0.15u} l=10u ng={weight}
+xm4 OUT mirror VSS VSS sg13_lv_nmos w={weight*0.15u} l=10u ng={weight}
 
-* tail, 1:1 with its segment diode
-xm5 tail NB VSS VSS sg13_lv_nmos w={weight*0.3u} l=40u ng={2*weight} $ narrow long fingers, Vdsat near 110 mV at slow_cold
+* tail, gate shared with the range's PMOS diode, one finger a unit
+xm5 tail G VDD VDD sg13_lv_pmos w={weight*1u} l=20u ng={weight} $ Vsdsat 102 mV at slow_cold
+
+* n-well of the pair
+xwell tail VSS cparasitic c={weight*15f}
 
 .ends moivo_ota_a

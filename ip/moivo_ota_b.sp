@@ -1,17 +1,20 @@
-* moivo_ota_b: range-B integrator segment OTA, fingers repeated per unit of weight
+* moivo_ota_b: range-B integrator segment OTA, PMOS pair, fingers repeated per unit of weight
 
-.subckt moivo_ota_b INP INN OUT NB VDD VSS weight=1
+.subckt moivo_ota_b INP INN OUT G VDD VSS weight=1
 
-* input pair
-* L = 3 um keeps gm/gds between 29 and 38 over the corners, narrow enough for one canceller fraction.
-xm1 mirror INP tail VSS sg13_lv_nmos w={weight*0.5u} l=3u ng={weight}
-xm2 OUT INN tail VSS sg13_lv_nmos w={weight*0.5u} l=3u ng={weight}
+* input pair, its n-well tied to the common source
+xm1 mirror INP tail tail sg13_lv_pmos w={weight*1.2u} l=2u ng={weight}
+xm2 OUT INN tail tail sg13_lv_pmos w={weight*1.2u} l=2u ng={weight}
 
 * mirror
-xm3 mirror mirror VDD VDD sg13_lv_pmos w={weight*1u} l=4u ng={weight} $ small gate area for the mirror pole
-xm4 OUT mirror VDD VDD sg13_lv_pmos w={weight*1u} l=4u ng={weight}
+* Ten times the range-A current, so a shorter mirror keeps its pole in step with f0.
+xm3 mirror mirror VSS VSS sg13_lv_nmos w={weight*0.15u} l=6u ng={weight}
+xm4 OUT mirror VSS VSS sg13_lv_nmos w={weight*0.15u} l=6u ng={weight}
 
-* tail, four fingers to one in its segment diode
-xm5 tail NB VSS VSS sg13_lv_nmos w={weight*4u} l=40u ng={4*weight} $ Vdsat 110 mV at slow_cold
+* tail, gate shared with the range's PMOS diode, four fingers a unit
+xm5 tail G VDD VDD sg13_lv_pmos w={weight*8u} l=20u ng={4*weight} $ about 125 nA per W/L, Vsdsat near 105 mV at slow_cold
+
+* n-well of the pair
+xwell tail VSS cparasitic c={weight*12f}
 
 .ends moivo_ota_b

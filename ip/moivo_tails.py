@@ -1,30 +1,20 @@
 #!/usr/bin/env python3
-"""Types out ip/moivo_tails.sp, the stacked tails of the loss cancellers."""
+"""Types out ip/moivo_tails.sp, the stacked tail of the canceller on X."""
 
 from pathlib import Path
 
-# name, finger width, finger length, stack depth, scaled by weight, what it copies
+# name, finger width, finger length, stack depth, what it copies
 STACKS = [
-    ("moivo_tail_a", 0.15, "40u", 30, True,
-     "one finger of a range-A segment diode per unit of weight, 1/60 of the segment tail"),
-    ("moivo_tail_b", 1.0, "40u", 8, True,
-     "one finger of a range-B segment diode per unit of weight, 1/32 of the segment tail"),
-    ("moivo_tail_x", 0.25, "20u", 7, False, "one finger of the Q diode, about 1/28 of the Q OTA tail"),
+    ("moivo_tail_x", "0.25u", "20u", 7, "one finger of the Q diode, about 1/28 of the Q OTA tail"),
 ]
 
 
-def stack(name, width, length, depth, weighted, about):
-    if weighted:
-        header = f".subckt {name} D G S VSS weight=1"
-        size = f"w={{weight*{width}u}} l={length} ng={{weight}}"
-    else:
-        header = f".subckt {name} D G S VSS"
-        size = f"w={width}u l={length} ng=1"
-    lines = [f"* {about}", header]
+def stack(name, width, length, depth, about):
+    lines = [f"* {about}", f".subckt {name} D G S VSS"]
     for index in range(1, depth + 1):
         drain = "D" if index == 1 else f"n{index - 1}"
         source = "S" if index == depth else f"n{index}"
-        lines.append(f"xm{index} {drain} G {source} VSS sg13_lv_nmos {size}")
+        lines.append(f"xm{index} {drain} G {source} VSS sg13_lv_nmos w={width} l={length} ng=1")
     lines.append(f".ends {name}")
     return "\n".join(lines)
 
