@@ -20,8 +20,8 @@ vout_b out_b vref 0
 * tail current read as the mirror return, through 0 V meters
 vms_a ms_a 0 0
 vms_b ms_b 0 0
-xota_a inp vref out_a pb_a vdd ms_a moivo_ota_a weight=1
-xota_b inp vref out_b pb_b vdd ms_b moivo_ota_b weight=1
+xota_a inp vref out_a tail_a pb_a vdd ms_a moivo_ota_a weight=1
+xota_b inp vref out_b tail_b pb_b vdd ms_b moivo_ota_b weight=1
 
 .control
 op
