@@ -9,25 +9,28 @@
 * inputs in parallel. All tails of a range share the gate of one PMOS diode, so every selected segment
 * runs at one current density at every code. An unselected segment has its tails pulled off at the gate
 * and its output cut from the node.
+* The second integrator has the longer mirror. Its lag then matches the lag of the Q path (gm3 R1, about
+* 1.5 deg at 73 kHz), which keeps the BS notch on the LP f0, and the first integrator's shorter mirror
+* keeps the sum of the two phase errors, which AP and Q see, near zero.
 
 * first integrator, bp = (x - lp)/(s tau), range A
-xint1a0 X LP s1a0 t1a0 ga0 VDD VSS moivo_ota_a weight=1
+xint1a0 X LP s1a0 t1a0 ga0 VDD VSS moivo_ota_a weight=1 mirror_l=8u
 xsw1a0 s1a0 BP t1a0 VREF ON_A0 OFF_A0 VDD VSS moivo_segsw
-xint1a1 X LP s1a1 t1a1 ga1 VDD VSS moivo_ota_a weight=1
+xint1a1 X LP s1a1 t1a1 ga1 VDD VSS moivo_ota_a weight=1 mirror_l=8u
 xsw1a1 s1a1 BP t1a1 VREF ON_A1 OFF_A1 VDD VSS moivo_segsw
-xint1a2 X LP s1a2 t1a2 ga2 VDD VSS moivo_ota_a weight=2
+xint1a2 X LP s1a2 t1a2 ga2 VDD VSS moivo_ota_a weight=2 mirror_l=8u
 xsw1a2 s1a2 BP t1a2 VREF ON_A2 OFF_A2 VDD VSS moivo_segsw
-xint1a3 X LP s1a3 t1a3 ga3 VDD VSS moivo_ota_a weight=4
+xint1a3 X LP s1a3 t1a3 ga3 VDD VSS moivo_ota_a weight=4 mirror_l=8u
 xsw1a3 s1a3 BP t1a3 VREF ON_A3 OFF_A3 VDD VSS moivo_segsw
 
 * second integrator, lp = bp/(s tau), range A
-xint2a0 BP VREF s2a0 t2a0 ga0 VDD VSS moivo_ota_a weight=1
+xint2a0 BP VREF s2a0 t2a0 ga0 VDD VSS moivo_ota_a weight=1 mirror_l=20u
 xsw2a0 s2a0 LP t2a0 VREF ON_A0 OFF_A0 VDD VSS moivo_segsw
-xint2a1 BP VREF s2a1 t2a1 ga1 VDD VSS moivo_ota_a weight=1
+xint2a1 BP VREF s2a1 t2a1 ga1 VDD VSS moivo_ota_a weight=1 mirror_l=20u
 xsw2a1 s2a1 LP t2a1 VREF ON_A1 OFF_A1 VDD VSS moivo_segsw
-xint2a2 BP VREF s2a2 t2a2 ga2 VDD VSS moivo_ota_a weight=2
+xint2a2 BP VREF s2a2 t2a2 ga2 VDD VSS moivo_ota_a weight=2 mirror_l=20u
 xsw2a2 s2a2 LP t2a2 VREF ON_A2 OFF_A2 VDD VSS moivo_segsw
-xint2a3 BP VREF s2a3 t2a3 ga3 VDD VSS moivo_ota_a weight=4
+xint2a3 BP VREF s2a3 t2a3 ga3 VDD VSS moivo_ota_a weight=4 mirror_l=20u
 xsw2a3 s2a3 LP t2a3 VREF ON_A3 OFF_A3 VDD VSS moivo_segsw
 
 * tail gate switches, range A
@@ -37,23 +40,23 @@ xgatea2 pb_a ga2 ON_A2 OFF_A2 VDD VSS moivo_seggate
 xgatea3 pb_a ga3 ON_A3 OFF_A3 VDD VSS moivo_seggate
 
 * first integrator, bp = (x - lp)/(s tau), range B
-xint1b0 X LP s1b0 t1b0 gb0 VDD VSS moivo_ota_b weight=1
+xint1b0 X LP s1b0 t1b0 gb0 VDD VSS moivo_ota_b weight=1 mirror_l=3u
 xsw1b0 s1b0 BP t1b0 VREF ON_B0 OFF_B0 VDD VSS moivo_segsw
-xint1b1 X LP s1b1 t1b1 gb1 VDD VSS moivo_ota_b weight=1
+xint1b1 X LP s1b1 t1b1 gb1 VDD VSS moivo_ota_b weight=1 mirror_l=3u
 xsw1b1 s1b1 BP t1b1 VREF ON_B1 OFF_B1 VDD VSS moivo_segsw
-xint1b2 X LP s1b2 t1b2 gb2 VDD VSS moivo_ota_b weight=2
+xint1b2 X LP s1b2 t1b2 gb2 VDD VSS moivo_ota_b weight=2 mirror_l=3u
 xsw1b2 s1b2 BP t1b2 VREF ON_B2 OFF_B2 VDD VSS moivo_segsw
-xint1b3 X LP s1b3 t1b3 gb3 VDD VSS moivo_ota_b weight=4
+xint1b3 X LP s1b3 t1b3 gb3 VDD VSS moivo_ota_b weight=4 mirror_l=3u
 xsw1b3 s1b3 BP t1b3 VREF ON_B3 OFF_B3 VDD VSS moivo_segsw
 
 * second integrator, lp = bp/(s tau), range B
-xint2b0 BP VREF s2b0 t2b0 gb0 VDD VSS moivo_ota_b weight=1
+xint2b0 BP VREF s2b0 t2b0 gb0 VDD VSS moivo_ota_b weight=1 mirror_l=14u
 xsw2b0 s2b0 LP t2b0 VREF ON_B0 OFF_B0 VDD VSS moivo_segsw
-xint2b1 BP VREF s2b1 t2b1 gb1 VDD VSS moivo_ota_b weight=1
+xint2b1 BP VREF s2b1 t2b1 gb1 VDD VSS moivo_ota_b weight=1 mirror_l=14u
 xsw2b1 s2b1 LP t2b1 VREF ON_B1 OFF_B1 VDD VSS moivo_segsw
-xint2b2 BP VREF s2b2 t2b2 gb2 VDD VSS moivo_ota_b weight=2
+xint2b2 BP VREF s2b2 t2b2 gb2 VDD VSS moivo_ota_b weight=2 mirror_l=14u
 xsw2b2 s2b2 LP t2b2 VREF ON_B2 OFF_B2 VDD VSS moivo_segsw
-xint2b3 BP VREF s2b3 t2b3 gb3 VDD VSS moivo_ota_b weight=4
+xint2b3 BP VREF s2b3 t2b3 gb3 VDD VSS moivo_ota_b weight=4 mirror_l=14u
 xsw2b3 s2b3 LP t2b3 VREF ON_B3 OFF_B3 VDD VSS moivo_segsw
 
 * tail gate switches, range B

@@ -1,19 +1,19 @@
 * moivo_ota_a: range-A integrator segment OTA, PMOS pair, fingers repeated per unit of weight
 
-.subckt moivo_ota_a INP INN OUT TAIL G VDD VSS weight=1
+.subckt moivo_ota_a INP INN OUT TAIL G VDD VSS weight=1 mirror_l=10u
 
 * input pair, its n-well tied to the common source
-* Every selected segment runs at one density, so Vsg (210 mV at fast_hot, 375 mV at slow_cold) and the
-* output device's Vsd = Vsg do not move with the code. Small gate area, because the tail carries the
-* input common mode and couples X into LP through the gates.
-xm1 mirror INP TAIL TAIL sg13_lv_pmos w={weight*0.3u} l=4.8u ng={weight}
-xm2 OUT INN TAIL TAIL sg13_lv_pmos w={weight*0.3u} l=4.8u ng={weight}
+* Every selected segment runs at one density, so Vsg (205 mV at fast_hot, 385 mV at slow_cold) and the
+* output device's Vsd = Vsg do not move with the code. The gate area is kept small, because every
+* segment's gates load X, which R1 feeds, and a 24 um2 total put 1.3 deg of lag in the loop at 80 kHz.
+xm1 mirror INP TAIL TAIL sg13_lv_pmos w={weight*0.2u} l=3.2u ng={weight}
+xm2 OUT INN TAIL TAIL sg13_lv_pmos w={weight*0.2u} l=3.2u ng={weight}
 
 * mirror
-* Narrow fingers for gm/gds near 150 at fast_hot. A longer mirror gains little more and its pole
-* would lag by more than the remaining loss leads at F = 7.
-xm3 mirror mirror VSS VSS sg13_lv_nmos w={weight*0.15u} l=10u ng={weight}
-xm4 OUT mirror VSS VSS sg13_lv_nmos w={weight*0.15u} l=10u ng={weight}
+* Narrow fingers for gm/gds of 130 to 200. mirror_l sets the mirror pole, so the core can trade the
+* lag of one integrator against the lead of the other.
+xm3 mirror mirror VSS VSS sg13_lv_nmos w={weight*0.15u} l={mirror_l} ng={weight}
+xm4 OUT mirror VSS VSS sg13_lv_nmos w={weight*0.15u} l={mirror_l} ng={weight}
 
 * tail, gate shared with the range's PMOS diode, one finger a unit
 xm5 TAIL G VDD VDD sg13_lv_pmos w={weight*1u} l=20u ng={weight} $ Vsdsat 102 mV at slow_cold
