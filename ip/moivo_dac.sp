@@ -90,7 +90,7 @@ xs OUT ENB d VDD sg13_lv_pmos w=0.5u l=0.13u
 * Segments are kept at 5 um because the gate leakage of 10 um segments took
 * 6 % of the range-A unit at fast_hot.
 .param wref=0.5u
-.param wint_a=0.525u
+.param wint_a=0.51u
 .param wint_b=0.53u
 .param wpool=0.56u
 .param wcgm=0.5u
