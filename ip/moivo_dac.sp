@@ -38,12 +38,6 @@ xu d G VDD VDD sg13_lv_pmos w={w} l=5u
 xs OUT ENB d VDD sg13_lv_pmos w=0.5u l=0.13u
 .ends
 
-.subckt moivo_dac_leg2 OUT G ENB VDD w=1u
-xu1 d1 G VDD VDD sg13_lv_pmos w={w} l=5u
-xu2 d G d1 VDD sg13_lv_pmos w={w} l=5u
-xs OUT ENB d VDD sg13_lv_pmos w=0.5u l=0.13u
-.ends
-
 .subckt moivo_dac_leg8 OUT G ENB VDD w=1u
 xu1 d1 G VDD VDD sg13_lv_pmos w={w} l=5u
 xu2 d2 G d1 VDD sg13_lv_pmos w={w} l=5u
