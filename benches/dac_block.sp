@@ -25,7 +25,8 @@ rq1 q1_s q1 1k
 rq2 q2_s q2 1k
 rpd pd_s pd 1k
 
-xdac ibias icgm inta intb iq php pap pbs range f0 f1 f2 q0 q1 q2 pd vdd 0 moivo_dac
+xdac ibias icgm inta intb iq php pap pbs range f0 f1 f2 q0 q1 q2 pd
++ on_a0 on_a1 on_a2 on_a3 off_a0 off_a1 off_a2 off_a3 on_b0 on_b1 on_b2 on_b3 off_b0 off_b1 off_b2 off_b3 vdd 0 moivo_dac
 
 * NMOS diode loads
 vm_inta inta inta_l 0

@@ -1,4 +1,4 @@
-Moivo DAC leakage: off legs into IINTA at range A, F = 0
+Moivo DAC leakage: the idle range's off leg into IINTB, and the F code on IINTA, at range A
 
 .param rng=0 fc=0 qc=0 pdc=0
 
@@ -25,7 +25,8 @@ rq1 q1_s q1 1k
 rq2 q2_s q2 1k
 rpd pd_s pd 1k
 
-xdac ibias icgm inta intb iq php pap pbs range f0 f1 f2 q0 q1 q2 pd vdd 0 moivo_dac
+xdac ibias icgm inta intb iq php pap pbs range f0 f1 f2 q0 q1 q2 pd
++ on_a0 on_a1 on_a2 on_a3 off_a0 off_a1 off_a2 off_a3 on_b0 on_b1 on_b2 on_b3 off_b0 off_b1 off_b2 off_b3 vdd 0 moivo_dac
 
 * NMOS diode loads
 vm_inta inta inta_l 0
@@ -43,8 +44,9 @@ xl_pbs pbs_l pbs_l 0 0 sg13_lv_nmos w=1u l=4u
 .control
 set noaskquit
 
-* Off legs are found as the F = 0 current less the base leg, which is 0.75 of the unit that
-* the step from F = 0 to F = 7 gives. Seven units are off at F = 0 and none at F = 7.
+* The F code reaches no current leg: it selects integrator segments in the core. The off leg that
+* remains is the idle range's reference, read as the current into IINTB at range A. Any move of IINTA
+* between F = 0 and F = 7 is leakage of the code decode into the reference.
 alterparam rng=0
 alterparam fc=0
 reset
@@ -58,6 +60,8 @@ reset
 op
 let t = i(vm_inta)*1e9
 set iinta_f7 = $&t
+let t = abs(i(vm_intb))*1e9
+set iintb_off7 = $&t
 
 alterparam fc=0
 alterparam pdc=1
@@ -66,13 +70,19 @@ op
 let t = abs(i(vm_inta))*1e9
 set iinta_pd = $&t
 
-let t = abs($iinta_f0 - 0.75*($iinta_f7 - $iinta_f0)/7)
-set leak = $&t
-let t = ($iinta_f7 - $iinta_f0)/7
-set unit = $&t
+let t = abs($iinta_f7 - $iinta_f0)
+set shift = $&t
+set leak = $shift
+if $iintb_off > $leak
+  set leak = $iintb_off
+end
+if $iintb_off7 > $leak
+  set leak = $iintb_off7
+end
 echo "dac_off_leak_na = $leak"
 echo "iinta_f0_na = $iinta_f0"
-echo "iinta_unit_na = $unit"
+echo "iinta_f7_na = $iinta_f7"
+echo "iinta_code_shift_na = $shift"
 echo "iinta_pd_na = $iinta_pd"
 echo "iintb_off_range_a_na = $iintb_off"
 .endc

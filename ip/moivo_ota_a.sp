@@ -1,18 +1,25 @@
-* moivo_ota_a: range-A integrator OTA
+* moivo_ota_a: range-A integrator segment OTA, PMOS pair, fingers repeated per unit of weight
 
-.subckt moivo_ota_a INP INN OUT NB TS MS VDD VSS
+.subckt moivo_ota_a INP INN OUT TAIL G VDD VSS weight=1 mirror_l=10u
 
-* input pair
-* W/L = 0.1 keeps the pair at the inversion level of the range-B pair at a tenth of the current.
-* L = 8 um for output resistance, which is poor on this kit's NMOS even when long.
-xm1 mirror INP tail VSS sg13_lv_nmos w=0.8u l=8u ng=2
-xm2 OUT INN tail VSS sg13_lv_nmos w=0.8u l=8u ng=2
+* input pair, its n-well tied to the common source
+* Every selected segment runs at one density, so Vsg (205 mV at fast_hot, 385 mV at slow_cold) and the
+* output device's Vsd = Vsg do not move with the code. The gate area is kept small, because the
+* common source carries the input common mode and the gates couple X into LP through it. Pairs of
+* 1 um by 16 um put a notch in LP/BP near 8 f0.
+xm1 mirror INP TAIL TAIL sg13_lv_pmos w={weight*0.2u} l=3.2u ng={weight}
+xm2 OUT INN TAIL TAIL sg13_lv_pmos w={weight*0.2u} l=3.2u ng={weight}
 
 * mirror
-xm3 mirror mirror MS VDD sg13_lv_pmos w=2u l=8u ng=1 $ long L for matching
-xm4 OUT mirror MS VDD sg13_lv_pmos w=2u l=8u ng=1 $ matches xm3
+* Narrow fingers for gm/gds of 120 to 230. mirror_l sets the mirror pole, so the core can trade the
+* lag of one integrator against the lead of the other.
+xm3 mirror mirror VSS VSS sg13_lv_nmos w={weight*0.15u} l={mirror_l} ng={weight}
+xm4 OUT mirror VSS VSS sg13_lv_nmos w={weight*0.15u} l={mirror_l} ng={weight}
 
-* tail, 1:1 with the diode in the core
-xm5 tail NB TS VSS sg13_lv_nmos w=0.3u l=40u ng=2 $ narrow long fingers copy within 3 % despite the Vds difference
+* tail, gate shared with the range's PMOS diode, one finger a unit
+xm5 TAIL G VDD VDD sg13_lv_pmos w={weight*1u} l=20u ng={weight} $ Vsdsat 102 mV at slow_cold
+
+* n-well of the pair
+xwell TAIL VSS cparasitic c={weight*8f}
 
 .ends moivo_ota_a

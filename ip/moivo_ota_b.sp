@@ -1,17 +1,20 @@
-* moivo_ota_b: range-B integrator OTA
+* moivo_ota_b: range-B integrator segment OTA, PMOS pair, fingers repeated per unit of weight
 
-.subckt moivo_ota_b INP INN OUT NB TS MS VDD VSS
+.subckt moivo_ota_b INP INN OUT TAIL G VDD VSS weight=1 mirror_l=6u
 
-* input pair
-* W/L = 1 keeps the pair in weak inversion up to the top code of range B
-xm1 mirror INP tail VSS sg13_lv_nmos w=1.05u l=1u ng=7 $ 0.15 um fingers at L = 1 um, where the halo keeps Vgs up at fast_hot
-xm2 OUT INN tail VSS sg13_lv_nmos w=1.05u l=1u ng=7 $ as xm1
+* input pair, its n-well tied to the common source
+* Small gate area, as in range A.
+xm1 mirror INP TAIL TAIL sg13_lv_pmos w={weight*0.6u} l=0.9u ng={weight}
+xm2 OUT INN TAIL TAIL sg13_lv_pmos w={weight*0.6u} l=0.9u ng={weight}
 
-* mirror
-xm3 mirror mirror MS VDD sg13_lv_pmos w=1u l=4u ng=1 $ small gate area keeps the mirror pole far above f0
-xm4 OUT mirror MS VDD sg13_lv_pmos w=1u l=4u ng=1 $ matches xm3
+* mirror, as in range A
+xm3 mirror mirror VSS VSS sg13_lv_nmos w={weight*0.15u} l={mirror_l} ng={weight}
+xm4 OUT mirror VSS VSS sg13_lv_nmos w={weight*0.15u} l={mirror_l} ng={weight}
 
-* tail, 1:1 with the diode in the core
-xm5 tail NB TS VSS sg13_lv_nmos w=1u l=20u ng=4 $ narrow long fingers copy within 3 % despite the Vds difference
+* tail, gate shared with the range's PMOS diode, four fingers a unit
+xm5 TAIL G VDD VDD sg13_lv_pmos w={weight*8u} l=20u ng={4*weight} $ about 125 nA per W/L, Vsdsat near 105 mV at slow_cold
+
+* n-well of the pair
+xwell TAIL VSS cparasitic c={weight*8f}
 
 .ends moivo_ota_b

@@ -1,12 +1,10 @@
 #!/usr/bin/env python3
-"""Types out ip/moivo_tails.sp, the stacked tails of the loss cancellers."""
+"""Types out ip/moivo_tails.sp, the stacked tail of the canceller on X."""
 
 from pathlib import Path
 
 # name, finger width, finger length, stack depth, what it copies
 STACKS = [
-    ("moivo_tail_a", "0.15u", "40u", 20, "one finger of the range-A diode, 1/40 of a range-A tail"),
-    ("moivo_tail_b", "0.25u", "20u", 12, "one finger of the range-B diode, 1/48 of a range-B tail"),
     ("moivo_tail_x", "0.25u", "20u", 7, "one finger of the Q diode, about 1/28 of the Q OTA tail"),
 ]
 
