@@ -2,7 +2,7 @@ Moivo pool circuits, passband gain, bandwidth and supply at the fixed pool bias
 
 .include ip/moivo.sp
 
-.param ipool={1.11*iref}
+.param ipool={0.2775*iref}
 
 * supplies
 vdd vdd 0 {vdd}
@@ -12,32 +12,32 @@ rref vref_drive vref 1k
 * HP pool from X
 vx1 x1 0 dc {vref} ac 1
 vm1 vdd vdd1 0
-xhp_x vref vref x1 hp_x hp_x ib1 vref vdd1 0 moivo_pool
+xhp_x vref vref x1 hp_x hp_x ib1 0 vref vdd1 0 moivo_pool
 iib1 vdd ib1 {ipool}
 cl1 hp_x 0 2p
 
 * HP pool from LP
 vlp2 lp2 0 dc {vref} ac 1
-xhp_lp vref lp2 vref hp_lp hp_lp ib2 vref vdd 0 moivo_pool
+xhp_lp vref lp2 vref hp_lp hp_lp ib2 0 vref vdd 0 moivo_pool
 iib2 vdd ib2 {ipool}
 cl2 hp_lp 0 2p
 
 * AP pool from X
 vx3 x3 0 dc {vref} ac 1
-xap_x x3 vref x3 ap_x ap_x ib3 vref vdd 0 moivo_pool
+xap_x x3 vref x3 ap_x ap_x ib3 0 vref vdd 0 moivo_pool
 iib3 vdd ib3 {ipool}
 cl3 ap_x 0 2p
 
 * AP pool from VIN
 vin4 vin4 0 dc {vref} ac 1
-xap_vin vref vin4 vref ap_vin ap_vin ib4 vref vdd 0 moivo_pool
+xap_vin vref vin4 vref ap_vin ap_vin ib4 0 vref vdd 0 moivo_pool
 iib4 vdd ib4 {ipool}
 cl4 ap_vin 0 2p
 
 * BS follower
 vx5 x5 0 dc {vref} ac 1
 vm5 vdd vdd5 0
-xbs_x x5 bs_x bs_x ib5 vref vdd5 0 moivo_follower
+xbs_x x5 bs_x bs_x ib5 0 vref vdd5 0 moivo_follower
 iib5 vdd ib5 {ipool}
 cl5 bs_x 0 2p
 

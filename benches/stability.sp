@@ -37,17 +37,17 @@ vlp lp 0 {vref}
 vvin vin 0 {vref}
 
 * HP pool
-xhp vref lp x hp hp_fb ipool_hp vref vdd 0 moivo_pool
+xhp vref lp x hp hp_fb ipool_hp pd vref vdd 0 moivo_pool
 vinj_hp hp_fb hp dc 0 ac 1
 chp hp 0 2p
 
 * AP pool
-xap x vin x ap ap_fb ipool_ap vref vdd 0 moivo_pool
+xap x vin x ap ap_fb ipool_ap pd vref vdd 0 moivo_pool
 vinj_ap ap_fb ap dc 0 ac 1
 cap ap 0 2p
 
 * BS follower
-xbs x bs bs_fb ipool_bs vref vdd 0 moivo_follower
+xbs x bs bs_fb ipool_bs pd vref vdd 0 moivo_follower
 vinj_bs bs_fb bs dc 0 ac 1
 cbs bs 0 2p
 

@@ -15,12 +15,12 @@ xcgm R2A R2B ICGM PD VDD VSS moivo_cgm
 xcore VIN VREF X BP LP IINTA IINTB IQ R2A R2B RANGE VDD VSS moivo_core
 
 * HP = X - LP, formed by OTA B alone so that pool mismatch is a flat gain error
-xhp VREF LP X HP HP IPOOL_HP VREF VDD VSS moivo_pool
+xhp VREF LP X HP HP IPOOL_HP PD VREF VDD VSS moivo_pool
 
 * AP = 2 X - VIN
-xap X VIN X AP AP IPOOL_AP VREF VDD VSS moivo_pool
+xap X VIN X AP AP IPOOL_AP PD VREF VDD VSS moivo_pool
 
 * BS buffer
-xbs X BS BS IPOOL_BS VREF VDD VSS moivo_follower
+xbs X BS BS IPOOL_BS PD VREF VDD VSS moivo_follower
 
 .ends moivo

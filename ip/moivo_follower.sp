@@ -1,15 +1,21 @@
 * Bandstop output buffer
-.subckt moivo_follower IN OUT FB IB VREF VDD VSS
+.subckt moivo_follower IN OUT FB IB PD VREF VDD VSS
 
-xa IN FB OUT IB VDD VSS moivo_pool_ota
+* power-down header, as in the pool
+xhead vpool PD VDD VDD sg13_lv_pmos w=1u l=0.5u
+
+xa IN FB OUT IB vpool VSS moivo_pool_ota
 
 * loss cancel, as in the pool but for one OTA, with one diode finger stacked two deep
-xneg OUT VREF ntail VDD VDD VSS moivo_negg pair_l=0.7u
+xneg OUT VREF ntail vpool VDD VSS moivo_negg pair_l=0.7u
 xtn1 ntail IB ntn VSS sg13_lv_nmos w=0.15u l=10u ng=1
 xtn2 ntn IB VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1
 
-* bias diode
-xm1 IB IB VSS VSS sg13_lv_nmos w=0.6u l=10u ng=4 $ four tail fingers
+* bias diode, as in the pool, 1:36
+xm1 IB IB nd1 VSS sg13_lv_nmos w=0.6u l=10u ng=4
+xm2 nd1 IB nd2 VSS sg13_lv_nmos w=0.6u l=10u ng=4
+xm3 nd2 IB nd3 VSS sg13_lv_nmos w=0.6u l=10u ng=4
+xm4 nd3 IB VSS VSS sg13_lv_nmos w=0.6u l=10u ng=4
 
 * wire loads
 xw1 OUT VSS cparasitic c=200f

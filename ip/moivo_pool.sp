@@ -1,21 +1,29 @@
 * Pool adder, OUT = V1 - V2 + V3 with FB tied to OUT
-.subckt moivo_pool V1 V2 V3 OUT FB IB VREF VDD VSS
+.subckt moivo_pool V1 V2 V3 OUT FB IB PD VREF VDD VSS
+
+* power-down header
+* The 0.15 um tail fingers leak about 38 nA each at Vgs = 0 at fast_hot, so PD cuts the supply
+* of the whole pool instead of relying on the bias line alone.
+xhead vpool PD VDD VDD sg13_lv_pmos w=1u l=0.5u
 
 * follower half and subtractor half
-xa V1 FB OUT IB VDD VSS moivo_pool_ota
-xb V3 V2 OUT IB VDD VSS moivo_pool_ota
+xa V1 FB OUT IB vpool VSS moivo_pool_ota
+xb V3 V2 OUT IB vpool VSS moivo_pool_ota
 
 * loss cancel
 * The two OTA output conductances on OUT cost 0.15 to 0.3 dB of gain. A simple OTA in positive
 * feedback with a tail of four diode fingers stacked three deep (about 1/27 of an OTA tail) cancels
 * most of it and follows the pool bias.
-xneg OUT VREF ntail VDD VDD VSS moivo_negg pair_l=0.7u
+xneg OUT VREF ntail vpool VDD VSS moivo_negg pair_l=0.7u
 xtn1 ntail IB ntn1 VSS sg13_lv_nmos w=0.6u l=10u ng=4
 xtn2 ntn1 IB ntn2 VSS sg13_lv_nmos w=0.6u l=10u ng=4
 xtn3 ntn2 IB VSS VSS sg13_lv_nmos w=0.6u l=10u ng=4
 
-* bias diode
-xm1 IB IB VSS VSS sg13_lv_nmos w=0.6u l=10u ng=4 $ four tail fingers
+* bias diode, four tail fingers stacked four deep, 1:36
+xm1 IB IB nd1 VSS sg13_lv_nmos w=0.6u l=10u ng=4
+xm2 nd1 IB nd2 VSS sg13_lv_nmos w=0.6u l=10u ng=4
+xm3 nd2 IB nd3 VSS sg13_lv_nmos w=0.6u l=10u ng=4
+xm4 nd3 IB VSS VSS sg13_lv_nmos w=0.6u l=10u ng=4
 
 * wire loads
 xw1 OUT VSS cparasitic c=200f
