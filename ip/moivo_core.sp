@@ -60,7 +60,7 @@ xtx ntail_x IQ VSS VSS moivo_tail_x
 * Each matches its tails 1:1, so the DAC's smallest code still lands a few nA here.
 xda IINTA IINTA diode_a VSS sg13_lv_nmos w=0.3u l=40u ng=2 $ same fingers as the range-A tails, 1:1
 xdb IINTB IINTB diode_b VSS sg13_lv_nmos w=1u l=20u ng=4 $ same fingers as the range-B tails, 1:1
-xdq IQ IQ VSS VSS sg13_lv_nmos w=1u l=20u ng=4 $ same fingers as the Q OTA tail, 1:1
+xdq IQ IQ VSS VSS sg13_lv_nmos w=0.25u l=20u ng=1 $ one finger of the Q OTA tail, 1:4
 
 * integrating capacitors, bottom plate on VSS
 xc1 BP VSS cap_cmim w=81.6u l=81.6u $ 10 pF, with the 2 pF pin load and gates about 12.3 pF

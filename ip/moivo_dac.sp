@@ -1,14 +1,20 @@
 * moivo_dac: bias DAC for the integrators, the Q OTA and the pools
 
 * logic cells
+* Every pull-up and pull-down is a stack of two minimum devices. A single off device leaks about
+* 1 nA at fast_hot, which summed to most of the power-down current over the 30 cells.
 .subckt moivo_dac_inv A Y VDD VSS
-xp Y A VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xn Y A VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xp1 p A VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xp2 Y A p VDD sg13_lv_pmos w=0.3u l=0.13u
+xn1 Y A n VSS sg13_lv_nmos w=0.15u l=0.13u
+xn2 n A VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 .ends
 
 .subckt moivo_dac_nand A B Y VDD VSS
-xpa Y A VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xpb Y B VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xpa1 pa A VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xpa2 Y A pa VDD sg13_lv_pmos w=0.3u l=0.13u
+xpb1 pb B VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xpb2 Y B pb VDD sg13_lv_pmos w=0.3u l=0.13u
 xna Y A mid VSS sg13_lv_nmos w=0.3u l=0.13u
 xnb mid B VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 .ends
@@ -16,8 +22,10 @@ xnb mid B VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 .subckt moivo_dac_nor A B Y VDD VSS
 xpa mid A VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xpb Y B mid VDD sg13_lv_pmos w=0.6u l=0.13u
-xna Y A VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xnb Y B VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xna1 na A VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xna2 Y A na VSS sg13_lv_nmos w=0.15u l=0.13u
+xnb1 nb B VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xnb2 Y B nb VSS sg13_lv_nmos w=0.15u l=0.13u
 .ends
 
 * gate switch of one bit
@@ -41,6 +49,14 @@ xs OUT ENB d VDD sg13_lv_pmos w=0.5u l=0.13u
 .subckt moivo_dac_leg2 OUT G ENB VDD w=1u
 xu1 d1 G VDD VDD sg13_lv_pmos w={w} l=5u
 xu2 d G d1 VDD sg13_lv_pmos w={w} l=5u
+xs OUT ENB d VDD sg13_lv_pmos w=0.5u l=0.13u
+.ends
+
+.subckt moivo_dac_leg4 OUT G ENB VDD w=1u
+xu1 d1 G VDD VDD sg13_lv_pmos w={w} l=5u
+xu2 d2 G d1 VDD sg13_lv_pmos w={w} l=5u
+xu3 d3 G d2 VDD sg13_lv_pmos w={w} l=5u
+xu4 d G d3 VDD sg13_lv_pmos w={w} l=5u
 xs OUT ENB d VDD sg13_lv_pmos w=0.5u l=0.13u
 .ends
 
@@ -79,7 +95,7 @@ xs OUT ENB d VDD sg13_lv_pmos w=0.5u l=0.13u
 .param wref=0.5u
 .param wint_a=0.576u
 .param wint_b=0.58u
-.param wpool=0.56u
+.param wpool=0.563u
 .param wcgm=0.5u
 .param wq=0.49u
 
@@ -160,20 +176,20 @@ xlb2_2 IINTB g_b2 b2_off VDD moivo_dac_leg2 w={wint_b}
 xlb2_3 IINTB g_b2 b2_off VDD moivo_dac_leg2 w={wint_b}
 xlb2_4 IINTB g_b2 b2_off VDD moivo_dac_leg2 w={wint_b}
 
-* pools, one bias in both ranges
-xlp_hp IPOOL_HP g_p pd_t VDD moivo_dac_leg w={wpool}
-xlp_ap IPOOL_AP g_p pd_t VDD moivo_dac_leg w={wpool}
-xlp_bs IPOOL_BS g_p pd_t VDD moivo_dac_leg w={wpool}
+* pools, one bias in both ranges, a quarter unit for their 1:36 diodes
+xlp_hp IPOOL_HP g_p pd_t VDD moivo_dac_leg4 w={wpool}
+xlp_ap IPOOL_AP g_p pd_t VDD moivo_dac_leg4 w={wpool}
+xlp_bs IPOOL_BS g_p pd_t VDD moivo_dac_leg4 w={wpool}
 
-* Q bank, unit = one ICGM
-xlq IQ g_q pd_t VDD moivo_dac_leg w={wq}
-xlq0 IQ g_q0 q0_off VDD moivo_dac_leg w={wq}
-xlq1_1 IQ g_q1 q1_off VDD moivo_dac_leg w={wq}
-xlq1_2 IQ g_q1 q1_off VDD moivo_dac_leg w={wq}
-xlq2_1 IQ g_q2 q2_off VDD moivo_dac_leg w={wq}
-xlq2_2 IQ g_q2 q2_off VDD moivo_dac_leg w={wq}
-xlq2_3 IQ g_q2 q2_off VDD moivo_dac_leg w={wq}
-xlq2_4 IQ g_q2 q2_off VDD moivo_dac_leg w={wq}
+* Q bank, a quarter of ICGM a unit for the 1:4 Q diode
+xlq IQ g_q pd_t VDD moivo_dac_leg4 w={wq}
+xlq0 IQ g_q0 q0_off VDD moivo_dac_leg4 w={wq}
+xlq1_1 IQ g_q1 q1_off VDD moivo_dac_leg4 w={wq}
+xlq1_2 IQ g_q1 q1_off VDD moivo_dac_leg4 w={wq}
+xlq2_1 IQ g_q2 q2_off VDD moivo_dac_leg4 w={wq}
+xlq2_2 IQ g_q2 q2_off VDD moivo_dac_leg4 w={wq}
+xlq2_3 IQ g_q2 q2_off VDD moivo_dac_leg4 w={wq}
+xlq2_4 IQ g_q2 q2_off VDD moivo_dac_leg4 w={wq}
 
 * wire loads
 xw1 IBIAS VSS cparasitic c=10f
