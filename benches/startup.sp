@@ -46,9 +46,14 @@ set noaskquit
 
 * The settling time is the last exit from a 5 % band around the final current,
 * measured from PD crossing VDD/2 (mode 0) or VDD reaching 90 % (mode 1).
+* Every measure is cleared before it is taken, so that a failed one in mode 1
+* voids the run instead of reporting what mode 0 found.
+let tstart = 0
+let tout = 0
 foreach m 0 1
   alterparam mode=$m
   reset
+  unlet tstart tout
   tran 5n 150u 0 10n
   let icgm = i(vmeter)
   let ifinal = icgm[length(icgm)-1]
@@ -69,9 +74,12 @@ foreach m 0 1
   if $m = 0
     echo "pd_settle_us = $&settle"
     echo "icgm_final_pd_na = $&ina"
+    set ifinal_pd = "$&ifinal"
   else
     echo "ramp_settle_us = $&settle"
     echo "icgm_final_ramp_na = $&ina"
+    let match = abs(ifinal/$ifinal_pd - 1)*100
+    echo "icgm_match_pct = $&match"
   end
 end
 .endc
