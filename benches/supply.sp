@@ -16,10 +16,11 @@ let idd_b_top_ua = -idd_b*1e6
 echo "idd_b_top_ua = $&idd_b_top_ua"
 
 * output DC from VREF, worst magnitude over the five outputs
+meas tran dc_vref avg v(vref) from=200u to=300u
 let offset_max = 0
 foreach node lp bp hp bs ap
-  meas tran dc_out avg v($node)-v(vref) from=200u to=300u
-  let dc_mv = dc_out*1e3
+  meas tran dc_out avg v($node) from=200u to=300u
+  let dc_mv = (dc_out - dc_vref)*1e3
   echo "dc_{$node}_mv = $&dc_mv"
   if abs(dc_mv) > offset_max
     let offset_max = abs(dc_mv)
