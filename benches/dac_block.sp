@@ -4,8 +4,8 @@ Moivo DAC block bench: output currents over the codes
 
 vdd vdd 0 {vdd}
 ibias ibias 0 {iref}
-* ICGM stands in for the constant-gm cell at 0.64 x iref (64 nA at tt).
-icgm icgm 0 {0.64*iref}
+* ICGM stands in for the constant-gm cell copy at 0.16 x iref (16 nA at tt).
+icgm icgm 0 {0.16*iref}
 
 * code pins
 vrange range_s 0 {vdd*rng}
@@ -59,7 +59,7 @@ let t = i(vm_pbs)*1e9
 set ipool_bs_a = $&t
 let t = i(vm_iq)*1e9
 set iq_q0 = $&t
-let t = 0.64*@ibias[dc]*1e9
+let t = 0.16*@ibias[dc]*1e9
 set icgm_ref = $&t
 alterparam fc=4
 reset

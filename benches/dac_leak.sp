@@ -4,8 +4,8 @@ Moivo DAC leakage: off legs into IINTA at range A, F = 0
 
 vdd vdd 0 {vdd}
 ibias ibias 0 {iref}
-* ICGM stands in for the constant-gm cell at 0.64 x iref (64 nA at tt).
-icgm icgm 0 {0.64*iref}
+* ICGM stands in for the constant-gm cell copy at 0.16 x iref (16 nA at tt).
+icgm icgm 0 {0.16*iref}
 
 * code pins
 vrange range_s 0 {vdd*rng}

@@ -25,9 +25,14 @@ xn1b n1 nd VSS VSS sg13_lv_nmos w=1u l=8u
 xn8t nd nd n8 VSS sg13_lv_nmos w=8u l=1u
 xn8b n8 nd VSS VSS sg13_lv_nmos w=1u l=8u
 
-* output copy
+* output copy, a quarter of the cell current
+* The bottom device is four of the mirror's bottom devices in series, so the copy keeps their Vds
+* and the DAC's 4-deep ICGM diode turns it back into whole Q units.
 xnot ICGM nd no VSS sg13_lv_nmos w=8u l=1u
-xnob no nd VSS VSS sg13_lv_nmos w=1u l=8u
+xnob1 no nd no1 VSS sg13_lv_nmos w=1u l=8u
+xnob2 no1 nd no2 VSS sg13_lv_nmos w=1u l=8u
+xnob3 no2 nd no3 VSS sg13_lv_nmos w=1u l=8u
+xnob4 no3 nd VSS VSS sg13_lv_nmos w=1u l=8u
 
 * start-up
 xsup_leak kick VDD VDD VDD sg13_lv_pmos w=0.5u l=0.5u

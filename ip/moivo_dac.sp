@@ -101,7 +101,10 @@ xs OUT ENB d VDD sg13_lv_pmos w=0.5u l=0.13u
 
 * reference diodes, strong inversion
 xref IBIAS IBIAS VDD VDD sg13_lv_pmos w={wref} l=5u
-xcgm ICGM ICGM VDD VDD sg13_lv_pmos w={wcgm} l=5u
+xcgm1 ICGM ICGM dcgm1 VDD sg13_lv_pmos w={wcgm} l=5u $ four segments deep, ICGM is a quarter of the cell current
+xcgm2 dcgm1 ICGM dcgm2 VDD sg13_lv_pmos w={wcgm} l=5u
+xcgm3 dcgm2 ICGM dcgm3 VDD sg13_lv_pmos w={wcgm} l=5u
+xcgm4 dcgm3 ICGM VDD VDD sg13_lv_pmos w={wcgm} l=5u
 
 * input inverters
 xi_range RANGE range_n VDD VSS moivo_dac_inv
@@ -181,7 +184,7 @@ xlp_hp IPOOL_HP g_p pd_t VDD moivo_dac_leg4 w={wpool}
 xlp_ap IPOOL_AP g_p pd_t VDD moivo_dac_leg4 w={wpool}
 xlp_bs IPOOL_BS g_p pd_t VDD moivo_dac_leg4 w={wpool}
 
-* Q bank, a quarter of ICGM a unit for the 1:4 Q diode
+* Q bank, a quarter of the cell current a unit for the 1:4 Q diode
 xlq IQ g_q pd_t VDD moivo_dac_leg4 w={wq}
 xlq0 IQ g_q0 q0_off VDD moivo_dac_leg4 w={wq}
 xlq1_1 IQ g_q1 q1_off VDD moivo_dac_leg4 w={wq}
