@@ -86,8 +86,8 @@ end
 
 * supply in power-down, less the reference current that the host sinks
 meas tran idd_pd avg vdd#branch from=2.8m to=3.0m
-let pd_current_na = (-idd_pd - @ibias[dc])*1e9
-echo "pd_current_na = $&pd_current_na"
+let pd_na = (-idd_pd - @ibias[dc])*1e9
+echo "modes_pd_current_na = $&pd_na"
 .endc
 
 .end
