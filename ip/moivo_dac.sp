@@ -1,20 +1,14 @@
 * moivo_dac: bias DAC for the integrators, the Q OTA and the pools
 
 * logic cells
-* Every pull-up and pull-down is a stack of two minimum devices. A single off device leaks about
-* 1 nA at fast_hot, which summed to most of the power-down current over the 30 cells.
 .subckt moivo_dac_inv A Y VDD VSS
-xp1 p A VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xp2 Y A p VDD sg13_lv_pmos w=0.3u l=0.13u
-xn1 Y A n VSS sg13_lv_nmos w=0.15u l=0.13u
-xn2 n A VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xp Y A VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xn Y A VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 .ends
 
 .subckt moivo_dac_nand A B Y VDD VSS
-xpa1 pa A VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xpa2 Y A pa VDD sg13_lv_pmos w=0.3u l=0.13u
-xpb1 pb B VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xpb2 Y B pb VDD sg13_lv_pmos w=0.3u l=0.13u
+xpa Y A VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xpb Y B VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 xna Y A mid VSS sg13_lv_nmos w=0.3u l=0.13u
 xnb mid B VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 .ends
@@ -22,10 +16,8 @@ xnb mid B VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 .subckt moivo_dac_nor A B Y VDD VSS
 xpa mid A VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xpb Y B mid VDD sg13_lv_pmos w=0.6u l=0.13u
-xna1 na A VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xna2 Y A na VSS sg13_lv_nmos w=0.15u l=0.13u
-xnb1 nb B VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xnb2 Y B nb VSS sg13_lv_nmos w=0.15u l=0.13u
+xna Y A VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xnb Y B VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 .ends
 
 * gate switch of one bit
