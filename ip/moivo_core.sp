@@ -93,7 +93,7 @@ xcnb2 cnb IINTB VSS VSS sg13_lv_nmos w=0.5u l=40u ng=1
 xdpb pb_b pb_b VDD VDD sg13_lv_pmos w=2u l=20u ng=1 $ one range-B tail finger, a quarter unit
 
 * Q bias diode
-xdq IQ IQ VSS VSS sg13_lv_nmos w=1u l=20u ng=4 $ same fingers as the Q OTA tail, 1:1
+xdq IQ IQ VSS VSS sg13_lv_nmos w=0.25u l=20u ng=1 $ one finger of the Q OTA tail, 1:4
 
 * integrating capacitors C1 (BP) and C2 (LP), 10 pF each, bottom plate on VSS
 * With the 2 pF pin load and the gates, each integrator node carries about 12.3 pF.

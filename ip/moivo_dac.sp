@@ -50,6 +50,14 @@ xu8 d G d7 VDD sg13_lv_pmos w={w} l=5u
 xs OUT ENB d VDD sg13_lv_pmos w=0.5u l=0.13u
 .ends
 
+.subckt moivo_dac_leg4 OUT G ENB VDD w=1u
+xu1 d1 G VDD VDD sg13_lv_pmos w={w} l=5u
+xu2 d2 G d1 VDD sg13_lv_pmos w={w} l=5u
+xu3 d3 G d2 VDD sg13_lv_pmos w={w} l=5u
+xu4 d G d3 VDD sg13_lv_pmos w={w} l=5u
+xs OUT ENB d VDD sg13_lv_pmos w=0.5u l=0.13u
+.ends
+
 .subckt moivo_dac_chain10 S D G VDD w=1u
 xu1 d1 G S VDD sg13_lv_pmos w={w} l=5u
 xu2 d2 G d1 VDD sg13_lv_pmos w={w} l=5u
@@ -86,13 +94,16 @@ xs OUT ENB d VDD sg13_lv_pmos w=0.5u l=0.13u
 .param wref=0.5u
 .param wint_a=0.51u
 .param wint_b=0.53u
-.param wpool=0.56u
+.param wpool=0.563u
 .param wcgm=0.5u
 .param wq=0.49u
 
 * reference diodes, strong inversion
 xref IBIAS IBIAS VDD VDD sg13_lv_pmos w={wref} l=5u
-xcgm ICGM ICGM VDD VDD sg13_lv_pmos w={wcgm} l=5u
+xcgm1 ICGM ICGM dcgm1 VDD sg13_lv_pmos w={wcgm} l=5u $ four segments deep, ICGM is a quarter of the cell current
+xcgm2 dcgm1 ICGM dcgm2 VDD sg13_lv_pmos w={wcgm} l=5u
+xcgm3 dcgm2 ICGM dcgm3 VDD sg13_lv_pmos w={wcgm} l=5u
+xcgm4 dcgm3 ICGM VDD VDD sg13_lv_pmos w={wcgm} l=5u
 
 * input inverters
 xi_range RANGE range_n VDD VSS moivo_dac_inv
@@ -147,20 +158,20 @@ xg_q2 ICGM g_q2 q2_on q2_off VDD VSS moivo_dac_gate
 xla IINTA g_a a_off VDD moivo_dac_leg20 w={wint_a}
 xlb IINTB g_b b_off VDD moivo_dac_leg8 w={wint_b}
 
-* pools, one bias in both ranges
-xlp_hp IPOOL_HP g_p pd_t VDD moivo_dac_leg w={wpool}
-xlp_ap IPOOL_AP g_p pd_t VDD moivo_dac_leg w={wpool}
-xlp_bs IPOOL_BS g_p pd_t VDD moivo_dac_leg w={wpool}
+* pools, one bias in both ranges, a quarter unit for their 1:36 diodes
+xlp_hp IPOOL_HP g_p pd_t VDD moivo_dac_leg4 w={wpool}
+xlp_ap IPOOL_AP g_p pd_t VDD moivo_dac_leg4 w={wpool}
+xlp_bs IPOOL_BS g_p pd_t VDD moivo_dac_leg4 w={wpool}
 
-* Q bank, unit = one ICGM
-xlq IQ g_q pd_t VDD moivo_dac_leg w={wq}
-xlq0 IQ g_q0 q0_off VDD moivo_dac_leg w={wq}
-xlq1_1 IQ g_q1 q1_off VDD moivo_dac_leg w={wq}
-xlq1_2 IQ g_q1 q1_off VDD moivo_dac_leg w={wq}
-xlq2_1 IQ g_q2 q2_off VDD moivo_dac_leg w={wq}
-xlq2_2 IQ g_q2 q2_off VDD moivo_dac_leg w={wq}
-xlq2_3 IQ g_q2 q2_off VDD moivo_dac_leg w={wq}
-xlq2_4 IQ g_q2 q2_off VDD moivo_dac_leg w={wq}
+* Q bank, a quarter of the cell current a unit for the 1:4 Q diode
+xlq IQ g_q pd_t VDD moivo_dac_leg4 w={wq}
+xlq0 IQ g_q0 q0_off VDD moivo_dac_leg4 w={wq}
+xlq1_1 IQ g_q1 q1_off VDD moivo_dac_leg4 w={wq}
+xlq1_2 IQ g_q1 q1_off VDD moivo_dac_leg4 w={wq}
+xlq2_1 IQ g_q2 q2_off VDD moivo_dac_leg4 w={wq}
+xlq2_2 IQ g_q2 q2_off VDD moivo_dac_leg4 w={wq}
+xlq2_3 IQ g_q2 q2_off VDD moivo_dac_leg4 w={wq}
+xlq2_4 IQ g_q2 q2_off VDD moivo_dac_leg4 w={wq}
 
 * wire loads
 xw1 IBIAS VSS cparasitic c=10f
