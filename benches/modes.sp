@@ -1,9 +1,9 @@
-Moivo mode changes: RANGE A to B to A, a PD pulse and an F step, with 100 ns edges
+Moivo mode changes: RANGE A to B to A, then an F step, with 100 ns edges
 
 .include ip/moivo.sp
 
 * event times
-.param t_b=0.4m t_a=0.8m t_pd=2.6m t_wake=3.0m t_f=4.8m t_end=6.4m edge=100n
+.param t_b=0.4m t_a=0.8m t_f=2.6m t_end=4.2m edge=100n
 
 vdd vdd 0 {vdd}
 vref_src vref_s 0 {vref}
@@ -15,7 +15,7 @@ rsig sig vin 10k
 * code pins through 1 kOhm, Q code 1 throughout
 vrange range_s 0 pwl(0 0 {t_b} 0 {t_b+edge} {vdd} {t_a} {vdd} {t_a+edge} 0)
 rrange range_s range 1k
-vpd pd_s 0 pwl(0 0 {t_pd} 0 {t_pd+edge} {vdd} {t_wake} {vdd} {t_wake+edge} 0)
+vpd pd_s 0 0
 rpd pd_s pd 1k
 vlow low_s 0 0
 vhigh high_s 0 {vdd}
@@ -41,12 +41,12 @@ cap ap 0 2p
 .control
 set noaskquit
 save v(lp) vdd#branch
-tran 1u 6.4m
+tran 1u 4.2m
 
 * LP must come back within 1 mV of the DC that it holds at the end of its window, read over the
 * last 0.2 ms of the window, as must the supply. Each measure is cleared before the next event
 * so that a failed one can never report the value of the event before.
-foreach event range_b range_a wake fcode
+foreach event range_b range_a fcode
   unlet lp_final idd_final
   if $event = range_b
     let t0 = 0.4m
@@ -60,17 +60,11 @@ foreach event range_b range_a wake fcode
     meas tran lp_final avg v(lp) from=2.4m to=2.6m
     meas tran idd_final avg vdd#branch from=2.4m to=2.6m
   end
-  if $event = wake
-    let t0 = 3.0m
-    let t1 = 4.8m
-    meas tran lp_final avg v(lp) from=4.6m to=4.8m
-    meas tran idd_final avg vdd#branch from=4.6m to=4.8m
-  end
   if $event = fcode
-    let t0 = 4.8m
-    let t1 = 6.4m
-    meas tran lp_final avg v(lp) from=6.2m to=6.4m
-    meas tran idd_final avg vdd#branch from=6.2m to=6.4m
+    let t0 = 2.6m
+    let t1 = 4.2m
+    meas tran lp_final avg v(lp) from=4.0m to=4.2m
+    meas tran idd_final avg vdd#branch from=4.0m to=4.2m
   end
   let window = (time ge t0) * (time le t1)
   let outside = window * (abs(v(lp) - lp_final) gt 1e-3)
@@ -84,10 +78,6 @@ foreach event range_b range_a wake fcode
   echo "modes_{$event}_idd_ua = $&idd_ua"
 end
 
-* supply in power-down, less the reference current that the host sinks
-meas tran idd_pd avg vdd#branch from=2.8m to=3.0m
-let pd_na = (-idd_pd - @ibias[dc])*1e9
-echo "modes_pd_current_na = $&pd_na"
 .endc
 
 .end

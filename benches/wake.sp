@@ -1,0 +1,75 @@
+Moivo power-down pulse while running, range A, F = 4, with 100 ns edges
+
+.include ip/moivo.sp
+
+* event times
+.param t_pd=0.4m t_wake=0.8m t_end=2.6m edge=100n
+
+vdd vdd 0 {vdd}
+vref_src vref_s 0 {vref}
+rref vref_s vref 1k
+ibias ibias 0 {iref}
+vsig sig 0 dc {vref}
+rsig sig vin 10k
+
+* code pins through 1 kOhm, Q code 1 throughout
+vrange range_s 0 0
+rrange range_s range 1k
+vpd pd_s 0 pwl(0 0 {t_pd} 0 {t_pd+edge} {vdd} {t_wake} {vdd} {t_wake+edge} 0)
+rpd pd_s pd 1k
+vlow low_s 0 0
+vhigh high_s 0 {vdd}
+vfstep fstep_s 0 0
+rf0 fstep_s f0 1k
+rf1 fstep_s f1 1k
+rf2 high_s f2 1k
+rq0 high_s q0 1k
+rq1 low_s q1 1k
+rq2 low_s q2 1k
+
+xdut vin vref ibias range f0 f1 f2 q0 q1 q2 pd lp bp hp bs ap vdd 0 moivo
+
+* pin loads
+clp lp 0 2p
+cbp bp 0 2p
+chp hp 0 2p
+cbs bs 0 2p
+cap ap 0 2p
+
+.nodeset v(lp)={vref} v(bp)={vref} v(hp)={vref} v(bs)={vref} v(ap)={vref}
+
+.control
+set noaskquit
+save v(lp) vdd#branch
+tran 1u 2.6m
+
+* LP must come back within 1 mV of the DC that it holds at the end of its window, read over the
+* last 0.2 ms of the window, as must the supply. Each measure is cleared before the next event
+* so that a failed one can never report the value of the event before.
+foreach event wake
+  unlet lp_final idd_final
+  if $event = wake
+    let t0 = 0.8m
+    let t1 = 2.6m
+    meas tran lp_final avg v(lp) from=2.4m to=2.6m
+    meas tran idd_final avg vdd#branch from=2.4m to=2.6m
+  end
+  let window = (time ge t0) * (time le t1)
+  let outside = window * (abs(v(lp) - lp_final) gt 1e-3)
+  let tlast = vecmax(outside * time)
+  let settle = 0
+  if tlast > t0
+    let settle = (tlast - t0)*1e6
+  end
+  let idd_ua = -idd_final*1e6
+  echo "modes_{$event}_settle_us = $&settle"
+  echo "modes_{$event}_idd_ua = $&idd_ua"
+end
+
+* supply in power-down, less the reference current that the host sinks
+meas tran idd_pd avg vdd#branch from=0.6m to=0.8m
+let pd_na = (-idd_pd - @ibias[dc])*1e9
+echo "modes_pd_current_na = $&pd_na"
+.endc
+
+.end
