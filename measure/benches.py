@@ -2,7 +2,7 @@
 
 from pathlib import Path
 
-from .biquad import measure_sweep
+from .biquad import OUTPUTS, measure_sweep
 
 CODES = range(8)
 Q_CODE_NOMINAL = 1
@@ -25,7 +25,18 @@ def measure_ac(directory):
         "shape_db": max(a.shape_db, b.shape_db),
         **phase_errors,
         "phase_err_deg": max(phase_errors.values()),
+        **output_shapes({"a": [a], "b": [b]}),
     }
+
+
+def output_shapes(sweeps_by_range):
+    """Shape error of each output in each range, worst over that range's sweeps."""
+    figures = {}
+    for output in OUTPUTS:
+        for name, sweeps in sweeps_by_range.items():
+            figures[f"shape_{output}_{name}_db"] = max(
+                sweep.shape_by_output[output] for sweep in sweeps)
+    return figures
 
 
 def code_figures(name, f0_by_f, q_by_f, f0_by_q, q_by_q):
@@ -47,6 +58,7 @@ def measure_codes(directory):
     directory = Path(directory)
     by_range = {}
     shapes = []
+    sweeps_by_f = {}
     for name in ("a", "b"):
         by_f = [measure_sweep(directory / f"codes_{name}_f{code}.dat") for code in CODES]
         by_q = [measure_sweep(directory / f"codes_{name}_q{code}.dat") for code in CODES]
@@ -55,6 +67,7 @@ def measure_codes(directory):
                                       [result.f0 for result in by_q],
                                       [result.q for result in by_q])
         shapes += [result.shape_db for result in by_f + by_q]
+        sweeps_by_f[name] = by_f
 
     # a and b side by side for each figure
     figures = {}
@@ -64,4 +77,7 @@ def measure_codes(directory):
     figures["q_every_code_min"] = min(figures["q_min_a"], figures["q_min_b"])
     figures["q_every_code_max"] = max(figures["q_max_a"], figures["q_max_b"])
     figures["shape_worst_db"] = max(shapes)
+
+    # each output over the F codes at Q code 1
+    figures.update(output_shapes(sweeps_by_f))
     return figures

@@ -254,7 +254,7 @@ def test_ac_names_and_values(tmp_path):
         "f0_a_hz", "f0_b_hz", "q_a", "q_b", "shape_db",
         "ap_phase_err_a_deg", "ap_phase_err_b_deg", "hp_phase_err_a_deg",
         "hp_phase_err_b_deg", "phase_err_deg",
-    ]
+    ] + [f"shape_{output}_{name}_db" for output in OUTPUTS for name in ("a", "b")]
     assert figures["f0_a_hz"] == pytest.approx(5000.0, rel=1e-4)
     assert figures["f0_b_hz"] == pytest.approx(50000.0, rel=1e-4)
     assert figures["q_a"] == pytest.approx(2.0, rel=1e-3)
@@ -280,3 +280,11 @@ def test_ac_phase_takes_the_worst_of_four(tmp_path, ap_a, hp_b):
     assert figures["ap_phase_err_b_deg"] < 0.01
     assert figures["hp_phase_err_a_deg"] < 0.01
     assert figures["phase_err_deg"] == pytest.approx(25.0, abs=0.01)
+
+
+def test_ac_shape_by_output(tmp_path):
+    write_ac_pair(tmp_path, {"bs": scaled(ONE_DB)}, {"lp": scaled(ONE_DB ** 2)})
+    figures = measure_ac(tmp_path)
+    assert figures["shape_bs_a_db"] == pytest.approx(1.0, abs=0.005)
+    assert figures["shape_lp_b_db"] == pytest.approx(2.0, abs=0.005)
+    assert figures["shape_lp_a_db"] < 0.005

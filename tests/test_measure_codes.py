@@ -7,7 +7,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "tests" / "cases")]
 
 import make_cases  # noqa: E402
-from measure import measure_codes  # noqa: E402
+from measure import OUTPUTS, measure_codes  # noqa: E402
 
 UNIT = {"a": 1e3, "b": 10e3}
 NOMINAL_F = [code + 1 for code in range(8)]
@@ -41,7 +41,7 @@ def test_nominal_codes(tmp_path):
         "span_a", "span_b", "monotonic_a", "monotonic_b", "step_min_a_pct", "step_min_b_pct",
         "q_min_a", "q_min_b", "q_max_a", "q_max_b", "f0_shift_a_pct", "f0_shift_b_pct",
         "q_ratio_a", "q_ratio_b", "q_every_code_min", "q_every_code_max", "shape_worst_db",
-    ]
+    ] + [f"shape_{output}_{name}_db" for output in OUTPUTS for name in UNIT]
     for name in UNIT:
         assert figures[f"span_{name}"] == pytest.approx(8.0, rel=1e-4)
         assert figures[f"monotonic_{name}"] == 1
