@@ -59,9 +59,6 @@ xseg2b inp vref o2b t2b pb_b vdd 0 moivo_ota_b weight=1 mirror_l=14u
 * The device parameters are read by instance name, which holds while the OTAs are simulated from
 * their schematics.
 .control
-save all @n.xseg1a.xm2.nsg13_lv_pmos[vdss] @n.xseg1a.xm5.nsg13_lv_pmos[vdss]
-+ @n.xseg1b.xm2.nsg13_lv_pmos[vdss] @n.xseg1b.xm5.nsg13_lv_pmos[vdss]
-+ @n.xseg1a.xm5.nsg13_lv_pmos[ids] @n.xseg1b.xm5.nsg13_lv_pmos[ids]
 op
 
 * headroom, per range
@@ -91,6 +88,15 @@ foreach rng a b
   echo "seg_tail_vsd_{$rng}_mv = $&vsd_tail_mv"
   echo "seg_tail_vdss_{$rng}_mv = $&vdss_tail_mv"
   echo "seg_tail_margin_{$rng}_mv = $&tail_margin_mv"
+end
+
+* pair and mirror alone, gm of the output-side pair device over each output device's gds
+foreach seg 1a 2a 1b 2b
+  let gm_pair = @n.xseg{$seg}.xm2.nsg13_lv_pmos[gm]
+  let pair_gain = gm_pair/@n.xseg{$seg}.xm2.nsg13_lv_pmos[gds]
+  let mirror_gain = gm_pair/@n.xseg{$seg}.xm4.nsg13_lv_nmos[gds]
+  echo "seg{$seg}_pair_gain = $&pair_gain"
+  echo "seg{$seg}_mirror_gain = $&mirror_gain"
 end
 
 * unit gm, input driven
