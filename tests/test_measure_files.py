@@ -188,7 +188,7 @@ def test_ac_from_signoff_dir(tmp_path):
     result = run("ac", environment={"SIGNOFF_DIR": str(tmp_path)})
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert len(figures) == 10
+    assert len(figures) == 20
     assert float(figures["f0_a_hz"]) == pytest.approx(5000.0, rel=1e-4)
     assert float(figures["f0_b_hz"]) == pytest.approx(50000.0, rel=1e-4)
 
