@@ -45,26 +45,30 @@ tran 1u 4.2m
 
 * LP must come back within 1 mV of the DC that it holds at the end of its window, read over the
 * last 0.2 ms of the window, as must the supply. Each measure is cleared before the next event
-* so that a failed one can never report the value of the event before.
-foreach event range_b range_a fcode
-  unlet lp_final idd_final
-  if $event = range_b
-    let t0 = 0.4m
-    let t1 = 0.8m
+* so that a failed one can never report the value of the event before. Events are
+* numbered because the control language compares numbers, not words, in an if.
+foreach index 0 1 2
+  unlet lp_final idd_final tlast
+  if $index = 0
+    set event = range_b
+    let t0 = 0.4e-3
+    let t1 = 0.8e-3
     meas tran lp_final avg v(lp) from=0.6m to=0.8m
     meas tran idd_final avg vdd#branch from=0.6m to=0.8m
   end
-  if $event = range_a
-    let t0 = 0.8m
-    let t1 = 2.6m
+  if $index = 1
+    set event = range_a
+    let t0 = 0.8e-3
+    let t1 = 2.6e-3
     meas tran lp_final avg v(lp) from=2.4m to=2.6m
     meas tran idd_final avg vdd#branch from=2.4m to=2.6m
   end
-  if $event = fcode
-    let t0 = 2.6m
-    let t1 = 4.2m
-    meas tran lp_final avg v(lp) from=4.0m to=4.2m
-    meas tran idd_final avg vdd#branch from=4.0m to=4.2m
+  if $index = 2
+    set event = fcode
+    let t0 = 2.6e-3
+    let t1 = 4.2e-3
+    meas tran lp_final avg v(lp) from=4m to=4.2m
+    meas tran idd_final avg vdd#branch from=4m to=4.2m
   end
   let window = (time ge t0) * (time le t1)
   let outside = window * (abs(v(lp) - lp_final) gt 1e-3)

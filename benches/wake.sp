@@ -45,12 +45,14 @@ tran 1u 2.6m
 
 * LP must come back within 1 mV of the DC that it holds at the end of its window, read over the
 * last 0.2 ms of the window, as must the supply. Each measure is cleared before the next event
-* so that a failed one can never report the value of the event before.
-foreach event wake
-  unlet lp_final idd_final
-  if $event = wake
-    let t0 = 0.8m
-    let t1 = 2.6m
+* so that a failed one can never report the value of the event before. Events are
+* numbered because the control language compares numbers, not words, in an if.
+foreach index 0
+  unlet lp_final idd_final tlast
+  if $index = 0
+    set event = wake
+    let t0 = 0.8e-3
+    let t1 = 2.6e-3
     meas tran lp_final avg v(lp) from=2.4m to=2.6m
     meas tran idd_final avg vdd#branch from=2.4m to=2.6m
   end
