@@ -6,8 +6,14 @@ and the run of the project that shows it (a bench and corner, or a make target).
 earlier revision is named with that revision's circuit, for example "first cut". Figures come from
 the schematic unless stated.
 
+First cut
+---------
+
+The entries below were met on the first cut, whose integrators were NMOS-pair simple OTAs
+with loss cancellers, one OTA a range.
+
 Integrator gain of 300 is out of reach
---------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 :Symptom: The four-transistor integrator OTA gave a DC gain of 29 to 34 dB (28 to 50) for every
   pair size tried, from 0.3 um to 20 um wide and 4 um to 16 um long.
@@ -23,7 +29,7 @@ Integrator gain of 300 is out of reach
   the first cut reads the loss that remains with the cancellers in place (0.63 deg at fast_hot).
 
 Mirror-pole trim fails away from f0
------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 :Symptom: A first fix trimmed the phase lead with a capacitor on each OTA's mirror node. It met
   the shape limit at the middle codes, but at low Q codes AP, BP, HP and BS read 0.4 to 1.07 dB
@@ -34,7 +40,7 @@ Mirror-pole trim fails away from f0
 :Run: Bench codes at tt (function_all_codes 1.08 dB before, 0.89 dB after).
 
 Canceller weak at fast_hot
---------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 :Symptom: With canceller pairs of W/L = 1, |AP(f0)| fell to -2.1 dB at fast_hot in range A and
   rose to +0.7 dB at slow_cold.
@@ -46,7 +52,7 @@ Canceller weak at fast_hot
   before the pool cancellers).
 
 Range-A pairs leave saturation at fast_hot
-------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 :Symptom: With one pair for both ranges, range A at fast_hot had its output-side pair device at
   Vds = Vgs = 40 to 60 mV, and the integrator gain fell to 15 to 20 dB.
@@ -57,7 +63,7 @@ Range-A pairs leave saturation at fast_hot
 :Run: Bench codes at fast_hot on the first cut (C1 of the design review).
 
 Tail mirrors copy high at low current
--------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 :Symptom: f0 at F = 0 came out 27 % above its share of the middle code, so span_a was 6.4.
 :Cause: The same low NMOS output resistance: the diode sits at its Vgs (0.1 to 0.3 V) and the tail
@@ -68,7 +74,7 @@ Tail mirrors copy high at low current
 :Run: Bench dac_block at three corners; bench codes at tt (span_a 8.0, span_b 7.7).
 
 The idle range loads the integrators
-------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 :Symptom: In range A the allpass lost up to 1 dB at tt, and at fast_hot range A was unusable
   (|AP(f0)| of -18 dB at F = 0).
@@ -81,7 +87,7 @@ The idle range loads the integrators
   project run repeats it, because the range switches went in with the fix.
 
 Operating point does not converge
----------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 :Symptom: ngspice failed gmin and source stepping at slow_cold and fell back to a transient
   operating point with the loop latched (BP and LP near 0.1 V).
@@ -94,7 +100,7 @@ Operating point does not converge
   reads f0 = 113 Hz and Q = 0.09 in range A.
 
 Pool bandwidth in range B
--------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~
 
 :Symptom: With the pool bias following RANGE, the range-B unity-gain frequency was 556 kHz against
   1.04 MHz.
@@ -105,7 +111,7 @@ Pool bandwidth in range B
 :Run: Bench pool_block at three corners.
 
 Pool output device in triode at fast_hot
-----------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 :Symptom: With 0.15 um fingers and L = 4 um the pool OTA's output device sat at Vds = 95 mV
   against Vdsat 122 mV at fast_hot, and the gain error was -0.6 dB.
@@ -114,7 +120,7 @@ Pool output device in triode at fast_hot
 :Run: Bench pool_block at fast_hot.
 
 Pool gain error at fast_hot
----------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 :Symptom: The pool paths lost up to 0.27 dB at fast_hot against the project's 0.2 dB, and a fixed
   3 % gm trim on OTA B left +0.2 dB at tt.
@@ -124,7 +130,7 @@ Pool gain error at fast_hot
 :Run: Bench pool_block at three corners (0.03 to 0.19 dB after).
 
 Constant-gm mirror and DAC units
---------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 :Symptom: The constant-gm cell ran 9 % high with plain NMOS mirrors. DAC units much narrower than
   their diode drifted -7 to +11 % over corners. At fast_hot the gate leakage of long range-A legs
@@ -135,7 +141,7 @@ Constant-gm mirror and DAC units
 :Run: Benches dac_block, dac_leak and startup at three corners.
 
 Measurement on a coarse sweep
------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 :Symptom: At 20 to 50 points a decade, Q read up to 9 % off and the shape figure of an exact biquad
   read 0.5 to 8 dB near the bandstop notch.
@@ -146,7 +152,7 @@ Measurement on a coarse sweep
 :Run: The analytic cases of ``tests/test_measure_ac.py``.
 
 Allpass low at low frequency for low Q
---------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 :Symptom: In bench codes at tt, AP read -1.0 to -1.5 dB at f0/10 for Q codes 3 to 7, and at
   fast_hot HP = X - LP read 1.5 dB low near f0/3.
@@ -157,7 +163,7 @@ Allpass low at low frequency for low Q
 :Run: Bench codes at tt; bench gm3r1 at tt and fast_hot.
 
 Transients stop at the PD edge
-------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 :Symptom: In range A the PD edge stopped ngspice with "timestep too small" about 3 us after the edge
   (bench supply), and after the cancellers were added the start-up bench stopped the same way at tt
@@ -167,3 +173,491 @@ Transients stop at the PD edge
 :Fix: Both benches limit the time step to 10 ns. The supply bench then takes about 5 minutes, the
   longest run in CI.
 :Run: Bench supply at tt (8.28 uA in range B, 7.07 uA in range A) and bench startup at three corners.
+
+Segmented integrators
+---------------------
+
+Each integrator OTA of each range is now four segments of weight 1, 1, 2 and 4 (base, F0, F1, F2).
+A segment is a whole simple OTA in its complementary form (PMOS pair in its own n-well tied to the
+common source, NMOS mirror, PMOS tail) with every device repeated once per unit of weight. All
+tails of a range share the gate of one PMOS diode, so every selected segment runs at the same
+current density at every code and f0 is (F + 1) units. An unselected segment has its tail gates
+pulled to VDD, its output cut from the integrator node by a small transmission gate, and both its
+output and its common source held at VREF. The DAC no longer turns F into a current. It gives one
+reference per range (one unit in range A, a quarter unit in range B) and the sixteen segment
+enables.
+
+The integrator nodes carry no loss canceller. The first integrator has the shorter mirror (8 um in
+range A, 3 um in range B) and the second the longer one (20 um, 14 um), for the reason given in the
+last entry below. X keeps its canceller for the Q OTA.
+
+Figures come from the schematic of the OTAs. Runs at the present revision simulate moivo_cap and
+moivo_res from their extracted layout (``make layout`` first), and runs at an earlier revision
+(named by its commit) simulate the schematic of every block. The earlier revisions were run with
+the present ``measure`` package, which adds the shape error of each output to the ac and codes
+figures and changes nothing else.
+
+Unit figures
+~~~~~~~~~~~~
+
+Bench segment holds one unit segment of each range with its output and both inputs at VREF. Its
+tail diode is biased as in the core, from a DAC at range A and a DAC at range B through the stacked
+NMOS turnaround, so the tail current follows iref and carries the DAC's own ratio error.
+Saturation is judged by the PSP model's drain saturation voltage (vdss). The output-side pair
+device is allowed a 35 mV offset and the 53 mV dip of its Vsd at f0/4 with 100 mVpp, and the tail a
+50 mV rise of the input common mode. gm/gds is the unit gm over the output conductance of the whole
+unit OTA, with the mirror of the first or the second integrator.
+
+=====================================  =========  =========  =========  =====
+figure                                 fast_hot   tt         slow_cold  range
+=====================================  =========  =========  =========  =====
+unit tail current                      6.16 nA    5.32 nA    4.75 nA    A
+pair Vsg (output-side Vsd)             207 mV     309 mV     386 mV     A
+output-side pair margin                -2 mV      +115 mV    +202 mV    A
+tail margin                            +276 mV    +129 mV    +2 mV      A
+unit gm                                77 nS      79 nS      77 nS      A
+gm/gds, first integrator (8 um)        124        174        176        A
+gm/gds, second integrator (20 um)      177        228        231        A
+unit tail current                      63.4 nA    55.1 nA    49.3 nA    B
+pair Vsg (output-side Vsd)             230 mV     316 mV     383 mV     B
+output-side pair margin                +19 mV     +120 mV    +197 mV    B
+tail margin                            +248 mV    +118 mV    +2 mV      B
+unit gm                                794 nS     793 nS     775 nS     B
+gm/gds, first integrator (3 um)        89         104        108        B
+gm/gds, second integrator (14 um)      137        171        182        B
+=====================================  =========  =========  =========  =====
+
+The run is ``signoff sim signoff/moivo.toml segment --corner CORNER --samples 0``. It needs no
+``--schematic``, because the OTAs have no layout yet and keep their device names. The unit gm is that of the
+first integrator's segment (the second reads 1 % to 3 % lower). Note that the range-A output-side
+pair device just leaves saturation at fast_hot when the full offset and the full dip coincide, and
+that both tails sit on the edge at slow_cold when the input common mode rises by 50 mV.
+
+The tail currents are 4 % to 11 % above 5 nA and 50 nA times the PTAT factor of the corner,
+because the DAC and the turnaround copy high, and Vsg and the margins include that.
+
+NMOS-pair segments have no headroom window
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: With NMOS-pair segments (0.5 um by 40 um fingers in range A, one canceller a node) the
+  range-A output-side pair device sat near its saturation voltage at fast_hot before any offset or
+  signal, while slow_cold had plenty to spare. Bench codes at fast_hot read 13.1 dB of shape error
+  (BS in range A, 5.5 dB on AP) and Q up to 2.79 in range A.
+:Cause: Narrow, long NMOS have the lowest Vth on this kit, so the fast_hot to slow_cold spread of
+  Vgs at one density is wide. A canceller matched to a range-A unit at 1/60 of its current would
+  need a pair W/L near 2e-4, so the canceller could not follow each segment.
+:Fix: PMOS pairs with the well on the common source.
+:Run: Bench codes at fast_hot at revision 6ca2383 (the NMOS-pair segments) repeats the symptom
+  (shape_worst_db 13.10 dB, q_max_a 2.79). The headroom of the NMOS pairs themselves was only
+  measured outside the project, so no project run gives it. Bench segment at three corners shows
+  the fix (pair Vsg 207 mV in range A at fast_hot, margins in the table above).
+
+Whole-OTA gain set by the NMOS mirror
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: With PMOS pairs the unit OTA's gm/gds fell far below that of its pair alone.
+:Cause: The output conductance of the NMOS mirror output device, which sits at Vds = VREF.
+:Fix: Mirrors of 0.15 um fingers, 3 um to 20 um long. Longer mirrors raise the gain but their
+  pole lags, and at one density that lag grows with f0 (F + 1) while the lead of the loss does not,
+  so the lengths trade the two (next entries).
+:Run: Bench segment at three corners. The pair alone (gm over gds of the output-side pair device)
+  reads 646 to 1716 in range A and 247 to 471 in range B, the mirror alone (pair gm over the gds of
+  the mirror output device) 150 to 268 in range A and 130 to 300 in range B, and the whole unit OTA
+  124 to 231 in range A and 89 to 182 in range B. The mirrors that first showed the symptom were
+  never committed, so no project run repeats it.
+
+Operating point fails with a turnaround per segment
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: With each DAC leg feeding an NMOS diode whose copy sank its segment's PMOS diode, ngspice
+  failed gmin and source stepping in bench ac at tt and left BP and LP at 0.26 to 0.29 V after the
+  transient operating point.
+:Cause: Not found in full. The chain had eight PMOS diode nodes that only the DAC legs define, and
+  a plain NMOS copy at Vds near 1 V runs well above its diode at fast_hot.
+:Fix: One reference per range through a turnaround stacked two deep (diode and copy), and the
+  segments switched at their tail gates.
+:Run: The turnaround per segment was never committed, so no project run repeats the symptom.
+  Bench ac at tt shows the fix: dynamic gmin stepping completes in both ranges, and f0 reads
+  5101 Hz and 50480 Hz at Q 1.93 and 1.92.
+
+Pair gates couple X into LP
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: LP read below the ideal near 4 f0 in range A, with a notch in LP/BP near 8 f0,
+  although each integrator read a small phase error at unity gain.
+:Cause: The common source of a first-integrator segment carries the input common mode (X + LP)/2,
+  so its gates couple X into LP. A floating common source of an off segment adds the gates of the
+  idle segments to that path.
+:Fix: Pairs of 0.2 um by 3.2 um (range A) and 0.6 um by 0.9 um (range B) at the same W/L, and the
+  common source of an off segment held at VREF.
+:Run: Bench ac at tt. The LP shape error in range A is 0.24 dB at revision df3bf92 (0.4 um by
+  6.4 um pairs, common source left floating), 0.08 dB at revision e82ac57 (the fix, together with
+  the smaller transmission gates) and 0.09 dB now. The
+  1 um by 16 um pairs that gave the largest error were never committed, so no project run repeats
+  that case.
+
+Open transmission gates load the node at fast_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: At fast_hot and F = 0, where seven of the eight weight units are off, the first
+  range-A integrator leads by 0.61 deg, against 0.41 deg at F = 4.
+:Cause: Gate tunnelling of the open gates, whose gates sit 0.66 V from their channel, scales with
+  gate area.
+:Fix: Gates of 0.3 um and 0.6 um by 0.13 um.
+:Run: Bench integ at fast_hot, which prints the phase error at F = 0 and F = 7 beside the row's
+  F = 4. The first and second range-A integrators lead by 0.69 and 0.60 deg at F = 0 at revision
+  df3bf92 (1 um and 2 um gates), by 0.58 and 0.45 deg at revision e82ac57 (0.3 um and 0.6 um
+  gates, also with the smaller pairs), and by 0.61 and 0.32 deg now. The 4 um and 8 um gates and
+  the 1 um long gates were never committed, so no project run repeats those cases.
+
+BS notch off the LP f0 in range B
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: With both integrators near zero phase error, BS read up to 1.14 dB off at slow_cold in
+  range B, growing with F (0.46 dB at F = 0). At F = 7 the notch fell 0.67 % below the LP f0.
+:Cause: The notch sits where the loop gain of the two integrators is 1, while f0 is read at
+  -90 deg of LP. Their offset is set by the phase of the second integrator against the phase of the
+  Q path (gm3 R1), whose lag grows with f0. The previous build met this by accident, because its
+  integrators lagged.
+:Fix: The second integrator gets the longer mirror, so its lag follows the Q path with f0, and the
+  first the shorter one, which keeps the sum of both phase errors near zero for AP and Q.
+:Run: Bench codes at slow_cold, BS shape error in range B over the F codes at Q code 1. At
+  revision e82ac57 (10 um mirrors in both integrators) it rises from 0.46 dB at F = 0 to 1.14 dB at
+  F = 7, and shape_worst_db reads 1.17 dB. Now it rises from 0.36 dB to 0.66 dB, and
+  shape_worst_db reads 0.66 dB. Bench ac at tt gives 0.81 dB at F = 4 at revision e82ac57 and
+  0.41 dB now. The bench prints the worst over the F codes (shape_bs_b_db). The value at each
+  code and the notch position (0.32 % below the LP f0 at F = 7 now) are read from the bench's
+  codes_b_f*.dat files with the ``measure`` package.
+
+Results
+~~~~~~~
+
+Schematic figures of revision 7c66773 (the last functional change is c1b8fc3), with moivo_cap and
+moivo_res also from their schematic, one bench at a time, no mismatch unless stated.
+
+==============================  =================  =================  =================  ====================
+figure                          fast_hot           tt                 slow_cold          run
+==============================  =================  =================  =================  ====================
+LP f0, range A / B, F = 4       5252 / 54203 Hz    5129 / 50758 Hz    4631 / 46114 Hz    bench ac
+Q, range A / B, Q code 1        1.93 / 1.90        1.93 / 1.92        1.98 / 1.98        bench ac
+shape, middle codes             0.77 dB            0.40 dB            0.49 dB            bench ac
+shape, every code               0.79 dB            0.56 dB            0.66 dB            bench codes
+Q over every F code, Q code 1   1.85 to 1.95       1.87 to 1.96       1.93 to 2.02       bench codes
+span, range A / B               8.06 / 7.73        7.97 / 7.85        7.97 / 7.91        bench codes
+f0 move over Q codes, A / B     0.34 / 0.40 %      0.32 / 0.30 %      0.23 / 0.19 %      bench codes
+integrator phase, worst, F = 4  0.53 deg           0.45 deg           0.42 deg           bench integ
+LP THD, F = 4, range A / B      -47.4 / -49.0 dBc  -53.9 / -53.9 dBc  -49.9 / -49.7 dBc  benches thd_a, thd_b
+LP THD, F = 7, range A / B      -47.5 / -48.9 dBc  not run            -49.8 / -49.6 dBc  thd_a_top, thd_b_top
+LP noise, 10 Hz to 1 MHz        121 uV             106 uV             102 uV             bench noise
+==============================  =================  =================  =================  ====================
+
+At tt with mismatch: f0 (3 sigma of 20) 4706 to 5504 Hz and 46.6 to 54.5 kHz, Q 1.57 to 2.31 and
+1.59 to 2.28, shape 0.36 to 0.55 dB (bench ac, 20 samples); shape over every code 0.58 to 0.76 dB
+and monotonic in every sample (bench codes, 10 samples). Supply at tt, range B, F = 7, Q code 7 is
+7.69 uA (bench supply).
+
+With the extracted passives of the present revision, bench ac at tt reads f0 5101 Hz and 50480 Hz,
+Q 1.93 and 1.92 and a shape error of 0.41 dB, and bench codes at slow_cold reads span 7.97 and 7.91,
+Q 1.93 to 2.02 over every F code and a shape error of 0.66 dB over every code.
+
+Bench integ prints the phase error of each integrator at its unity-gain frequency at F = 0, 4 and
+7, both ranges, Q code 1 (positive is a lead). The row integrator_phase (at most 0.19 deg) takes
+the worst at F = 4 and is missed at both corners run.
+
+==========  ==========  ==============  ==============  ==============
+corner      range       F = 0           F = 4           F = 7
+==========  ==========  ==============  ==============  ==============
+fast_hot    A           +0.61 / +0.32   +0.41 / -0.10   +0.35 / -0.36
+fast_hot    B           +0.62 / +0.25   +0.52 / -0.46   +0.46 / -0.98
+tt          A           +0.33 / +0.21   +0.20 / -0.16   +0.13 / -0.41
+tt          B           +0.51 / +0.19   +0.43 / -0.44   +0.37 / -0.90
+==========  ==========  ==============  ==============  ==============
+
+Each cell is first / second integrator in degrees. int_phase_err_deg reads 0.52 deg at fast_hot
+and 0.44 deg at tt. The lag of the second integrator grows with F, as its longer mirror is meant
+to do, and the two errors have opposite signs from F = 4 upward.
+
+Bias, supply, power-down and mode changes
+-----------------------------------------
+
+Supply over 9 uA at fast_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: Range B, F = 7, Q code 7 drew 8.31 uA at tt and 10.58 uA at fast_hot on the first cut.
+:Cause: At fast_hot the pools took 6.07 uA, the Q OTA and its 1:1 diode 1.90 uA, the range-B
+  tails and their 1:1 diode 1.53 uA, and the constant-gm cell with its copies about 0.5 uA. The
+  pool and Q diodes ran at 1/9 and 1/1 of their tails, which only the leakage of the range-A legs
+  needed. The pools cannot simply be cut, because IBIAS is PTAT and pool_bandwidth has 3 % margin
+  at slow_cold.
+:Fix: The Q diode is one finger of the tail (1:4) on quarter-unit Q legs, so gm3 R1 is unchanged.
+  The pool and follower diodes are four fingers stacked four deep (1:36) on quarter-unit legs. The
+  constant-gm output copy is a quarter of the cell current on a 4-deep ICGM diode in the DAC. The
+  range-B integrator reference runs at a quarter unit. Deeper weak inversion does not help the
+  pools, whose pair already runs at n = 1.17 at fast_hot.
+:Run: Bench supply at fast_hot (8.62 uA after, with the segmented integrators) and at tt;
+  bench pool_block and gm3r1 at three corners.
+
+Power-down current at fast_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: With PD = 1 the supply drew 392 nA at fast_hot on the first cut, of which 114 nA is
+  IBIAS.
+:Cause: The pool tails (36 fingers of 0.15 um) leak 38 nA each at Vgs = 0 at fast_hot, because
+  narrow long NMOS have the lowest Vth on this kit. The rest was logic leakage in the DAC (31 nA),
+  the constant-gm cell (11 nA) and 45 nA in the core, most of it in the first cut's range
+  switches.
+:Fix: A PMOS header on PD in each pool and in the follower. The segmented integrators removed the
+  range switches. Stacked pull-ups and pull-downs in the DAC logic cut its share to 21 nA but
+  stopped bench startup at fast_hot (below), so the single-device cells stay.
+:Run: Bench pd at fast_hot (47.3 nA after, against the 50 nA of row pd_current).
+
+Stacked logic stops the start-up bench at fast_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: With the DAC's logic cells built from stacked devices, bench startup stopped at
+  fast_hot 45 ns after the PD edge ("timestep too small", node pd), even with its 10 ns step.
+:Cause: Not found beyond the cells themselves. The same deck with the single-device cells runs
+  through.
+:Fix: The single-device cells are back.
+:Run: Bench startup at fast_hot at revision fff6928 (stacked cells), and at this revision.
+
+Output offsets and swing budget
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: At fast_hot, range B, F = 7, Q code 7, X sat 21 mV above VREF, LP 27 mV and AP 54 mV
+  on the first cut.
+:Cause: X is set by the Q OTA against R1, so X - VIN = gm3 R1 (Vos3 - Vos2), and gm3 R1 is 2 at
+  Q code 7. Vos3 is the systematic offset of the simple OTA: its mirror-side pair drain sat at
+  VDD - Vsg (0.96 V at fast_hot) and its output at VREF, and the pair's gain of 30 to 40 turned
+  that difference into several mV at the input. AP = 2 X - VIN doubles X, and each pool adds its
+  own systematic offset the same way.
+:Fix: The Q OTA mirror is 0.5 um by 10 um (W/L = 1/20), whose larger Vsg brings its drain near
+  VREF. A pool mirror of W/L = 1/8 took AP to about 13 mV but raised the pool gain error at
+  fast_hot to 0.25 dB against the 0.2 dB of row pool_gain, so it was not kept.
+:Budget: The tightest output device is the pool OTA's output-side pair device, whose Vds equals
+  its Vgs in the follower half (124 mV at fast_hot against Vdsat 122 mV). A 100 mVpp output moves
+  it by 50 mV, so Vgs - Vdsat must be at least 60 mV at fast_hot to leave 10 mV for the output DC.
+  Row output_offset uses that 10 mV. Neither that headroom nor the row at fast_hot is met.
+:Run: Bench supply at fast_hot (dc_*_mv: HP +19.6 mV, LP -14.3 mV at this revision, where the
+  segmented integrators add their own systematic offset to LP); bench pool_block at fast_hot.
+
+Start-up measures inherited across modes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: Bench startup reused the meas results of mode 0 in mode 1, and nothing judged the final
+  constant-gm current.
+:Fix: The measures are cleared before each mode, so a failed one voids the run. The final output
+  copy is a row (8 to 40 nA, covering 11.6 nA at slow_cold, 17 nA at tt and 30 nA at fast_hot, and
+  excluding both the zero-current state and a runaway), and both start paths must end within 2 %
+  of each other.
+:Run: Bench startup at three corners.
+
+Mode changes stop the simulator
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: With a 100 ns edge and no forced time step, ngspice stopped with "timestep too small,
+  trouble with node vref" 21 to 24 ns into the first RANGE edge at tt and slow_cold, and into the
+  second at fast_hot, on the first cut. On the segmented integrators, bench modes (RANGE A to B to
+  A, then F from 4 to 7) runs through at tt and slow_cold and meets every row there, but still
+  stops at fast_hot 1.2 us after the edge from B to A. Bench wake (a PD pulse while running in
+  range A) stops at tt 0.86 us after PD is released. A wake from a PD state held since time 0 runs
+  through, so the state that the bias lines reach during a PD pulse matters.
+:Cause: Not found. The node named in the message is not the cause: with VREF isolated on the first
+  cut the message names IBIAS at the same time. On the wake at tt, the stop comes while the
+  internal nodes of the DAC's stacked Q and pool legs move from their floating PD state toward VDD
+  as the legs turn on. Copies of the configuration and of the top level show that the stop stays
+  with rshunt at 1 nS, with trapezoidal integration, with the pools kept on through PD, with the
+  constant-gm cell kept on, and with gmin = 1e-11, and that gmin = 1e-10 clears the wake at tt
+  but not the RANGE edge at fast_hot. So a node that only junction leakage defines, inside the
+  device models or between stacked off devices, is at fault when a bias line wakes up.
+:Fix: None yet. The start-up and supply benches keep their 10 ns step, and the rows of benches
+  modes and wake that stop stay open in ``signoff/pending``. The control code of both benches
+  first compared event names in an ``if``, which the control language reads as vectors, so no
+  figure was ever printed even where the transient ran through. The events are numbered now.
+:Run: Bench modes at tt, slow_cold and fast_hot; bench wake at tt; the other cases on copies of
+  ``signoff/moivo.toml`` with the option or the top-level line changed, bench wake at tt.
+
+Layout of the passive arrays
+----------------------------
+
+Magic's MIM generator clamps the plate at 30 um
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: ``magic::gencell sg13g2::cap_cmim c1 w 81.6 l 81.6`` (the schematic's single 10 pF
+  device) prints "Capacitor width must be <= 30.0" and draws a 30 um plate (1.35 pF) without
+  stopping.
+:Cause: The kit's Magic generator sets wmax and lmax to 30 um for cap_cmim and clamps the
+  parameters in its check procedure.
+:Fix: Each capacitor is eight units of 28.82 um (1.5 fF/um^2 and 0.04 fF/um of edge, 1.2505 pF
+  each, 10.004 pF in all), which also gives the common-centroid array. The schematic
+  ``ip/moivo_cap.sp`` repeats the same unit, so LVS compares unit to unit.
+:Run: Magic batch run of a one-device script; ``make layout``; ``signoff run
+  signoff/moivo_core.toml`` (lvs: 16 devices and 3 ports match).
+
+rhigh is no device without EXTBlock and nSD
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: With the GDS as Magic writes it, LVS of moivo_res fails: "the resistor at (18,130.93)
+  has no EXTBlock (111/0), so it is no device", and it finds 0 rhigh where the schematic has 2
+  groups. DRC passes.
+:Cause: Magic leaves EXTBlock and nSD out of rhigh in its GDS.
+:Fix: ``layout/add_rhigh_layers.py`` copies the pSD of each generated rhigh cell onto nSD (7/0)
+  and EXTBlock (111/0), and of each rppd cell onto EXTBlock. ``make layout`` runs it after Magic
+  on every GDS.
+:Run: ``signoff run signoff/moivo_core.toml --only drc,lvs`` on the GDS straight from Magic
+  (lvs fails), then after ``make layout`` (lvs: 5 devices and 5 ports match).
+
+LP coupled into BP between bare plate columns
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: The first capacitor array (four columns C1 C2 C2 C1 on a 31 um pitch) extracted with
+  16.4 fF from BP to LP.
+:Cause: The TopMetal1 top plates of neighbouring C1 and C2 columns faced each other 2.58 um apart
+  over 115 um. On the BP node this is a current of s Cc LP beside gm1 LP, a phase error of about
+  Cc/C1 = 0.09 deg at f0, which is half of the integrator phase budget (0.19 deg).
+:Fix: The C1/C2 column boundaries moved to a 33.52 um pitch, and a 1.7 um TopMetal1 shield held
+  1.7 um from the plates runs between them, with TopVia1 down to the VSS bridges. The C2/C2
+  boundary keeps 31 um, so both capacitors still share one centroid. BP to LP is now 2.15 fF.
+  Area went from 18192 to 19707 um^2.
+:Run: ``signoff extract signoff/moivo_core.toml moivo_cap`` before and after.
+
+Shield vias at the edge of the shield
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: 80 TV1.d errors ("Min. TopMetal1 enclosure of TopVia1 is 0.42 um") in moivo_cap.
+:Cause: The via5 area was painted as wide as the 1.7 um shield, and Magic puts the cuts about
+  0.1 um from the edge of the area.
+:Fix: The via area sits 0.35 um inside the shield.
+:Run: ``signoff run signoff/moivo_core.toml --only drc,lvs``.
+
+Bench rows on a cell without a supply
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: The spec check ended in ERROR: "the deck of bench passives never uses {vdd}, which this
+  row or its corners set".
+:Cause: The passive arrays have no supply pin, and the bench biases them at {vref} only.
+:Fix: Each row of signoff/moivo_core.toml gives that as its reason.
+:Run: ``signoff run signoff/moivo_core.toml``.
+
+Current sign in the passives bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: ``r1_kohm = -250.08``.
+:Cause: ngspice counts a source's current positive from its plus node through the source, and
+  the current returns into the plus node of the VREF return source.
+:Fix: R = (V(near end) - V(far end)) / i(return source), without the minus sign.
+:Run: ``signoff sim signoff/moivo_core.toml passives --corner tt``.
+
+The kit's wide-line check misses a notch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: On moivo_cap, KLayout's space check of Metal5 finds 48 pairs at 0.98 and 3.5 um with a
+  run above 10 um, and the separation check of the metal against its wide part, as the kit's
+  M5.e and M5.f are written, finds none.
+:Cause: The bridges merge all bottom plates into one polygon, so the spaces between plates are
+  notches, and a separation check between a polygon and a part of itself skips them.
+:Fix: ``scripts/kit_rules.py`` takes every space and notch with the run limit and keeps those
+  where one side lies on a wide edge. The test case m2_notch (a 0.22 um notch beside a 0.5 um
+  Metal2 arm) must fail and does. The arrays meet the rule either way (0.98 um against 0.6 um).
+:Run: ``make rules``; ``python3 -m pytest tests/test_kit_rules.py`` (39 passed).
+
+The kit's LU.b deck passes a long N+ area
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: An N+ strip from 4 um to 39 um of a contacted ptap passes the kit's latchup table, while
+  the rule asks for every portion of N+ within 20 um of a tie.
+:Cause: The deck grows the ties by 20 um and flags only the N+ areas that do not touch the grown
+  ties, so one near corner clears a whole area.
+:Fix: ``scripts/kit_rules.py`` finds the smallest distance d for which the ties grown by d (a
+  64-gon inside the circle, never short) cover all N+ outside NWell, and reports 39.0 um here.
+  The case lu_long_strip keeps it as a test. On a Magic nmos with a ring, both agree: 19.18 um
+  passes both, 22.18 um fails both.
+:Run: ``run_drc.py --table=latchup`` of the kit and ``scripts/kit_rules.py`` on the same GDS
+  (written outside the project); ``python3 -m pytest tests/test_kit_rules.py`` (40 passed).
+  The kit's metal tables agree with the script on the cases M1.e, M2.e, M3.f and TM2.bR (outside
+  fails, inside passes), and pass the clean case with the whole main deck.
+
+Observations
+~~~~~~~~~~~~
+
+- Magic extracts the body of each rhigh stripe as a floating net with about 52 fF to VSS that is
+  not attached to either end, so the extracted netlist keeps no distributed capacitance on R1
+  and R2 (about 13 ns of time constant, far above 80 kHz, so nothing is lost).
+- moivo_cap has no substrate tie of its own. signoff ties its substrate node to ground through
+  1 mOhm in the extracted netlist. In the core, the substrate is tied by the OTA rings.
+- C1 carries 7 fF more wiring than C2 (the outer columns face the substrate, the inner ones face
+  each other), so C1/C2 reads 1.0007 at tt on the extracted cell (10.070 and 10.063 pF).
+- With the arrays in moivo_core.sp the Q loop is unchanged on the schematic: gm3r1_q1 = 0.511477
+  before and 0.511486 after (``signoff sim signoff/moivo.toml gm3r1 --corner tt --samples 0``).
+
+
+A stripe drawn at the wrong length fails LVS
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: The first candidate for the planted layout fault drew R1 at l = 250 um beside R2 units
+  of 261 um, with the VIN strap moved down to its head. LVS failed on it: "xr1 is rhigh W=1.5
+  L=261 in the schematic and W=1.5 L=250 in the layout".
+:Cause: signoff's LVS compares the w and l of every resistor within 1 %, after it merges series
+  strings and parallel devices. What it leaves out is the resistor body, which is the third
+  terminal (the substrate under the stripe), not the stripe's length.
+:Fix: The fault draws R1 as two parallel stripes of w = 0.75 um in place of one of 1.5 um (see the
+  next entry). LVS merges the pair into w = 1.5 um and passes it.
+:Run: ``signoff run signoff/moivo_core.toml --only drc,lvs`` on a patched copy of the project
+  after ``make layout``.
+
+Half-width rhigh stripes read 6 % high
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: With R1 drawn as two 0.75 um stripes in parallel, the bench gives R1 = 265.0 kOhm where
+  the 1.5 um stripe gives 250.08 kOhm, and R2/R1 = 3.7747 (limit 3.92 to 4.08).
+:Cause: The kit's rhigh subcircuit sets weff = w - 0.04 um, and its r3_cmc card adds xw = -0.04 um,
+  so each stripe loses 0.08 um of width. Two 0.75 um stripes conduct as 1.34 um, one 1.5 um
+  stripe as 1.42 um.
+:Fix: None is needed in the design, because every unit of moivo_res is one 1.5 um stripe. The case
+  is kept as the planted fault ``r1_split_stripes`` (``tests/faults/r1_split_stripes.patch``,
+  ``build = "make layout"``, ``fails = "spec:r2_r1_ratio"``), which signoff catches at every
+  corner at 3.7747 to 3.7748.
+:Run: ``signoff sim signoff/moivo_core.toml passives --corner tt --samples 0`` on the patched copy
+  (extracted); ``signoff run signoff/moivo_core.toml`` (faults: 1 of 1 passed, SIGNOFF PASS).
+
+Gate riser beside the generator's source contact
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: With both gate contacts in place, a Metal2 riser from a source or drain stub of the
+  kit's generated PMOS has to pass the top gate pad 0.2 um away, under the 0.21 um Metal2 space.
+:Cause: The generator keeps its own stubs and pads apart vertically, not sideways, so a stub can't
+  be extended past the pad.
+:Fix: ``simple_ota`` draws every unit with the gate contact on one side only (topc 0 on PMOS,
+  botc 0 on NMOS). Gates leave each row on one side and sources and drains on the other, so no
+  riser passes a pad. The dummy gate ties and the gate risers sit on the pad, so l must be at
+  least 0.6 um.
+:Run: Magic batch run of a two-device probe script in build/ (layer extents read back with the
+  klayout module); ``signoff run build/ota_test/ota.toml --only drc,lvs`` on the test cell.
+
+Observations
+~~~~~~~~~~~~
+
+- With moivo_cap and moivo_res extracted in the whole filter, LP f0 at tt falls by 0.52 % in
+  both ranges (4927.7 to 4901.9 Hz in range A, 50522 to 50257 Hz in range B), and Q does not
+  move (2.0221 to 2.0223, 1.9948 to 1.9951). C1 and C2 read 10.070 and 10.063 pF extracted,
+  against 10.004 pF on the schematic, which is 0.54 % of the 12.3 pF on each integrator node
+  (``signoff sim signoff/moivo.toml ac --corner tt --samples 0`` before and after).
+- gm3 R1 at Q code 1 at fast_hot goes from 0.502757 to 0.50277, because R1 and R2 carry no wire
+  resistance with parasitics "c" (``signoff sim signoff/moivo.toml gm3r1 --corner fast_hot
+  --samples 0``).
+- The wire loads of moivo_core.sp (40 fF on BP and LP, 30 fF on X) stay in place, because they
+  stand for the undrawn core's own routing. The extracted arrays add their wiring on top
+  (about 7 fF more on C1 than on C2), so BP and LP are now counted on the heavy side.
+- The row status of the whole-filter benches still says "met on the schematic", because the
+  OTAs, DAC and bias cells are schematics. The cells file of each run names moivo_cap and
+  moivo_res "extracted by Magic".
+- The simple OTA test cell (pair 2/4, mirror 2/8, tail 1/8, in um) is 1404.9 um^2 with its ring,
+  and passes DRC and LVS (13 devices and 6 ports match). A second set (pair 4/2, mirror 1/20,
+  tail 2/20) gives 2986.3 um^2 and also passes. The farthest N+ lies 4.5 and 3.5 um from a tie
+  (``scripts/kit_rules.py``, limit 20 um).
+
+Crossings and mismatch
+----------------------
+
+RECORDS
+

@@ -101,13 +101,15 @@ runs on single benches at the worst corner of each case. Each case was kept as a
    * - C3
      - Supply 8.31 uA at tt (7.7 % margin), 10.58 uA at fast_hot.
      - high
-     - PLACEHOLDER_C3
+     - Q diode at 1:4 and pool diodes at 1:36, each on quarter-unit legs; range-B integrator
+       reference at a quarter unit; constant-gm output copy at a quarter of the cell current.
      - row supply_every_corner (bench supply)
    * - C4
      - Output DC offsets up to +54 mV (AP) at fast_hot, pool output device at Vds 124 mV against
        Vdsat 122 mV.
      - medium
-     - PLACEHOLDER_C4
+     - Q OTA mirror at W/L = 1/20, which brings its drain near VREF. The pools' own offset and
+       the headroom of their output device stay open (HP +19.6 mV at fast_hot against 10 mV).
      - row output_offset
    * - C5
      - Range-B integrator tails at Vds 199 to 203 mV against Vdsat 207 mV at slow_cold, F = 7.
@@ -118,12 +120,16 @@ runs on single benches at the worst corner of each case. Each case was kept as a
    * - C6
      - Transients stop at PD and RANGE edges ("timestep too small", node vref).
      - high
-     - PLACEHOLDER_C6
-     - rows of bench modes at every corner
+     - The segmented integrators select segments through their tail gates and output
+       switches, so a RANGE edge no longer cuts tail and mirror sources. RANGE and F steps now
+       run with no forced step at tt and slow_cold. The B-to-A edge at fast_hot and the release
+       of PD after a running period still stop ngspice (open, see the design notes).
+     - rows modes_* (benches modes and wake) at every corner
    * - C7
      - 278 nA drawn in power-down at fast_hot besides the IBIAS sink.
      - medium
-     - PLACEHOLDER_C7
+     - PMOS headers on PD in the pools and the follower; the segmented integrators have no
+       leaking range switches.
      - row pd_current
    * - C8
      - measure accepts a sweep with rows 50 to 150 removed (f0 = 1177 Hz, Q = 51434).
@@ -133,8 +139,9 @@ runs on single benches at the worst corner of each case. Each case was kept as a
    * - C9
      - The start-up bench can inherit an earlier measure, and no figure judges the final current.
      - medium
-     - PLACEHOLDER_C9
-     - rows startup_pd, startup_ramp and the final-current row
+     - Measures cleared before each mode; the final constant-gm current is a row, and both
+       start paths must agree within 2 %.
+     - rows startup_pd, startup_ramp, startup_icgm_final, startup_icgm_match
    * - C10
      - Design notes cite decks that the project does not hold.
      - low

@@ -22,27 +22,35 @@ pool-circuit adders for the other outputs.
                                            C1              C2
  HP pool: VREF - LP + X        AP pool: X - VIN + X        BS: follower of X
 
- IBIAS -> DAC (RANGE, F2..F0, Q2..Q0, PD) -> IINTA, IINTB (integrator tails), IQ, pool biases
+ IBIAS -> DAC (RANGE, F2..F0, Q2..Q0, PD) -> IINTA, IINTB (range references), segment enables,
+          IQ, pool biases
  constant-gm cell on R2 -> ICGM -> DAC Q bank -> IQ (Q OTA tail)
 ```
 
-Each integrator is a pair of simple OTAs, one per range, with the idle one cut off at its tail
-and mirror sources. The integrator gain on this kit is near 40, so each integrator node and X
-carry a small OTA in positive feedback that cancels the OTAs' output conductance, biased at a
-fixed fraction of the current it trims (see `doc/design_notes.rst`).
+Each integrator of each range is four segments weighted 1, 1, 2 and 4. A segment is the simple
+OTA of the paper in its complementary form: a PMOS pair in its own n-well tied to the common
+source, an NMOS mirror and a PMOS tail. All tails of a range share the gate of one PMOS diode, and
+the F code selects segments through their tail gates and a small transmission gate on each output,
+so every selected segment runs at the same current density and f0 follows (F + 1) units. We chose
+this because the kit's NMOS pair could not keep its output device saturated at fast_hot at the low
+codes, nor its tail at slow_cold at the top code (see `doc/design_review.rst`). The PMOS-pair
+segments have a gain of 89 to 233, so the integrator nodes need no loss canceller. X keeps a small
+positive-feedback OTA that cancels the Q OTA's output conductance, and so do the pool outputs.
 
 | file | block |
 |---|---|
-| `ip/moivo_ota_a.sp`, `ip/moivo_ota_b.sp` | integrator OTAs, range A and range B |
+| `ip/moivo_ota_a.sp`, `ip/moivo_ota_b.sp` | integrator segment OTAs, range A and range B, scaled by their weight |
+| `ip/moivo_segsw.sp` | segment output switch, holds the segment side at VREF when off |
+| `ip/moivo_seggate.sp` | segment tail-gate switch |
 | `ip/moivo_ota.sp` | Q OTA |
-| `ip/moivo_negg.sp` | negative-conductance canceller |
-| `ip/moivo_tails.sp` | stacked canceller tails, typed out by `ip/moivo_tails.py` |
-| `ip/moivo_core.sp` | integrators, Q OTA, cancellers, bias diodes, range switches, and the two passive arrays |
+| `ip/moivo_negg.sp` | negative-conductance canceller (X and the pools) |
+| `ip/moivo_tails.sp` | stacked tail of the canceller on X, typed out by `ip/moivo_tails.py` |
+| `ip/moivo_core.sp` | integrator segments, Q OTA, canceller on X, range references, and the two passive arrays |
 | `ip/moivo_cap.sp` | C1 and C2, eight 1.25 pF MIM units each |
 | `ip/moivo_res.sp` | R1 and the four units of R2, equal rhigh stripes |
-| `ip/moivo_pool_ota.sp`, `ip/moivo_pool.sp`, `ip/moivo_follower.sp` | pool adders and BS buffer |
+| `ip/moivo_pool_ota.sp`, `ip/moivo_pool.sp`, `ip/moivo_follower.sp` | pool adders and BS buffer, with PD headers |
 | `ip/moivo_cgm.sp` | constant-gm cell with start-up and power-down |
-| `ip/moivo_dac.sp` | bias DAC, code inverters, PD gating |
+| `ip/moivo_dac.sp` | bias DAC, range references, segment enables, code inverters, PD gating |
 | `ip/moivo.sp` | top level |
 
 ## Results
@@ -138,6 +146,8 @@ make layout   # build/layout/*.gds from layout/moivo_core.tcl
 make rules    # LU.b and the wide-metal spaces on build/layout/*.gds
 make picture  # doc/moivo_passives.png from the GDS
 make test     # tests, kit rules, then signoff run on every configuration, then signoff/pending
+make crossings  # the block benches, ac and codes at six crossings of the corners (not in CI)
+make mismatch   # 100 mismatch samples of bench ac at tt, with mean, sigma and extremes (not in CI)
 ```
 
 `.ci/run` installs what it needs and runs `make test`.
