@@ -411,6 +411,35 @@ Power-down current at fast_hot
   stopped bench startup at fast_hot (below), so the single-device cells stay.
 :Run: Bench pd at fast_hot (47.3 nA after, against the 50 nA of row pd_current).
 
+Q OTA mirror at W/L = 1/20 fails at slow_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: In the clean-clone CI run of revision a5bbc02, bench codes at slow_cold found no f0 at
+  range A, F = 4, Q code 6 (LP lagged at most 40.6 deg up to 100 kHz), so every row of bench codes
+  had no value at slow_cold, and the planted DAC fault could not be judged. Bench gm3r1 at
+  slow_cold read 2.55 at Q code 6 and 1.67 at Q code 7, where the codes below follow 0.26 per code.
+:Cause: The Q OTA mirror of W/L = 1/20, brought in against the offset at X. With W/L = 1 or 1/5
+  the same runs are regular, so the long narrow mirror is at fault at the top Q codes at
+  slow_cold. ngspice also reached that operating point only through its transient fallback.
+:Fix: W/L = 1/5 (1 um by 5 um).
+:Run: Bench gm3r1 at slow_cold (0.264 to 1.712 over the Q codes, 1.532 at Q code 6, after) and at
+  fast_hot (0.279 to 1.549); bench codes at slow_cold (shape over every code 0.61 dB, Q 1.93 to
+  2.01, after); bench supply at fast_hot (8.68 uA, after).
+
+Output offset at slow_cold after PD is released
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: Bench supply at slow_cold (range B, F = 7, Q code 7, 300 us after PD is released)
+  reads LP 160 mV below VREF, BP +44 mV, HP +56 mV and AP -70 mV, with W/L = 1 or 1/5 in the Q
+  OTA mirror alike. At tt the worst output is 10.3 mV and at fast_hot 19.7 mV (HP).
+:Cause: Not found in full. The operating point at the same code and corner reads LP -3.3 mV,
+  BP +1.0 mV, HP +4.6 mV and X -1.1 mV, so the filter has a second DC state there, and the release
+  of PD leads into it. The range-B tails have 2 mV to spare at slow_cold (bench segment), so a
+  segment whose tail leaves saturation is one candidate.
+:Fix: None yet. Row output_offset stays open in ``signoff/pending`` with these figures.
+:Run: Bench supply at slow_cold; the operating point of bench ac's set-up at range B, F = 7, Q
+  code 7, slow_cold, from a copy of ``signoff/moivo.toml`` with one more bench.
+
 Stacked logic stops the start-up bench at fast_hot
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -431,8 +460,8 @@ Output offsets and swing budget
   VDD - Vsg (0.96 V at fast_hot) and its output at VREF, and the pair's gain of 30 to 40 turned
   that difference into several mV at the input. AP = 2 X - VIN doubles X, and each pool adds its
   own systematic offset the same way.
-:Fix: The Q OTA mirror is 0.5 um by 10 um (W/L = 1/20), whose larger Vsg brings its drain near
-  VREF. A pool mirror of W/L = 1/8 took AP to about 13 mV but raised the pool gain error at
+:Fix: The Q OTA mirror is 1 um by 5 um (W/L = 1/5), whose larger Vsg moves its drain toward
+  VREF. W/L = 1/20 went further but failed at slow_cold (next entry). A pool mirror of W/L = 1/8 took AP to about 13 mV but raised the pool gain error at
   fast_hot to 0.25 dB against the 0.2 dB of row pool_gain, so it was not kept.
 :Budget: The tightest output device is the pool OTA's output-side pair device, whose Vds equals
   its Vgs in the follower half (124 mV at fast_hot against Vdsat 122 mV). A 100 mVpp output moves
@@ -659,5 +688,64 @@ Observations
 Crossings and mismatch
 ----------------------
 
-RECORDS
+Mismatch, 100 samples
+~~~~~~~~~~~~~~~~~~~~~
+
+``make mismatch`` runs bench ac at tt over 100 mismatch samples with fixed seeds, on the
+schematic of the OTAs, the DAC and the bias, with moivo_cap and moivo_res from their extracted
+layout, at revision d72db3c. Sigma is taken with n - 1.
+
+==============  =========  ========  =========  =========
+figure          mean       sigma     least      greatest
+==============  =========  ========  =========  =========
+LP f0, range A  5114 Hz    146 Hz    4820 Hz    5488 Hz
+LP f0, range B  50.43 kHz  1.30 kHz  47.34 kHz  54.48 kHz
+Q, range A      1.960      0.112     1.687      2.249
+Q, range B      1.954      0.113     1.713      2.242
+shape           0.558 dB   0.026 dB  0.486 dB   0.658 dB
+AP, HP phase    4.05 deg   0.11 deg  3.82 deg   4.38 deg
+==============  =========  ========  =========  =========
+
+The 3-sigma bounds lie inside the limits: f0 4676 to 5552 Hz and 46.5 to 54.3 kHz, Q 1.62 to 2.30
+and 1.61 to 2.29. Q spreads by 5.7 % (one sigma) while R2/R1 of the drawn array spreads by well
+under 1 % over 20 samples (``signoff/moivo_core.toml``, row r2_r1_ratio_mismatch), so the spread
+of Q comes from gm3 against the constant-gm current: the Q OTA pair, the constant-gm cell's
+mirrors and the DAC's Q legs. That is where matching must improve before the 1.5 floor gets
+closer.
+
+Crossings
+~~~~~~~~~
+
+``make crossings`` runs the block benches (gm_id, integ, gm3r1, pool_block, dac_leak, stability,
+startup) and the whole-filter benches ac and codes at six crossings of the specification's ranges,
+at revision d72db3c, with moivo_cap and moivo_res from their extracted layout and the rest on the
+schematic. Each crossing keeps the PTAT IBIAS of its temperature and VREF at half its supply.
+
+==================  =======  ====  =====  =========  ==================================
+crossing            process  VDD   temp   passives   result
+==================  =======  ====  =====  =========  ==================================
+slow_cold_high      ss       1.32  0 C    wcs        codes: operating point fails at
+                                                     range A, F = 1; all else met
+fast_hot_low        ff       1.08  70 C   bcs        missed: shape over every code
+                                                     2.28 dB, function 1.005 dB,
+                                                     pool_gain 0.364 dB
+slow_hot_low        ss       1.08  70 C   wcs        met
+fast_cold_high      ff       1.32  0 C    bcs        met
+slow_passives_low   ss       1.08  0 C    bcs        met
+fast_passives_high  ff       1.32  70 C   wcs        met
+==================  =======  ====  =====  =========  ==================================
+
+"Met" covers every row that the benches feed, except the open row integrator_phase (0.41 to
+0.58 deg) and the tt-only rows integrator_gm_id_a and integrator_gm_id_b, which read 10.6 and
+11.7 /V at fast_passives_high. Over the five crossings that ran, f0 at the middle codes lies
+between 4432 and 5683 Hz and 45.7 and 55.7 kHz, Q between 1.82 and 2.10, the shape over every
+code between 0.72 and 0.78 dB (2.28 dB at fast_hot_low), and span between 7.70 and 8.07.
+
+At fast_hot_low the pools lose their gain: bench pool_block reads 0.364 dB of gain error there,
+bench ac 1.005 dB of shape error and bench codes up to 2.28 dB. The pool output device already had
+only 2 mV of headroom at fast_hot (see the swing budget above), so it is the likely cause, but no
+run has shown its operating point at this crossing yet. At
+slow_cold_high the operating point of range A, F = 1 fails gmin and source stepping and then the
+transient operating point, at one code out of 32. Both stay open in ``signoff/pending`` with these
+figures.
 

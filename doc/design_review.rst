@@ -41,10 +41,10 @@ open are also in ``signoff/pending``.
    * - R5
      - Finite integrator gain puts loss into the poles that the allpass zeros do not see.
      - high
-     - A gain of 300 is out of reach on this kit (NMOS gm/gds of 30 to 55, see the design notes).
-       The gain is about 40 and its loss is cancelled by a negative-conductance OTA on each
-       integrator node, biased at a fixed fraction of the integrator tail.
-     - rows function, function_all_codes; row integrator_phase (bench integ), open at 0.63 deg
+     - A gain of 300 is out of reach on this kit with an NMOS pair (gm/gds of 30 to 55). The first
+       cut cancelled the loss with negative-conductance OTAs; the segmented PMOS-pair integrators
+       reach a gain of 89 to 233 without them (see P8 and P13).
+     - rows function, function_every_code; row integrator_phase (bench integ), open at 0.52 deg
    * - R6
      - A notch sampled 0.3 % from f0 reads 8 to 14 dB off, so pass or fail rests on the grid.
      - high
@@ -59,8 +59,9 @@ open are also in ``signoff/pending``.
      - Integrator output devices leave saturation in range A at fast_hot (Vds = Vgs).
      - high
      - Separate range-A and range-B OTAs per integrator, the idle one cut off by switched tail and
-       mirror sources.
-     - rows function at fast_hot, f0_mid_a; development runs in the design notes
+       mirror sources. The fault came back inside a range at the low codes (C1) and is now
+       answered by the segmented integrators.
+     - rows function at fast_hot, f0_mid_a; row function_every_code (bench codes at fast_hot)
    * - S2
      - An allpass pool with V2 and V3 swapped gives a copy of VIN, flat at 0 dB, and passes every
        magnitude row. An inverted HP passes too.
