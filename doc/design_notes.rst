@@ -33,7 +33,7 @@ Mirror-pole trim fails away from f0
 
 :Symptom: A first fix trimmed the phase lead with a capacitor on each OTA's mirror node. It met
   the shape limit at the middle codes, but at low Q codes AP, BP, HP and BS read 0.4 to 1.07 dB
-  high at 4 f0, and in range B |AP(f0)| moved from -0.78 dB at F = 0 to +0.45 dB at F = 7.
+  high at 4 f0, and in range B \|AP(f0)\| moved from -0.78 dB at F = 0 to +0.45 dB at F = 7.
 :Cause: The mirror pole adds a lag that grows with frequency, while the lead from the loss falls
   with frequency, so they cancel at f0 alone. Above f0 the net lag acts as negative damping.
 :Fix: The trim capacitors were removed and the loss itself is cancelled (see above).
@@ -42,7 +42,7 @@ Mirror-pole trim fails away from f0
 Canceller weak at fast_hot
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-:Symptom: With canceller pairs of W/L = 1, |AP(f0)| fell to -2.1 dB at fast_hot in range A and
+:Symptom: With canceller pairs of W/L = 1, \|AP(f0)\| fell to -2.1 dB at fast_hot in range A and
   rose to +0.7 dB at slow_cold.
 :Cause: At its tiny tail the canceller pair sat deep in weak inversion, so at fast_hot its
   output-side device (Vds = Vgs) went into triode and its gm collapsed.
@@ -77,7 +77,7 @@ The idle range loads the integrators
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 :Symptom: In range A the allpass lost up to 1 dB at tt, and at fast_hot range A was unusable
-  (|AP(f0)| of -18 dB at F = 0).
+  (\|AP(f0)\| of -18 dB at F = 0).
 :Cause: A tail at Vgs = 0 leaks 84 pA at tt and about 2 nA at fast_hot, and a PMOS switch at
   Vsg = 0 fed 0.5 nA into the idle mirror. The idle pair then carried leakage-biased current and
   its output device, at Vds near zero, put several nS on the integrator node.
@@ -461,7 +461,7 @@ Output offsets and swing budget
   that difference into several mV at the input. AP = 2 X - VIN doubles X, and each pool adds its
   own systematic offset the same way.
 :Fix: The Q OTA mirror is 1 um by 5 um (W/L = 1/5), whose larger Vsg moves its drain toward
-  VREF. W/L = 1/20 went further but failed at slow_cold (next entry). A pool mirror of W/L = 1/8 took AP to about 13 mV but raised the pool gain error at
+  VREF. W/L = 1/20 went further but failed at slow_cold (entry above). A pool mirror of W/L = 1/8 took AP to about 13 mV but raised the pool gain error at
   fast_hot to 0.25 dB against the 0.2 dB of row pool_gain, so it was not kept.
 :Budget: The tightest output device is the pool OTA's output-side pair device, whose Vds equals
   its Vgs in the follower half (124 mV at fast_hot against Vdsat 122 mV). A 100 mVpp output moves
@@ -489,7 +489,8 @@ Mode changes stop the simulator
   second at fast_hot, on the first cut. On the segmented integrators, bench modes (RANGE A to B to
   A, then F from 4 to 7) runs through at tt and slow_cold and meets every row there, but still
   stops at fast_hot 1.2 us after the edge from B to A. Bench wake (a PD pulse while running in
-  range A) stops at tt 0.86 us after PD is released. A wake from a PD state held since time 0 runs
+  range A) stops at tt and slow_cold 0.7 to 1 us after PD is released, and runs through at
+  fast_hot (LP back within 1 mV after 495 us). A wake from a PD state held since time 0 runs
   through, so the state that the bias lines reach during a PD pulse matters.
 :Cause: Not found. The node named in the message is not the cause: with VREF isolated on the first
   cut the message names IBIAS at the same time. On the wake at tt, the stop comes while the
@@ -725,10 +726,12 @@ schematic. Each crossing keeps the PTAT IBIAS of its temperature and VREF at hal
 crossing            process  VDD   temp   passives   result
 ==================  =======  ====  =====  =========  ==================================
 slow_cold_high      ss       1.32  0 C    wcs        codes: operating point fails at
-                                                     range A, F = 1; all else met
+                                                     range A, F = 1 (met at 4acba67);
+                                                     all else met
 fast_hot_low        ff       1.08  70 C   bcs        missed: shape over every code
-                                                     2.28 dB, function 1.005 dB,
-                                                     pool_gain 0.364 dB
+                                                     2.28 dB (1.13 dB at 4acba67),
+                                                     function 1.005 dB, pool_gain
+                                                     0.364 dB
 slow_hot_low        ss       1.08  70 C   wcs        met
 fast_cold_high      ff       1.32  0 C    bcs        met
 slow_passives_low   ss       1.08  0 C    bcs        met
@@ -746,6 +749,9 @@ bench ac 1.005 dB of shape error and bench codes up to 2.28 dB. The pool output 
 only 2 mV of headroom at fast_hot (see the swing budget above), so it is the likely cause, but no
 run has shown its operating point at this crossing yet. At
 slow_cold_high the operating point of range A, F = 1 fails gmin and source stepping and then the
-transient operating point, at one code out of 32. Both stay open in ``signoff/pending`` with these
-figures.
+transient operating point, at one code out of 32. That revision still had the Q OTA mirror at
+W/L = 1/20. With W/L = 1/5 (revision 4acba67) bench codes at both crossings was run again:
+slow_cold_high then meets every row (shape over every code 0.63 dB, Q 1.87 to 1.95), and
+fast_hot_low reads 1.13 dB over every code, still over 1 dB. The other benches have not been
+rerun at the crossings since, and fast_hot_low stays open in ``signoff/pending``.
 

@@ -93,7 +93,7 @@ runs on single benches at the worst corner of each case. Each case was kept as a
        review of the segmented integrators below).
      - rows function_every_code, q_every_code_min, q_every_code_max (bench codes, every corner)
    * - C2
-     - Fixed-fraction cancellers over-cancel at slow_cold (|AP(f0)| +1.48 dB at Q code 0) and in
+     - Fixed-fraction cancellers over-cancel at slow_cold (\|AP(f0)\| +1.48 dB at Q code 0) and in
        three of ten mismatch samples (1.02 to 1.09 dB).
      - high
      - The PMOS-pair integrator has a gain above 139 at every corner, so the integrator nodes
@@ -109,7 +109,7 @@ runs on single benches at the worst corner of each case. Each case was kept as a
      - Output DC offsets up to +54 mV (AP) at fast_hot, pool output device at Vds 124 mV against
        Vdsat 122 mV.
      - medium
-     - Q OTA mirror at W/L = 1/20, which brings its drain near VREF. The pools' own offset and
+     - Q OTA mirror at W/L = 1/5, which moves its drain toward VREF. The pools' own offset and
        the headroom of their output device stay open (HP +19.6 mV at fast_hot against 10 mV).
      - row output_offset
    * - C5

@@ -55,39 +55,43 @@ positive-feedback OTA that cancels the Q OTA's output conductance, and so do the
 
 ## Results
 
-All figures come from the `signoff run signoff/moivo.toml` of `.ci/run` on a clean clone of this
-revision, on the schematic (transistors, kit passives, estimated wire loads), at tt (1.2 V, 27 C),
-slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C). Mismatch rows are at tt with fixed
-seeds. Nothing here is from an extracted layout yet, because the core is not drawn.
+All figures come from the `signoff run signoff/moivo.toml` of `.ci/run` on a clean clone of
+revision 4acba67, at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V,
+70 C). C1, C2, R1 and R2 are simulated from their extracted layout (moivo_cap, moivo_res). Every
+other block is on the schematic with estimated wire loads, because the rest of the core is not
+drawn yet. Mismatch rows are at tt with fixed seeds.
 
-| figure | limit | over corners (worst named) | status |
-|---|---|---|---|
-| LP f0, range A, F = 4 | 3750 to 6250 Hz | 4517 (slow_cold) to 5292 Hz (fast_hot) | met |
-| LP f0, range B, F = 4 | 37.5 to 62.5 kHz | 45.4 (slow_cold) to 55.6 kHz (fast_hot) | met |
-| f0 over mismatch, 3 sigma, 20 samples | as above | 4599 to 5282 Hz, 47.5 to 53.2 kHz | met |
-| span, range A / B | at least 7 | 7.23 / 7.48 (fast_hot) | met |
-| monotonic in F, both ranges, and over 10 mismatch samples | 1 | 1 | met |
-| f0 move over Q codes, range A / B | at most 5 % | 0.71 % / 0.28 % (slow_cold) | met |
-| Q at Q code 1, range A / B | 1.5 to 2.7 | 1.91 to 2.09 | met |
-| Q over mismatch, 3 sigma | 1.5 to 2.7 | 1.62 to 2.40 | met |
-| LP noise, 10 Hz to 1 MHz | at most 150 uV | 93.2 uV (fast_hot) | met |
-| LP THD, range A / B, 100 mVpp at f0/4 | at most -30 dBc | -36.2 / -37.1 dBc (fast_hot) | met |
-| supply, range B, F = 7, Q code 7, tt | at most 9 uA | 8.31 uA | met |
-| shape error, middle codes | at most 1 dB | 0.79 dB (slow_cold) | met |
-| shape error, every code, tt | at most 1 dB | 0.91 dB | met |
-| shape error over mismatch, 20 samples | at most 1 dB | 0.67 dB | met |
-| pool phase margin | at least 60 deg | 88.1 deg (slow_cold) | met |
-| constant-gm settle after PD / after VDD ramp | at most 100 us | 5.2 / 1.6 us (slow_cold) | met |
-| model LP f0 against the transistors | at most 5 % | no model yet | open |
-| AP phase at f0 from 180 deg, HP from +90 deg (own row) | at most 20 deg | 4.6 deg (fast_hot) | met |
-| integrator phase error at unity gain (own row, the loss of a gain of 300) | at most 0.19 deg | 0.63 deg (fast_hot) | missed |
-| integrator gm over tail current, range A / B, tt (own row) | at least 13 /V | 13.1 / 13.6 /V | met |
-| gm3 R1 at Q code 1 (own row) | 0.45 to 0.55 | 0.503 to 0.511 | met |
-| pool bandwidth over 1.04 MHz (own row) | at least 1 | 1.03 (slow_cold) | met |
-| pool gain error (own row) | at most 0.2 dB | 0.19 dB (fast_hot) | met |
-| DAC off-leg current at range A, F = 0 (own row) | at most 0.8 nA | 0.36 nA (fast_hot) | met |
-| stretch: THD at most -40 dBc | | -36.2 dBc (fast_hot) | missed |
-| stretch: range A current at most 2 uA | | 7.11 uA (the pools keep the range-B bias) | missed |
+| figure | limit | tt | slow_cold | fast_hot | status |
+|---|---|---|---|---|---|
+| LP f0, range A / B, F = 4 | 3750 to 6250 Hz / 37.5 to 62.5 kHz | 5100 / 50425 | 4608 / 45837 | 5217 / 53808 | met |
+| f0 over 20 mismatch samples, 3 sigma | as above | 4674 to 5622, 47505 to 53828 | | | met |
+| span, range A / B | at least 7 | 7.97 / 7.84 | 7.97 / 7.90 | 8.06 / 7.72 | met |
+| monotonic in F, both ranges, and in 10 mismatch samples | 1 | 1 | 1 | 1 | met |
+| f0 move over Q codes, range A / B | at most 5 % | | 0.22 / 0.24 % | 0.33 / 0.44 % | met |
+| Q at Q code 1, range A / B | 1.5 to 2.7 | 1.94 / 1.94 | 1.97 / 1.98 | 1.97 / 1.94 | met |
+| Q over 20 mismatch samples, 3 sigma | 1.5 to 2.7 | 1.59 to 2.26 | | | met |
+| Q at Q code 1 over every F code | 1.5 to 2.7 | 1.89 to 1.98 | 1.93 to 2.01 | 1.89 to 1.99 | met |
+| LP noise, 10 Hz to 1 MHz | at most 150 uV | 106.6 | 101.8 | 121.6 | met |
+| LP THD, range A / B, 100 mVpp at f0/4 | at most -30 dBc | -53.8 / -53.9 | | -47.6 / -49.1 | met |
+| supply, range B, F = 7, Q code 7 | at most 9 uA (8.1 at tt) | 6.97 | 5.79 | 8.68 | met |
+| supply in power-down, less IBIAS | at most 50 nA | 2.1 | 0.4 | 47.3 | met |
+| shape error, middle codes | at most 1 dB | 0.28 | 0.33 | 0.78 | met |
+| shape error, every code | at most 1 dB | 0.54 | 0.61 | 0.78 | met |
+| shape error, 20 samples of the middle codes / 10 samples of every code | at most 1 dB | 0.56 / 0.85 | | | met |
+| pool phase margin | at least 60 deg | 88.0 to 89.3 over the corners, least at slow_cold | | | met |
+| constant-gm settle after PD / after VDD ramp | at most 100 us | 1.2 to 4.6 / 0 to 1.9 over the corners, most at slow_cold | | | met |
+| output DC from VREF, worst output | at most 10 mV | 10.2 | 160 | 19.7 | missed |
+| mode changes, RANGE and F steps / PD pulse | LP within 1 mV in 150 or 1200 us | met / stops | met / stops | stops / met | open |
+| integrator phase error at unity gain (own row) | at most 0.19 deg | 0.44 | 0.41 | 0.53 | missed |
+| model LP f0 against the transistors | at most 5 % | no model yet | | | open |
+| stretch: THD at most -40 dBc | | | | -47.6 | met |
+| stretch: range A current at most 2 uA | | 5.73 | | | missed |
+
+Where a corner's cell is empty, the run printed only the least and greatest of the row, and that
+corner lies between the cells shown. The open rows and the parts not built yet, with their causes and best figures, are listed in
+`signoff/pending`. The design review, with the first cut's faults and the reviews of the segmented
+integrators, is in `doc/design_review.rst`, and the design notes, with the crossings and the
+100-sample mismatch run, in `doc/design_notes.rst`. The whole CI run took 1068 s on 8 cores.
 
 ## Layout
 
@@ -116,9 +120,6 @@ their total width. The kit's model narrows every rhigh stripe by 0.08 um, so a u
 half-width stripes passes LVS and reads 6 % high. The R2/R1 row catches that, and the planted fault
 `r1_split_stripes` of `signoff/moivo_core.toml` is this case. `make rules` measures LU.b and the wide-metal spaces on the GDS with
 `scripts/kit_rules.py`, and exits non-zero on a violation.
-
-The open rows and the parts not built yet, with their causes, are listed in `signoff/pending`.
-A whole CI run took 800 s on 8 cores.
 
 ## Pins
 
