@@ -6,13 +6,13 @@ vdd vdd 0 {vdd}
 vref vref 0 {vref}
 vin inp 0 dc {vref} ac 1
 
-* range references as in the core: one tail finger at one unit (range A), one finger in four at a
-* quarter unit (range B), sunk by ideal sources at the tt units times the PTAT reference
+* range references as in the core: one tail unit at one unit of current in each range, sunk by
+* ideal sources at the tt units times the PTAT reference
 * Every selected segment runs at this density at every code, so one unit stands for all of them.
 ibias_a pb_a 0 {5.1e-9*iref/1e-7}
-ibias_b pb_b 0 {12.75e-9*iref/1e-7}
+ibias_b pb_b 0 {51e-9*iref/1e-7}
 xda pb_a pb_a vdd vdd sg13_lv_pmos w=1u l=20u ng=1
-xdb pb_b pb_b vdd vdd sg13_lv_pmos w=2u l=20u ng=1
+xdb pb_b pb_b vdd vdd sg13_lv_pmos w=8u l=20u ng=4
 
 * output held at VREF through 0 V meters, so the meter current is gm times the input
 vout_a out_a vref 0

@@ -28,11 +28,11 @@ xtna2 tna iinta_a 0 0 sg13_lv_nmos w=0.3u l=40u ng=1
 xcna1 pb_a iinta_a cna 0 sg13_lv_nmos w=0.3u l=40u ng=1
 xcna2 cna iinta_a 0 0 sg13_lv_nmos w=0.3u l=40u ng=1
 xdpa pb_a pb_a vdd vdd sg13_lv_pmos w=1u l=20u ng=1
-xtnb1 iintb_b iintb_b tnb 0 sg13_lv_nmos w=0.5u l=40u ng=1
-xtnb2 tnb iintb_b 0 0 sg13_lv_nmos w=0.5u l=40u ng=1
-xcnb1 pb_b iintb_b cnb 0 sg13_lv_nmos w=0.5u l=40u ng=1
-xcnb2 cnb iintb_b 0 0 sg13_lv_nmos w=0.5u l=40u ng=1
-xdpb pb_b pb_b vdd vdd sg13_lv_pmos w=2u l=20u ng=1
+xtnb1 iintb_b iintb_b tnb 0 sg13_lv_nmos w=2u l=40u ng=1
+xtnb2 tnb iintb_b 0 0 sg13_lv_nmos w=2u l=40u ng=1
+xcnb1 pb_b iintb_b cnb 0 sg13_lv_nmos w=2u l=40u ng=1
+xcnb2 cnb iintb_b 0 0 sg13_lv_nmos w=2u l=40u ng=1
+xdpb pb_b pb_b vdd vdd sg13_lv_pmos w=8u l=20u ng=4
 
 * idle range references
 * The DAC leg of the idle range is off, so its reference node only needs a path to ground.

@@ -184,7 +184,7 @@ tails of a range share the gate of one PMOS diode, so every selected segment run
 current density at every code and f0 is (F + 1) units. An unselected segment has its tail gates
 pulled to VDD, its output cut from the integrator node by a small transmission gate, and both its
 output and its common source held at VREF. The DAC no longer turns F into a current. It gives one
-reference per range (one unit in range A, a quarter unit in range B) and the sixteen segment
+reference per range (one unit in each range) and the sixteen segment
 enables.
 
 The integrator nodes carry no loss canceller. The first integrator has the shorter mirror (8 um in
@@ -392,7 +392,7 @@ Supply over 9 uA at fast_hot
 :Fix: The Q diode is one finger of the tail (1:4) on quarter-unit Q legs, so gm3 R1 is unchanged.
   The pool and follower diodes are four fingers stacked four deep (1:36) on quarter-unit legs. The
   constant-gm output copy is a quarter of the cell current on a 4-deep ICGM diode in the DAC. The
-  range-B integrator reference runs at a quarter unit. Deeper weak inversion does not help the
+  range-B integrator reference ran at a quarter unit for a while (see below). Deeper weak inversion does not help the
   pools, whose pair already runs at n = 1.17 at fast_hot.
 :Run: Bench supply at fast_hot (8.62 uA after, with the segmented integrators) and at tt;
   bench pool_block and gm3r1 at three corners.
@@ -426,19 +426,24 @@ Q OTA mirror at W/L = 1/20 fails at slow_cold
   fast_hot (0.279 to 1.549); bench codes at slow_cold (shape over every code 0.61 dB, Q 1.93 to
   2.01, after); bench supply at fast_hot (8.68 uA, after).
 
-Output offset at slow_cold after PD is released
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Integrators asleep long after PD is released at slow_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-:Symptom: Bench supply at slow_cold (range B, F = 7, Q code 7, 300 us after PD is released)
-  reads LP 160 mV below VREF, BP +44 mV, HP +56 mV and AP -70 mV, with W/L = 1 or 1/5 in the Q
-  OTA mirror alike. At tt the worst output is 10.3 mV and at fast_hot 19.7 mV (HP).
-:Cause: Not found in full. The operating point at the same code and corner reads LP -3.3 mV,
-  BP +1.0 mV, HP +4.6 mV and X -1.1 mV, so the filter has a second DC state there, and the release
-  of PD leads into it. The range-B tails have 2 mV to spare at slow_cold (bench segment), so a
-  segment whose tail leaves saturation is one candidate.
-:Fix: None yet. Row output_offset stays open in ``signoff/pending`` with these figures.
-:Run: Bench supply at slow_cold; the operating point of bench ac's set-up at range B, F = 7, Q
-  code 7, slow_cold, from a copy of ``signoff/moivo.toml`` with one more bench.
+:Symptom: Bench supply at slow_cold (range B, F = 7, Q code 7, read 200 to 300 us after PD is
+  released) read LP 160 mV below VREF, BP +44 mV, HP +56 mV and AP -70 mV, and 5.79 uA. The
+  operating point at the same code and corner reads LP -3.3 mV.
+:Cause: The range-B reference ran at a quarter unit (14 nA) and had to charge the gates of every
+  range-B tail, some 16 unit tails of 8 um by 20 um, from VDD after PD. Its gate node fell only
+  from 1.075 V to 0.77 V in the first 145 us at slow_cold, so the integrators had almost no tail
+  current for the whole window, and the supply bench measured a filter still waking up.
+:Fix: The range-B reference runs at one whole unit into one tail unit (DAC leg two segments
+  deep, turnaround four times wider), which costs about 42 nA at tt and wakes the range four
+  times faster. Range-B f0 rose by 1.4 to 3.6 % with the wider turnaround, and the supply at
+  fast_hot to 8.88 uA, now read with the integrators awake.
+:Run: Bench supply at slow_cold (LP -3.3 mV, worst output 4.6 mV and 6.23 uA after); a copy of
+  bench supply with every node saved, at slow_cold, for the reference node; bench supply at
+  fast_hot (8.88 uA, HP +19.5 mV); bench ac at three
+  corners (range-B f0 46457, 51440 and 55730 Hz after) and bench codes at fast_hot (0.78 dB).
 
 Stacked logic stops the start-up bench at fast_hot
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

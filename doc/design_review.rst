@@ -102,8 +102,9 @@ runs on single benches at the worst corner of each case. Each case was kept as a
    * - C3
      - Supply 8.31 uA at tt (7.7 % margin), 10.58 uA at fast_hot.
      - high
-     - Q diode at 1:4 and pool diodes at 1:36, each on quarter-unit legs; range-B integrator
-       reference at a quarter unit; constant-gm output copy at a quarter of the cell current.
+     - Q diode at 1:4 and pool diodes at 1:36, each on quarter-unit legs; the integrator tails
+       copy a fixed one-unit reference per range; constant-gm output copy at a quarter of the
+       cell current.
      - row supply_every_corner (bench supply)
    * - C4
      - Output DC offsets up to +54 mV (AP) at fast_hot, pool output device at Vds 124 mV against

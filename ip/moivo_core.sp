@@ -85,12 +85,14 @@ xcna1 pb_a IINTA cna VSS sg13_lv_nmos w=0.3u l=40u ng=1
 xcna2 cna IINTA VSS VSS sg13_lv_nmos w=0.3u l=40u ng=1
 xdpa pb_a pb_a VDD VDD sg13_lv_pmos w=1u l=20u ng=1 $ one range-A tail finger, one unit
 
-* Range B runs its reference at a quarter of a unit into one of the four tail fingers of a unit.
-xtnb1 IINTB IINTB tnb VSS sg13_lv_nmos w=0.5u l=40u ng=1
-xtnb2 tnb IINTB VSS VSS sg13_lv_nmos w=0.5u l=40u ng=1
-xcnb1 pb_b IINTB cnb VSS sg13_lv_nmos w=0.5u l=40u ng=1
-xcnb2 cnb IINTB VSS VSS sg13_lv_nmos w=0.5u l=40u ng=1
-xdpb pb_b pb_b VDD VDD sg13_lv_pmos w=2u l=20u ng=1 $ one range-B tail finger, a quarter unit
+* Range B runs its reference at one whole unit into the four tail fingers of a unit. The reference
+* charges the gates of every range-B tail after PD or a RANGE edge, and at a quarter unit that took
+* over 150 us at slow_cold, with the integrators idle meanwhile.
+xtnb1 IINTB IINTB tnb VSS sg13_lv_nmos w=2u l=40u ng=1
+xtnb2 tnb IINTB VSS VSS sg13_lv_nmos w=2u l=40u ng=1
+xcnb1 pb_b IINTB cnb VSS sg13_lv_nmos w=2u l=40u ng=1
+xcnb2 cnb IINTB VSS VSS sg13_lv_nmos w=2u l=40u ng=1
+xdpb pb_b pb_b VDD VDD sg13_lv_pmos w=8u l=20u ng=4 $ one range-B tail unit
 
 * Q bias diode
 xdq IQ IQ VSS VSS sg13_lv_nmos w=0.25u l=20u ng=1 $ one finger of the Q OTA tail, 1:4

@@ -38,15 +38,9 @@ xu d G VDD VDD sg13_lv_pmos w={w} l=5u
 xs OUT ENB d VDD sg13_lv_pmos w=0.5u l=0.13u
 .ends
 
-.subckt moivo_dac_leg8 OUT G ENB VDD w=1u
+.subckt moivo_dac_leg2 OUT G ENB VDD w=1u
 xu1 d1 G VDD VDD sg13_lv_pmos w={w} l=5u
-xu2 d2 G d1 VDD sg13_lv_pmos w={w} l=5u
-xu3 d3 G d2 VDD sg13_lv_pmos w={w} l=5u
-xu4 d4 G d3 VDD sg13_lv_pmos w={w} l=5u
-xu5 d5 G d4 VDD sg13_lv_pmos w={w} l=5u
-xu6 d6 G d5 VDD sg13_lv_pmos w={w} l=5u
-xu7 d7 G d6 VDD sg13_lv_pmos w={w} l=5u
-xu8 d G d7 VDD sg13_lv_pmos w={w} l=5u
+xu2 d G d1 VDD sg13_lv_pmos w={w} l=5u
 xs OUT ENB d VDD sg13_lv_pmos w=0.5u l=0.13u
 .ends
 
@@ -152,11 +146,11 @@ xg_q0 ICGM g_q0 q0_on q0_off VDD VSS moivo_dac_gate
 xg_q1 ICGM g_q1 q1_on q1_off VDD VSS moivo_dac_gate
 xg_q2 ICGM g_q2 q2_on q2_off VDD VSS moivo_dac_gate
 
-* integrator references, one unit in range A and a quarter unit in range B
+* integrator references, one unit in each range
 * The F code no longer reaches a current. It selects integrator segments in the core through the
 * enables, and every segment's tails copy the one reference of its range.
 xla IINTA g_a a_off VDD moivo_dac_leg20 w={wint_a}
-xlb IINTB g_b b_off VDD moivo_dac_leg8 w={wint_b}
+xlb IINTB g_b b_off VDD moivo_dac_leg2 w={wint_b}
 
 * pools, one bias in both ranges, a quarter unit for their 1:36 diodes
 xlp_hp IPOOL_HP g_p pd_t VDD moivo_dac_leg4 w={wpool}

@@ -80,7 +80,7 @@ drawn yet. Mismatch rows are at tt with fixed seeds.
 | shape error, 20 samples of the middle codes / 10 samples of every code | at most 1 dB | 0.56 / 0.85 | | | met |
 | pool phase margin | at least 60 deg | 88.0 to 89.3 over the corners, least at slow_cold | | | met |
 | constant-gm settle after PD / after VDD ramp | at most 100 us | 1.2 to 4.6 / 0 to 1.9 over the corners, most at slow_cold | | | met |
-| output DC from VREF, worst output | at most 10 mV | 10.2 | 160 | 19.7 | missed |
+| output DC from VREF, worst output | at most 10 mV | 10.2 | 160 (4.6 after 4acba67) | 19.7 | missed |
 | mode changes, RANGE and F steps / PD pulse | LP within 1 mV in 150 or 1200 us | met / stops | met / stops | stops / met | open |
 | integrator phase error at unity gain (own row) | at most 0.19 deg | 0.44 | 0.41 | 0.53 | missed |
 | model LP f0 against the transistors | at most 5 % | no model yet | | | open |
