@@ -492,10 +492,12 @@ Mode changes stop the simulator
 :Symptom: With a 100 ns edge and no forced time step, ngspice stopped with "timestep too small,
   trouble with node vref" 21 to 24 ns into the first RANGE edge at tt and slow_cold, and into the
   second at fast_hot, on the first cut. On the segmented integrators, bench modes (RANGE A to B to
-  A, then F from 4 to 7) runs through at tt and slow_cold and meets every row there, but still
-  stops at fast_hot 1.2 us after the edge from B to A. Bench wake (a PD pulse while running in
-  range A) stops at tt and slow_cold 0.7 to 1 us after PD is released, and runs through at
-  fast_hot (LP back within 1 mV after 495 us). A wake from a PD state held since time 0 runs
+  A, then F from 4 to 7) ran through at tt and slow_cold, but stopped at fast_hot 1.2 us after
+  the edge from B to A. Since the range-B reference runs at one whole unit (see "Integrators
+  asleep long after PD is released at slow_cold") it runs through at every corner and meets every
+  row (LP settles within 60 us after A to B, 404 us after B to A and 182 us after the F step at
+  fast_hot). Bench wake (a PD pulse while running in range A) stops at tt and slow_cold 0.7 to
+  1.1 us after PD is released, and runs through at fast_hot (LP back within 1 mV after 495 us). A wake from a PD state held since time 0 runs
   through, so the state that the bias lines reach during a PD pulse matters.
 :Cause: Not found. The node named in the message is not the cause: with VREF isolated on the first
   cut the message names IBIAS at the same time. On the wake at tt, the stop comes while the
@@ -504,12 +506,15 @@ Mode changes stop the simulator
   with rshunt at 1 nS, with trapezoidal integration, with the pools kept on through PD, with the
   constant-gm cell kept on, and with gmin = 1e-11, and that gmin = 1e-10 clears the wake at tt
   but not the RANGE edge at fast_hot. So a node that only junction leakage defines, inside the
-  device models or between stacked off devices, is at fault when a bias line wakes up.
-:Fix: None yet. The start-up and supply benches keep their 10 ns step, and the rows of benches
-  modes and wake that stop stay open in ``signoff/pending``. The control code of both benches
+  device models or between stacked off devices, is at fault when a bias line wakes up. That the
+  faster range-B reference cleared the RANGE stop at fast_hot points the same way.
+:Fix: For the RANGE edges, the one-unit range-B reference. For the PD release, none yet. The
+  start-up and supply benches keep their 10 ns step, and the rows of bench wake stay open in
+  ``signoff/pending``. The control code of both benches
   first compared event names in an ``if``, which the control language reads as vectors, so no
   figure was ever printed even where the transient ran through. The events are numbered now.
-:Run: Bench modes at tt, slow_cold and fast_hot; bench wake at tt; the other cases on copies of
+:Run: Bench modes at tt, slow_cold and fast_hot, and bench wake at the three corners, in the
+  clean-clone CI run of d129fe4; the other cases on copies of
   ``signoff/moivo.toml`` with the option or the top-level line changed, bench wake at tt.
 
 Layout of the passive arrays

@@ -123,9 +123,10 @@ runs on single benches at the worst corner of each case. Each case was kept as a
      - Transients stop at PD and RANGE edges ("timestep too small", node vref).
      - high
      - The segmented integrators select segments through their tail gates and output
-       switches, so a RANGE edge no longer cuts tail and mirror sources. RANGE and F steps now
-       run with no forced step at tt and slow_cold. The B-to-A edge at fast_hot and the release
-       of PD after a running period still stop ngspice (open, see the design notes).
+       switches, so a RANGE edge no longer cuts tail and mirror sources, and the range-B
+       reference runs at one unit. RANGE and F steps now run with no forced step at every
+       corner. The release of PD after a running period still stops ngspice at tt and slow_cold
+       (open, see the design notes).
      - rows modes_* (benches modes and wake) at every corner
    * - C7
      - 278 nA drawn in power-down at fast_hot besides the IBIAS sink.

@@ -56,42 +56,42 @@ positive-feedback OTA that cancels the Q OTA's output conductance, and so do the
 ## Results
 
 All figures come from the `signoff run signoff/moivo.toml` of `.ci/run` on a clean clone of
-revision 4acba67, at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V,
+revision d129fe4, at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V,
 70 C). C1, C2, R1 and R2 are simulated from their extracted layout (moivo_cap, moivo_res). Every
 other block is on the schematic with estimated wire loads, because the rest of the core is not
 drawn yet. Mismatch rows are at tt with fixed seeds.
 
 | figure | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| LP f0, range A / B, F = 4 | 3750 to 6250 Hz / 37.5 to 62.5 kHz | 5100 / 50425 | 4608 / 45837 | 5217 / 53808 | met |
-| f0 over 20 mismatch samples, 3 sigma | as above | 4674 to 5622, 47505 to 53828 | | | met |
-| span, range A / B | at least 7 | 7.97 / 7.84 | 7.97 / 7.90 | 8.06 / 7.72 | met |
+| LP f0, range A / B, F = 4 | 3750 to 6250 Hz / 37.5 to 62.5 kHz | 5100 / 51440 | 4608 / 46457 | 5217 / 55730 | met |
+| f0 over 20 mismatch samples, 3 sigma | as above | 4575 to 5660, 47426 to 54848 | | | met |
+| span, range A / B | at least 7 | 7.97 / 7.95 | 7.97 / 7.96 | 8.06 / 7.91 | met |
 | monotonic in F, both ranges, and in 10 mismatch samples | 1 | 1 | 1 | 1 | met |
-| f0 move over Q codes, range A / B | at most 5 % | | 0.22 / 0.24 % | 0.33 / 0.44 % | met |
+| f0 move over Q codes, range A / B | at most 5 % | 0.22 to 0.33 % / 0.24 to 0.44 % over the corners, most at fast_hot | | | met |
 | Q at Q code 1, range A / B | 1.5 to 2.7 | 1.94 / 1.94 | 1.97 / 1.98 | 1.97 / 1.94 | met |
-| Q over 20 mismatch samples, 3 sigma | 1.5 to 2.7 | 1.59 to 2.26 | | | met |
+| Q over 20 mismatch samples, 3 sigma | 1.5 to 2.7 | 1.57 to 2.29 | | | met |
 | Q at Q code 1 over every F code | 1.5 to 2.7 | 1.89 to 1.98 | 1.93 to 2.01 | 1.89 to 1.99 | met |
 | LP noise, 10 Hz to 1 MHz | at most 150 uV | 106.6 | 101.8 | 121.6 | met |
-| LP THD, range A / B, 100 mVpp at f0/4 | at most -30 dBc | -53.8 / -53.9 | | -47.6 / -49.1 | met |
-| supply, range B, F = 7, Q code 7 | at most 9 uA (8.1 at tt) | 6.97 | 5.79 | 8.68 | met |
-| supply in power-down, less IBIAS | at most 50 nA | 2.1 | 0.4 | 47.3 | met |
-| shape error, middle codes | at most 1 dB | 0.28 | 0.33 | 0.78 | met |
-| shape error, every code | at most 1 dB | 0.54 | 0.61 | 0.78 | met |
-| shape error, 20 samples of the middle codes / 10 samples of every code | at most 1 dB | 0.56 / 0.85 | | | met |
+| LP THD, range A / B, 100 mVpp at f0/4 | at most -30 dBc | -53.8 / -54.4 | -49.8 / -50.1 | -47.6 / -49.6 | met |
+| supply, range B, F = 7, Q code 7 | at most 9 uA (8.1 at tt) | 7.20 | 6.23 | 8.88 | met |
+| supply in power-down, less IBIAS | at most 50 nA | 2.1 | 0.4 | 47.7 | met |
+| shape error, middle codes | at most 1 dB | 0.29 | 0.33 | 0.78 | met |
+| shape error, every code | at most 1 dB | 0.55 | 0.61 | 0.78 | met |
+| shape error, 20 samples of the middle codes / 10 samples of every code | at most 1 dB | 0.47 / 0.74 | | | met |
 | pool phase margin | at least 60 deg | 88.0 to 89.3 over the corners, least at slow_cold | | | met |
 | constant-gm settle after PD / after VDD ramp | at most 100 us | 1.2 to 4.6 / 0 to 1.9 over the corners, most at slow_cold | | | met |
-| output DC from VREF, worst output | at most 10 mV | 10.2 | 160 (4.6 after 4acba67) | 19.7 | missed |
-| mode changes, RANGE and F steps / PD pulse | LP within 1 mV in 150 or 1200 us | met / stops | met / stops | stops / met | open |
+| LP settling after RANGE A to B / B to A / F step, no forced step | 150 / 1200 / 1200 us | 32 / 0 / 0 | 41 / 0 / 0 | 60 / 404 / 182 | met |
+| LP settling after a PD pulse | at most 1200 us | stops | stops | 495 | open |
+| output DC from VREF, worst output | at most 10 mV | 10.4 | 4.6 | 19.5 | missed |
 | integrator phase error at unity gain (own row) | at most 0.19 deg | 0.44 | 0.41 | 0.53 | missed |
 | model LP f0 against the transistors | at most 5 % | no model yet | | | open |
 | stretch: THD at most -40 dBc | | | | -47.6 | met |
 | stretch: range A current at most 2 uA | | 5.73 | | | missed |
 
-Where a corner's cell is empty, the run printed only the least and greatest of the row, and that
-corner lies between the cells shown. The open rows and the parts not built yet, with their causes and best figures, are listed in
+The open rows and the parts not built yet, with their causes and best figures, are listed in
 `signoff/pending`. The design review, with the first cut's faults and the reviews of the segmented
 integrators, is in `doc/design_review.rst`, and the design notes, with the crossings and the
-100-sample mismatch run, in `doc/design_notes.rst`. The whole CI run took 1068 s on 8 cores.
+100-sample mismatch run, in `doc/design_notes.rst`. The whole CI run took 981 s on 8 cores.
 
 ## Layout
 
