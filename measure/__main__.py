@@ -81,16 +81,11 @@ def measure(args):
 def main(argv=None):
     args = parse(argv)
 
-    if args.command in ("corners", "samples"):
-        try:
-            print_records(args)
-        except MeasureError as error:
-            print(f"measure {args.command}: {error}", file=sys.stderr)
-            return EXIT_BAD_DATA
-        return 0
-
     # Every figure is computed before any is printed, so failed data prints none.
     try:
+        if args.command in ("corners", "samples"):
+            print_records(args)
+            return 0
         figures = measure(args)
     except MeasureError as error:
         print(f"measure {args.command}: {error}", file=sys.stderr)
