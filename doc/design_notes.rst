@@ -508,6 +508,15 @@ Mode changes stop the simulator
   but not the RANGE edge at fast_hot. So a node that only junction leakage defines, inside the
   device models or between stacked off devices, is at fault when a bias line wakes up. That the
   faster range-B reference cleared the RANGE stop at fast_hot points the same way.
+  Later runs of the same deck at tt narrowed it further. The stop stays at 800.86 us (0.76 us after
+  the PD edge ends) with 50 or 200 Newton iterations a time point (itl4), with abstol at 1e-14,
+  with maxord 2 and with vntol at 1e-7 (800.86 to 801.14 us). With the time step held to 17 ns from
+  the start the wake runs through, and the internal nodes of the range-A leg stack then sit near
+  0.66 V at the release where the failing run has them near 1.15 V. So the state that the floating
+  leg nodes drift to during PD depends on the step history, and the stop follows that state. Keeping
+  the drain switches of the Q and pool legs closed through PD let the wake run through once, but
+  doing the same to the range-A leg as well brought the stop back at 801.14 us. No change to the
+  circuit removes the stop every time, and gmin does it only by tying every junction to its bulk.
 :Fix: For the RANGE edges, the one-unit range-B reference. For the PD release, none yet. The
   start-up and supply benches keep their 10 ns step, and the rows of bench wake stay open in
   ``signoff/pending``. The control code of both benches
@@ -515,7 +524,9 @@ Mode changes stop the simulator
   figure was ever printed even where the transient ran through. The events are numbered now.
 :Run: Bench modes at tt, slow_cold and fast_hot, and bench wake at the three corners, in the
   clean-clone CI run of d129fe4; the other cases on copies of
-  ``signoff/moivo.toml`` with the option or the top-level line changed, bench wake at tt.
+  ``signoff/moivo.toml`` with the option or the top-level line changed, bench wake at tt, and on
+  copies of the deck that bench wake at tt runs (build/signoff/.../wake/tt/run.sp) with one option,
+  the maximum step or one DAC line changed.
 
 Layout of the passive arrays
 ----------------------------
