@@ -350,5 +350,7 @@ proc simple_ota {cell pair_w pair_l mirror_w mirror_l tail_w tail_l} {
 # cells, leaves first
 moivo_cap
 moivo_res
+source layout/moivo_int.tcl
+moivo_int
 
 quit -noprompt
