@@ -1,17 +1,18 @@
 # moivo_int: the integrator segments of both ranges and their tail gate switches
 #
-# Each integrator of each range is a column of rows, one segment above the other: tail rows, pair
-# rows, mirror rows. Every device has its gate contact at the bottom (topc 0), so gates leave on
-# Metal2 stubs down to the Metal3 tracks under their row and sources and drains leave on stubs up
-# to the tracks over it. No two rows share a channel, so stubs of different nets never meet.
-# Tracks of shared nets end on a Metal2 trunk right of the column, tracks of the segment's own nets
-# on a Metal2 link left of it. The trunks rise into a header of Metal3 rails that joins the columns,
-# and the ports leave on Metal3 pins at the top edge.
+# Each range is one column of rows: tails, pairs, mirrors and switches, every segment of both
+# integrators mixed in. Every device is turned a quarter clockwise, so the long channels stand
+# upright and a row holds many of them. Its source and gate leave on Metal2 stubs down to the
+# Metal3 tracks under the row, its drain and the row's well tie on stubs up to the tracks over it.
+# No two rows share a channel, so stubs of different nets never meet. Tracks of shared nets end on
+# a Metal2 trunk right of the column, tracks of the segments' own nets on a Metal2 link left of
+# it. The trunks rise into a header of Metal3 rails that joins the two columns, and the ports
+# leave on Metal3 pins at the top edge.
 
 # Device outlines for the generator with topc 0, nf 1 and the gate contact 0.45 um from the gate.
 # At the kit's 0.22 um the gate contact's Metal1 and Via1 come too close to the drain's on the
 # narrow and the short devices (M1.b, V1.b).
-# kind w l -> width height drain_x source_x contact_y (gate contact centred at y 0.15)
+# kind w l -> width height drain_x source_x contact_y, unturned (gate contact centred at y 0.15)
 set int_outline [dict create \
     {p 0.2 3.2}  {4.56 1.16 0.46 4.10 0.70} \
     {p 0.6 0.9}  {2.20 1.51 0.46 1.74 0.90} \
@@ -64,22 +65,29 @@ proc int_add {list item} {
     return $list
 }
 
-# Row description: {kind well tie devices}, each device {name kind w l drain gate source}.
-# Returns the tracks {net y} and the right edge of the row.
+# A row is {kind blocks}, a block {tie devices}, a device {name kind w l drain gate source}. Each
+# block gets its own tie strip, and in a PMOS row its own n-well on the tie's net. A device turned
+# clockwise has its gate along its left side at x 0.15, its drain on top and its source at the
+# bottom, both at x contact_y. Returns the tracks {net y ...}, the right edge and the top of the row.
 proc int_row {x0 y row} {
     global int_outline int_pitch int_gap
-    lassign $row kind well tie devices
+    lassign $row kind blocks
 
     # channels
     set lower {}
     set upper {}
-    foreach device $devices {
-        lassign $device name type w l drain gate source
-        set lower [int_add $lower $gate]
-        set upper [int_add $upper $drain]
-        set upper [int_add $upper $source]
+    set height 0
+    foreach block $blocks {
+        lassign $block tie devices
+        foreach device $devices {
+            lassign $device name type w l drain gate source
+            set lower [int_add $lower $gate]
+            set lower [int_add $lower $source]
+            set upper [int_add $upper $drain]
+            set height [expr {max($height, [lindex [dict get $int_outline [list $type $w $l]] 0])}]
+        }
+        set upper [int_add $upper $tie]
     }
-    set upper [int_add $upper $tie]
     set tracks {}
     set lower_y {}
     foreach net $lower {
@@ -87,66 +95,99 @@ proc int_row {x0 y row} {
         dict set lower_y $net $track
         lappend tracks $net $track
     }
-    set device_y [int_grid [expr {$y + [llength $lower] * $int_pitch + 0.15}]]
+    # Devices over 10 um long get a second tie strip under them, for LU.a and LU.b.
+    set device_y [int_grid [expr {$y + [llength $lower] * $int_pitch + 0.2}]]
+    set ties [expr {$height > 10.0 ? 2 : 1}]
+    if {$ties == 2} {
+        set device_y [expr {$device_y + 1.25}]
+    }
+    set tie_y [expr {$device_y + $height + 0.45}]
 
-    # devices
+    # blocks, each with its tie strip over the devices
     set x $x0
-    set height 0
     set contacts {}
-    foreach device $devices {
-        lassign $device name type w l drain gate source
-        lassign [dict get $int_outline [list $type $w $l]] width tall drain_x source_x contact_y
-        set x [int_grid $x]
-        device [expr {$type eq "p" ? "sg13_lv_pmos" : "sg13_lv_nmos"}] $name $x $device_y \
-            w $w l $l nf 1 topc 0 botc 1 gate_to_polycont 0.45
-        set height [expr {max($height, $tall)}]
-        set gate_x [expr {$x + ($drain_x + $source_x) / 2.0}]
-        int_vline $gate_x [dict get $lower_y $gate] [expr {$device_y + 0.15}] 0.2
-        int_rect m1 [expr {$gate_x - 0.15}] [expr {$device_y - 0.1}] [expr {$gate_x + 0.15}] [expr {$device_y + 0.25}]
-        int_via via2 $gate_x [dict get $lower_y $gate]
-        lappend contacts [list [expr {$x + $drain_x}] [expr {$device_y + $contact_y}] $drain 0.2]
-        lappend contacts [list [expr {$x + $source_x}] [expr {$device_y + $contact_y}] $source 0.2]
-        set x [expr {$x + $width + $int_gap}]
+    foreach block $blocks {
+        lassign $block tie devices
+        set start [int_grid $x]
+        foreach device $devices {
+            lassign $device name type w l drain gate source
+            lassign [dict get $int_outline [list $type $w $l]] length across drain_x source_x contact_y
+            set x [int_grid $x]
+            set bottom [int_grid [expr {$device_y + $height - $length}]]
+            device [expr {$type eq "p" ? "sg13_lv_pmos" : "sg13_lv_nmos"}] $name $x $bottom \
+                w $w l $l nf 1 topc 0 botc 1 gate_to_polycont 0.45
+            select cell $name
+            clockwise 90
+            select clear
+
+            # gate from the middle of the device, with Metal1 for the contact's area (M1.d)
+            set gate_y [expr {$bottom + $length - ($drain_x + $source_x) / 2.0}]
+            int_vline [expr {$x + 0.15}] [dict get $lower_y $gate] $gate_y 0.2
+            int_via via2 [expr {$x + 0.15}] [dict get $lower_y $gate]
+            int_rect m1 [expr {$x - 0.1}] [expr {$gate_y - 0.15}] [expr {$x + 0.25}] [expr {$gate_y + 0.15}]
+
+            set contact_x [expr {$x + $contact_y}]
+            set source_y [expr {$bottom + $length - $source_x}]
+            int_vline $contact_x [dict get $lower_y $source] $source_y 0.2
+            int_via via2 $contact_x [dict get $lower_y $source]
+            if {$gate eq $source} {
+                int_hline [dict get $lower_y $gate] [expr {$x + 0.15}] $contact_x
+                int_rect m2 [expr {$x + 0.15}] [expr {[dict get $lower_y $gate] - 0.16}] \
+                    $contact_x [expr {[dict get $lower_y $gate] + 0.16}]
+            }
+            lappend contacts [list $contact_x [expr {$bottom + $length - $drain_x}] $drain 0.2]
+
+            # The narrow devices' contacts carry too little Metal1 (M1.d), so every one gets a patch.
+            foreach contact_y [list $source_y [expr {$bottom + $length - $drain_x}]] {
+                int_rect m1 [expr {$contact_x - 0.1}] [expr {$contact_y - 0.15}] \
+                    [expr {$contact_x + 0.25}] [expr {$contact_y + 0.15}]
+            }
+            set x [expr {$x + $across + $int_gap}]
+        }
+        set tie_x [expr {$x + 0.3}]
+        set strips [list $tie_y]
+        if {$ties == 2} {
+            lappend strips [expr {$device_y - 1.25}]
+            int_rect m1 [expr {$tie_x - 0.2}] [expr {$device_y - 1.25}] [expr {$tie_x + 0.4}] $tie_y
+        }
+        foreach strip $strips {
+            if {$kind eq "p"} {
+                int_rect nsd $start $strip [expr {$tie_x + 0.4}] [expr {$strip + 0.8}]
+                int_rect nsc [expr {$start + 0.2}] [expr {$strip + 0.2}] [expr {$tie_x + 0.2}] [expr {$strip + 0.6}]
+            } else {
+                int_rect psd $start $strip [expr {$tie_x + 0.4}] [expr {$strip + 0.8}]
+                int_rect psc [expr {$start + 0.2}] [expr {$strip + 0.2}] [expr {$tie_x + 0.2}] [expr {$strip + 0.6}]
+            }
+            int_rect m1 $start $strip [expr {$tie_x + 0.4}] [expr {$strip + 0.8}]
+        }
+        if {$kind eq "p"} {
+            set well_y [expr {$ties == 2 ? $device_y - 1.65 : $device_y}]
+            int_rect nwell [expr {$start - 0.4}] $well_y [expr {$tie_x + 0.8}] [expr {$tie_y + 1.2}]
+        }
+        int_via via1 $tie_x [expr {$tie_y + 0.4}]
+        lappend contacts [list $tie_x [expr {$tie_y + 0.4}] $tie 0.32]
+        set x [expr {$tie_x + 0.8 + 2.2}]
     }
 
-    # well tie strip over the devices
-    set tie_y [expr {$device_y + $height + 0.35}]
-    set tie_x [expr {$x + 0.3}]
-    if {$kind eq "p"} {
-        int_rect nsd $x0 $tie_y [expr {$tie_x + 0.4}] [expr {$tie_y + 0.8}]
-        int_rect nsc [expr {$x0 + 0.2}] [expr {$tie_y + 0.2}] [expr {$tie_x + 0.2}] [expr {$tie_y + 0.6}]
-        int_rect nwell [expr {$x0 - 0.4}] [expr {$device_y + 0.24}] [expr {$tie_x + 0.8}] [expr {$tie_y + 1.2}]
-    } else {
-        int_rect psd $x0 $tie_y [expr {$tie_x + 0.4}] [expr {$tie_y + 0.8}]
-        int_rect psc [expr {$x0 + 0.2}] [expr {$tie_y + 0.2}] [expr {$tie_x + 0.2}] [expr {$tie_y + 0.6}]
-    }
-    int_rect m1 $x0 $tie_y [expr {$tie_x + 0.4}] [expr {$tie_y + 0.8}]
-    int_via via1 $tie_x [expr {$tie_y + 0.4}]
-    lappend contacts [list $tie_x [expr {$tie_y + 0.4}] $tie 0.32]
-
-    # sources and drains up to their tracks
+    # drains and ties up to their tracks
     set upper_y {}
     foreach net $upper {
         set track [expr {$tie_y + 1.25 + [dict size $upper_y] * $int_pitch}]
         dict set upper_y $net $track
         lappend tracks $net $track
     }
-    # The narrow devices' contacts carry too little Metal1 (M1.d), so each gets a patch upwards.
     foreach contact $contacts {
         lassign $contact cx cy net width
-        if {$width < 0.3} {
-            int_rect m1 [expr {$cx - 0.15}] [expr {$cy - 0.1}] [expr {$cx + 0.15}] [expr {$cy + 0.25}]
-        }
         int_vline $cx $cy [dict get $upper_y $net] $width
         int_via via2 $cx [dict get $upper_y $net]
     }
 
     set top [expr {$tie_y + 1.25 + ([llength $upper] - 1) * $int_pitch + $int_pitch / 2.0}]
-    return [list $tracks [expr {$tie_x + 0.8}] $top]
+    return [list $tracks [expr {$x - 2.2}] $top]
 }
 
 # Common centroid with dummies: one unit (dummy A B dummy) has one finger each, because the
-# minimum width leaves nothing to split. Two units are dummy A B B A dummy, four are two such rows.
+# minimum width leaves nothing to split. Two units are dummy A B B A dummy, four are two of those.
 proc int_pattern {weight} {
     switch $weight {
         1 {return {{d a b d}}}
@@ -155,8 +196,11 @@ proc int_pattern {weight} {
     }
 }
 
-# rows of one segment and its switches, bottom up
-proc int_segment_rows {range integrator bit weight} {
+# Pieces of one segment and its switches that stay together in a row: {row_type tie devices}.
+# Tails and PMOS switches sit in n-wells on VDD, each pair in an n-well on its own common source,
+# mirrors and NMOS switches on the substrate. Each integrator's mirrors get rows of their own,
+# because their lengths differ.
+proc int_segment_pieces {range integrator bit weight} {
     set r [string tolower $range]
     set tag $integrator$r$bit
     set tail t$tag
@@ -177,24 +221,20 @@ proc int_segment_rows {range integrator bit weight} {
         set fingers [expr {4 * $weight}]
         set tail_w 2
     }
-    set rows {}
+    set pieces {}
 
-    # tails, four fingers a row, the switch PMOS devices in the first
-    set devices {}
-    lappend devices [list xtp$tag p 0.6 0.13 $out $off $node]
+    # tail fingers and the switch PMOS devices
+    set devices [list [list xtp$tag p 0.6 0.13 $out $off $node]]
     if {$integrator == 1} {
         lappend devices [list xgp$tag p 0.3 1 $g $off $bias]
         lappend devices [list xup$tag p 0.3 1 $g $on VDD]
     }
+    lappend pieces [list pswitch VDD $devices]
     for {set finger 0} {$finger < $fingers} {incr finger} {
-        lappend devices [list xm5${tag}_$finger p $tail_w 20 $tail $g VDD]
-        if {$finger % 4 == 3 || $finger == $fingers - 1} {
-            lappend rows [list p VDD VDD $devices]
-            set devices {}
-        }
+        lappend pieces [list tail VDD [list [list xm5${tag}_$finger p $tail_w 20 $tail $g VDD]]]
     }
 
-    # pair, in its own well on the common source
+    # pair
     set index 0
     foreach line [int_pattern $weight] {
         set devices {}
@@ -204,12 +244,11 @@ proc int_segment_rows {range integrator bit weight} {
             lappend devices [list xp${tag}_$index {*}$pair {*}$nets]
             incr index
         }
-        lappend rows [list p $tail $tail $devices]
+        lappend pieces [list pair $tail $devices]
     }
 
-    # mirror, the switch NMOS devices in the first row
+    # mirror and the switch NMOS devices
     set index 0
-    set first 1
     foreach line [int_pattern $weight] {
         set devices {}
         foreach role $line {
@@ -218,74 +257,120 @@ proc int_segment_rows {range integrator bit weight} {
             lappend devices [list xn${tag}_$index n 0.15 $mirror_l {*}$nets]
             incr index
         }
-        if {$first} {
-            lappend devices [list xtn$tag n 0.3 0.13 $out $on $node]
-            lappend devices [list xhold$tag n 0.3 0.5 $out $off VREF]
-            lappend devices [list xholdt$tag n 0.3 0.5 $tail $off VREF]
-            if {$integrator == 1} {
-                lappend devices [list xgn$tag n 0.3 1 $g $on $bias]
+        lappend pieces [list mirror$integrator VSS $devices]
+    }
+    set devices [list [list xtn$tag n 0.3 0.13 $out $on $node]]
+    lappend devices [list xhold$tag n 0.3 0.5 $out $off VREF]
+    lappend devices [list xholdt$tag n 0.3 0.5 $tail $off VREF]
+    if {$integrator == 1} {
+        lappend devices [list xgn$tag n 0.3 1 $g $on $bias]
+    }
+    lappend pieces [list nswitch VSS $devices]
+    return $pieces
+}
+
+proc int_piece_width {piece} {
+    global int_outline int_gap
+    set width 0.0
+    foreach device [lindex $piece 2] {
+        lassign $device name type w l
+        set width [expr {$width + [lindex [dict get $int_outline [list $type $w $l]] 1] + $int_gap}]
+    }
+    return $width
+}
+
+# Pieces fill rows of at most the given width, widest first, each into the first row with room.
+# Pieces on one tie net share a block.
+proc int_pack {pieces width} {
+    set rows {}
+    foreach type {tail pswitch pair mirror1 mirror2 nswitch} {
+        set sized {}
+        foreach piece $pieces {
+            if {[lindex $piece 0] eq $type} {
+                lappend sized [list [int_piece_width $piece] $piece]
             }
-            set first 0
         }
-        lappend rows [list n "" VSS $devices]
+        set filled {}
+        foreach entry [lsort -real -decreasing -index 0 $sized] {
+            lassign $entry size piece
+            lassign $piece piece_type tie devices
+            set placed 0
+            for {set index 0} {$index < [llength $filled] && !$placed} {incr index} {
+                lassign [lindex $filled $index] used blocks
+                set block [lsearch -exact -index 0 $blocks $tie]
+                set extra [expr {$block < 0 ? $size + 3.3 : $size}]
+                if {$used + $extra <= $width} {
+                    if {$block < 0} {
+                        lappend blocks [list $tie $devices]
+                    } else {
+                        lset blocks $block 1 [concat [lindex $blocks $block 1] $devices]
+                    }
+                    lset filled $index [list [expr {$used + $extra}] $blocks]
+                    set placed 1
+                }
+            }
+            if {!$placed} {
+                lappend filled [list [expr {$size + 3.3}] [list [list $tie $devices]]]
+            }
+        }
+        foreach row $filled {
+            lappend rows [list [dict get {tail p pswitch p pair p mirror1 n mirror2 n nswitch n} $type] \
+                [lindex $row 1]]
+        }
     }
     return $rows
 }
 
-# One integrator of one range: links at x0, the rows, then the trunks. Returns the trunk x of
-# each shared net, the column's top and its right edge.
-proc int_column {range integrator x0 trunk_nets {segments {0 1 1 1 2 2 3 4}}} {
-    global int_wire
-    set link_width 2.6
-    set rows_x [expr {$x0 + $link_width + 0.8}]
+# One range: links from x0, the rows, then the trunks. Segments are {integrator bit weight ...}.
+# Returns the trunk x of each shared net, the column's top and its right edge.
+proc int_column {range x0 width trunk_nets segments} {
+    set pieces {}
+    set locals {}
+    foreach {integrator bit weight} $segments {
+        set tag $integrator[string tolower $range]$bit
+        lappend locals t$tag m$tag s$tag
+        lappend pieces {*}[int_segment_pieces $range $integrator $bit $weight]
+    }
+
+    # rows
+    set rows_x [expr {$x0 + [llength $locals] * 0.8 + 0.6}]
     set y 0.0
     set tracks {}
     set right $rows_x
-    set spans {}
-    foreach {bit weight} $segments {
-        set start [llength $tracks]
-        foreach row [int_segment_rows $range $integrator $bit $weight] {
-            lassign [int_row $rows_x $y $row] row_tracks row_right y
-            set right [expr {max($right, $row_right)}]
-            foreach {net track} $row_tracks {
-                lappend tracks $net $track
-            }
-        }
-        lappend spans $start [llength $tracks]
+    foreach row [int_pack $pieces $width] {
+        lassign [int_row $rows_x $y $row] row_tracks row_right y
+        set right [expr {max($right, $row_right)}]
+        lappend tracks {*}$row_tracks
     }
 
-    # trunks right of the rows
+    # trunks right of the rows, links left of them
     set trunk_x {}
     set x [expr {$right + 1.0}]
     foreach net $trunk_nets {
         dict set trunk_x $net $x
         set x [expr {$x + 0.8}]
     }
-
-    # links, one slot for each net of a segment
     set link_x {}
-    foreach {start end} $spans {
-        set slot 0
-        set low {}
-        set high {}
-        foreach {net track} [lrange $tracks $start [expr {$end - 1}]] {
-            if {[dict exists $trunk_x $net]} {
-                continue
-            }
-            if {![dict exists $link_x $net]} {
-                dict set link_x $net [expr {$x0 + $link_width - 0.4 - $slot * 0.8}]
-                incr slot
-            }
-            if {![dict exists $low $net] || $track < [dict get $low $net]} {
-                dict set low $net $track
-            }
-            if {![dict exists $high $net] || $track > [dict get $high $net]} {
-                dict set high $net $track
-            }
+    set slot 0
+    foreach net $locals {
+        dict set link_x $net [expr {$x0 + 0.16 + $slot * 0.8}]
+        incr slot
+    }
+    set low {}
+    set high {}
+    foreach {net track} $tracks {
+        if {[dict exists $trunk_x $net]} {
+            continue
         }
-        dict for {net bottom} $low {
-            int_vline [dict get $link_x $net] $bottom [dict get $high $net]
+        if {![dict exists $low $net] || $track < [dict get $low $net]} {
+            dict set low $net $track
         }
+        if {![dict exists $high $net] || $track > [dict get $high $net]} {
+            dict set high $net $track
+        }
+    }
+    dict for {net bottom} $low {
+        int_vline [dict get $link_x $net] $bottom [dict get $high $net]
     }
 
     # tracks on Metal3
@@ -298,35 +383,33 @@ proc int_column {range integrator x0 trunk_nets {segments {0 1 1 1 2 2 3 4}}} {
             int_via via2 [dict get $link_x $net] $track
         }
     }
-    return [list $trunk_x $y [expr {$x - 0.8 + 1.0}]]
+    return [list $trunk_x $y [expr {$x - 0.8 + 0.16}]]
 }
 
-proc moivo_int {} {
+proc moivo_int {{row_width 60.0}} {
     load moivo_int -force
     set ports {X LP BP VREF pb_a pb_b ON_A0 ON_A1 ON_A2 ON_A3 OFF_A0 OFF_A1 OFF_A2 OFF_A3
         ON_B0 ON_B1 ON_B2 ON_B3 OFF_B0 OFF_B1 OFF_B2 OFF_B3 VDD VSS}
 
-    # columns side by side
+    # one column for each range
     set x 0.0
     set top 0.0
     set trunks {}
-    foreach {range integrator} {A 1 A 2 B 1 B 2} {
+    foreach range {A B} {
         set r [string tolower $range]
-        set nets {X LP BP VREF VDD VSS}
-        if {$integrator == 1} {
-            lappend nets pb_$r
-        }
-        foreach bit {0 1 2 3} {
+        set nets [list X LP BP VREF VDD VSS pb_$r]
+        set segments {}
+        foreach bit {0 1 2 3} weight {1 1 2 4} {
             lappend nets ON_$range$bit OFF_$range$bit g$r$bit
+            lappend segments 1 $bit $weight 2 $bit $weight
         }
-        lassign [int_column $range $integrator $x $nets] trunk_x column_top x
+        lassign [int_column $range $x $row_width $nets $segments] trunk_x column_top width
         set top [expr {max($top, $column_top)}]
         dict for {net trunk} $trunk_x {
             dict lappend trunks $net $trunk
         }
-        set x [expr {$x + 1.0}]
+        set x [expr {$width + 1.0}]
     }
-    set width $x
 
     # header rails join the trunks of each net, the first trunk of a port rises to its pin
     set rail [expr {$top + 1.0}]
@@ -340,7 +423,7 @@ proc moivo_int {} {
         }
         foreach trunk $xs {
             set end [expr {$net in $ports && $trunk == $first ? $pin_top - 0.25 : $rail}]
-            int_vline $trunk 0.0 $end
+            int_vline $trunk 0.16 $end
             if {[llength $xs] > 1} {
                 int_via via2 $trunk $rail
             }
