@@ -352,5 +352,7 @@ moivo_cap
 moivo_res
 source layout/moivo_qbias.tcl
 moivo_qbias
+source layout/moivo_int.tcl
+moivo_int
 
 quit -noprompt
