@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT_CELLS := moivo_cap moivo_res moivo_qbias moivo_int
+LAYOUT_CELLS := moivo_cap moivo_res moivo_qbias moivo_int moivo_core
 LAYOUTS := $(LAYOUT_CELLS:%=build/layout/%.gds)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac codes noise thd_a thd_b supply startup stability

@@ -104,14 +104,4 @@ xcap BP LP VSS moivo_cap
 * R1 (VIN to X) and R2 (R2A to R2B), one array of 250 kOhm units
 xres VIN X R2A R2B VSS moivo_res
 
-* wire loads
-xwx X VSS cparasitic c=30f
-xwbp BP VSS cparasitic c=40f
-xwlp LP VSS cparasitic c=40f
-xwa IINTA VSS cparasitic c=10f
-xwb IINTB VSS cparasitic c=10f
-xwpa pb_a VSS cparasitic c=20f
-xwpb pb_b VSS cparasitic c=20f
-xwq IQ VSS cparasitic c=10f
-
 .ends moivo_core

@@ -19,7 +19,4 @@ xm4 OUT mirror VSS VSS sg13_lv_nmos w={weight*0.15u} l={mirror_l} ng={weight}
 * tail, gate shared with the range's PMOS diode, one finger a unit
 xm5 TAIL G VDD VDD sg13_lv_pmos w={weight*1u} l=20u ng={weight} $ Vsdsat 102 mV at slow_cold
 
-* n-well of the pair
-xwell TAIL VSS cparasitic c={weight*8f}
-
 .ends moivo_ota_a

@@ -14,7 +14,4 @@ xm4 OUT mirror VSS VSS sg13_lv_nmos w={weight*0.15u} l={mirror_l} ng={weight}
 * tail, gate shared with the range's PMOS diode, four fingers a unit
 xm5 TAIL G VDD VDD sg13_lv_pmos w={weight*8u} l=20u ng={4*weight} $ about 125 nA per W/L, Vsdsat near 105 mV at slow_cold
 
-* n-well of the pair
-xwell TAIL VSS cparasitic c={weight*8f}
-
 .ends moivo_ota_b

@@ -8,6 +8,8 @@ import klayout.db as db
 PSD = (14, 0)
 NSD = (7, 0)
 EXTBLOCK = (111, 0)
+POLY = (5, 0)
+HEATRES = (52, 0)
 
 # Magic names each generated resistor cell after its device. rhigh needs nSD and EXTBlock over its
 # pSD, rppd needs EXTBlock alone.
@@ -24,8 +26,15 @@ def add_layers(path):
         if device not in MISSING:
             continue
         implant = db.Region(cell.shapes(psd)).merged()
+
+        # A resistor cell that Magic writes a second time in one run (the core after its leaves)
+        # comes out without pSD, so it is rebuilt by Magic's own rule: poly and body, grown 0.18 um.
         if implant.is_empty():
-            sys.exit(f"{path}: {cell.name} has no pSD to copy")
+            body = db.Region(cell.shapes(layout.layer(*POLY))) + db.Region(cell.shapes(layout.layer(*HEATRES)))
+            implant = body.merged().sized(round(0.18 / layout.dbu))
+            if implant.is_empty():
+                sys.exit(f"{path}: {cell.name} has neither pSD nor poly")
+            cell.shapes(psd).insert(implant)
         for layer in MISSING[device]:
             target = layout.layer(*layer)
             cell.shapes(target).clear()

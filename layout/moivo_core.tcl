@@ -347,12 +347,254 @@ proc simple_ota {cell pair_w pair_l mirror_w mirror_l tail_w tail_l} {
     write_cell $cell
 }
 
+# moivo_core
+# The Q-and-bias row lies along the bottom. Over it a channel holds the top-level wires, and above the
+# channel stand the capacitor array, the integrator array turned half a turn so that its pins face
+# the channel, and the resistor array with its X pin right over the X pin of the row below.
+# Channel wires run on Metal5 along fixed levels and drop on Metal4 to the pins. X, BP and LP only
+# cross supplies, VREF and the bias lines, and VSS runs between BP and LP. The segment enables
+# leave the integrator pins upwards on Metal4, over their own trunks, to the top edge.
+
+namespace eval core {
+    variable tracks {}
+}
+
+proc core::grid {value} {
+    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc core::paint {layer x0 y0 x1 y1} {
+    rect $layer [grid [expr {min($x0, $x1)}]] [grid [expr {min($y0, $y1)}]] \
+        [grid [expr {max($x0, $x1)}]] [grid [expr {max($y0, $y1)}]]
+}
+
+proc core::square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    paint $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc core::via {layer x y} {
+    square $layer $x $y 0.32
+}
+
+proc core::vline {layer x y0 y1} {
+    paint $layer [expr {$x - 0.16}] [expr {min($y0, $y1) - 0.16}] [expr {$x + 0.16}] [expr {max($y0, $y1) + 0.16}]
+}
+
+proc core::hline {layer y x0 x1} {
+    paint $layer [expr {min($x0, $x1) - 0.16}] [expr {$y - 0.16}] [expr {max($x0, $x1) + 0.16}] [expr {$y + 0.16}]
+}
+
+# Metal5 track at a level between two x. Every piece is kept with its net, so that two nets
+# placed on one level stop the script instead of shorting.
+proc core::track {net level x0 x1} {
+    variable tracks
+    set low [expr {min($x0, $x1) - 0.25}]
+    set high [expr {max($x0, $x1) + 0.25}]
+    foreach piece $tracks {
+        lassign $piece other other_level other_low other_high
+        if {$other ne $net && $other_level == $level && $low < $other_high + 0.5 && $other_low < $high + 0.5} {
+            error "moivo_core: $net and $other meet on the level at y = $level"
+        }
+    }
+    lappend tracks [list $net $level $low $high]
+    paint m5 $low [expr {$level - 0.25}] $high [expr {$level + 0.25}]
+}
+
+# Metal4 from y down or up to a level, with the via onto its track
+proc core::drop {x y level} {
+    vline m4 $x $y $level
+    via via4 $x $level
+}
+
+# TopMetal1 onto Metal5 and Metal4: the TopVia1 at (x, y), the Metal4 end 2 um below it
+proc core::top_via {x y} {
+    square via5 $x $y 0.62
+    paint m5 [expr {$x - 0.31}] [expr {$y - 2.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+    via via4 $x [expr {$y - 2.0}]
+    return [expr {$y - 2.0}]
+}
+
+proc core::box_of {cell} {
+    load $cell
+    select top cell
+    set values [box values]
+    select clear
+    return $values
+}
+
+proc core::place {cell name orientation x y} {
+    box ${x}um ${y}um ${x}um ${y}um
+    if {$orientation == 0} {
+        getcell $cell
+    } else {
+        getcell $cell $orientation
+    }
+    identify $name
+    select clear
+}
+
+proc core::centre {shape} {
+    lassign $shape layer x0 y0 x1 y1
+    return [list [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]]
+}
+
+proc moivo_core {} {
+    global qbias_pins int_pins
+    set core::tracks {}
+    lassign [core::box_of moivo_cap] cap_x0 cap_y0 cap_x1 cap_y1
+    lassign [core::box_of moivo_res] res_x0 res_y0 res_x1 res_y1
+    lassign [core::box_of moivo_qbias] qbias_x0 qbias_y0 qbias_x1 qbias_y1
+    lassign [core::box_of moivo_int] int_x0 int_y0 int_x1 int_y1
+    load moivo_core -force
+
+    # floorplan
+    set row_y 50.0
+    set levels [dict create X 47.5 BP 47.5 VSS 45.5 LP 43.5 VDD 41.5 pb_a 41.5 VREF 39.5 IQ 39.5 pb_b 37.5]
+    set cap_left 1.0
+    set cap_dx [expr {$cap_left - $cap_x0}]
+    set cap_dy [expr {$row_y - $cap_y0}]
+    set int_left [expr {$cap_left + $cap_x1 - $cap_x0 + 5.0}]
+    set int_right [expr {$int_left + $int_x1 - $int_x0}]
+    lassign [core::centre [dict get $qbias_pins X]] qbias_x
+    set res_dx [expr {$qbias_x - 9.0}]
+    set res_dy [expr {$row_y - $res_y0}]
+    if {$res_dx + $res_x0 < $int_right + 3.0} {
+        error "moivo_core: the integrator array ends at $int_right, into the resistor array"
+    }
+    set top [expr {$row_y + max($int_y1 - $int_y0, $res_y1 - $res_y0, $cap_y1 - $cap_y0)}]
+    core::place moivo_qbias xqbias 0 [expr {-$qbias_x0}] [expr {-$qbias_y0}]
+    core::place moivo_cap xcap 0 $cap_left $row_y
+    core::place moivo_int xint 180 $int_left $row_y
+    core::place moivo_res xres 0 [expr {$res_dx + $res_x0}] $row_y
+    set right [expr {max($qbias_x1 - $qbias_x0, $res_dx + $res_x1)}]
+
+    # pins of the row below and of the turned array, in core coordinates
+    set below {}
+    dict for {net shape} $qbias_pins {
+        lassign [core::centre $shape] x y
+        dict set below $net [list [expr {$x - $qbias_x0}] [expr {$y - $qbias_y0}]]
+    }
+    set above {}
+    dict for {net shape} $int_pins {
+        lassign [core::centre $shape] x y
+        dict set above $net [list [expr {$int_left + $int_x1 - $x}] [expr {$row_y + $int_y1 - $y}]]
+    }
+    foreach {pins} [list $below $above] {
+        dict for {net place} $pins {
+            core::via via3 {*}$place
+        }
+    }
+
+    # nets that the channel joins
+    foreach net {X VREF VDD VSS pb_b} {
+        lassign [dict get $below $net] x y
+        core::drop $x $y [dict get $levels $net]
+    }
+    foreach net {X BP LP VREF VDD VSS pb_a pb_b} {
+        lassign [dict get $above $net] x y
+        core::drop $x $y [dict get $levels $net]
+    }
+    foreach net {X VREF VDD VSS pb_b} {
+        core::track $net [dict get $levels $net] [lindex [dict get $above $net] 0] [lindex [dict get $below $net] 0]
+    }
+
+    # BP from the row below into the left C1 column, and out of the right one into the channel
+    # Each stub leaves a C1 strap on TopMetal1 at the foot of the array and drops outside the plates.
+    set strap_y [expr {$cap_dy + 2.5}]
+    lassign [dict get $below BP] x y
+    rect m6 [core::grid [expr {$x - 1.0}]] [core::grid [expr {$strap_y - 1.5}]] \
+        [core::grid [expr {$cap_dx + 12.0}]] [core::grid [expr {$strap_y + 1.5}]]
+    core::vline m4 $x $y [core::top_via $x $strap_y]
+    set x [expr {$cap_dx + $cap_x1 + 2.0}]
+    rect m6 [core::grid [expr {$cap_dx + 116.0}]] [core::grid [expr {$strap_y - 1.5}]] \
+        [core::grid [expr {$x + 1.0}]] [core::grid [expr {$strap_y + 1.5}]]
+    core::drop $x [core::top_via $x $strap_y] [dict get $levels BP]
+    core::track BP [dict get $levels BP] $x [lindex [dict get $above BP] 0]
+
+    # LP from the foot of its TopMetal1 bar
+    set x [expr {$cap_dx + 117.0}]
+    core::drop $x [core::top_via $x [expr {$cap_dy - 8.0}]] [dict get $levels LP]
+    core::track LP [dict get $levels LP] $x [lindex [dict get $above LP] 0]
+
+    # VSS into the bottom plates, on Metal5 from the right column
+    set x [expr {$cap_dx + $cap_x1 + 3.5}]
+    core::paint m5 [expr {$cap_dx + 127.8}] [expr {$cap_dy + 13.0}] [expr {$x + 0.7}] [expr {$cap_dy + 17.0}]
+    core::via via4 $x [expr {$cap_dy + 13.5}]
+    core::drop $x [expr {$cap_dy + 13.5}] [dict get $levels VSS]
+    core::track VSS [dict get $levels VSS] $x [lindex [dict get $above VSS] 0]
+
+    # VSS into the tie ring of the resistor array, up its left side from Metal1 to Metal4
+    set x [expr {$res_dx - 4.4}]
+    set y [expr {$res_dy + 2.0}]
+    core::via via1 $x $y
+    core::vline m2 $x $y [expr {$y + 0.8}]
+    core::via via2 $x [expr {$y + 0.8}]
+    core::vline m3 $x [expr {$y + 0.8}] [expr {$y + 1.6}]
+    core::via via3 $x [expr {$y + 1.6}]
+    core::drop $x [expr {$y + 1.6}] [dict get $levels VSS]
+
+    # X of the resistor array, straight down onto the X pin of the row below
+    lassign [dict get $below X] x y
+    set y [expr {$res_dy - 7.25}]
+    core::via via2 $x [expr {$y + 0.25}]
+    core::vline m3 $x [expr {$y + 0.25}] [expr {$y - 1.2}]
+    core::via via3 $x [expr {$y - 1.2}]
+    core::vline m4 $x [expr {$y - 1.2}] [dict get $levels X]
+
+    # pb_a back along the channel to the left end of the row below
+    lassign [dict get $below pb_a] x y
+    core::drop $x $y [dict get $levels pb_a]
+    core::track pb_a [dict get $levels pb_a] $x [lindex [dict get $above pb_a] 0]
+
+    # enables up to the top edge
+    dict for {net place} $above {
+        if {[string match ON_* $net] || [string match OFF_* $net]} {
+            lassign $place x y
+            core::vline m4 $x $y [expr {$top - 0.16}]
+            pin $net m4 [core::grid [expr {$x - 0.16}]] [core::grid [expr {$top - 1.0}]] [core::grid [expr {$x + 0.16}]] $top
+        }
+    }
+
+    # bias inputs at the sides
+    lassign [dict get $below IINTA] x y
+    core::hline m4 $y 0.16 $x
+    pin IINTA m4 0 [core::grid [expr {$y - 0.16}]] 1.0 [core::grid [expr {$y + 0.16}]]
+    lassign [dict get $below IINTB] x y
+    core::hline m4 $y $x [expr {$right - 0.16}]
+    pin IINTB m4 [core::grid [expr {$right - 1.0}]] [core::grid [expr {$y - 0.16}]] $right [core::grid [expr {$y + 0.16}]]
+    lassign [dict get $below IQ] x y
+    core::drop $x $y [dict get $levels IQ]
+    core::track IQ [dict get $levels IQ] 0.25 $x
+    pin IQ m5 0 [expr {[dict get $levels IQ] - 0.25}] 1.0 [expr {[dict get $levels IQ] + 0.25}]
+
+    # labels on the channel tracks
+    foreach {net x} [list X [expr {$qbias_x - 10.0}] BP [expr {$cap_dx + $cap_x1 + 10.0}] \
+            LP [expr {$cap_dx + $cap_x1 + 10.0}] VSS [expr {$qbias_x - 20.0}] \
+            VDD [expr {$qbias_x - 20.0}] VREF [expr {$qbias_x - 20.0}]] {
+        set level [dict get $levels $net]
+        pin $net m5 [core::grid $x] [expr {$level - 0.25}] [core::grid [expr {$x + 1.0}]] [expr {$level + 0.25}]
+    }
+
+    # ports of the resistor array, on its own Metal2 pins
+    foreach {net x y} {VIN 9.0 269.25 R2A 3.0 -7.25 R2B 15.0 -7.25} {
+        set x [expr {$res_dx + $x}]
+        set y [expr {$res_dy + $y}]
+        pin $net m2 [core::grid [expr {$x - 0.68}]] [core::grid [expr {$y - 0.75}]] \
+            [core::grid [expr {$x + 0.68}]] [core::grid [expr {$y + 0.75}]]
+    }
+
+    puts "moivo_core bounding box: 0 0 [core::grid $right] [core::grid $top]"
+    write_cell moivo_core
+}
+
 # cells, leaves first
 moivo_cap
 moivo_res
 source layout/moivo_qbias.tcl
-moivo_qbias
+set qbias_pins [moivo_qbias]
 source layout/moivo_int.tcl
-moivo_int
+set int_pins [moivo_int]
+moivo_core
 
 quit -noprompt

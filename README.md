@@ -96,10 +96,17 @@ integrators, is in `doc/design_review.rst`, and the design notes, with the cross
 ## Layout
 
 The core is drawn in Magic by `layout/moivo_core.tcl`, which places the kit's own device
-generators and draws every wire, tie and label at explicit coordinates. So far it draws the two
-passive arrays as cells of their own. The OTAs follow once their sizes are settled.
+generators and draws every wire, tie and label at explicit coordinates. It draws four leaf cells
+(moivo_cap, moivo_res, moivo_qbias and moivo_int) and places them in the core cell moivo_core.
 
-![moivo_cap (left) and moivo_res (right)](doc/moivo_passives.png)
+![moivo_cap, moivo_res, moivo_qbias, moivo_int and moivo_core, left to right](doc/moivo_passives.png)
+
+In moivo_core the Q-and-bias row lies along the bottom. Above it a channel carries the top-level
+wires on Metal5, with Metal4 drops to the pins, and over the channel stand the capacitor array, the
+integrator array turned half a turn so that its pins face the channel, and the resistor array,
+whose X pin sits right over the X pin of the row below. X, BP and LP cross only supplies, VREF and
+the bias lines, and VSS runs between BP and LP. The segment enables leave upwards on Metal4 to the
+top edge, over the array's own trunks.
 
 moivo_cap holds sixteen 28.82 um MIM units in four columns (C1, C2, C2, C1), so C1 and C2 share one
 centroid. The top plates are joined per column on TopMetal1, C1 to a bar above the array and C2 to
@@ -113,6 +120,7 @@ These figures come from `signoff run signoff/moivo_core.toml` on the extracted c
 |---|---|---|---|---|---|---|
 | moivo_cap | no violation | 16 devices, 3 ports match | 19707 um^2 | C1/C2 | 1.00071, 1.00065, 1.00079 | 0.98 to 1.02 |
 | moivo_res | no violation | 5 devices, 5 ports match | 7690 um^2 | R2/R1 | 4.000 at every corner | 3.92 to 4.08 |
+| moivo_core | no violation | 227 devices, 28 ports match | 117297 um^2 | LP f0 (Hz) | 4947, 4493, 5040 | 3750 to 6250 |
 
 Over 20 mismatch samples at tt, R2/R1 lies between 3.987 and 4.025 and C1/C2 between 1.0005 and
 1.0010. LVS compares the w and l of every stripe within 1 %, but it merges parallel stripes by
