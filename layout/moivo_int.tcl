@@ -28,8 +28,8 @@ set int_outline [dict create \
     {n 0.3 0.5}  {1.18 1.08 0.15 1.03 0.75} \
     {n 0.3 1}    {1.68 1.08 0.15 1.53 0.75}]
 
-set int_pitch 0.6
-set int_wire 0.32
+set int_pitch 0.52
+set int_wire 0.3
 set int_gap 0.5
 
 proc int_grid {value} {
@@ -132,8 +132,8 @@ proc int_row {x0 y row} {
             int_via via2 $contact_x [dict get $lower_y $source]
             if {$gate eq $source} {
                 int_hline [dict get $lower_y $gate] [expr {$x + 0.15}] $contact_x
-                int_rect m2 [expr {$x + 0.15}] [expr {[dict get $lower_y $gate] - 0.16}] \
-                    $contact_x [expr {[dict get $lower_y $gate] + 0.16}]
+                int_rect m2 [expr {$x + 0.15}] [expr {[dict get $lower_y $gate] - 0.15}] \
+                    $contact_x [expr {[dict get $lower_y $gate] + 0.15}]
             }
             lappend contacts [list $contact_x [expr {$bottom + $length - $drain_x}] $drain 0.2]
 
@@ -333,7 +333,7 @@ proc int_column {range x0 width trunk_nets segments} {
     }
 
     # rows
-    set rows_x [expr {$x0 + [llength $locals] * 0.8 + 0.6}]
+    set rows_x [expr {$x0 + [llength $locals] * 0.6 + 0.8}]
     set y 0.0
     set tracks {}
     set right $rows_x
@@ -353,7 +353,7 @@ proc int_column {range x0 width trunk_nets segments} {
     set link_x {}
     set slot 0
     foreach net $locals {
-        dict set link_x $net [expr {$x0 + 0.16 + $slot * 0.8}]
+        dict set link_x $net [expr {$x0 + 0.15 + $slot * 0.6}]
         incr slot
     }
     set low {}
@@ -383,10 +383,10 @@ proc int_column {range x0 width trunk_nets segments} {
             int_via via2 [dict get $link_x $net] $track
         }
     }
-    return [list $trunk_x $y [expr {$x - 0.8 + 0.16}]]
+    return [list $trunk_x $y [expr {$x - 0.8 + 0.15}]]
 }
 
-proc moivo_int {{row_width 60.0}} {
+proc moivo_int {{widths {A 50.0 B 80.0}}} {
     load moivo_int -force
     set ports {X LP BP VREF pb_a pb_b ON_A0 ON_A1 ON_A2 ON_A3 OFF_A0 OFF_A1 OFF_A2 OFF_A3
         ON_B0 ON_B1 ON_B2 ON_B3 OFF_B0 OFF_B1 OFF_B2 OFF_B3 VDD VSS}
@@ -403,7 +403,7 @@ proc moivo_int {{row_width 60.0}} {
             lappend nets ON_$range$bit OFF_$range$bit g$r$bit
             lappend segments 1 $bit $weight 2 $bit $weight
         }
-        lassign [int_column $range $x $row_width $nets $segments] trunk_x column_top width
+        lassign [int_column $range $x [dict get $widths $range] $nets $segments] trunk_x column_top width
         set top [expr {max($top, $column_top)}]
         dict for {net trunk} $trunk_x {
             dict lappend trunks $net $trunk
@@ -413,7 +413,11 @@ proc moivo_int {{row_width 60.0}} {
 
     # header rails join the trunks of each net, the first trunk of a port rises to its pin
     set rail [expr {$top + 1.0}]
-    set pin_top [expr {$top + 1.0 + [dict size $trunks] * 0.6 + 1.0}]
+    set joined 0
+    dict for {net xs} $trunks {
+        incr joined [expr {[llength $xs] > 1}]
+    }
+    set pin_top [expr {$top + 1.0 + $joined * 0.6 + 1.0}]
     set pins {}
     dict for {net xs} $trunks {
         set first [lindex $xs 0]
@@ -422,11 +426,18 @@ proc moivo_int {{row_width 60.0}} {
             int_hline $rail $first $last
         }
         foreach trunk $xs {
-            set end [expr {$net in $ports && $trunk == $first ? $pin_top - 0.25 : $rail}]
-            int_vline $trunk 0.16 $end
+            if {$net in $ports && $trunk == $first} {
+                set end [expr {$pin_top - 0.25}]
+            } else {
+                set end [expr {[llength $xs] > 1 ? $rail : $top}]
+            }
+            int_vline $trunk 0.15 $end
             if {[llength $xs] > 1} {
                 int_via via2 $trunk $rail
             }
+        }
+        if {[llength $xs] > 1} {
+            set rail [expr {$rail + 0.6}]
         }
         if {$net in $ports} {
             int_via via2 $first [expr {$pin_top - 0.25}]
@@ -435,7 +446,6 @@ proc moivo_int {{row_width 60.0}} {
             pin $net {*}$box
             dict set pins $net $box
         }
-        set rail [expr {$rail + 0.6}]
     }
 
     puts "moivo_int bounding box: 0 0 [int_grid $width] [int_grid $pin_top]"
