@@ -2,8 +2,8 @@
 #
 # Each range is one column of rows: tails, pairs, mirrors and switches, every segment of both
 # integrators mixed in. Every device is turned a quarter clockwise, so the long channels stand
-# upright and a row holds many of them. Its source and gate leave on Metal2 stubs down to the
-# Metal3 tracks under the row, its drain and the row's well tie on stubs up to the tracks over it.
+# upright and a row holds many of them. Sources and gates leave on Metal2 stubs down to the Metal3
+# tracks under the row, drains and the row's well ties on stubs up to the tracks over it.
 # No two rows share a channel, so stubs of different nets never meet. Tracks of shared nets end on
 # a Metal2 trunk right of the column, tracks of the segments' own nets on a Metal2 link left of
 # it. The trunks rise into a header of Metal3 rails that joins the two columns, and the ports
@@ -166,6 +166,8 @@ proc int_row {x0 y row} {
         }
         int_via via1 $tie_x [expr {$tie_y + 0.4}]
         lappend contacts [list $tie_x [expr {$tie_y + 0.4}] $tie 0.32]
+
+        # next block's well 1.8 um clear of this one (NW.b1)
         set x [expr {$tie_x + 0.8 + 2.2}]
     }
 
@@ -186,14 +188,10 @@ proc int_row {x0 y row} {
     return [list $tracks [expr {$x - 2.2}] $top]
 }
 
-# Common centroid with dummies: one unit (dummy A B dummy) has one finger each, because the
-# minimum width leaves nothing to split. Two units are dummy A B B A dummy, four are two of those.
+# Common centroid with dummies at the ends. One unit (dummy A B dummy) has one finger a side,
+# because the minimum width leaves nothing to split.
 proc int_pattern {weight} {
-    switch $weight {
-        1 {return {{d a b d}}}
-        2 {return {{d a b b a d}}}
-        4 {return {{d a b b a d} {d a b b a d}}}
-    }
+    return [dict get {1 {d a b d} 2 {d a b b a d} 4 {d a b b a a b b a d}} $weight]
 }
 
 # Pieces of one segment and its switches that stay together in a row: {row_type tie devices}.
@@ -236,29 +234,25 @@ proc int_segment_pieces {range integrator bit weight} {
 
     # pair
     set index 0
-    foreach line [int_pattern $weight] {
-        set devices {}
-        foreach role $line {
-            set nets [dict get [dict create d [list $tail $tail $tail] a [list $mirror $inp $tail] \
-                b [list $out $inn $tail]] $role]
-            lappend devices [list xp${tag}_$index {*}$pair {*}$nets]
-            incr index
-        }
-        lappend pieces [list pair $tail $devices]
+    set devices {}
+    foreach role [int_pattern $weight] {
+        set nets [dict get [dict create d [list $tail $tail $tail] a [list $mirror $inp $tail] \
+            b [list $out $inn $tail]] $role]
+        lappend devices [list xp${tag}_$index {*}$pair {*}$nets]
+        incr index
     }
+    lappend pieces [list pair $tail $devices]
 
     # mirror and the switch NMOS devices
     set index 0
-    foreach line [int_pattern $weight] {
-        set devices {}
-        foreach role $line {
-            set nets [dict get [dict create d {VSS VSS VSS} a [list $mirror $mirror VSS] \
-                b [list $out $mirror VSS]] $role]
-            lappend devices [list xn${tag}_$index n 0.15 $mirror_l {*}$nets]
-            incr index
-        }
-        lappend pieces [list mirror$integrator VSS $devices]
+    set devices {}
+    foreach role [int_pattern $weight] {
+        set nets [dict get [dict create d {VSS VSS VSS} a [list $mirror $mirror VSS] \
+            b [list $out $mirror VSS]] $role]
+        lappend devices [list xn${tag}_$index n 0.15 $mirror_l {*}$nets]
+        incr index
     }
+    lappend pieces [list mirror$integrator VSS $devices]
     set devices [list [list xtn$tag n 0.3 0.13 $out $on $node]]
     lappend devices [list xhold$tag n 0.3 0.5 $out $off VREF]
     lappend devices [list xholdt$tag n 0.3 0.5 $tail $off VREF]
@@ -280,7 +274,7 @@ proc int_piece_width {piece} {
 }
 
 # Pieces fill rows of at most the given width, widest first, each into the first row with room.
-# Pieces on one tie net share a block.
+# Pieces on one tie net share a block. A new block costs 3.3 um for its tie and the well gap.
 proc int_pack {pieces width} {
     set rows {}
     foreach type {tail pswitch pair mirror1 mirror2 nswitch} {
@@ -353,7 +347,7 @@ proc int_column {range x0 width trunk_nets segments} {
     set link_x {}
     set slot 0
     foreach net $locals {
-        dict set link_x $net [expr {$x0 + 0.15 + $slot * 0.6}]
+        dict set link_x $net [expr {$x0 + 0.16 + $slot * 0.6}]
         incr slot
     }
     set low {}
@@ -383,10 +377,10 @@ proc int_column {range x0 width trunk_nets segments} {
             int_via via2 [dict get $link_x $net] $track
         }
     }
-    return [list $trunk_x $y [expr {$x - 0.8 + 0.15}]]
+    return [list $trunk_x $y [expr {$x - 0.8 + 0.16}]]
 }
 
-proc moivo_int {{widths {A 50.0 B 80.0}}} {
+proc moivo_int {{widths {A 45.0 B 80.0}}} {
     load moivo_int -force
     set ports {X LP BP VREF pb_a pb_b ON_A0 ON_A1 ON_A2 ON_A3 OFF_A0 OFF_A1 OFF_A2 OFF_A3
         ON_B0 ON_B1 ON_B2 ON_B3 OFF_B0 OFF_B1 OFF_B2 OFF_B3 VDD VSS}
@@ -431,7 +425,7 @@ proc moivo_int {{widths {A 50.0 B 80.0}}} {
             } else {
                 set end [expr {[llength $xs] > 1 ? $rail : $top}]
             }
-            int_vline $trunk 0.15 $end
+            int_vline $trunk 0.16 $end
             if {[llength $xs] > 1} {
                 int_via via2 $trunk $rail
             }
