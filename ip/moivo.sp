@@ -1,6 +1,5 @@
 * moivo: gm-C universal biquad, top level
 
-.include ip/moivo_tails.sp
 .include ip/moivo_core.sp
 .include ip/moivo_pool.sp
 .include ip/moivo_follower.sp

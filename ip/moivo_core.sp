@@ -1,5 +1,15 @@
 * moivo_core: integrator segments, Q OTA, canceller on X, C1, C2, R1 and R2
 
+.include ip/moivo_ota_a.sp
+.include ip/moivo_ota_b.sp
+.include ip/moivo_segsw.sp
+.include ip/moivo_seggate.sp
+.include ip/moivo_ota.sp
+.include ip/moivo_tails.sp
+.include ip/moivo_negg.sp
+.include ip/moivo_cap.sp
+.include ip/moivo_res.sp
+
 .subckt moivo_core VIN VREF X BP LP IINTA IINTB
 + ON_A0 ON_A1 ON_A2 ON_A3 OFF_A0 OFF_A1 OFF_A2 OFF_A3 ON_B0 ON_B1 ON_B2 ON_B3 OFF_B0 OFF_B1 OFF_B2 OFF_B3
 + IQ R2A R2B VDD VSS
