@@ -256,14 +256,14 @@ proc moivo_qbias {} {
     set vref_low_track 10.5
     set tail_y 11.5
     set ntail_track 13.3
-    set nmirror_low_track 14.3
-    set qtail_track 15.3
-    set x_middle_track 16.3
-    set qmirror_low_track 17.3
+    set qtail_track 14.05
+    set nmirror_low_track 14.8
+    set qmirror_low_track 15.9
+    set x_middle_track 17.8
     set strip_middle 18.2
     set pair_y 20.0
-    set vref_high_track 22.0
-    set bp_track 23.0
+    set bp_track 22.0
+    set vref_high_track 23.0
     set qmirror_high_track 24.0
     set nmirror_high_track 25.0
     set pb_high_track 26.0
@@ -431,10 +431,13 @@ proc moivo_qbias {} {
     ntap_strip [qbias::snap [expr {$well_x0 + 0.5}]] $ntap_y [qbias::snap [expr {$well_x1 - 0.5}]]
 
     # columns
+    # The Q mirror tracks are joined in the gap between the last two pair fingers, next to the
+    # mirror, so that its upper track stays short and away from BP.
     set right [expr {$core_end + 1.5}]
-    foreach net {IINTA pb_a IQ BP qmirror} x {2.0 3.0 4.0 5.0 6.0} {
-        qbias::column $net $x [expr {$net ne "qmirror"}]
+    foreach net {IINTA pb_a IQ BP} x {2.0 3.0 4.0 5.0} {
+        qbias::column $net $x 1
     }
+    qbias::column qmirror [expr {$core_x + 32 * $pair_pitch - $gap / 2.0}] 0
     foreach net {X VREF nmirror pb_b IINTB} index {0 1 2 3 4} {
         qbias::column $net [expr {$right + $index}] [expr {$net ne "nmirror"}]
     }
