@@ -46,6 +46,12 @@ proc qbias::riser {net x y track_y {half 0.1}} {
     lappend taps [list $net $track_y $x]
 }
 
+# a via from Metal2 to Metal3 that no track ends on
+proc qbias::via2_at {net x y} {
+    m2 $net [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    paint_rect via2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+}
+
 # Metal3 tracks run between the outermost taps of each net at each height.
 proc qbias::draw_tracks {} {
     variable taps
@@ -231,11 +237,185 @@ proc qbias::dummy {net device strip_y} {
     supply $device end $strip_y
 }
 
+# Q pair
+# Six rows of 8-finger devices, bottom up: dummy, A, B, B, A, dummy (A is xm1, B is xm2), so both
+# halves share one centroid. Rows face each other in pairs. Facing gate bars carry VREF and BP,
+# facing pads hold the tail on a Metal1 line and the drains on a Metal2 line, and the two B rows
+# share one Metal3 X line. Sources are the outer and even pads. Offsets below are those of the kit's
+# generator for w = 0.5, l = 8 with conn_gates 1: row height 1.05, pad pitch 8.38, pads of Metal1
+# over 0.25 to 0.61 (gate on top) or 0.44 to 0.80 (gate below), gate bars of Metal1 centred at
+# 0.9 or 0.15. Gate vias are left out (viagate 0), because the generator's Metal2 gate bar runs
+# 0.105 um from every pad, under M2.b.
+proc qbias::pair_row {name x y gate_side} {
+    if {$gate_side eq "top"} {
+        device sg13_lv_nmos $name $x $y w 0.5 l 8 nf 8 topc 1 botc 0 conn_gates 1 viagate 0
+        return [dict create pad_low [expr {$y + 0.21}] pad_high [expr {$y + 0.65}] \
+            m1_low [expr {$y + 0.25}] m1_high [expr {$y + 0.61}] bar [expr {$y + 0.9}]]
+    }
+    device sg13_lv_nmos $name $x $y w 0.5 l 8 nf 8 topc 0 botc 1 conn_gates 1 viagate 0
+    return [dict create pad_low [expr {$y + 0.40}] pad_high [expr {$y + 0.84}] \
+        m1_low [expr {$y + 0.44}] m1_high [expr {$y + 0.80}] bar [expr {$y + 0.15}]]
+}
+
+proc qbias::pair_pad {x k} {
+    return [expr {$x + $k * 8.38 + 0.15}]
+}
+
+# Q pair from its lower left corner at (x, y), on the dummy rows' tie strip at strip_top and the
+# tie ring at ring_y. Returns the places where its nets leave the block.
+proc qbias::pair {x y strip_top ring_y} {
+    set right [expr {$x + 67.34}]
+    set tail_x [expr {$x - 1.5}]
+    set y_a1 [expr {$y + 1.85}]
+    set y_b2 [expr {$y_a1 + 1.3}]
+    set y_b3 [expr {$y_b2 + 4.05}]
+    set y_a4 [expr {$y_b3 + 1.3}]
+    set y_d5 [expr {$y_a4 + 1.85}]
+
+    set d0 [pair_row xqpair0 $x $y bottom]
+    set a1 [pair_row xqpair1 $x $y_a1 top]
+    set b2 [pair_row xqpair2 $x $y_b2 bottom]
+    set b3 [pair_row xqpair3 $x $y_b3 top]
+    set a4 [pair_row xqpair4 $x $y_a4 bottom]
+    set d5 [pair_row xqpair5 $x $y_d5 top]
+
+    # Lines between facing pads. X and the middle tail line keep 0.8 um or more from the poly ends
+    # of the B rows, because the gates there are BP.
+    set mirror_low [expr {$y_a1 - 0.6}]
+    set tail_low [expr {$y_a1 - 0.1}]
+    set x_line [expr {$y_b2 + 2.0}]
+    set tail_middle [expr {$y_b2 + 2.95}]
+    set tail_high [expr {$y_a4 + 1.15}]
+    set mirror_high [expr {$y_a4 + 1.65}]
+
+    # Metal2 of the source and dummy pads lengthened by 0.3 um to the minimum area, sources away
+    # from their gates and dummies towards theirs
+    for {set k 0} {$k <= 8} {incr k} {
+        set pad [pair_pad $x $k]
+        foreach row [list $d0 $a1 $b2 $b3 $a4 $d5] away {-1 -1 1 -1 1 1} {
+            if {$k % 2 == 1 && $row ne $d0 && $row ne $d5} continue
+            set low [expr {[dict get $row pad_low] + min($away, 0) * 0.3}]
+            set high [expr {[dict get $row pad_high] + max($away, 0) * 0.3}]
+            paint_rect m2 [expr {$pad - 0.1}] $low [expr {$pad + 0.1}] $high
+        }
+    }
+
+    # dummies' pads and gate bars onto the ties
+    for {set k 0} {$k <= 8} {incr k} {
+        set pad [pair_pad $x $k]
+        paint_rect m1 [expr {$pad - 0.15}] $strip_top [expr {$pad + 0.15}] [dict get $d0 m1_high]
+        paint_rect m1 [expr {$pad - 0.15}] [dict get $d5 m1_low] [expr {$pad + 0.15}] $ring_y
+    }
+
+    # sources on Metal1 to the tail lines, drains on Metal2 to the drain lines
+    foreach row [list $a1 $b2 $b3 $a4] tail [list $tail_low $tail_middle $tail_middle $tail_high] \
+            drain [list $mirror_low $x_line $x_line $mirror_high] {
+        for {set k 0} {$k <= 8} {incr k} {
+            set pad [pair_pad $x $k]
+            if {$k % 2 == 0} {
+                paint_rect m1 [expr {$pad - 0.15}] [expr {min($tail, [dict get $row m1_low])}] \
+                    [expr {$pad + 0.15}] [expr {max($tail, [dict get $row m1_high])}]
+            } else {
+                paint_rect m2 [expr {$pad - 0.1}] [expr {min($drain, [dict get $row pad_low])}] \
+                    [expr {$pad + 0.1}] [expr {max($drain, [dict get $row pad_high])}]
+            }
+        }
+    }
+    set last_drain [pair_pad $x 7]
+    set last_source [pair_pad $x 8]
+    foreach tail [list $tail_low $tail_middle $tail_high] {
+        paint_rect m1 [expr {$tail_x - 0.15}] [expr {$tail - 0.15}] [expr {$last_source + 0.15}] [expr {$tail + 0.15}]
+    }
+
+    # tail on a Metal1 column at the left, down on Metal2 from under the lowest row
+    set tail_via [expr {$y + 0.5}]
+    paint_rect m1 [expr {$tail_x - 0.15}] $tail_via [expr {$tail_x + 0.15}] [expr {$tail_high + 0.15}]
+    via1_pad $tail_x $tail_via
+    m2 qtail [expr {$tail_x - 0.25}] [expr {$tail_via - 0.25}] [expr {$tail_x + 0.25}] [expr {$tail_via + 0.25}]
+
+    # mirror lines to a Metal1 column at the left, then up to Metal3 for the mirror
+    set mirror_x [expr {$x - 2.6}]
+    foreach line [list $mirror_low $mirror_high] {
+        m2 qmirror [expr {$mirror_x - 0.25}] [expr {$line - 0.15}] [expr {$last_drain + 0.1}] [expr {$line + 0.15}]
+        m2 qmirror [expr {$mirror_x - 0.25}] [expr {$line - 0.25}] [expr {$mirror_x + 0.25}] [expr {$line + 0.25}]
+        via1_pad $mirror_x $line
+    }
+    paint_rect m1 [expr {$mirror_x - 0.15}] $mirror_low [expr {$mirror_x + 0.15}] $mirror_high
+    set mirror_track [expr {$y_b2 + 3.35}]
+    via1_pad $mirror_x $mirror_track
+    m2 qmirror [expr {$mirror_x - 0.25}] [expr {$mirror_track - 0.25}] [expr {$mirror_x + 0.25}] [expr {$mirror_track + 0.25}]
+
+    # X drains onto the Metal3 X line, drawn with the rest of X
+    for {set k 1} {$k <= 7} {incr k 2} {
+        via2_at X [pair_pad $x $k] $x_line
+    }
+
+    # BP bars out to the left onto a Metal1 column, VREF bars out to the right onto a Metal2 column
+    set bp_x [expr {$x - 3.7}]
+    set vref_x [expr {$right + 1.5}]
+    foreach row [list $b2 $b3] {
+        set bar [dict get $row bar]
+        set end [expr {$x - 0.6}]
+        paint_rect m1 $end [expr {$bar - 0.1}] [expr {$x + 0.2}] [expr {$bar + 0.1}]
+        via1_pad $end $bar
+        m2 BP [expr {$bp_x - 0.25}] [expr {$bar - 0.25}] [expr {$end + 0.25}] [expr {$bar + 0.25}]
+        via1_pad $bp_x $bar
+    }
+    paint_rect m1 [expr {$bp_x - 0.15}] [dict get $b2 bar] [expr {$bp_x + 0.15}] [dict get $b3 bar]
+    foreach row [list $a1 $a4] {
+        set bar [dict get $row bar]
+        set end [expr {$right + 0.6}]
+        paint_rect m1 [expr {$right - 0.2}] [expr {$bar - 0.1}] $end [expr {$bar + 0.1}]
+        via1_pad $end $bar
+        m2 VREF [expr {$end - 0.25}] [expr {$bar - 0.25}] [expr {$vref_x + 0.25}] [expr {$bar + 0.25}]
+    }
+    set vref_low [dict get $a1 bar]
+    set vref_high [dict get $a4 bar]
+    m2 VREF [expr {$vref_x - 0.15}] $vref_low [expr {$vref_x + 0.15}] $vref_high
+
+    return [dict create tail_x $tail_x tail_y $tail_via mirror_x $mirror_x mirror_y $mirror_track \
+        x_line $x_line bp_x $bp_x bp_y [dict get $b2 bar] vref_x $vref_x vref_y $vref_low]
+}
+
+# One PMOS mirror in a small n-well of its own. With one finger a side it cannot be common-centroid,
+# so it goes dummy, diode, output, dummy, with X on the output's right pad. Returns the well's extent.
+proc qbias::mirror {prefix x pmos_y l net gate_track x_track} {
+    set gap 1.2
+    set ntap_middle [expr {$pmos_y + 4.7}]
+    set well_x0 [expr {$x - 1.0}]
+    foreach index {0 1 2 3} role {dummy diode output dummy} {
+        set device [fet sg13_lv_pmos $prefix$index $x $pmos_y 1 $l 1 bottom]
+        switch $role {
+            dummy {
+                dummy VDD $device $ntap_middle
+            }
+            diode {
+                tie_gate $net $device
+                gate_to $net $device 0 $gate_track
+                supply $device 1 $ntap_middle
+            }
+            output {
+                gate_to $net $device 0 $gate_track
+                pad_to X $device 1 $x_track
+                supply $device 0 $ntap_middle
+            }
+        }
+        set x [expr {$x + [dict get $device width] + $gap}]
+    }
+    set well_x1 [expr {$x - $gap + 1.0}]
+    paint_rect nwell $well_x0 [expr {$pmos_y - 0.3}] $well_x1 [expr {$pmos_y + 5.6}]
+    ntap_strip [snap [expr {$well_x0 + 0.5}]] [expr {$pmos_y + 4.3}] [snap [expr {$well_x1 - 0.5}]]
+    return [dict create x0 $well_x0 x1 $well_x1]
+}
+
 # moivo_qbias
-# Four rows, bottom up: the references, the tail fingers with the canceller pair, the Q pair, and
-# the PMOS devices in one n-well. Each row has its gate contacts on one side and its sources and
-# drains on the other, both reaching horizontal Metal3 tracks over short Metal2 risers. Tracks of a
-# port run to a Metal2 column at the side of the cell, which ends in the pin at the top edge.
+# Rows, bottom up: the references, the tail fingers with the canceller pair, and above them the
+# PMOS diodes of the integrator references at the left and the Q OTA block at the right. The block
+# holds the Q mirror, the Q pair and the canceller mirror, each mirror in an n-well of its own,
+# and sits right next to the X pin, so X, BP and the Q mirror node stay a few tens of um long.
+# Devices in the single-finger rows have their gate contacts on one side and their sources and
+# drains on the other, both reaching horizontal Metal3 tracks over short Metal2 risers. Tracks of
+# a port run to a Metal2 column at the side of the cell, which ends in the pin at the top edge.
 # Sources on VSS and VDD go straight down or up on Metal1 to a tie strip.
 proc moivo_qbias {} {
     load moivo_qbias -force
@@ -245,6 +425,7 @@ proc moivo_qbias {} {
     set gap 1.2
     set group_gap 3.0
     set core_x 7.5
+    set core_end 342.22
 
     # heights, bottom up
     set ring_y 0.0
@@ -258,42 +439,19 @@ proc moivo_qbias {} {
     set ntail_track 13.3
     set qtail_track 14.05
     set nmirror_low_track 14.8
-    set qmirror_low_track 15.9
     set x_middle_track 17.8
     set strip_middle 18.2
-    set pair_y 20.0
+    set pair_y 19.5
     set bp_track 22.0
-    set vref_high_track 23.0
-    set qmirror_high_track 24.0
-    set nmirror_high_track 25.0
+    set nmirror_high_track 25.8
     set pb_high_track 26.0
     set pmos_y 27.0
+    set x_left_track 29.9
     set x_high_track 30.3
     set ntap_y 31.3
-    set well_top 32.6
+    set ntap_middle [expr {$ntap_y + 0.4}]
     set ring_top 34.0
     set top 36.0
-
-    # Q pair: dummy, A B B A eight times, dummy
-    set pair_pitch [expr {8.68 + $gap}]
-    set pattern [string repeat "abba" 8]
-    set core_end [expr {$core_x + 34 * $pair_pitch - $gap}]
-    for {set index 0} {$index < 34} {incr index} {
-        set x [expr {$core_x + $index * $pair_pitch}]
-        set device [qbias::fet sg13_lv_nmos xqpair$index $x $pair_y 0.5 8 1 top]
-        if {$index == 0 || $index == 33} {
-            qbias::dummy VSS $device [expr {$strip_middle + 0.8}]
-            continue
-        }
-        qbias::pad_to qtail $device 1 $qtail_track
-        if {[string index $pattern [expr {$index - 1}]] eq "a"} {
-            qbias::pad_to qmirror $device 0 $qmirror_low_track
-            qbias::gate_to VREF $device 0 $vref_high_track
-        } else {
-            qbias::pad_to X $device 0 $x_middle_track
-            qbias::gate_to BP $device 0 $bp_track
-        }
-    }
 
     # Tail row: dummy, four Q tail fingers around the Q diode, the seven series fingers of the
     # canceller tail, dummy. Every finger is 0.25/20, so the tails copy the diode 4:1 and 1:7.
@@ -336,8 +494,7 @@ proc moivo_qbias {} {
         incr index
     }
 
-    # Canceller pair: dummy, xm1, xm2, dummy. The drain of xm2 rises past the qtail track, so the
-    # pair sits 2 um in from the core edge, between two source risers of the Q pair.
+    # Canceller pair: dummy, xm1, xm2, dummy, at the right end of the tail row
     set canceller_pitch [expr {4.74 + $gap}]
     set canceller_x [expr {$core_end - 4 * $canceller_pitch + $gap - 2.0}]
     foreach index {0 1 2 3} role {dummy m1 m2 dummy} {
@@ -380,13 +537,39 @@ proc moivo_qbias {} {
         set x [expr {$x + $group_gap - $gap}]
     }
 
-    # PMOS row in one n-well: the range-A diode, the four range-B diode fingers, the Q mirror and
-    # the canceller mirror. Each mirror has one finger a side, which cannot be common-centroid, so
-    # each goes dummy, diode, output, dummy.
-    set pmos_width [expr {21.3 + 4 * 21.3 + 4 * 6.3 + 4 * 5.3 + 9 * $gap + 3 * $group_gap + 2.0}]
-    set well_x0 [expr {$core_end - $pmos_width}]
-    set ntap_middle [expr {$ntap_y + 0.4}]
-    set x [expr {$well_x0 + 1.0}]
+    # Q OTA block: canceller mirror at the right end, under the supply pins, the pair to its left
+    # and the Q mirror left of the pair.
+    set canceller_well_x0 [expr {$core_end - 26.8}]
+    set pair_x [expr {$canceller_well_x0 - 3.0 - 67.34}]
+    set pair [qbias::pair $pair_x $pair_y [expr {$strip_middle + 0.8}] [expr {$ring_top + 0.4}]]
+    set canceller_mirror [qbias::mirror xnmirror [expr {$canceller_well_x0 + 1.0}] $pmos_y 4 \
+        nmirror $nmirror_high_track $x_high_track]
+    set qmirror_track [dict get $pair mirror_y]
+    set q_well_x1 [expr {$pair_x - 5.0}]
+    set q_mirror [qbias::mirror xqmirror [expr {$q_well_x1 - 29.8}] $pmos_y 5 \
+        qmirror $qmirror_track $x_left_track]
+
+    # pair outputs: tail down to its track, mirror onto the Q mirror's track, VREF over to its
+    # column, BP down to its track
+    qbias::riser qtail [dict get $pair tail_x] [dict get $pair tail_y] $qtail_track
+    qbias::riser qmirror [dict get $pair mirror_x] $qmirror_track $qmirror_track
+    qbias::riser VREF [dict get $pair vref_x] [dict get $pair vref_y] [dict get $pair vref_y]
+    qbias::riser BP [dict get $pair bp_x] [dict get $pair bp_y] $bp_track
+
+    # X from the Q mirror's output down to the pair's X line and on to the X column. The line is
+    # drawn at the minimum width of Metal3 rather than as a track, to keep its capacitance down.
+    set x_drop [expr {$pair_x - 4.6}]
+    set x_line [dict get $pair x_line]
+    qbias::riser X $x_drop $x_line $x_left_track
+    qbias::via2_at X $x_drop $x_line
+    qbias::via2_at X [expr {$core_end + 1.5}] $x_line
+    qbias::paint_rect m3 $x_drop [expr {$x_line - 0.1}] [expr {$core_end + 1.5}] [expr {$x_line + 0.1}]
+
+    # PMOS diodes of the references in one n-well, left of the Q mirror. pb_b goes down through a
+    # gap in the tail row to its lower track.
+    set diode_well_x1 [expr {[dict get $q_mirror x0] - 3.0}]
+    set diode_well_x0 [expr {$diode_well_x1 - (21.3 + $group_gap + 4 * 21.3 + 3 * $gap + 2.0)}]
+    set x [expr {$diode_well_x0 + 1.0}]
     set device [qbias::fet sg13_lv_pmos xdpa $x $pmos_y 1 20 1 bottom]
     qbias::tie_gate pb_a $device
     qbias::gate_to pb_a $device 0 $pb_high_track
@@ -399,53 +582,36 @@ proc moivo_qbias {} {
         qbias::supply $device 1 $ntap_middle
         set x [expr {$x + [dict get $device width] + $gap}]
     }
-    set x [expr {$x - $gap + $group_gap}]
-    foreach {prefix l mirror track_y} [list xqmirror 5 qmirror $qmirror_high_track \
-            xnmirror 4 nmirror $nmirror_high_track] {
-        foreach index {0 1 2 3} role {dummy diode output dummy} {
-            set device [qbias::fet sg13_lv_pmos $prefix$index $x $pmos_y 1 $l 1 bottom]
-            switch $role {
-                dummy {
-                    qbias::dummy VDD $device $ntap_middle
-                }
-                diode {
-                    qbias::tie_gate $mirror $device
-                    qbias::gate_to $mirror $device 0 $track_y
-                    qbias::supply $device 1 $ntap_middle
-                }
-                output {
-                    qbias::gate_to $mirror $device 0 $track_y
-                    qbias::pad_to X $device 0 $x_high_track
-                    qbias::supply $device 1 $ntap_middle
-                }
-            }
-            set x [expr {$x + [dict get $device width] + $gap}]
-        }
-        set x [expr {$x - $gap + $group_gap}]
+    if {$x - $gap + 1.0 > $diode_well_x1 + 0.01} {
+        error "moivo_qbias: PMOS diodes end at [expr {$x - $gap + 1.0}], past their well at $diode_well_x1"
     }
-    set well_x1 [expr {$x - $group_gap + 1.0}]
-    if {$well_x1 > $core_end + 0.01} {
-        error "moivo_qbias: PMOS row ends at $well_x1, past the core at $core_end"
-    }
-    qbias::paint_rect nwell $well_x0 [expr {$pmos_y - 0.3}] $well_x1 $well_top
-    ntap_strip [qbias::snap [expr {$well_x0 + 0.5}]] $ntap_y [qbias::snap [expr {$well_x1 - 0.5}]]
+    qbias::paint_rect nwell $diode_well_x0 [expr {$pmos_y - 0.3}] $diode_well_x1 [expr {$pmos_y + 5.6}]
+    ntap_strip [qbias::snap [expr {$diode_well_x0 + 0.5}]] $ntap_y [qbias::snap [expr {$diode_well_x1 - 0.5}]]
+    set gap_index [expr {int(($diode_well_x1 - $core_x) / $tail_pitch)}]
+    set pb_b_x [expr {$core_x + $gap_index * $tail_pitch - $gap / 2.0}]
+    qbias::riser pb_b $pb_b_x $pb_low_track $pb_high_track
+    qbias::riser pb_b $pb_b_x $pb_low_track $pb_low_track
+
+    # wells joined on Metal1 to the Q mirror, and over the pair on Metal2 to the canceller mirror
+    qbias::paint_rect m1 [expr {$diode_well_x1 - 0.5}] $ntap_y [expr {[dict get $q_mirror x0] + 0.5}] [expr {$ntap_y + 0.8}]
+    set vdd_left [expr {[dict get $q_mirror x1] - 1.0}]
+    set vdd_right [expr {[dict get $canceller_mirror x0] + 1.0}]
+    via1_pad $vdd_left $ntap_middle
+    via1_pad $vdd_right $ntap_middle
+    qbias::m2 VDD [expr {$vdd_left - 0.25}] [expr {$ntap_middle - 0.25}] [expr {$vdd_right + 0.25}] [expr {$ntap_middle + 0.25}]
 
     # columns
-    # The Q mirror tracks are joined in the gap between the last two pair fingers, next to the
-    # mirror, so that its upper track stays short and away from BP.
     set right [expr {$core_end + 1.5}]
     foreach net {IINTA pb_a IQ BP} x {2.0 3.0 4.0 5.0} {
         qbias::column $net $x 1
     }
-    qbias::column qmirror [expr {$core_x + 32 * $pair_pitch - $gap / 2.0}] 0
     foreach net {X VREF nmirror pb_b IINTB} index {0 1 2 3 4} {
         qbias::column $net [expr {$right + $index}] [expr {$net ne "nmirror"}]
     }
     foreach {net track_y} [list IINTA $iint_track IINTB $iint_track \
-            pb_a $pb_low_track pb_b $pb_low_track pb_a $pb_high_track pb_b $pb_high_track \
+            pb_a $pb_low_track pb_b $pb_low_track pb_a $pb_high_track \
             IQ $iq_track X $iq_track X $x_middle_track X $x_high_track \
-            VREF $vref_low_track VREF $vref_high_track BP $bp_track \
-            qmirror $qmirror_low_track qmirror $qmirror_high_track \
+            VREF $vref_low_track VREF [dict get $pair vref_y] BP $bp_track \
             nmirror $nmirror_low_track nmirror $nmirror_high_track] {
         qbias::join_column $net $track_y
     }
@@ -458,7 +624,7 @@ proc moivo_qbias {} {
     ptap_ring 0 $ring_y $width [expr {$ring_top + 0.8}]
     qbias::ptap_strip 0 $strip_low $width
     qbias::ptap_strip 0 $strip_middle $width
-    set vdd_x [expr {$well_x1 - 2.0}]
+    set vdd_x [expr {$core_end - 2.0}]
     via1_pad $vdd_x $ntap_middle
     qbias::m2 VDD [expr {$vdd_x - 0.25}] [expr {$ntap_middle - 0.25}] [expr {$vdd_x + 0.25}] [expr {$ntap_middle + 0.25}]
     dict set ports VDD [qbias::pin_at VDD $vdd_x $ntap_middle $top]
