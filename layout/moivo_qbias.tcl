@@ -279,8 +279,9 @@ proc qbias::pair {x y strip_top ring_y} {
     set a4 [pair_row xqpair4 $x $y_a4 bottom]
     set d5 [pair_row xqpair5 $x $y_d5 top]
 
-    # Lines between facing pads. X and the middle tail line keep 0.8 um or more from the poly ends
-    # of the B rows, because the gates there are BP.
+    # Lines between facing pads. The B rows get no tail line of their own, because a Metal1 line
+    # along them coupled 2.5 fF to BP: their sources meet between the rows and drop on Metal2 past
+    # the gate bars to the sources of the row below. X keeps 0.8 um from the B poly ends.
     set mirror_low [expr {$y_a1 - 0.6}]
     set tail_low [expr {$y_a1 - 0.1}]
     set x_line [expr {$y_b2 + 2.0}]
@@ -307,7 +308,8 @@ proc qbias::pair {x y strip_top ring_y} {
         paint_rect m1 [expr {$pad - 0.15}] [dict get $d5 m1_low] [expr {$pad + 0.15}] $ring_y
     }
 
-    # sources on Metal1 to the tail lines, drains on Metal2 to the drain lines
+    # sources on Metal1 to the tail lines, drains on Metal2 to the drain lines, B sources on Metal2
+    # down to the A sources
     foreach row [list $a1 $b2 $b3 $a4] tail [list $tail_low $tail_middle $tail_middle $tail_high] \
             drain [list $mirror_low $x_line $x_line $mirror_high] {
         for {set k 0} {$k <= 8} {incr k} {
@@ -315,6 +317,9 @@ proc qbias::pair {x y strip_top ring_y} {
             if {$k % 2 == 0} {
                 paint_rect m1 [expr {$pad - 0.15}] [expr {min($tail, [dict get $row m1_low])}] \
                     [expr {$pad + 0.15}] [expr {max($tail, [dict get $row m1_high])}]
+                if {$row eq $b2} {
+                    paint_rect m2 [expr {$pad - 0.1}] [dict get $a1 pad_high] [expr {$pad + 0.1}] [dict get $b2 pad_low]
+                }
             } else {
                 paint_rect m2 [expr {$pad - 0.1}] [expr {min($drain, [dict get $row pad_low])}] \
                     [expr {$pad + 0.1}] [expr {max($drain, [dict get $row pad_high])}]
@@ -323,7 +328,7 @@ proc qbias::pair {x y strip_top ring_y} {
     }
     set last_drain [pair_pad $x 7]
     set last_source [pair_pad $x 8]
-    foreach tail [list $tail_low $tail_middle $tail_high] {
+    foreach tail [list $tail_low $tail_high] {
         paint_rect m1 [expr {$tail_x - 0.15}] [expr {$tail - 0.15}] [expr {$last_source + 0.15}] [expr {$tail + 0.15}]
     }
 
@@ -412,7 +417,7 @@ proc qbias::mirror {prefix x pmos_y l net gate_track x_track} {
 # Rows, bottom up: the references, the tail fingers with the canceller pair, and above them the
 # PMOS diodes of the integrator references at the left and the Q OTA block at the right. The block
 # holds the Q mirror, the Q pair and the canceller mirror, each mirror in an n-well of its own,
-# and sits right next to the X pin, so X, BP and the Q mirror node stay a few tens of um long.
+# and sits next to the X pin, which keeps X and the Q mirror node short.
 # Devices in the single-finger rows have their gate contacts on one side and their sources and
 # drains on the other, both reaching horizontal Metal3 tracks over short Metal2 risers. Tracks of
 # a port run to a Metal2 column at the side of the cell, which ends in the pin at the top edge.
