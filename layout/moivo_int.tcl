@@ -1,13 +1,10 @@
 # moivo_int: the integrator segments of both ranges and their tail gate switches
 #
-# Each range is one column of rows: tails, pairs, mirrors and switches, every segment of both
-# integrators mixed in. Every device is turned a quarter clockwise, so the long channels stand
-# upright and a row holds many of them. Sources and gates leave on Metal2 stubs down to the Metal3
-# tracks under the row, drains and the row's well ties on stubs up to the tracks over it.
-# No two rows share a channel, so stubs of different nets never meet. Tracks of shared nets end on
-# a Metal2 trunk right of the column, tracks of the segments' own nets on a Metal2 link left of
-# it. The trunks rise into a header of Metal3 rails that joins the two columns, and the ports
-# leave on Metal3 pins at the top edge.
+# Every segment is a tile of five rows (tails, PMOS switches, pair, mirror, NMOS switches), and its
+# own nets stay inside it on short Metal3 tracks joined by Metal2 links at the tile's left side.
+# Tiles stand side by side in bands, the two integrators of one bit next to each other. Shared nets
+# run on Metal3 tracks across a band to Metal2 trunks right of the bands, which rise to the pins on
+# the top edge.
 
 # Device outlines for the generator with topc 0, nf 1 and the gate contact 0.45 um from the gate.
 # At the kit's 0.22 um the gate contact's Metal1 and Via1 come too close to the drain's on the
@@ -65,140 +62,52 @@ proc int_add {list item} {
     return $list
 }
 
-# A row is {kind blocks}, a block {tie devices}, a device {name kind w l drain gate source}. Each
-# block gets its own tie strip, and in a PMOS row its own n-well on the tie's net. A device turned
-# clockwise has its gate along its left side at x 0.15, its drain on top and its source at the
-# bottom, both at x contact_y. Returns the tracks {net y ...}, the right edge and the top of the row.
-proc int_row {x0 y row} {
-    global int_outline int_pitch int_gap
-    lassign $row kind blocks
-
-    # channels
-    set lower {}
-    set upper {}
-    set height 0
-    foreach block $blocks {
-        lassign $block tie devices
-        foreach device $devices {
-            lassign $device name type w l drain gate source
-            set lower [int_add $lower $gate]
-            set lower [int_add $lower $source]
-            set upper [int_add $upper $drain]
-            set height [expr {max($height, [lindex [dict get $int_outline [list $type $w $l]] 0])}]
-        }
-        set upper [int_add $upper $tie]
-    }
-    set tracks {}
-    set lower_y {}
-    foreach net $lower {
-        set track [expr {$y + $int_pitch / 2.0 + [dict size $lower_y] * $int_pitch}]
-        dict set lower_y $net $track
-        lappend tracks $net $track
-    }
-    # Devices over 10 um long get a second tie strip under them, for LU.a and LU.b.
-    set device_y [int_grid [expr {$y + [llength $lower] * $int_pitch + 0.2}]]
-    set ties [expr {$height > 10.0 ? 2 : 1}]
-    if {$ties == 2} {
-        set device_y [expr {$device_y + 1.25}]
-    }
-    set tie_y [expr {$device_y + $height + 0.45}]
-
-    # blocks, each with its tie strip over the devices
-    set x $x0
-    set contacts {}
-    foreach block $blocks {
-        lassign $block tie devices
-        set start [int_grid $x]
-        foreach device $devices {
-            lassign $device name type w l drain gate source
-            lassign [dict get $int_outline [list $type $w $l]] length across drain_x source_x contact_y
-            set x [int_grid $x]
-            set bottom [int_grid [expr {$device_y + $height - $length}]]
-            device [expr {$type eq "p" ? "sg13_lv_pmos" : "sg13_lv_nmos"}] $name $x $bottom \
-                w $w l $l nf 1 topc 0 botc 1 gate_to_polycont 0.45
-            select cell $name
-            clockwise 90
-            select clear
-
-            # gate from the middle of the device, with Metal1 for the contact's area (M1.d)
-            set gate_y [expr {$bottom + $length - ($drain_x + $source_x) / 2.0}]
-            int_vline [expr {$x + 0.15}] [dict get $lower_y $gate] $gate_y 0.2
-            int_via via2 [expr {$x + 0.15}] [dict get $lower_y $gate]
-            int_rect m1 [expr {$x - 0.1}] [expr {$gate_y - 0.15}] [expr {$x + 0.25}] [expr {$gate_y + 0.15}]
-
-            set contact_x [expr {$x + $contact_y}]
-            set source_y [expr {$bottom + $length - $source_x}]
-            int_vline $contact_x [dict get $lower_y $source] $source_y 0.2
-            int_via via2 $contact_x [dict get $lower_y $source]
-            if {$gate eq $source} {
-                int_hline [dict get $lower_y $gate] [expr {$x + 0.15}] $contact_x
-                int_rect m2 [expr {$x + 0.15}] [expr {[dict get $lower_y $gate] - 0.15}] \
-                    $contact_x [expr {[dict get $lower_y $gate] + 0.15}]
-            }
-            lappend contacts [list $contact_x [expr {$bottom + $length - $drain_x}] $drain 0.2]
-
-            # The narrow devices' contacts carry too little Metal1 (M1.d), so every one gets a patch.
-            foreach contact_y [list $source_y [expr {$bottom + $length - $drain_x}]] {
-                int_rect m1 [expr {$contact_x - 0.1}] [expr {$contact_y - 0.15}] \
-                    [expr {$contact_x + 0.25}] [expr {$contact_y + 0.15}]
-            }
-            set x [expr {$x + $across + $int_gap}]
-        }
-        set tie_x [expr {$x + 0.3}]
-        set strips [list $tie_y]
-        if {$ties == 2} {
-            lappend strips [expr {$device_y - 1.25}]
-            int_rect m1 [expr {$tie_x - 0.2}] [expr {$device_y - 1.25}] [expr {$tie_x + 0.4}] $tie_y
-        }
-        foreach strip $strips {
-            if {$kind eq "p"} {
-                int_rect nsd $start $strip [expr {$tie_x + 0.4}] [expr {$strip + 0.8}]
-                int_rect nsc [expr {$start + 0.2}] [expr {$strip + 0.2}] [expr {$tie_x + 0.2}] [expr {$strip + 0.6}]
-            } else {
-                int_rect psd $start $strip [expr {$tie_x + 0.4}] [expr {$strip + 0.8}]
-                int_rect psc [expr {$start + 0.2}] [expr {$strip + 0.2}] [expr {$tie_x + 0.2}] [expr {$strip + 0.6}]
-            }
-            int_rect m1 $start $strip [expr {$tie_x + 0.4}] [expr {$strip + 0.8}]
-        }
-        if {$kind eq "p"} {
-            set well_y [expr {$ties == 2 ? $device_y - 1.65 : $device_y}]
-            int_rect nwell [expr {$start - 0.4}] $well_y [expr {$tie_x + 0.8}] [expr {$tie_y + 1.2}]
-        }
-        int_via via1 $tie_x [expr {$tie_y + 0.4}]
-        lappend contacts [list $tie_x [expr {$tie_y + 0.4}] $tie 0.32]
-
-        # next block's well 1.8 um clear of this one (NW.b1)
-        set x [expr {$tie_x + 0.8 + 2.2}]
-    }
-
-    # drains and ties up to their tracks
-    set upper_y {}
-    foreach net $upper {
-        set track [expr {$tie_y + 1.25 + [dict size $upper_y] * $int_pitch}]
-        dict set upper_y $net $track
-        lappend tracks $net $track
-    }
-    foreach contact $contacts {
-        lassign $contact cx cy net width
-        int_vline $cx $cy [dict get $upper_y $net] $width
-        int_via via2 $cx [dict get $upper_y $net]
-    }
-
-    set top [expr {$tie_y + 1.25 + ([llength $upper] - 1) * $int_pitch + $int_pitch / 2.0}]
-    return [list $tracks [expr {$x - 2.2}] $top]
-}
-
 # Common centroid with dummies at the ends. One unit (dummy A B dummy) has one finger a side,
 # because the minimum width leaves nothing to split.
 proc int_pattern {weight} {
     return [dict get {1 {d a b d} 2 {d a b b a d} 4 {d a b b a a b b a d}} $weight]
 }
 
-# Pieces of one segment and its switches that stay together in a row: {row_type tie devices}.
-# Tails and PMOS switches sit in n-wells on VDD, each pair in an n-well on its own common source,
-# mirrors and NMOS switches on the substrate. Each integrator's mirrors get rows of their own,
-# because their lengths differ.
-proc int_segment_pieces {range integrator bit weight} {
+# Channels under and over the devices of each row, the lowest track first under them and the
+# nearest first over them. t, m, s and g stand for a tile's own nets, ON0 to OFF3 and pb for the
+# band's, the rest are shared. A supply or VREF track lies between X, LP, BP and the enables in every
+# channel, because two of them side by side across a band coupled several fF. The mirror row is
+# flipped onto the pair's upper channel, so that each mirror node is one short track.
+set int_rows {
+    tail    {p {VDD g} {t VDD}}
+    pswitch {p {ON0 OFF0 ON1 OFF1 ON2 OFF2 ON3 OFF3 pb VDD BP VSS LP VDD} {s g VDD}}
+    pair    {p {VSS X VSS LP VREF BP VSS t} {m s t}}
+    mirror  {n {VSS} {VSS}}
+    nswitch {n {ON0 OFF0 ON1 OFF1 ON2 OFF2 ON3 OFF3 pb VSS BP VSS LP VREF} {s t g VSS}}
+}
+set int_row_order {tail pswitch pair mirror nswitch}
+
+# trunks left to right, which is also the order of the pins. pb_b keeps pb_a and VDD, which
+# share a channel level in the core, apart.
+set int_trunks {X VSS LP VREF BP VDD pb_b pb_a
+    ON_A0 OFF_A0 ON_A1 OFF_A1 ON_A2 OFF_A2 ON_A3 OFF_A3
+    ON_B0 OFF_B0 ON_B1 OFF_B1 ON_B2 OFF_B2 ON_B3 OFF_B3}
+
+proc int_net {roles slot} {
+    if {[dict exists $roles $slot]} {
+        return [dict get $roles $slot]
+    }
+    return $slot
+}
+
+proc int_devices_width {devices} {
+    global int_outline int_gap
+    set width 0.0
+    foreach device $devices {
+        lassign $device name type w l
+        set width [expr {$width + [lindex [dict get $int_outline [list $type $w $l]] 1] + $int_gap}]
+    }
+    return $width
+}
+
+# Devices of one segment by row, {name kind w l drain gate source}, and the nets of its roles.
+# The first integrator's tile carries the tail gate switch of its bit.
+proc int_tile {range integrator bit weight} {
     set r [string tolower $range]
     set tag $integrator$r$bit
     set tail t$tag
@@ -219,20 +128,29 @@ proc int_segment_pieces {range integrator bit weight} {
         set fingers [expr {4 * $weight}]
         set tail_w 2
     }
-    set pieces {}
+    set roles [dict create t $tail m $mirror s $out g $g pb $bias]
+    foreach b {0 1 2 3} {
+        dict set roles ON$b ON_$range$b
+        dict set roles OFF$b OFF_$range$b
+    }
+    set rows {}
 
-    # tail fingers and the switch PMOS devices
+    # tails
+    set devices {}
+    for {set finger 0} {$finger < $fingers} {incr finger} {
+        lappend devices [list xm5${tag}_$finger p $tail_w 20 $tail $g VDD]
+    }
+    dict set rows tail [list VDD $devices]
+
+    # PMOS switches
     set devices [list [list xtp$tag p 0.6 0.13 $out $off $node]]
     if {$integrator == 1} {
         lappend devices [list xgp$tag p 0.3 1 $g $off $bias]
         lappend devices [list xup$tag p 0.3 1 $g $on VDD]
     }
-    lappend pieces [list pswitch VDD $devices]
-    for {set finger 0} {$finger < $fingers} {incr finger} {
-        lappend pieces [list tail VDD [list [list xm5${tag}_$finger p $tail_w 20 $tail $g VDD]]]
-    }
+    dict set rows pswitch [list VDD $devices]
 
-    # pair
+    # pair, in an n-well on its common source
     set index 0
     set devices {}
     foreach role [int_pattern $weight] {
@@ -241,9 +159,9 @@ proc int_segment_pieces {range integrator bit weight} {
         lappend devices [list xp${tag}_$index {*}$pair {*}$nets]
         incr index
     }
-    lappend pieces [list pair $tail $devices]
+    dict set rows pair [list $tail $devices]
 
-    # mirror and the switch NMOS devices
+    # mirror
     set index 0
     set devices {}
     foreach role [int_pattern $weight] {
@@ -252,194 +170,376 @@ proc int_segment_pieces {range integrator bit weight} {
         lappend devices [list xn${tag}_$index n 0.15 $mirror_l {*}$nets]
         incr index
     }
-    lappend pieces [list mirror$integrator VSS $devices]
+
+    # Each mirror device stands over the pair device of the same role, its drain contact on the
+    # same line, so that stubs from above and below meet only on their own net.
+    global int_outline int_gap
+    lassign [dict get $int_outline $pair] pair_length pair_across - - pair_contact
+    lassign [dict get $int_outline [list n 0.15 $mirror_l]] - - - - mirror_contact
+    set spacing [list [expr {$pair_across + $int_gap}] [expr {$pair_contact - $mirror_contact}]]
+    dict set rows mirror [list VSS $devices $spacing]
+
+    # NMOS switches and holds
     set devices [list [list xtn$tag n 0.3 0.13 $out $on $node]]
     lappend devices [list xhold$tag n 0.3 0.5 $out $off VREF]
     lappend devices [list xholdt$tag n 0.3 0.5 $tail $off VREF]
     if {$integrator == 1} {
         lappend devices [list xgn$tag n 0.3 1 $g $on $bias]
     }
-    lappend pieces [list nswitch VSS $devices]
-    return $pieces
-}
+    dict set rows nswitch [list VSS $devices]
 
-proc int_piece_width {piece} {
-    global int_outline int_gap
-    set width 0.0
-    foreach device [lindex $piece 2] {
-        lassign $device name type w l
-        set width [expr {$width + [lindex [dict get $int_outline [list $type $w $l]] 1] + $int_gap}]
+    set links [list $tail $out]
+    if {$integrator == 1} {
+        lappend links $g
     }
-    return $width
+    return [list $roles $rows $links [list $mirror]]
 }
 
-# Pieces fill rows of at most the given width, widest first, each into the first row with room.
-# Pieces on one tie net share a block. A new block costs 3.3 um for its tie and the well gap.
-proc int_pack {pieces width} {
-    set rows {}
-    foreach type {tail pswitch pair mirror1 mirror2 nswitch} {
-        set sized {}
-        foreach piece $pieces {
-            if {[lindex $piece 0] eq $type} {
-                lappend sized [list [int_piece_width $piece] $piece]
+# One row. A block is {x roles tie devices}. Returns the stubs {net x y} that end on tracks, the
+# tracks {slot y} and the top of the row. A flipped row stands its devices upside down with their
+# drains and gates on the tracks below, which are those of the row underneath ({slot y} in below).
+proc int_row {kind y lower upper blocks {flip 0} {below {}}} {
+    global int_outline int_pitch int_gap
+    set height 0
+    foreach block $blocks {
+        foreach device [lindex $block 3] {
+            lassign $device name type w l
+            set height [expr {max($height, [lindex [dict get $int_outline [list $type $w $l]] 0])}]
+        }
+    }
+
+    # Devices over 10 um long get a second tie strip under them, for LU.a and LU.b.
+    set device_y [int_grid [expr {$y + [llength $lower] * $int_pitch + 0.2}]]
+    set ties [expr {$height > 10.0 ? 2 : 1}]
+    if {$ties == 2} {
+        set device_y [expr {$device_y + 1.25}]
+    }
+    set tie_y [expr {$device_y + $height + 0.45}]
+    set top [expr {$tie_y + 1.25 + ([llength $upper] - 1) * $int_pitch + $int_pitch / 2.0}]
+
+    set tracks {}
+    set lower_ys {}
+    set index 0
+    foreach slot $lower {
+        set track [expr {$y + $int_pitch / 2.0 + $index * $int_pitch}]
+        lappend tracks $slot $track
+        lappend lower_ys $track
+        incr index
+    }
+    set upper_ys {}
+    set index 0
+    foreach slot $upper {
+        set track [expr {$tie_y + 1.25 + $index * $int_pitch}]
+        lappend tracks $slot $track
+        lappend upper_ys $track
+        incr index
+    }
+
+    set stubs {}
+    foreach block $blocks {
+        lassign $block x roles tie devices spacing
+
+        # where a net has two tracks, its stubs take the one nearer the devices
+        set lower_y {}
+        foreach {slot track} $below {
+            dict set lower_y [int_net $roles $slot] $track
+        }
+        foreach slot $lower track $lower_ys {
+            dict set lower_y [int_net $roles $slot] $track
+        }
+        set upper_y {}
+        foreach slot [lreverse $upper] track [lreverse $upper_ys] {
+            dict set upper_y [int_net $roles $slot] $track
+        }
+
+        set start [int_grid $x]
+        if {$spacing ne ""} {
+            lassign $spacing pitch offset
+            set x [expr {$x + $offset}]
+        }
+        set contacts {}
+        foreach device $devices {
+            lassign $device name type w l drain gate source
+            lassign [dict get $int_outline [list $type $w $l]] length across drain_x source_x contact_y
+            set x [int_grid $x]
+            set kit [expr {$type eq "p" ? "sg13_lv_pmos" : "sg13_lv_nmos"}]
+
+            # The long gates get their contact in the middle only, because the kit's bar of poly
+            # contacts, Metal1 and Metal2 along the whole gate put several fF on every mirror node.
+            set options {}
+            if {$l >= 3} {
+                set options [list polycov [expr {int(150.0 / $l)}] viagate 0]
+            }
+            if {$flip} {
+                set bottom [int_grid $device_y]
+            } else {
+                set bottom [int_grid [expr {$device_y + $height - $length}]]
+            }
+            device $kit $name $x $bottom w $w l $l nf 1 topc 0 botc 1 gate_to_polycont 0.45 {*}$options
+            select cell $name
+            clockwise 90
+            if {$flip} {
+                upsidedown
+            }
+            select clear
+            if {$flip} {
+                set drain_y [expr {$bottom + $drain_x}]
+                set source_y [expr {$bottom + $source_x}]
+            } else {
+                set drain_y [expr {$bottom + $length - $drain_x}]
+                set source_y [expr {$bottom + $length - $source_x}]
+            }
+
+            # gate from the middle of the device, with Metal1 for the contact's area (M1.d)
+            set gate_y [expr {($drain_y + $source_y) / 2.0}]
+            set gate_x [expr {$x + 0.15}]
+            set track [dict get $lower_y $gate]
+            int_vline $gate_x $track $gate_y 0.2
+            int_via via2 $gate_x $track
+            lappend stubs [list $gate $gate_x $track]
+            int_rect m1 [expr {$x - 0.1}] [expr {$gate_y - 0.15}] [expr {$x + 0.25}] [expr {$gate_y + 0.15}]
+            if {$options ne ""} {
+                int_via via1 $gate_x $gate_y
+            }
+
+            set contact_x [expr {$x + $contact_y}]
+            if {$flip} {
+                set track [dict get $lower_y $drain]
+                int_vline $contact_x $track $drain_y 0.2
+                int_via via2 $contact_x $track
+                lappend stubs [list $drain $contact_x $track]
+                lappend contacts [list $contact_x $source_y $source 0.2]
+            } else {
+                set track [dict get $lower_y $source]
+                int_vline $contact_x $track $source_y 0.2
+                int_via via2 $contact_x $track
+                lappend stubs [list $source $contact_x $track]
+                lappend contacts [list $contact_x $drain_y $drain 0.2]
+            }
+
+            # The narrow devices' contacts carry too little Metal1 (M1.d), so every one gets a patch.
+            foreach contact_y [list $source_y $drain_y] {
+                int_rect m1 [expr {$contact_x - 0.1}] [expr {$contact_y - 0.15}] \
+                    [expr {$contact_x + 0.25}] [expr {$contact_y + 0.15}]
+            }
+            if {$spacing ne ""} {
+                set x [expr {$x + $pitch}]
+            } else {
+                set x [expr {$x + $across + $int_gap}]
             }
         }
-        set filled {}
-        foreach entry [lsort -real -decreasing -index 0 $sized] {
-            lassign $entry size piece
-            lassign $piece piece_type tie devices
-            set placed 0
-            for {set index 0} {$index < [llength $filled] && !$placed} {incr index} {
-                lassign [lindex $filled $index] used blocks
-                set block [lsearch -exact -index 0 $blocks $tie]
-                set extra [expr {$block < 0 ? $size + 3.3 : $size}]
-                if {$used + $extra <= $width} {
-                    if {$block < 0} {
-                        lappend blocks [list $tie $devices]
-                    } else {
-                        lset blocks $block 1 [concat [lindex $blocks $block 1] $devices]
+
+        # tie strips, and the block's own n-well in a PMOS row
+        set tie_x [expr {$x + 0.3}]
+        set strips [list $tie_y]
+        if {$ties == 2} {
+            lappend strips [expr {$device_y - 1.25}]
+            int_rect m1 [expr {$tie_x - 0.2}] [expr {$device_y - 1.25}] [expr {$tie_x + 0.4}] $tie_y
+        }
+        foreach strip $strips {
+            set implant [expr {$kind eq "p" ? "nsd" : "psd"}]
+            set contact [expr {$kind eq "p" ? "nsc" : "psc"}]
+            int_rect $implant $start $strip [expr {$tie_x + 0.4}] [expr {$strip + 0.8}]
+            int_rect $contact [expr {$start + 0.2}] [expr {$strip + 0.2}] [expr {$tie_x + 0.2}] [expr {$strip + 0.6}]
+            int_rect m1 $start $strip [expr {$tie_x + 0.4}] [expr {$strip + 0.8}]
+        }
+        if {$kind eq "p"} {
+            set well_y [expr {$ties == 2 ? $device_y - 1.65 : $device_y}]
+            int_rect nwell [expr {$start - 0.4}] $well_y [expr {$tie_x + 0.8}] [expr {$tie_y + 1.2}]
+        }
+        int_via via1 $tie_x [expr {$tie_y + 0.4}]
+        lappend contacts [list $tie_x [expr {$tie_y + 0.4}] $tie 0.32]
+
+        # drains and the tie up to their tracks
+        foreach contact $contacts {
+            lassign $contact cx cy net width
+            set track [dict get $upper_y $net]
+            int_vline $cx $cy $track $width
+            int_via via2 $cx $track
+            lappend stubs [list $net $cx $track]
+        }
+    }
+    return [list $stubs $tracks $top]
+}
+
+# Tiles of one band from x 0, each {integrator bit weight}: the tile data with its left edge, and
+# the band's right edge.
+proc int_plan {range tiles} {
+    global int_row_order
+    set x 0.0
+    set plan {}
+    foreach {integrator bit weight} $tiles {
+        lassign [int_tile $range $integrator $bit $weight] roles rows links unlinked
+        set width 0.0
+        foreach row $int_row_order {
+            lassign [dict get $rows $row] tie devices spacing
+            if {$spacing ne ""} {
+                lassign $spacing pitch offset
+                set row_width [expr {[llength $devices] * $pitch + $offset}]
+            } else {
+                set row_width [int_devices_width $devices]
+            }
+            set width [expr {max($width, $row_width)}]
+        }
+        set start [expr {$x + [llength $links] * 0.6 + 0.8}]
+        lappend plan [list $x $start $roles $rows $links $unlinked]
+
+        # a tile's wells end 1.1 um past its widest row, the next tile's start 3.2 um further on
+        set x [expr {$start + $width + 1.1 + 1.0}]
+    }
+    return [list $plan [expr {$x - 1.0}]]
+}
+
+# Draws one band from y, with every tile's own tracks and links. Returns the shared tracks
+# {net y} and the band's top.
+proc int_band {range plan y} {
+    global int_rows int_row_order
+    set r [string tolower $range]
+
+    # enables of the bits that the band holds
+    set present {}
+    foreach tile $plan {
+        lassign $tile x0 start roles rows
+        foreach row $int_row_order {
+            foreach device [lindex [dict get $rows $row] 1] {
+                foreach net [lrange $device 4 6] {
+                    if {[regexp {^(ON|OFF)_[AB](\d)$} $net -> kind bit]} {
+                        set present [int_add $present $bit]
                     }
-                    lset filled $index [list [expr {$used + $extra}] $blocks]
-                    set placed 1
                 }
             }
-            if {!$placed} {
-                lappend filled [list [expr {$size + 3.3}] [list [list $tie $devices]]]
-            }
         }
-        foreach row $filled {
-            lappend rows [list [dict get {tail p pswitch p pair p mirror1 n mirror2 n nswitch n} $type] \
-                [lindex $row 1]]
-        }
-    }
-    return $rows
-}
-
-# One range: links from x0, the rows, then the trunks. Segments are {integrator bit weight ...}.
-# Returns the trunk x of each shared net, the column's top and its right edge.
-proc int_column {range x0 width trunk_nets segments} {
-    set pieces {}
-    set locals {}
-    foreach {integrator bit weight} $segments {
-        set tag $integrator[string tolower $range]$bit
-        lappend locals t$tag m$tag s$tag
-        lappend pieces {*}[int_segment_pieces $range $integrator $bit $weight]
     }
 
     # rows
-    set rows_x [expr {$x0 + [llength $locals] * 0.6 + 0.8}]
-    set y 0.0
-    set tracks {}
-    set right $rows_x
-    foreach row [int_pack $pieces $width] {
-        lassign [int_row $rows_x $y $row] row_tracks row_right y
-        set right [expr {max($right, $row_right)}]
-        lappend tracks {*}$row_tracks
+    set stubs {}
+    set shared {}
+    set previous {}
+    foreach row $int_row_order {
+        lassign [dict get $int_rows $row] kind lower upper
+        set channel {}
+        foreach slot $lower {
+            if {[regexp {^(ON|OFF)(\d)$} $slot -> name bit] && $bit ni $present} {
+                continue
+            }
+            lappend channel $slot
+        }
+        set blocks {}
+        foreach tile $plan {
+            lassign $tile x0 start roles rows
+            lassign [dict get $rows $row] tie devices spacing
+            lappend blocks [list $start $roles $tie $devices $spacing]
+        }
+        set flip [expr {$row eq "mirror"}]
+        lassign [int_row $kind $y $channel $upper $blocks $flip $previous] row_stubs row_tracks y
+        set previous [lrange $row_tracks end-[expr {2 * [llength $upper] - 1}] end]
+        lappend stubs {*}$row_stubs
+        set band_roles [lindex $plan 0 2]
+        foreach {slot track} $row_tracks {
+            if {$slot ni {t m s g}} {
+                lappend shared [int_net $band_roles $slot] $track
+            }
+        }
     }
 
-    # trunks right of the rows, links left of them
+    # each tile's own nets: tracks over their stubs and to the link, links across the rows
+    foreach tile $plan {
+        lassign $tile x0 start roles rows links unlinked
+        set slot 0
+        foreach net [concat $links $unlinked] {
+            set link_x {}
+            if {$net in $links} {
+                set link_x [expr {$x0 + 0.16 + $slot * 0.6}]
+                incr slot
+            }
+            set reach {}
+            foreach stub $stubs {
+                lassign $stub stub_net stub_x stub_y
+                if {$stub_net ne $net} {
+                    continue
+                }
+                set key [format %.3f $stub_y]
+                if {[dict exists $reach $key]} {
+                    lassign [dict get $reach $key] low high
+                    dict set reach $key [list [expr {min($low, $stub_x)}] [expr {max($high, $stub_x)}]]
+                } else {
+                    dict set reach $key [list $stub_x $stub_x]
+                }
+            }
+            set ys [lsort -real [dict keys $reach]]
+            foreach track $ys {
+                lassign [dict get $reach $track] low high
+                if {$link_x ne ""} {
+                    set low $link_x
+                    int_via via2 $link_x $track
+                }
+                int_hline $track $low $high
+            }
+            if {$link_x ne ""} {
+                int_vline $link_x [lindex $ys 0] [lindex $ys end]
+            }
+        }
+    }
+
+    return [list $shared $y]
+}
+
+proc moivo_int {} {
+    global int_trunks
+    load moivo_int -force
+
+    # bands, the bottom one first: range B in two, range A in one
+    set bands {
+        B {1 3 4 2 3 4}
+        B {1 0 1 2 0 1 1 1 1 2 1 1 1 2 2 2 2 2}
+        A {1 0 1 2 0 1 1 1 1 2 1 1 1 2 2 2 2 2 1 3 4 2 3 4}
+    }
+    set plans {}
+    set right 0.0
+    foreach {range tiles} $bands {
+        lassign [int_plan $range $tiles] plan width
+        lappend plans $range $plan
+        set right [expr {max($right, $width)}]
+    }
     set trunk_x {}
     set x [expr {$right + 1.0}]
-    foreach net $trunk_nets {
+    foreach net $int_trunks {
         dict set trunk_x $net $x
         set x [expr {$x + 0.8}]
     }
-    set link_x {}
-    set slot 0
-    foreach net $locals {
-        dict set link_x $net [expr {$x0 + 0.16 + $slot * 0.6}]
-        incr slot
+    set width [expr {$x - 0.8 + 0.16}]
+
+    set y 0.0
+    set shared {}
+    foreach {range plan} $plans {
+        lassign [int_band $range $plan $y] band_shared y
+        lappend shared {*}$band_shared
+        set y [expr {$y + 0.3}]
     }
+    set top $y
+
+    # shared tracks across the bands to their trunks
     set low {}
-    set high {}
-    foreach {net track} $tracks {
-        if {[dict exists $trunk_x $net]} {
-            continue
-        }
+    foreach {net track} $shared {
+        set trunk [dict get $trunk_x $net]
+        int_hline $track 0.16 $trunk
+        int_via via2 $trunk $track
         if {![dict exists $low $net] || $track < [dict get $low $net]} {
             dict set low $net $track
         }
-        if {![dict exists $high $net] || $track > [dict get $high $net]} {
-            dict set high $net $track
-        }
-    }
-    dict for {net bottom} $low {
-        int_vline [dict get $link_x $net] $bottom [dict get $high $net]
     }
 
-    # tracks on Metal3
-    foreach {net track} $tracks {
-        if {[dict exists $trunk_x $net]} {
-            int_hline $track $rows_x [dict get $trunk_x $net]
-            int_via via2 [dict get $trunk_x $net] $track
-        } else {
-            int_hline $track [dict get $link_x $net] $right
-            int_via via2 [dict get $link_x $net] $track
-        }
-    }
-    return [list $trunk_x $y [expr {$x - 0.8 + 0.16}]]
-}
-
-proc moivo_int {{widths {A 45.0 B 80.0}}} {
-    load moivo_int -force
-    set ports {X LP BP VREF pb_a pb_b ON_A0 ON_A1 ON_A2 ON_A3 OFF_A0 OFF_A1 OFF_A2 OFF_A3
-        ON_B0 ON_B1 ON_B2 ON_B3 OFF_B0 OFF_B1 OFF_B2 OFF_B3 VDD VSS}
-
-    # one column for each range
-    set x 0.0
-    set top 0.0
-    set trunks {}
-    foreach range {A B} {
-        set r [string tolower $range]
-        set nets [list X LP BP VREF VDD VSS pb_$r]
-        set segments {}
-        foreach bit {0 1 2 3} weight {1 1 2 4} {
-            lappend nets ON_$range$bit OFF_$range$bit g$r$bit
-            lappend segments 1 $bit $weight 2 $bit $weight
-        }
-        lassign [int_column $range $x [dict get $widths $range] $nets $segments] trunk_x column_top width
-        set top [expr {max($top, $column_top)}]
-        dict for {net trunk} $trunk_x {
-            dict lappend trunks $net $trunk
-        }
-        set x [expr {$width + 1.0}]
-    }
-
-    # header rails join the trunks of each net, the first trunk of a port rises to its pin
-    set rail [expr {$top + 1.0}]
-    set joined 0
-    dict for {net xs} $trunks {
-        incr joined [expr {[llength $xs] > 1}]
-    }
-    set pin_top [expr {$top + 1.0 + $joined * 0.6 + 1.0}]
+    # trunks up to the pins on the top edge
+    set pin_top [expr {$top + 1.0}]
     set pins {}
-    dict for {net xs} $trunks {
-        set first [lindex $xs 0]
-        set last [lindex $xs end]
-        if {[llength $xs] > 1} {
-            int_hline $rail $first $last
-        }
-        foreach trunk $xs {
-            if {$net in $ports && $trunk == $first} {
-                set end [expr {$pin_top - 0.25}]
-            } else {
-                set end [expr {[llength $xs] > 1 ? $rail : $top}]
-            }
-            int_vline $trunk 0.16 $end
-            if {[llength $xs] > 1} {
-                int_via via2 $trunk $rail
-            }
-        }
-        if {[llength $xs] > 1} {
-            set rail [expr {$rail + 0.6}]
-        }
-        if {$net in $ports} {
-            int_via via2 $first [expr {$pin_top - 0.25}]
-            set box [list m3 [int_grid [expr {$first - 0.25}]] [int_grid [expr {$pin_top - 0.5}]] \
-                [int_grid [expr {$first + 0.25}]] [int_grid $pin_top]]
-            pin $net {*}$box
-            dict set pins $net $box
-        }
+    foreach net $int_trunks {
+        set trunk [dict get $trunk_x $net]
+        int_vline $trunk [dict get $low $net] [expr {$pin_top - 0.25}]
+        int_via via2 $trunk [expr {$pin_top - 0.25}]
+        set box [list m3 [int_grid [expr {$trunk - 0.25}]] [int_grid [expr {$pin_top - 0.5}]] \
+            [int_grid [expr {$trunk + 0.25}]] [int_grid $pin_top]]
+        pin $net {*}$box
+        dict set pins $net $box
     }
 
     puts "moivo_int bounding box: 0 0 [int_grid $width] [int_grid $pin_top]"
