@@ -26,6 +26,10 @@ set int_outline [dict create \
     {n 0.3 1}    {1.68 1.08 0.15 1.53 0.75}]
 
 set int_pitch 0.52
+
+# Links of a tile's own nets run the height of the band, so they stand well apart: at 0.6 um the
+# tail and the output link coupled 11 fF.
+set int_link_pitch 1.4
 set int_wire 0.3
 set int_gap 0.5
 
@@ -365,7 +369,7 @@ proc int_row {kind y lower upper blocks {flip 0} {below {}}} {
 # Tiles of one band from x 0, each {integrator bit weight}: the tile data with its left edge, and
 # the band's right edge.
 proc int_plan {range tiles} {
-    global int_row_order
+    global int_row_order int_link_pitch
     set x 0.0
     set plan {}
     foreach {integrator bit weight} $tiles {
@@ -381,10 +385,10 @@ proc int_plan {range tiles} {
             }
             set width [expr {max($width, $row_width)}]
         }
-        set start [expr {$x + [llength $links] * 0.6 + 0.8}]
+        set start [expr {$x + [llength $links] * $int_link_pitch + 0.8}]
         lappend plan [list $x $start $roles $rows $links $unlinked]
 
-        # a tile's wells end 1.1 um past its widest row, the next tile's start 3.2 um further on
+        # a tile's wells end 1.1 um past its widest row, and the next tile begins 1 um further on
         set x [expr {$start + $width + 1.1 + 1.0}]
     }
     return [list $plan [expr {$x - 1.0}]]
@@ -393,7 +397,7 @@ proc int_plan {range tiles} {
 # Draws one band from y, with every tile's own tracks and links. Returns the shared tracks
 # {net y} and the band's top.
 proc int_band {range plan y} {
-    global int_rows int_row_order
+    global int_rows int_row_order int_link_pitch
     set r [string tolower $range]
 
     # enables of the bits that the band holds
@@ -449,7 +453,7 @@ proc int_band {range plan y} {
         foreach net [concat $links $unlinked] {
             set link_x {}
             if {$net in $links} {
-                set link_x [expr {$x0 + 0.16 + $slot * 0.6}]
+                set link_x [expr {$x0 + 0.16 + $slot * $int_link_pitch}]
                 incr slot
             }
             set reach {}
