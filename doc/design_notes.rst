@@ -707,6 +707,68 @@ Observations
   tail 2/20) gives 2986.3 um^2 and also passes. The farthest N+ lies 4.5 and 3.5 um from a tie
   (``scripts/kit_rules.py``, limit 20 um).
 
+Layout of the core
+------------------
+
+The core cell moivo_core places four leaf cells: the Q-and-bias row moivo_qbias along the bottom,
+and over a wiring channel the capacitor array, the integrator array moivo_int (one tile per
+segment) and the resistor array. ``signoff run signoff/moivo_core.toml`` checks DRC and LVS and
+runs the core's own row (bench core, LP f0 of the core alone at range A, F = 4, from bench bias
+currents) on the extracted core, and ``signoff/moivo.toml`` simulates the whole filter with the
+extracted core in place of its schematic.
+
+Segment nets across the first integrator array
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: With the first integrator array, the whole filter on the extracted core read a shape
+  error of 1.24 dB at tt against 0.29 dB on the schematic, 3.11 dB over every code, and the
+  integrators lagged by up to 1.28 deg at F = 4 and 2.5 deg at F = 7. Its tightened version read
+  1.78 dB, with Q at 2.05 and 2.19.
+:Cause: That array was one column per range with rows of tails, pairs, mirrors and switches shared
+  by every segment, so each segment's own nets ran across the column. Each pair-to-mirror node
+  carried 71 to 150 fF of wiring, each segment output and common source about 100 fF, and LP
+  coupled 113 fF to X and 54 fF to BP. The mirror node sets the mirror pole of a simple OTA, and at
+  a 5 nA tail the mirror's 75 nS against 100 fF puts it near 120 kHz, against an f0 of 5 kHz. The
+  same deck with the capacitors of chosen nets taken out of the extracted netlist gave each part
+  its share. Without the LP-X and BP-LP coupling the LP shape fell from 0.78 dB to 0.09 dB, the
+  mirror and segment nets moved BS and AP, and without X's own wiring, which forms a pole with R1,
+  the BS shape at range B fell from 0.77 dB to 0.42 dB.
+:Fix: moivo_int is one tile per segment (tails, PMOS switches, pair in its well, mirror, NMOS
+  switches), with the mirror row turned over so that each mirror node is one short track, the gate
+  contact of every device of 3 um or longer in its middle only, and a supply or VREF track between
+  any two of X, LP, BP and the enables. The mirror nodes now carry 3.7 to 35 fF, the segment
+  outputs 10 to 20 fF, and LP-X, BP-LP and BP-X couple under 4 fF. The tails of the weight-2 and
+  weight-4 segments still carry 33 to 55 fF, most of it the pair's own well. In moivo_qbias, X and
+  BP left the tracks beside the Q OTA's tail and mirror (X to the Q tail 29 to 3.7 fF, BP to the
+  Q mirror 25 to 0.3 fF), which moved the shape by 0.03 dB.
+:Run: Bench ac, integ and codes at tt on ``signoff/moivo.toml`` of revision 652d787 with the
+  array of 4a532a9, and bench ac with the array of 6f8ce0e; the latter deck with capacitors removed
+  from its extracted netlist; bench ac and codes at tt, slow_cold and fast_hot at revision d352eb4 (shape
+  0.48, 0.58 and 0.78 dB, every code 0.82, 0.97 and 0.79 dB).
+
+LVS refuses the wire-load estimates
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: LVS of moivo_core stopped at the ``cparasitic`` lines of the schematic.
+:Cause: The estimated wire loads of the core and the n-well load of each segment are ideal
+  capacitors, which no layout can match.
+:Fix: They left ``ip/moivo_core.sp``, ``ip/moivo_ota_a.sp`` and ``ip/moivo_ota_b.sp``, since the
+  extraction now gives every one of them. The core's schematic includes its own subcircuits, so
+  the whole filter's configuration lists only the blocks outside the core.
+:Run: ``signoff run signoff/moivo_core.toml --only drc,lvs``.
+
+rhigh written a second time has no pSD
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: In moivo_core.gds the resistor cell that moivo_res uses had no pSD, while the same cell
+  in moivo_res.gds had it, and ``layout/add_rhigh_layers.py`` stopped with "has no pSD to copy".
+:Cause: Magic writes a generated resistor cell for each GDS that holds it, and in the core's
+  GDS, written after its leaves in the same run, the implant layers come out empty.
+:Fix: The script rebuilds pSD by Magic's own rule (poly and body grown by 0.18 um) where it is
+  missing, then copies it onto nSD and EXTBlock as before. The rebuilt pSD equals Magic's in
+  moivo_res.gds.
+:Run: ``make layout``; ``signoff run signoff/moivo_core.toml`` (lvs: 227 devices match).
+
 Crossings and mismatch
 ----------------------
 
