@@ -4,12 +4,8 @@
 * power-down header, as in the pool
 xhead vpool PD VDD VDD sg13_lv_pmos w=1u l=0.5u
 
+* no loss canceller, as in the pool
 xa IN FB OUT IB vpool VSS moivo_pool_ota
-
-* loss cancel, as in the pool but for one OTA, with one diode finger stacked two deep
-xneg OUT VREF ntail vpool VDD VSS moivo_negg pair_l=0.7u
-xtn1 ntail IB ntn VSS sg13_lv_nmos w=0.15u l=10u ng=1
-xtn2 ntn IB VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1
 
 * bias diode, as in the pool, 1:36
 xm1 IB IB nd1 VSS sg13_lv_nmos w=0.6u l=10u ng=4
