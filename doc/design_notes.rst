@@ -466,14 +466,55 @@ Output offsets and swing budget
   that difference into several mV at the input. AP = 2 X - VIN doubles X, and each pool adds its
   own systematic offset the same way.
 :Fix: The Q OTA mirror is 1 um by 5 um (W/L = 1/5), whose larger Vsg moves its drain toward
-  VREF. W/L = 1/20 went further but failed at slow_cold (entry above). A pool mirror of W/L = 1/8 took AP to about 13 mV but raised the pool gain error at
-  fast_hot to 0.25 dB against the 0.2 dB of row pool_gain, so it was not kept.
-:Budget: The tightest output device is the pool OTA's output-side pair device, whose Vds equals
-  its Vgs in the follower half (124 mV at fast_hot against Vdsat 122 mV). A 100 mVpp output moves
-  it by 50 mV, so Vgs - Vdsat must be at least 60 mV at fast_hot to leave 10 mV for the output DC.
-  Row output_offset uses that 10 mV. Neither that headroom nor the row at fast_hot is met.
+  VREF. W/L = 1/20 went further but failed at slow_cold (entry above). A pool mirror of W/L = 1/8
+  took AP to about 13 mV but raised the pool gain error at fast_hot to 0.25 dB against the 0.2 dB
+  of row pool_gain, so it was not kept. The pool OTAs were then rebuilt with cascoded pairs (next
+  entry), which brought each pool's own offset at fast_hot from 12.8 mV to 1.8 mV.
+:Budget: The tightest output device is the output-side stack of the pool OTA's pair, whose Vds
+  equals its Vgs in the follower half. At fast_hot that is 181 mV against the 122 mV at which a
+  weak-inversion device saturates there, so the headroom is 59 mV. A 100 mVpp output moves the
+  stack by 50 mV, which costs 1.5 % of its current at fast_hot (2.2 % at 60 mV), where the single
+  device that it replaced lost 10.4 % (15 %). That leaves 10 mV for the output DC, which row
+  output_offset uses.
 :Run: Bench supply at fast_hot (dc_*_mv: HP +19.6 mV, LP -14.3 mV at this revision, where the
   segmented integrators add their own systematic offset to LP); bench pool_block at fast_hot.
+  With the cascoded pools the worst output in bench supply is HP at 8.55 mV at fast_hot and
+  4.63 mV at tt, and LP at 3.29 mV at slow_cold.
+
+Pool pair without headroom at fast_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: The output-side pair device of the pool OTA sat at Vds = Vgs = 126 mV against Vdsat
+  123 mV at fast_hot, and at 113 mV, in triode, at ff, 70 C and 1.08 V (crossing fast_hot_low),
+  where bench pool_block read 0.364 dB of gain error. With gm/gds near 32 there, each OTA also had
+  6.5 mV of systematic offset at fast_hot, so HP sat 19.5 mV from VREF.
+:Cause: No single NMOS gives the pair both headroom and output resistance. Fingers of 0.15 um at
+  L = 1 um have the lowest Vth of the kit. At L = 0.3 um the halo lifts Vgs to 184 mV at fast_hot,
+  but gm/gds stays near 30, and with the cancellers of the old pair the gain error was 0.29 dB at
+  fast_hot and 0.34 dB at fast_hot_low, and the pool offset 18.9 mV at fast_hot.
+:Fix: Each side of the pair is a self-cascoded stack on one gate: a lower device of 20 fingers of
+  0.3 um by 0.5 um (W/L 12) under an upper one of 64 fingers of 0.15 um by 1 um. The lower device
+  sets Vgs (181 mV at fast_hot, 343 mV at slow_cold), and the upper one, whose Vth is lower,
+  holds the lower drain at 40 to 65 mV. The stack's gm/gds at its operating point is about 160 at
+  fast_hot. With a stack of this kind the pool cancellers overcompensated (+0.25 dB at tt, +0.26 dB
+  at slow_cold), so the pools and the follower have none now, which saves 49 nA in each pool and
+  21 nA in the follower at tt. The mirror is 2 um by 4 um, whose Vsg of 0.43 to 0.53 V takes the
+  mirror-side drain toward VREF and roughly halves the systematic offset that remains (1.8 mV for
+  a pool at fast_hot, 3.0 mV with the old 4 um by 2 um mirror).
+:Not kept: Lower devices of 0.15 um by 0.3 um fingers met the pool rows as well, but with a third
+  of the gate area they made the random offset 2.6 times larger (6.2 mV one sigma for the
+  follower at tt, against 2.4 mV before and 3.2 mV now) and left the tail 162 mV at slow_cold
+  (197 mV now, 135 mV saturation). Wide fingers (1 um) at L = 1 um spread less over the corners,
+  but at slow_cold their Vth is no higher than the upper device's, so the stack loses most of its
+  cascode there (lower drain at 15 to 45 mV) and gm/Id is 1 to 3 % below the chosen stack's. They
+  were not tried in the pool. With an early stack, a 1 um by 8 um mirror read 0.64 dB of gain
+  error at fast_hot_low. A PMOS pair has 4 to 8 % less gm/Id than the old NMOS pair at the same
+  current and would leave its tail about 130 mV at slow_cold, so it was not tried either.
+:Run: Bench pool_block at the three corners (gain error 0.070, 0.074 and 0.114 dB at tt,
+  slow_cold and fast_hot, bandwidth ratio at least 1.064) and at fast_hot_low (0.158 dB), and
+  bench supply at the three corners. The variants not kept were run on decks outside the project
+  that reuse bench pool_block with each set of pool files, and the random offsets over 12
+  mismatch samples at tt on the same decks.
 
 Start-up measures inherited across modes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -755,9 +796,10 @@ between 4432 and 5683 Hz and 45.7 and 55.7 kHz, Q between 1.82 and 2.10, the sha
 code between 0.72 and 0.78 dB (2.28 dB at fast_hot_low), and span between 7.70 and 8.07.
 
 At fast_hot_low the pools lose their gain: bench pool_block reads 0.364 dB of gain error there,
-bench ac 1.005 dB of shape error and bench codes up to 2.28 dB. The pool output device already had
-only 2 mV of headroom at fast_hot (see the swing budget above), so it is the likely cause, but no
-run has shown its operating point at this crossing yet. At
+bench ac 1.005 dB of shape error and bench codes up to 2.28 dB. The pool output device was the
+cause. Its operating point at this crossing is 113 mV of Vds = Vgs against 122 mV of Vdsat, in
+triode. With the cascoded pool pairs (see "Pool pair without headroom at fast_hot") bench
+pool_block reads 0.158 dB there, bench ac 0.43 dB and bench codes 0.78 dB over every code. At
 slow_cold_high the operating point of range A, F = 1 fails gmin and source stepping and then the
 transient operating point, at one code out of 32. That revision still had the Q OTA mirror at
 W/L = 1/20. With W/L = 1/5 (revision 4acba67) bench codes at both crossings was run again:

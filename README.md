@@ -35,7 +35,9 @@ so every selected segment runs at the same current density and f0 follows (F + 1
 this because the kit's NMOS pair could not keep its output device saturated at fast_hot at the low
 codes, nor its tail at slow_cold at the top code (see `doc/design_review.rst`). The PMOS-pair
 segments have a gain of 89 to 233, so the integrator nodes need no loss canceller. X keeps a small
-positive-feedback OTA that cancels the Q OTA's output conductance, and so do the pool outputs.
+positive-feedback OTA that cancels the Q OTA's output conductance. The pool OTAs keep the NMOS pair,
+each side a self-cascoded stack, whose output conductance is low enough that the pool outputs need
+no canceller.
 
 | file | block |
 |---|---|
@@ -43,7 +45,7 @@ positive-feedback OTA that cancels the Q OTA's output conductance, and so do the
 | `ip/moivo_segsw.sp` | segment output switch, holds the segment side at VREF when off |
 | `ip/moivo_seggate.sp` | segment tail-gate switch |
 | `ip/moivo_ota.sp` | Q OTA |
-| `ip/moivo_negg.sp` | negative-conductance canceller (X and the pools) |
+| `ip/moivo_negg.sp` | negative-conductance canceller (X) |
 | `ip/moivo_tails.sp` | stacked tail of the canceller on X, typed out by `ip/moivo_tails.py` |
 | `ip/moivo_core.sp` | integrator segments, Q OTA, canceller on X, range references, and the two passive arrays |
 | `ip/moivo_cap.sp` | C1 and C2, eight 1.25 pF MIM units each |
