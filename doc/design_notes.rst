@@ -512,9 +512,9 @@ Pool pair without headroom at fast_hot
   current and would leave its tail about 130 mV at slow_cold, so it was not tried either.
 :Run: Bench pool_block at the three corners (gain error 0.070, 0.074 and 0.114 dB at tt,
   slow_cold and fast_hot, bandwidth ratio at least 1.064) and at fast_hot_low (0.158 dB), and
-  bench supply at the three corners. The variants not kept were run on decks outside the project
-  that reuse bench pool_block with each set of pool files, and the random offsets over 12
-  mismatch samples at tt on the same decks.
+  bench supply at the three corners. The variants not kept were run on the deck of bench
+  pool_block with each variant's pool files in place of the project's, at the same corners, and
+  the random offsets over 12 mismatch samples at tt on that deck.
 
 Start-up measures inherited across modes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
