@@ -4,7 +4,8 @@
 # own nets stay inside it on short Metal3 tracks joined by Metal2 links at the tile's left side.
 # Tiles stand side by side in bands, the two integrators of one bit next to each other. Shared nets
 # run on Metal3 tracks across a band to Metal2 trunks right of the bands, which rise to the pins on
-# the top edge.
+# the top edge. X is the exception: it runs on Metal3 over the pair devices, only as far as the last
+# first-integrator gate of a band, and rises on a Metal3 trunk left of the bands.
 
 # Device outlines for the generator with topc 0, nf 1 and the gate contact 0.45 um from the gate.
 # At the kit's 0.22 um the gate contact's Metal1 and Via1 come too close to the drain's on the
@@ -77,18 +78,21 @@ proc int_pattern {weight} {
 # band's, the rest are shared. A supply or VREF track lies between X, LP, BP and the enables in every
 # channel, because two of them side by side across a band coupled several fF. The mirror row is
 # flipped onto the pair's upper channel, so that each mirror node is one short track.
+# X takes no channel. It loads R1 inside the Q loop, and between two VSS tracks across every band
+# it carried over 200 fF. Its line lies over the pair devices, between the gate contacts and the
+# drain contacts, where no Metal2 runs and the nearest track is over 2 um away.
 set int_rows {
     tail    {p {VDD g} {t VDD}}
     pswitch {p {ON0 OFF0 ON1 OFF1 ON2 OFF2 ON3 OFF3 pb VDD BP VSS LP VDD} {s g VDD}}
-    pair    {p {VSS X VSS LP VREF BP VSS t} {m s t}}
+    pair    {p {VSS LP VREF BP VSS t} {m s t} X}
     mirror  {n {VSS} {VSS}}
     nswitch {n {ON0 OFF0 ON1 OFF1 ON2 OFF2 ON3 OFF3 pb VSS BP VSS LP VREF} {s t g VSS}}
 }
 set int_row_order {tail pswitch pair mirror nswitch}
 
-# trunks left to right, which is also the order of the pins. pb_b keeps pb_a and VDD, which
-# share a channel level in the core, apart.
-set int_trunks {X VSS LP VREF BP VDD pb_b pb_a
+# trunks left to right, which is also the order of the pins, with X alone at the left edge. pb_b
+# keeps pb_a and VDD, which share a channel level in the core, apart.
+set int_trunks {VSS LP VREF BP VDD pb_b pb_a
     ON_A0 OFF_A0 ON_A1 OFF_A1 ON_A2 OFF_A2 ON_A3 OFF_A3
     ON_B0 OFF_B0 ON_B1 OFF_B1 ON_B2 OFF_B2 ON_B3 OFF_B3}
 
@@ -200,9 +204,10 @@ proc int_tile {range integrator bit weight} {
 }
 
 # One row. A block is {x roles tie devices}. Returns the stubs {net x y} that end on tracks, the
-# tracks {slot y} and the top of the row. A flipped row stands its devices upside down with their
-# drains and gates on the tracks below, which are those of the row underneath ({slot y} in below).
-proc int_row {kind y lower upper blocks {flip 0} {below {}}} {
+# tracks {slot y}, the top of the row and the lines over the devices {net y}. A flipped row stands
+# its devices upside down with their drains and gates on the tracks below, which are those of the
+# row underneath ({slot y} in below). Gates on a net in over rise to its line instead.
+proc int_row {kind y lower upper blocks {flip 0} {below {}} {over {}}} {
     global int_outline int_pitch int_gap
     set height 0
     foreach block $blocks {
@@ -220,6 +225,30 @@ proc int_row {kind y lower upper blocks {flip 0} {below {}}} {
     }
     set tie_y [expr {$device_y + $height + 0.45}]
     set top [expr {$tie_y + 1.25 + ([llength $upper] - 1) * $int_pitch + $int_pitch / 2.0}]
+
+    # line over the devices, midway between the highest gate contact and the lowest drain stub
+    set lines {}
+    if {$over ne ""} {
+        set low -1e6
+        set high 1e6
+        foreach block $blocks {
+            foreach device [lindex $block 3] {
+                lassign $device name type w l
+                lassign [dict get $int_outline [list $type $w $l]] length across drain_x source_x
+                set bottom [expr {$device_y + $height - $length}]
+                set gate_top [expr {$bottom + $length - ($drain_x + $source_x) / 2.0 + ($l >= 3 ? 0.15 : 0.1)}]
+                set low [expr {max($low, $gate_top)}]
+                set high [expr {min($high, $bottom + $length - $drain_x - 0.1)}]
+            }
+        }
+        if {$flip || $high - $low < 0.3} {
+            error "moivo_int: no room for $over over the devices"
+        }
+        set line_y [int_grid [expr {($low + $high) / 2.0}]]
+        foreach net $over {
+            lappend lines $net $line_y
+        }
+    }
 
     set tracks {}
     set lower_ys {}
@@ -297,7 +326,11 @@ proc int_row {kind y lower upper blocks {flip 0} {below {}}} {
             # gate from the middle of the device, with Metal1 for the contact's area (M1.d)
             set gate_y [expr {($drain_y + $source_y) / 2.0}]
             set gate_x [expr {$x + 0.15}]
-            set track [dict get $lower_y $gate]
+            if {[dict exists $lines $gate]} {
+                set track [dict get $lines $gate]
+            } else {
+                set track [dict get $lower_y $gate]
+            }
             int_vline $gate_x $track $gate_y 0.2
             int_via via2 $gate_x $track
             lappend stubs [list $gate $gate_x $track]
@@ -363,14 +396,14 @@ proc int_row {kind y lower upper blocks {flip 0} {below {}}} {
             lappend stubs [list $net $cx $track]
         }
     }
-    return [list $stubs $tracks $top]
+    return [list $stubs $tracks $top $lines]
 }
 
-# Tiles of one band from x 0, each {integrator bit weight}: the tile data with its left edge, and
+# Tiles of one band from x left, each {integrator bit weight}: the tile data with its left edge, and
 # the band's right edge.
-proc int_plan {range tiles} {
+proc int_plan {range tiles left} {
     global int_row_order int_link_pitch
-    set x 0.0
+    set x $left
     set plan {}
     foreach {integrator bit weight} $tiles {
         lassign [int_tile $range $integrator $bit $weight] roles rows links unlinked
@@ -395,7 +428,7 @@ proc int_plan {range tiles} {
 }
 
 # Draws one band from y, with every tile's own tracks and links. Returns the shared tracks
-# {net y} and the band's top.
+# {net y}, the band's top and the lines over the devices {net y reach}, reach being the last stub.
 proc int_band {range plan y} {
     global int_rows int_row_order int_link_pitch
     set r [string tolower $range]
@@ -418,9 +451,10 @@ proc int_band {range plan y} {
     # rows
     set stubs {}
     set shared {}
+    set lines {}
     set previous {}
     foreach row $int_row_order {
-        lassign [dict get $int_rows $row] kind lower upper
+        lassign [dict get $int_rows $row] kind lower upper over
         set channel {}
         foreach slot $lower {
             if {[regexp {^(ON|OFF)(\d)$} $slot -> name bit] && $bit ni $present} {
@@ -435,7 +469,17 @@ proc int_band {range plan y} {
             lappend blocks [list $start $roles $tie $devices $spacing]
         }
         set flip [expr {$row eq "mirror"}]
-        lassign [int_row $kind $y $channel $upper $blocks $flip $previous] row_stubs row_tracks y
+        lassign [int_row $kind $y $channel $upper $blocks $flip $previous $over] row_stubs row_tracks y row_lines
+        foreach {net track} $row_lines {
+            set reach 0.0
+            foreach stub $row_stubs {
+                lassign $stub stub_net stub_x
+                if {$stub_net eq $net} {
+                    set reach [expr {max($reach, $stub_x)}]
+                }
+            }
+            lappend lines [list $net $track $reach]
+        }
         set previous [lrange $row_tracks end-[expr {2 * [llength $upper] - 1}] end]
         lappend stubs {*}$row_stubs
         set band_roles [lindex $plan 0 2]
@@ -485,7 +529,7 @@ proc int_band {range plan y} {
         }
     }
 
-    return [list $shared $y]
+    return [list $shared $y $lines]
 }
 
 proc moivo_int {} {
@@ -498,10 +542,13 @@ proc moivo_int {} {
         B {1 0 1 2 0 1 1 1 1 2 1 1 1 2 2 2 2 2}
         A {1 0 1 2 0 1 1 1 1 2 1 1 1 2 2 2 2 2 1 3 4 2 3 4}
     }
+    # X trunk at the left edge, clear of the shared tracks by more than 1 um
+    set x_trunk 0.5
+    set left 2.0
     set plans {}
     set right 0.0
     foreach {range tiles} $bands {
-        lassign [int_plan $range $tiles] plan width
+        lassign [int_plan $range $tiles $left] plan width
         lappend plans $range $plan
         set right [expr {max($right, $width)}]
     }
@@ -515,27 +562,44 @@ proc moivo_int {} {
 
     set y 0.0
     set shared {}
+    set lines {}
     foreach {range plan} $plans {
-        lassign [int_band $range $plan $y] band_shared y
+        lassign [int_band $range $plan $y] band_shared y band_lines
         lappend shared {*}$band_shared
+        lappend lines {*}$band_lines
         set y [expr {$y + 0.3}]
     }
     set top $y
+    set pin_top [expr {$top + 1.0}]
 
     # shared tracks across the bands to their trunks
     set low {}
     foreach {net track} $shared {
         set trunk [dict get $trunk_x $net]
-        int_hline $track 0.16 $trunk
+        int_hline $track [expr {$left + 0.16}] $trunk
         int_via via2 $trunk $track
         if {![dict exists $low $net] || $track < [dict get $low $net]} {
             dict set low $net $track
         }
     }
 
+    # X from the last gate of each band to its trunk, which is the pin
+    set bottom $pin_top
+    foreach line $lines {
+        lassign $line net track reach
+        if {$net ne "X"} {
+            error "moivo_int: no trunk for the line of $net"
+        }
+        int_hline $track $x_trunk $reach
+        set bottom [expr {min($bottom, $track)}]
+    }
+    int_rect m3 [expr {$x_trunk - 0.15}] [expr {$bottom - 0.15}] [expr {$x_trunk + 0.15}] $pin_top
+    set box [list m3 [int_grid [expr {$x_trunk - 0.25}]] [int_grid [expr {$pin_top - 0.5}]] \
+        [int_grid [expr {$x_trunk + 0.25}]] [int_grid $pin_top]]
+    pin X {*}$box
+    set pins [dict create X $box]
+
     # trunks up to the pins on the top edge
-    set pin_top [expr {$top + 1.0}]
-    set pins {}
     foreach net $int_trunks {
         set trunk [dict get $trunk_x $net]
         int_vline $trunk [dict get $low $net] [expr {$pin_top - 0.25}]
