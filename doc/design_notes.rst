@@ -787,6 +787,28 @@ Segment nets across the first integrator array
   from its extracted netlist; bench ac and codes at tt, slow_cold and fast_hot at revision d352eb4 (shape
   0.48, 0.58 and 0.78 dB, every code 0.82, 0.97 and 0.79 dB).
 
+X across the integrator bands
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: On the extracted core, bench codes at tt read a worst shape of 0.775 dB (range B, Q code
+  7), against 0.557 dB with X's wiring capacitance taken out of the netlist and 0.566 dB on the
+  schematic. Over 10 mismatch samples the worst code reached 1.012 dB against a limit of 1.0 dB.
+:Cause: X carried 278 fF of wiring, 245 fF of it to VSS and 220 fF inside moivo_int. Its track ran
+  the full width of every band between two VSS tracks 0.22 um away, and on to a Metal2 trunk right
+  of the bands. X and R1 form a pole inside the Q loop, which costs most at the low-Q codes.
+:Fix: In moivo_int, X left the pair row's channel (with the VSS track beside it). Each band has a
+  Metal3 line over its pair devices, between the gate contacts and the drain contacts where no
+  Metal2 runs, reaching only as far as the band's last first-integrator gate. The gates rise to it
+  on Metal2 stubs under 1 um long, and the lines join on a Metal3 trunk at the array's left edge,
+  which ends in the X pin. In the core that pin faces the resistor array, so the channel track to
+  the row below is 37 um instead of 185 um. X now carries 67 fF (31 fF to VSS, 17 fF to the
+  segment tails through the pair wells, 2.2 fF to LP, 2.2 fF to BP and under 0.03 fF to any
+  enable). LP and BP went from 711 and 788 fF to 707 and 784 fF, and the mirror nodes still carry
+  3.7 to 35 fF.
+:Run: ``signoff run signoff/moivo_core.toml``, then benches codes and ac at tt with no mismatch on
+  ``signoff/moivo.toml``. Codes: worst shape 0.657 dB, range B at Q code 7 0.627 dB and at F = 7
+  0.657 dB. Ac: shape 0.31 dB, Q 1.963 at both ranges, f0 4833 Hz and 48.75 kHz.
+
 LVS refuses the wire-load estimates
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
