@@ -558,9 +558,14 @@ Mode changes stop the simulator
   the drain switches of the Q and pool legs closed through PD let the wake run through once, but
   doing the same to the range-A leg as well brought the stop back at 801.14 us. No change to the
   circuit removes the stop every time, and gmin does it only by tying every junction to its bulk.
-:Fix: For the RANGE edges, the one-unit range-B reference. For the PD release, none yet. The
-  start-up and supply benches keep their 10 ns step, and the rows of bench wake stay open in
-  ``signoff/pending``. The control code of both benches
+  The stop went away when the pools lost their cancellers (see "Pool pair without headroom at
+  fast_hot"): with the cascoded pool pairs bench wake runs through at every corner, on the
+  schematic at tt as well as on the extracted core. The pool cancellers were simple OTAs in
+  positive feedback whose tails hung from stacked diodes on the pool bias, the kind of circuit
+  that the first review named as a candidate. That they were the cause is shown only by the
+  change that removed them, not by a run that isolates them.
+:Fix: For the RANGE edges, the one-unit range-B reference. For the PD release, the pools without
+  cancellers. The start-up and supply benches keep their 10 ns step. The control code of both benches
   first compared event names in an ``if``, which the control language reads as vectors, so no
   figure was ever printed even where the transient ran through. The events are numbered now.
 :Run: Bench modes at tt, slow_cold and fast_hot, and bench wake at the three corners, in the
@@ -568,6 +573,8 @@ Mode changes stop the simulator
   ``signoff/moivo.toml`` with the option or the top-level line changed, bench wake at tt, and on
   copies of the deck that bench wake at tt runs (build/signoff/.../wake/tt/run.sp) with one option,
   the maximum step or one DAC line changed.
+  Bench wake at tt, slow_cold and fast_hot on the extracted core at revision d3f725b (LP back
+  within 1 mV after 299, 50 and 602 us), and at tt on the schematic (285 us).
 
 Layout of the passive arrays
 ----------------------------
