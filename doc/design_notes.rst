@@ -845,67 +845,63 @@ Crossings and mismatch
 Mismatch, 100 samples
 ~~~~~~~~~~~~~~~~~~~~~
 
-``make mismatch`` runs bench ac at tt over 100 mismatch samples with fixed seeds, on the
-schematic of the OTAs, the DAC and the bias, with moivo_cap and moivo_res from their extracted
-layout, at revision d72db3c. Sigma is taken with n - 1.
+``make mismatch`` runs bench ac at tt over 100 mismatch samples with fixed seeds, with the core
+from its extracted layout and the DAC, the bias and the pools on the schematic, at revision
+1e906de. Sigma is taken with n - 1.
 
 ==============  =========  ========  =========  =========
 figure          mean       sigma     least      greatest
 ==============  =========  ========  =========  =========
-LP f0, range A  5114 Hz    146 Hz    4820 Hz    5488 Hz
-LP f0, range B  50.43 kHz  1.30 kHz  47.34 kHz  54.48 kHz
-Q, range A      1.960      0.112     1.687      2.249
-Q, range B      1.954      0.113     1.713      2.242
-shape           0.558 dB   0.026 dB  0.486 dB   0.658 dB
-AP, HP phase    4.05 deg   0.11 deg  3.82 deg   4.38 deg
+LP f0, range A  4834 Hz    131 Hz    4463 Hz    5111 Hz
+LP f0, range B  48.63 kHz  1.13 kHz  45.83 kHz  51.15 kHz
+Q, range A      1.966      0.104     1.683      2.201
+Q, range B      1.966      0.100     1.719      2.217
+shape           0.360 dB   0.083 dB  0.236 dB   0.622 dB
 ==============  =========  ========  =========  =========
 
-The 3-sigma bounds lie inside the limits: f0 4676 to 5552 Hz and 46.5 to 54.3 kHz, Q 1.62 to 2.30
-and 1.61 to 2.29. Q spreads by 5.7 % (one sigma) while R2/R1 of the drawn array spreads by well
+The 3-sigma bounds lie inside the limits: f0 4442 to 5226 Hz and 45.2 to 52.0 kHz, Q 1.65 to 2.28
+and 1.67 to 2.27. Q spreads by 5.3 % (one sigma) while R2/R1 of the drawn array spreads by well
 under 1 % over 20 samples (``signoff/moivo_core.toml``, row r2_r1_ratio_mismatch), so the spread
 of Q comes from gm3 against the constant-gm current: the Q OTA pair, the constant-gm cell's
 mirrors and the DAC's Q legs. That is where matching must improve before the 1.5 floor gets
-closer.
+closer. The same run at revision d72db3c, on the schematic core, gave f0 sigmas of 146 Hz and
+1.30 kHz, Q sigmas of 0.112 and 0.113 and a shape of 0.49 to 0.66 dB.
 
 Crossings
 ~~~~~~~~~
 
 ``make crossings`` runs the block benches (gm_id, integ, gm3r1, pool_block, dac_leak, stability,
-startup) and the whole-filter benches ac and codes at six crossings of the specification's ranges,
-at revision d72db3c, with moivo_cap and moivo_res from their extracted layout and the rest on the
-schematic. Each crossing keeps the PTAT IBIAS of its temperature and VREF at half its supply.
+startup) and the whole-filter benches ac and codes at six crossings of the specification's ranges.
+Each crossing keeps the PTAT IBIAS of its temperature and VREF at half its supply. The table is
+the run at revision 1e906de, with the core from its extracted layout.
 
 ==================  =======  ====  =====  =========  ==================================
 crossing            process  VDD   temp   passives   result
 ==================  =======  ====  =====  =========  ==================================
-slow_cold_high      ss       1.32  0 C    wcs        codes: operating point fails at
-                                                     range A, F = 1 (met at 4acba67);
-                                                     all else met
-fast_hot_low        ff       1.08  70 C   bcs        missed: shape over every code
-                                                     2.28 dB (1.13 dB at 4acba67),
-                                                     function 1.005 dB, pool_gain
-                                                     0.364 dB
+slow_cold_high      ss       1.32  0 C    wcs        met
+fast_hot_low        ff       1.08  70 C   bcs        met (pool_gain 0.158 dB)
 slow_hot_low        ss       1.08  70 C   wcs        met
 fast_cold_high      ff       1.32  0 C    bcs        met
-slow_passives_low   ss       1.08  0 C    bcs        met
-fast_passives_high  ff       1.32  70 C   wcs        met
+slow_passives_low   ss       1.08  0 C    bcs        met (every code 0.914 dB)
+fast_passives_high  ff       1.32  70 C   wcs        missed: q_loop_gain 0.5506 against
+                                                     at most 0.55
 ==================  =======  ====  =====  =========  ==================================
 
-"Met" covers every row that the benches feed, except the open row integrator_phase (0.41 to
-0.58 deg) and the tt-only rows integrator_gm_id_a and integrator_gm_id_b, which read 10.6 and
-11.7 /V at fast_passives_high. Over the five crossings that ran, f0 at the middle codes lies
-between 4432 and 5683 Hz and 45.7 and 55.7 kHz, Q between 1.82 and 2.10, the shape over every
-code between 0.72 and 0.78 dB (2.28 dB at fast_hot_low), and span between 7.70 and 8.07.
+"Met" covers every row that the benches feed, except the open row integrator_phase (0.48 to
+0.77 deg) and the tt-only rows integrator_gm_id_a and integrator_gm_id_b, which read 10.6 and
+11.7 /V at fast_passives_high. Over the six crossings, f0 at the middle codes lies between 4214
+and 5356 Hz and 43.8 and 54.0 kHz, Q between 1.82 and 2.12, the shape at the middle codes between
+0.27 and 0.43 dB, the shape over every code between 0.57 and 0.91 dB, and span between 7.87 and
+8.04. At fast_passives_high gm3 R1 at Q code 1 reads 0.5506, 0.1 % over its window, while Q
+itself reads 1.85 and 1.82 there. R1 sits at its high extreme there and the constant-gm current
+follows R2, so a likely reason is the Q pair's departure from weak inversion at ff and 70 C, which
+no run has isolated yet. It is not mended and stands in ``signoff/pending``.
 
-At fast_hot_low the pools lose their gain: bench pool_block reads 0.364 dB of gain error there,
-bench ac 1.005 dB of shape error and bench codes up to 2.28 dB. The pool output device was the
-cause. Its operating point at this crossing is 113 mV of Vds = Vgs against 122 mV of Vdsat, in
-triode. With the cascoded pool pairs (see "Pool pair without headroom at fast_hot") bench
-pool_block reads 0.158 dB there, bench ac 0.43 dB and bench codes 0.78 dB over every code. At
-slow_cold_high the operating point of range A, F = 1 fails gmin and source stepping and then the
-transient operating point, at one code out of 32. That revision still had the Q OTA mirror at
-W/L = 1/20. With W/L = 1/5 (revision 4acba67) bench codes at both crossings was run again:
-slow_cold_high then meets every row (shape over every code 0.63 dB, Q 1.87 to 1.95), and
-fast_hot_low reads 1.13 dB over every code, still over 1 dB. The other benches have not been
-rerun at the crossings since, and fast_hot_low stays open in ``signoff/pending``.
-
+The first run, at revision d72db3c on the schematic core with the old pools, missed at two
+crossings. At fast_hot_low the pools lost their gain: bench pool_block read 0.364 dB of gain
+error, bench ac 1.005 dB of shape error and bench codes up to 2.28 dB. The pool output device was
+the cause, at 113 mV of Vds = Vgs against 122 mV of Vdsat, in triode. The cascoded pool pairs
+(see "Pool pair without headroom at fast_hot") mended it. At slow_cold_high the operating point
+of range A, F = 1 failed gmin and source stepping and then the transient operating point, at one
+code out of 32. That revision still had the Q OTA mirror at W/L = 1/20, and with W/L = 1/5
+(revision 4acba67) bench codes met every row there.
