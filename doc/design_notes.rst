@@ -893,9 +893,11 @@ fast_passives_high  ff       1.32  70 C   wcs        missed: q_loop_gain 0.5506 
 and 5356 Hz and 43.8 and 54.0 kHz, Q between 1.82 and 2.12, the shape at the middle codes between
 0.27 and 0.43 dB, the shape over every code between 0.57 and 0.91 dB, and span between 7.87 and
 8.04. At fast_passives_high gm3 R1 at Q code 1 reads 0.5506, 0.1 % over its window, while Q
-itself reads 1.85 and 1.82 there. R1 sits at its high extreme there and the constant-gm current
-follows R2, so a likely reason is the Q pair's departure from weak inversion at ff and 70 C, which
-no run has isolated yet. It is not mended and stands in ``signoff/pending``.
+itself reads 1.85 and 1.82 there. gm3 R1 sat at 0.513 at tt, above the middle of its window, so
+the DAC's Q legs were narrowed from 0.49 um to 0.48 um (2 %, ``wq`` in ``ip/moivo_dac.sp``). Bench
+gm3r1 then reads 0.477 to 0.543 over the six crossings and 0.496 to 0.505 at tt, slow_cold and
+fast_hot, and Q at Q code 1 rises by about 2 %. The case stays in ``make crossings``, because a
+crossing corner in ``signoff/moivo.toml`` would run every bench there in CI.
 
 The first run, at revision d72db3c on the schematic core with the old pools, missed at two
 crossings. At fast_hot_low the pools lost their gain: bench pool_block read 0.364 dB of gain

@@ -90,7 +90,7 @@ xs OUT ENB d VDD sg13_lv_pmos w=0.5u l=0.13u
 .param wint_b=0.53u
 .param wpool=0.563u
 .param wcgm=0.5u
-.param wq=0.49u
+.param wq=0.48u
 
 * reference diodes, strong inversion
 xref IBIAS IBIAS VDD VDD sg13_lv_pmos w={wref} l=5u
