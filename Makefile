@@ -34,7 +34,7 @@ rules: layout
 	$(PYTHON) scripts/kit_rules.py $(LAYOUTS)
 
 picture: layout
-	$(PYTHON) doc/layout_png.py $(LAYOUTS) --out doc/moivo_passives.png
+	$(PYTHON) doc/layout_png.py $(LAYOUTS) --out doc/moivo_layout.png
 
 test: pytest rules signoff
 	@echo "== signoff/pending"

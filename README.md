@@ -101,7 +101,7 @@ The core is drawn in Magic by `layout/moivo_core.tcl`, which places the kit's ow
 generators and draws every wire, tie and label at explicit coordinates. It draws four leaf cells
 (moivo_cap, moivo_res, moivo_qbias and moivo_int) and places them in the core cell moivo_core.
 
-![moivo_cap, moivo_res, moivo_qbias, moivo_int and moivo_core, left to right](doc/moivo_passives.png)
+![moivo_cap, moivo_res, moivo_qbias, moivo_int and moivo_core, left to right](doc/moivo_layout.png)
 
 In moivo_core the Q-and-bias row lies along the bottom. Above it a channel carries the top-level
 wires on Metal5, with Metal4 drops to the pins, and over the channel stand the capacitor array, the
@@ -155,7 +155,7 @@ SIGNOFF PASS is signed off.
 make          # the main benches at tt, one table per bench
 make layout   # build/layout/*.gds from layout/moivo_core.tcl
 make rules    # LU.b and the wide-metal spaces on build/layout/*.gds
-make picture  # doc/moivo_passives.png from the GDS
+make picture  # doc/moivo_layout.png from the GDS
 make test     # tests, kit rules, then signoff run on every configuration, then signoff/pending
 make crossings  # the block benches, ac and codes at six crossings of the corners (not in CI)
 make mismatch   # 100 mismatch samples of bench ac at tt, with mean, sigma and extremes (not in CI)
