@@ -788,11 +788,16 @@ Segment nets across the first integrator array
   outputs 10 to 20 fF, and LP-X, BP-LP and BP-X couple under 4 fF. The tails of the weight-2 and
   weight-4 segments still carry 33 to 55 fF, most of it the pair's own well. In moivo_qbias, X and
   BP left the tracks beside the Q OTA's tail and mirror (X to the Q tail 29 to 3.7 fF, BP to the
-  Q mirror 25 to 0.3 fF), which moved the shape by 0.03 dB.
+  Q mirror 25 to 0.3 fF), which moved the shape by 0.03 dB. The Q pair then left its 336 um row
+  for a block of six rows of eight-finger devices (dummy, A, B, B, A, dummy) next to the X pin,
+  with the Q mirror in a well of its own beside it. X inside moivo_qbias went from 41.8 to 19.3 fF
+  and the Q mirror node from 44.9 to 22.4 fF, and with the tiled integrator array the shape at tt
+  went from 0.48 to 0.39 dB.
 :Run: Bench ac, integ and codes at tt on ``signoff/moivo.toml`` of revision 652d787 with the
   array of 4a532a9, and bench ac with the array of 6f8ce0e; the latter deck with capacitors removed
   from its extracted netlist; bench ac and codes at tt, slow_cold and fast_hot at revision d352eb4 (shape
-  0.48, 0.58 and 0.78 dB, every code 0.82, 0.97 and 0.79 dB).
+  0.48, 0.58 and 0.78 dB, every code 0.82, 0.97 and 0.79 dB), and bench ac at the three corners at
+  revision 117a8c6 with the compact Q pair (0.39, 0.49 and 0.78 dB).
 
 X across the integrator bands
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
