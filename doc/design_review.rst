@@ -110,8 +110,9 @@ runs on single benches at the worst corner of each case. Each case was kept as a
      - Output DC offsets up to +54 mV (AP) at fast_hot, pool output device at Vds 124 mV against
        Vdsat 122 mV.
      - medium
-     - Q OTA mirror at W/L = 1/5, which moves its drain toward VREF. The pools' own offset and
-       the headroom of their output device stay open (HP +19.6 mV at fast_hot against 10 mV).
+     - Q OTA mirror at W/L = 1/5, which moves its drain toward VREF, then pool OTA pairs as
+       self-cascoded stacks with 181 mV of Vds at fast_hot and no pool cancellers. The worst
+       output sits 8.5 mV from VREF at fast_hot.
      - row output_offset
    * - C5
      - Range-B integrator tails at Vds 199 to 203 mV against Vdsat 207 mV at slow_cold, F = 7.
@@ -125,8 +126,9 @@ runs on single benches at the worst corner of each case. Each case was kept as a
      - The segmented integrators select segments through their tail gates and output
        switches, so a RANGE edge no longer cuts tail and mirror sources, and the range-B
        reference runs at one unit. RANGE and F steps now run with no forced step at every
-       corner. The release of PD after a running period still stops ngspice at tt and slow_cold
-       (open, see the design notes).
+       corner. The release of PD after a running period stopped ngspice at tt and slow_cold
+       until the pools lost their positive-feedback cancellers. It now runs through at every
+       corner, and the cause is shown only by that change (see the design notes).
      - rows modes_* (benches modes and wake) at every corner
    * - C7
      - 278 nA drawn in power-down at fast_hot besides the IBIAS sink.
