@@ -360,9 +360,9 @@ With the extracted passives of the present revision, bench ac at tt reads f0 510
 Q 1.93 and 1.92 and a shape error of 0.41 dB, and bench codes at slow_cold reads span 7.97 and 7.91,
 Q 1.93 to 2.02 over every F code and a shape error of 0.66 dB over every code.
 
-On the extracted core (revision 686eeb0), LP THD at F = 7 reads -52.1 and -52.5 dBc at tt,
--48.0 and -48.0 dBc at slow_cold and -46.8 and -48.7 dBc at fast_hot (range A and B, benches
-thd_a_top and thd_b_top). The figures at F = 4 and the rest are in the README, from CI.
+On the extracted core, LP THD at F = 7 reads -52.1 and -52.5 dBc at tt (revision 1e906de),
+-48.0 and -48.0 dBc at slow_cold and -46.8 and -48.7 dBc at fast_hot (revision e603f1d), for
+range A and B (benches thd_a_top and thd_b_top). The figures at F = 4 and the rest are in the README, from CI.
 
 Bench integ prints the phase error of each integrator at its unity-gain frequency at F = 0, 4 and
 7, both ranges, Q code 1 (positive is a lead). The row integrator_phase (at most 0.19 deg) takes
