@@ -11,6 +11,15 @@ proc rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
+# rounded to the 5 nm grid
+proc on_grid {value} {
+    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc grid_rect {layer x0 y0 x1 y1} {
+    rect $layer [on_grid $x0] [on_grid $y0] [on_grid $x1] [on_grid $y1]
+}
+
 proc pin {name layer x0 y0 x1 y1} {
     rect $layer $x0 $y0 $x1 $y1
     label $name c $layer
@@ -185,13 +194,9 @@ namespace eval core {
     variable tracks {}
 }
 
-proc core::grid {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-}
-
 proc core::paint {layer x0 y0 x1 y1} {
-    rect $layer [grid [expr {min($x0, $x1)}]] [grid [expr {min($y0, $y1)}]] \
-        [grid [expr {max($x0, $x1)}]] [grid [expr {max($y0, $y1)}]]
+    rect $layer [on_grid [expr {min($x0, $x1)}]] [on_grid [expr {min($y0, $y1)}]] \
+        [on_grid [expr {max($x0, $x1)}]] [on_grid [expr {max($y0, $y1)}]]
 }
 
 proc core::square {layer x y size} {
@@ -329,12 +334,12 @@ proc moivo_core {} {
     # Each stub leaves a C1 strap on TopMetal1 at the foot of the array and drops outside the plates.
     set strap_y [expr {$cap_dy + 2.5}]
     lassign [dict get $below BP] x y
-    rect m6 [core::grid [expr {$x - 1.0}]] [core::grid [expr {$strap_y - 1.5}]] \
-        [core::grid [expr {$cap_dx + 12.0}]] [core::grid [expr {$strap_y + 1.5}]]
+    rect m6 [on_grid [expr {$x - 1.0}]] [on_grid [expr {$strap_y - 1.5}]] \
+        [on_grid [expr {$cap_dx + 12.0}]] [on_grid [expr {$strap_y + 1.5}]]
     core::vline m4 $x $y [core::top_via $x $strap_y]
     set x [expr {$cap_dx + $cap_x1 + 2.0}]
-    rect m6 [core::grid [expr {$cap_dx + 116.0}]] [core::grid [expr {$strap_y - 1.5}]] \
-        [core::grid [expr {$x + 1.0}]] [core::grid [expr {$strap_y + 1.5}]]
+    rect m6 [on_grid [expr {$cap_dx + 116.0}]] [on_grid [expr {$strap_y - 1.5}]] \
+        [on_grid [expr {$x + 1.0}]] [on_grid [expr {$strap_y + 1.5}]]
     core::drop $x [core::top_via $x $strap_y] [dict get $levels BP]
     core::track BP [dict get $levels BP] $x [lindex [dict get $above BP] 0]
 
@@ -378,17 +383,17 @@ proc moivo_core {} {
         if {[string match ON_* $net] || [string match OFF_* $net]} {
             lassign $place x y
             core::vline m4 $x $y [expr {$top - 0.16}]
-            pin $net m4 [core::grid [expr {$x - 0.16}]] [core::grid [expr {$top - 1.0}]] [core::grid [expr {$x + 0.16}]] $top
+            pin $net m4 [on_grid [expr {$x - 0.16}]] [on_grid [expr {$top - 1.0}]] [on_grid [expr {$x + 0.16}]] $top
         }
     }
 
     # bias inputs at the sides
     lassign [dict get $below IINTA] x y
     core::hline m4 $y 0.16 $x
-    pin IINTA m4 0 [core::grid [expr {$y - 0.16}]] 1.0 [core::grid [expr {$y + 0.16}]]
+    pin IINTA m4 0 [on_grid [expr {$y - 0.16}]] 1.0 [on_grid [expr {$y + 0.16}]]
     lassign [dict get $below IINTB] x y
     core::hline m4 $y $x [expr {$right - 0.16}]
-    pin IINTB m4 [core::grid [expr {$right - 1.0}]] [core::grid [expr {$y - 0.16}]] $right [core::grid [expr {$y + 0.16}]]
+    pin IINTB m4 [on_grid [expr {$right - 1.0}]] [on_grid [expr {$y - 0.16}]] $right [on_grid [expr {$y + 0.16}]]
     lassign [dict get $below IQ] x y
     core::drop $x $y [dict get $levels IQ]
     core::track IQ [dict get $levels IQ] 0.25 $x
@@ -399,18 +404,18 @@ proc moivo_core {} {
             LP [expr {$cap_dx + $cap_x1 + 10.0}] VSS [expr {$qbias_x - 20.0}] \
             VDD [expr {$qbias_x - 20.0}] VREF [expr {$qbias_x - 20.0}]] {
         set level [dict get $levels $net]
-        pin $net m5 [core::grid $x] [expr {$level - 0.25}] [core::grid [expr {$x + 1.0}]] [expr {$level + 0.25}]
+        pin $net m5 [on_grid $x] [expr {$level - 0.25}] [on_grid [expr {$x + 1.0}]] [expr {$level + 0.25}]
     }
 
     # ports of the resistor array, on its own Metal2 pins
     foreach {net x y} {VIN 9.0 269.25 R2A 3.0 -7.25 R2B 15.0 -7.25} {
         set x [expr {$res_dx + $x}]
         set y [expr {$res_dy + $y}]
-        pin $net m2 [core::grid [expr {$x - 0.68}]] [core::grid [expr {$y - 0.75}]] \
-            [core::grid [expr {$x + 0.68}]] [core::grid [expr {$y + 0.75}]]
+        pin $net m2 [on_grid [expr {$x - 0.68}]] [on_grid [expr {$y - 0.75}]] \
+            [on_grid [expr {$x + 0.68}]] [on_grid [expr {$y + 0.75}]]
     }
 
-    puts "moivo_core bounding box: 0 0 [core::grid $right] [core::grid $top]"
+    puts "moivo_core bounding box: 0 0 [on_grid $right] [on_grid $top]"
     write_cell moivo_core
 }
 

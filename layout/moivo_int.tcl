@@ -34,30 +34,22 @@ set int_link_pitch 1.4
 set int_wire 0.3
 set int_gap 0.5
 
-proc int_grid {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc int_rect {layer x0 y0 x1 y1} {
-    rect $layer [int_grid $x0] [int_grid $y0] [int_grid $x1] [int_grid $y1]
-}
-
 # square of via and both metals, centred
 proc int_via {layer x y} {
     global int_wire
     set half [expr {$int_wire / 2.0}]
-    int_rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    grid_rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
 proc int_vline {x y0 y1 {width 0.32}} {
     set half [expr {$width / 2.0}]
-    int_rect m2 [expr {$x - $half}] [expr {min($y0, $y1) - $half}] [expr {$x + $half}] [expr {max($y0, $y1) + $half}]
+    grid_rect m2 [expr {$x - $half}] [expr {min($y0, $y1) - $half}] [expr {$x + $half}] [expr {max($y0, $y1) + $half}]
 }
 
 proc int_hline {y x0 x1} {
     global int_wire
     set half [expr {$int_wire / 2.0}]
-    int_rect m3 [expr {min($x0, $x1) - $half}] [expr {$y - $half}] [expr {max($x0, $x1) + $half}] [expr {$y + $half}]
+    grid_rect m3 [expr {min($x0, $x1) - $half}] [expr {$y - $half}] [expr {max($x0, $x1) + $half}] [expr {$y + $half}]
 }
 
 proc int_add {list item} {
@@ -218,7 +210,7 @@ proc int_row {kind y lower upper blocks {flip 0} {below {}} {over {}}} {
     }
 
     # Devices over 10 um long get a second tie strip under them, for LU.a and LU.b.
-    set device_y [int_grid [expr {$y + [llength $lower] * $int_pitch + 0.2}]]
+    set device_y [on_grid [expr {$y + [llength $lower] * $int_pitch + 0.2}]]
     set ties [expr {$height > 10.0 ? 2 : 1}]
     if {$ties == 2} {
         set device_y [expr {$device_y + 1.25}]
@@ -244,7 +236,7 @@ proc int_row {kind y lower upper blocks {flip 0} {below {}} {over {}}} {
         if {$flip || $high - $low < 0.3} {
             error "moivo_int: no room for $over over the devices"
         }
-        set line_y [int_grid [expr {($low + $high) / 2.0}]]
+        set line_y [on_grid [expr {($low + $high) / 2.0}]]
         foreach net $over {
             lappend lines $net $line_y
         }
@@ -285,7 +277,7 @@ proc int_row {kind y lower upper blocks {flip 0} {below {}} {over {}}} {
             dict set upper_y [int_net $roles $slot] $track
         }
 
-        set start [int_grid $x]
+        set start [on_grid $x]
         if {$spacing ne ""} {
             lassign $spacing pitch offset
             set x [expr {$x + $offset}]
@@ -294,7 +286,7 @@ proc int_row {kind y lower upper blocks {flip 0} {below {}} {over {}}} {
         foreach device $devices {
             lassign $device name type w l drain gate source
             lassign [dict get $int_outline [list $type $w $l]] length across drain_x source_x contact_y
-            set x [int_grid $x]
+            set x [on_grid $x]
             set kit [expr {$type eq "p" ? "sg13_lv_pmos" : "sg13_lv_nmos"}]
 
             # The long gates get their contact in the middle only, because the kit's bar of poly
@@ -304,9 +296,9 @@ proc int_row {kind y lower upper blocks {flip 0} {below {}} {over {}}} {
                 set options [list polycov [expr {int(150.0 / $l)}] viagate 0]
             }
             if {$flip} {
-                set bottom [int_grid $device_y]
+                set bottom [on_grid $device_y]
             } else {
-                set bottom [int_grid [expr {$device_y + $height - $length}]]
+                set bottom [on_grid [expr {$device_y + $height - $length}]]
             }
             device $kit $name $x $bottom w $w l $l nf 1 topc 0 botc 1 gate_to_polycont 0.45 {*}$options
             select cell $name
@@ -334,7 +326,7 @@ proc int_row {kind y lower upper blocks {flip 0} {below {}} {over {}}} {
             int_vline $gate_x $track $gate_y 0.2
             int_via via2 $gate_x $track
             lappend stubs [list $gate $gate_x $track]
-            int_rect m1 [expr {$x - 0.1}] [expr {$gate_y - 0.15}] [expr {$x + 0.25}] [expr {$gate_y + 0.15}]
+            grid_rect m1 [expr {$x - 0.1}] [expr {$gate_y - 0.15}] [expr {$x + 0.25}] [expr {$gate_y + 0.15}]
             if {$options ne ""} {
                 int_via via1 $gate_x $gate_y
             }
@@ -356,7 +348,7 @@ proc int_row {kind y lower upper blocks {flip 0} {below {}} {over {}}} {
 
             # The narrow devices' contacts carry too little Metal1 (M1.d), so every one gets a patch.
             foreach contact_y [list $source_y $drain_y] {
-                int_rect m1 [expr {$contact_x - 0.1}] [expr {$contact_y - 0.15}] \
+                grid_rect m1 [expr {$contact_x - 0.1}] [expr {$contact_y - 0.15}] \
                     [expr {$contact_x + 0.25}] [expr {$contact_y + 0.15}]
             }
             if {$spacing ne ""} {
@@ -371,18 +363,18 @@ proc int_row {kind y lower upper blocks {flip 0} {below {}} {over {}}} {
         set strips [list $tie_y]
         if {$ties == 2} {
             lappend strips [expr {$device_y - 1.25}]
-            int_rect m1 [expr {$tie_x - 0.2}] [expr {$device_y - 1.25}] [expr {$tie_x + 0.4}] $tie_y
+            grid_rect m1 [expr {$tie_x - 0.2}] [expr {$device_y - 1.25}] [expr {$tie_x + 0.4}] $tie_y
         }
         foreach strip $strips {
             set implant [expr {$kind eq "p" ? "nsd" : "psd"}]
             set contact [expr {$kind eq "p" ? "nsc" : "psc"}]
-            int_rect $implant $start $strip [expr {$tie_x + 0.4}] [expr {$strip + 0.8}]
-            int_rect $contact [expr {$start + 0.2}] [expr {$strip + 0.2}] [expr {$tie_x + 0.2}] [expr {$strip + 0.6}]
-            int_rect m1 $start $strip [expr {$tie_x + 0.4}] [expr {$strip + 0.8}]
+            grid_rect $implant $start $strip [expr {$tie_x + 0.4}] [expr {$strip + 0.8}]
+            grid_rect $contact [expr {$start + 0.2}] [expr {$strip + 0.2}] [expr {$tie_x + 0.2}] [expr {$strip + 0.6}]
+            grid_rect m1 $start $strip [expr {$tie_x + 0.4}] [expr {$strip + 0.8}]
         }
         if {$kind eq "p"} {
             set well_y [expr {$ties == 2 ? $device_y - 1.65 : $device_y}]
-            int_rect nwell [expr {$start - 0.4}] $well_y [expr {$tie_x + 0.8}] [expr {$tie_y + 1.2}]
+            grid_rect nwell [expr {$start - 0.4}] $well_y [expr {$tie_x + 0.8}] [expr {$tie_y + 1.2}]
         }
         int_via via1 $tie_x [expr {$tie_y + 0.4}]
         lappend contacts [list $tie_x [expr {$tie_y + 0.4}] $tie 0.32]
@@ -593,9 +585,9 @@ proc moivo_int {} {
         int_hline $track $x_trunk $reach
         set bottom [expr {min($bottom, $track)}]
     }
-    int_rect m3 [expr {$x_trunk - 0.15}] [expr {$bottom - 0.15}] [expr {$x_trunk + 0.15}] $pin_top
-    set box [list m3 [int_grid [expr {$x_trunk - 0.25}]] [int_grid [expr {$pin_top - 0.5}]] \
-        [int_grid [expr {$x_trunk + 0.25}]] [int_grid $pin_top]]
+    grid_rect m3 [expr {$x_trunk - 0.15}] [expr {$bottom - 0.15}] [expr {$x_trunk + 0.15}] $pin_top
+    set box [list m3 [on_grid [expr {$x_trunk - 0.25}]] [on_grid [expr {$pin_top - 0.5}]] \
+        [on_grid [expr {$x_trunk + 0.25}]] [on_grid $pin_top]]
     pin X {*}$box
     set pins [dict create X $box]
 
@@ -604,13 +596,13 @@ proc moivo_int {} {
         set trunk [dict get $trunk_x $net]
         int_vline $trunk [dict get $low $net] [expr {$pin_top - 0.25}]
         int_via via2 $trunk [expr {$pin_top - 0.25}]
-        set box [list m3 [int_grid [expr {$trunk - 0.25}]] [int_grid [expr {$pin_top - 0.5}]] \
-            [int_grid [expr {$trunk + 0.25}]] [int_grid $pin_top]]
+        set box [list m3 [on_grid [expr {$trunk - 0.25}]] [on_grid [expr {$pin_top - 0.5}]] \
+            [on_grid [expr {$trunk + 0.25}]] [on_grid $pin_top]]
         pin $net {*}$box
         dict set pins $net $box
     }
 
-    puts "moivo_int bounding box: 0 0 [int_grid $width] [int_grid $pin_top]"
+    puts "moivo_int bounding box: 0 0 [on_grid $width] [on_grid $pin_top]"
     write_cell moivo_int
     return $pins
 }

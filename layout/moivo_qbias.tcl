@@ -6,19 +6,11 @@ namespace eval qbias {
     variable columns {}
 }
 
-proc qbias::snap {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc qbias::paint_rect {layer x0 y0 x1 y1} {
-    rect $layer [snap $x0] [snap $y0] [snap $x1] [snap $y1]
-}
-
 # Every Metal2 piece drawn here is kept with its net, so that two nets drawn too close stop the
 # script rather than turn up later in LVS.
 proc qbias::m2 {net x0 y0 x1 y1} {
     variable m2_shapes
-    paint_rect m2 $x0 $y0 $x1 $y1
+    grid_rect m2 $x0 $y0 $x1 $y1
     lappend m2_shapes [list $net $x0 $y0 $x1 $y1]
 }
 
@@ -42,14 +34,14 @@ proc qbias::riser {net x y track_y {half 0.1}} {
     variable taps
     m2 $net [expr {$x - $half}] [expr {min($y, $track_y)}] [expr {$x + $half}] [expr {max($y, $track_y)}]
     m2 $net [expr {$x - 0.25}] [expr {$track_y - 0.25}] [expr {$x + 0.25}] [expr {$track_y + 0.25}]
-    paint_rect via2 [expr {$x - 0.25}] [expr {$track_y - 0.25}] [expr {$x + 0.25}] [expr {$track_y + 0.25}]
+    grid_rect via2 [expr {$x - 0.25}] [expr {$track_y - 0.25}] [expr {$x + 0.25}] [expr {$track_y + 0.25}]
     lappend taps [list $net $track_y $x]
 }
 
 # a via from Metal2 to Metal3 that no track ends on
 proc qbias::via2_at {net x y} {
     m2 $net [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    paint_rect via2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    grid_rect via2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
 }
 
 # Metal3 tracks run between the outermost taps of each net at each height.
@@ -78,7 +70,7 @@ proc qbias::draw_tracks {} {
                 error "moivo_qbias: tracks of $net and $other_net overlap at y = $y"
             }
         }
-        paint_rect m3 [expr {$low - 0.25}] [expr {$y - 0.25}] [expr {$high + 0.25}] [expr {$y + 0.25}]
+        grid_rect m3 [expr {$low - 0.25}] [expr {$y - 0.25}] [expr {$high + 0.25}] [expr {$y + 0.25}]
     }
 }
 
@@ -122,16 +114,16 @@ proc qbias::pin_at {net x y top} {
     set middle [expr {$top - 0.5}]
     m2 $net [expr {$x - 0.15}] $y [expr {$x + 0.15}] $middle
     m2 $net [expr {$x - 0.25}] [expr {$middle - 0.25}] [expr {$x + 0.25}] [expr {$middle + 0.25}]
-    paint_rect via2 [expr {$x - 0.25}] [expr {$middle - 0.25}] [expr {$x + 0.25}] [expr {$middle + 0.25}]
-    set shape [list [snap [expr {$x - 0.3}]] [snap [expr {$top - 1.0}]] [snap [expr {$x + 0.3}]] [snap $top]]
+    grid_rect via2 [expr {$x - 0.25}] [expr {$middle - 0.25}] [expr {$x + 0.25}] [expr {$middle + 0.25}]
+    set shape [list [on_grid [expr {$x - 0.3}]] [on_grid [expr {$top - 1.0}]] [on_grid [expr {$x + 0.3}]] [on_grid $top]]
     pin $net m3 {*}$shape
     return [list m3 {*}$shape]
 }
 
 proc qbias::ptap_strip {x0 y0 x1} {
-    paint_rect psd $x0 $y0 $x1 [expr {$y0 + 0.8}]
-    paint_rect psc [expr {$x0 + 0.2}] [expr {$y0 + 0.2}] [expr {$x1 - 0.2}] [expr {$y0 + 0.6}]
-    paint_rect m1 $x0 $y0 $x1 [expr {$y0 + 0.8}]
+    grid_rect psd $x0 $y0 $x1 [expr {$y0 + 0.8}]
+    grid_rect psc [expr {$x0 + 0.2}] [expr {$y0 + 0.2}] [expr {$x1 - 0.2}] [expr {$y0 + 0.6}]
+    grid_rect m1 $x0 $y0 $x1 [expr {$y0 + 0.8}]
 }
 
 # One device from the kit's generator, with the places of its terminals. Pads are the source and
@@ -142,8 +134,8 @@ proc qbias::ptap_strip {x0 y0 x1} {
 # Narrow devices have contacts of less than the Metal1 and Metal2 minimum areas, so every pad is
 # lengthened away from the gate.
 proc qbias::fet {type name x y w l nf gate_side} {
-    set x [snap $x]
-    set y [snap $y]
+    set x [on_grid $x]
+    set y [on_grid $y]
     set options [list w $w l $l nf $nf]
     if {$gate_side eq "bottom"} {
         lappend options topc 0
@@ -165,11 +157,11 @@ proc qbias::fet {type name x y w l nf gate_side} {
         set centre [expr {$x + $shift + $k * $step + 0.15}]
         lappend pads $centre
         if {$gate_side eq "bottom"} {
-            paint_rect m1 [expr {$centre - 0.15}] [expr {$y + 0.45}] [expr {$centre + 0.15}] [expr {$y + 0.95}]
-            paint_rect m2 [expr {$centre - 0.1}] [expr {$y + 0.45}] [expr {$centre + 0.1}] [expr {$y + 1.25}]
+            grid_rect m1 [expr {$centre - 0.15}] [expr {$y + 0.45}] [expr {$centre + 0.15}] [expr {$y + 0.95}]
+            grid_rect m2 [expr {$centre - 0.1}] [expr {$y + 0.45}] [expr {$centre + 0.1}] [expr {$y + 1.25}]
         } else {
-            paint_rect m1 [expr {$centre - 0.15}] [expr {$y - 0.1}] [expr {$centre + 0.15}] [expr {$y + 0.4}]
-            paint_rect m2 [expr {$centre - 0.1}] [expr {$y - 0.4}] [expr {$centre + 0.1}] [expr {$y + 0.4}]
+            grid_rect m1 [expr {$centre - 0.15}] [expr {$y - 0.1}] [expr {$centre + 0.15}] [expr {$y + 0.4}]
+            grid_rect m2 [expr {$centre - 0.1}] [expr {$y - 0.4}] [expr {$centre + 0.1}] [expr {$y + 0.4}]
         }
     }
     set gates {}
@@ -200,7 +192,7 @@ proc qbias::gate {device index} {
 proc qbias::supply {device index y} {
     set x [pad $device $index]
     set y0 [dict get $device pad_in]
-    paint_rect m1 [expr {$x - 0.15}] [expr {min($y0, $y)}] [expr {$x + 0.15}] [expr {max($y0, $y)}]
+    grid_rect m1 [expr {$x - 0.15}] [expr {min($y0, $y)}] [expr {$x + 0.15}] [expr {max($y0, $y)}]
 }
 
 proc qbias::pad_to {net device index track_y} {
@@ -228,7 +220,7 @@ proc qbias::chain {left right} {
     set y [dict get $left y]
     set x0 [expr {[pad $left end] - 0.15}]
     set x1 [expr {[pad $right 0] + 0.15}]
-    paint_rect m1 $x0 [expr {$y + 0.39}] $x1 [expr {$y + 0.56}]
+    grid_rect m1 $x0 [expr {$y + 0.39}] $x1 [expr {$y + 0.56}]
 }
 
 proc qbias::dummy {net device strip_y} {
@@ -297,15 +289,15 @@ proc qbias::pair {x y strip_top ring_y} {
             if {$k % 2 == 1 && $row ne $d0 && $row ne $d5} continue
             set low [expr {[dict get $row pad_low] + min($away, 0) * 0.3}]
             set high [expr {[dict get $row pad_high] + max($away, 0) * 0.3}]
-            paint_rect m2 [expr {$pad - 0.1}] $low [expr {$pad + 0.1}] $high
+            grid_rect m2 [expr {$pad - 0.1}] $low [expr {$pad + 0.1}] $high
         }
     }
 
     # dummies' pads and gate bars onto the ties
     for {set k 0} {$k <= 8} {incr k} {
         set pad [pair_pad $x $k]
-        paint_rect m1 [expr {$pad - 0.15}] $strip_top [expr {$pad + 0.15}] [dict get $d0 m1_high]
-        paint_rect m1 [expr {$pad - 0.15}] [dict get $d5 m1_low] [expr {$pad + 0.15}] $ring_y
+        grid_rect m1 [expr {$pad - 0.15}] $strip_top [expr {$pad + 0.15}] [dict get $d0 m1_high]
+        grid_rect m1 [expr {$pad - 0.15}] [dict get $d5 m1_low] [expr {$pad + 0.15}] $ring_y
     }
 
     # sources on Metal1 to the tail lines, drains on Metal2 to the drain lines, B sources on Metal2
@@ -315,13 +307,13 @@ proc qbias::pair {x y strip_top ring_y} {
         for {set k 0} {$k <= 8} {incr k} {
             set pad [pair_pad $x $k]
             if {$k % 2 == 0} {
-                paint_rect m1 [expr {$pad - 0.15}] [expr {min($tail, [dict get $row m1_low])}] \
+                grid_rect m1 [expr {$pad - 0.15}] [expr {min($tail, [dict get $row m1_low])}] \
                     [expr {$pad + 0.15}] [expr {max($tail, [dict get $row m1_high])}]
                 if {$row eq $b2} {
-                    paint_rect m2 [expr {$pad - 0.1}] [dict get $a1 pad_high] [expr {$pad + 0.1}] [dict get $b2 pad_low]
+                    grid_rect m2 [expr {$pad - 0.1}] [dict get $a1 pad_high] [expr {$pad + 0.1}] [dict get $b2 pad_low]
                 }
             } else {
-                paint_rect m2 [expr {$pad - 0.1}] [expr {min($drain, [dict get $row pad_low])}] \
+                grid_rect m2 [expr {$pad - 0.1}] [expr {min($drain, [dict get $row pad_low])}] \
                     [expr {$pad + 0.1}] [expr {max($drain, [dict get $row pad_high])}]
             }
         }
@@ -329,12 +321,12 @@ proc qbias::pair {x y strip_top ring_y} {
     set last_drain [pair_pad $x 7]
     set last_source [pair_pad $x 8]
     foreach tail [list $tail_low $tail_high] {
-        paint_rect m1 [expr {$tail_x - 0.15}] [expr {$tail - 0.15}] [expr {$last_source + 0.15}] [expr {$tail + 0.15}]
+        grid_rect m1 [expr {$tail_x - 0.15}] [expr {$tail - 0.15}] [expr {$last_source + 0.15}] [expr {$tail + 0.15}]
     }
 
     # tail on a Metal1 column at the left, down on Metal2 from under the lowest row
     set tail_via [expr {$y + 0.5}]
-    paint_rect m1 [expr {$tail_x - 0.15}] $tail_via [expr {$tail_x + 0.15}] [expr {$tail_high + 0.15}]
+    grid_rect m1 [expr {$tail_x - 0.15}] $tail_via [expr {$tail_x + 0.15}] [expr {$tail_high + 0.15}]
     via1_pad $tail_x $tail_via
     m2 qtail [expr {$tail_x - 0.25}] [expr {$tail_via - 0.25}] [expr {$tail_x + 0.25}] [expr {$tail_via + 0.25}]
 
@@ -345,7 +337,7 @@ proc qbias::pair {x y strip_top ring_y} {
         m2 qmirror [expr {$mirror_x - 0.25}] [expr {$line - 0.25}] [expr {$mirror_x + 0.25}] [expr {$line + 0.25}]
         via1_pad $mirror_x $line
     }
-    paint_rect m1 [expr {$mirror_x - 0.15}] $mirror_low [expr {$mirror_x + 0.15}] $mirror_high
+    grid_rect m1 [expr {$mirror_x - 0.15}] $mirror_low [expr {$mirror_x + 0.15}] $mirror_high
     set mirror_track [expr {$y_b2 + 3.35}]
     via1_pad $mirror_x $mirror_track
     m2 qmirror [expr {$mirror_x - 0.25}] [expr {$mirror_track - 0.25}] [expr {$mirror_x + 0.25}] [expr {$mirror_track + 0.25}]
@@ -361,16 +353,16 @@ proc qbias::pair {x y strip_top ring_y} {
     foreach row [list $b2 $b3] {
         set bar [dict get $row bar]
         set end [expr {$x - 0.6}]
-        paint_rect m1 $end [expr {$bar - 0.1}] [expr {$x + 0.2}] [expr {$bar + 0.1}]
+        grid_rect m1 $end [expr {$bar - 0.1}] [expr {$x + 0.2}] [expr {$bar + 0.1}]
         via1_pad $end $bar
         m2 BP [expr {$bp_x - 0.25}] [expr {$bar - 0.25}] [expr {$end + 0.25}] [expr {$bar + 0.25}]
         via1_pad $bp_x $bar
     }
-    paint_rect m1 [expr {$bp_x - 0.15}] [dict get $b2 bar] [expr {$bp_x + 0.15}] [dict get $b3 bar]
+    grid_rect m1 [expr {$bp_x - 0.15}] [dict get $b2 bar] [expr {$bp_x + 0.15}] [dict get $b3 bar]
     foreach row [list $a1 $a4] {
         set bar [dict get $row bar]
         set end [expr {$right + 0.6}]
-        paint_rect m1 [expr {$right - 0.2}] [expr {$bar - 0.1}] $end [expr {$bar + 0.1}]
+        grid_rect m1 [expr {$right - 0.2}] [expr {$bar - 0.1}] $end [expr {$bar + 0.1}]
         via1_pad $end $bar
         m2 VREF [expr {$end - 0.25}] [expr {$bar - 0.25}] [expr {$vref_x + 0.25}] [expr {$bar + 0.25}]
     }
@@ -408,8 +400,8 @@ proc qbias::mirror {prefix x pmos_y l net gate_track x_track} {
         set x [expr {$x + [dict get $device width] + $gap}]
     }
     set well_x1 [expr {$x - $gap + 1.0}]
-    paint_rect nwell $well_x0 [expr {$pmos_y - 0.3}] $well_x1 [expr {$pmos_y + 5.6}]
-    ntap_strip [snap [expr {$well_x0 + 0.5}]] [expr {$pmos_y + 4.3}] [snap [expr {$well_x1 - 0.5}]]
+    grid_rect nwell $well_x0 [expr {$pmos_y - 0.3}] $well_x1 [expr {$pmos_y + 5.6}]
+    ntap_strip [on_grid [expr {$well_x0 + 0.5}]] [expr {$pmos_y + 4.3}] [on_grid [expr {$well_x1 - 0.5}]]
     return [dict create x0 $well_x0 x1 $well_x1]
 }
 
@@ -568,7 +560,7 @@ proc moivo_qbias {} {
     qbias::riser X $x_drop $x_line $x_left_track
     qbias::via2_at X $x_drop $x_line
     qbias::via2_at X [expr {$core_end + 1.5}] $x_line
-    qbias::paint_rect m3 $x_drop [expr {$x_line - 0.1}] [expr {$core_end + 1.5}] [expr {$x_line + 0.1}]
+    grid_rect m3 $x_drop [expr {$x_line - 0.1}] [expr {$core_end + 1.5}] [expr {$x_line + 0.1}]
 
     # PMOS diodes of the references in one n-well, left of the Q mirror. pb_b goes down through a
     # gap in the tail row to its lower track.
@@ -590,15 +582,15 @@ proc moivo_qbias {} {
     if {$x - $gap + 1.0 > $diode_well_x1 + 0.01} {
         error "moivo_qbias: PMOS diodes end at [expr {$x - $gap + 1.0}], past their well at $diode_well_x1"
     }
-    qbias::paint_rect nwell $diode_well_x0 [expr {$pmos_y - 0.3}] $diode_well_x1 [expr {$pmos_y + 5.6}]
-    ntap_strip [qbias::snap [expr {$diode_well_x0 + 0.5}]] $ntap_y [qbias::snap [expr {$diode_well_x1 - 0.5}]]
+    grid_rect nwell $diode_well_x0 [expr {$pmos_y - 0.3}] $diode_well_x1 [expr {$pmos_y + 5.6}]
+    ntap_strip [on_grid [expr {$diode_well_x0 + 0.5}]] $ntap_y [on_grid [expr {$diode_well_x1 - 0.5}]]
     set gap_index [expr {int(($diode_well_x1 - $core_x) / $tail_pitch)}]
     set pb_b_x [expr {$core_x + $gap_index * $tail_pitch - $gap / 2.0}]
     qbias::riser pb_b $pb_b_x $pb_low_track $pb_high_track
     qbias::riser pb_b $pb_b_x $pb_low_track $pb_low_track
 
     # wells joined on Metal1 to the Q mirror, and over the pair on Metal2 to the canceller mirror
-    qbias::paint_rect m1 [expr {$diode_well_x1 - 0.5}] $ntap_y [expr {[dict get $q_mirror x0] + 0.5}] [expr {$ntap_y + 0.8}]
+    grid_rect m1 [expr {$diode_well_x1 - 0.5}] $ntap_y [expr {[dict get $q_mirror x0] + 0.5}] [expr {$ntap_y + 0.8}]
     set vdd_left [expr {[dict get $q_mirror x1] - 1.0}]
     set vdd_right [expr {[dict get $canceller_mirror x0] + 1.0}]
     via1_pad $vdd_left $ntap_middle
