@@ -1,6 +1,5 @@
 Moivo core alone: LP f0 at range A, F = 4, from bench bias currents
 
-.include ip/moivo_tails.sp
 .include ip/moivo_core.sp
 
 * supply and references
