@@ -514,7 +514,7 @@ Pool pair without headroom at fast_hot
   were not tried in the pool. With an early stack, a 1 um by 8 um mirror read 0.64 dB of gain
   error at fast_hot_low. A PMOS pair has 4 to 8 % less gm/Id than the old NMOS pair at the same
   current and would leave its tail about 130 mV at slow_cold, so it was not tried either.
-:Run: Bench pool_block at the three corners (gain error 0.070, 0.074 and 0.114 dB at tt,
+:Run: Bench pool_block on the schematic at the three corners (gain error 0.070, 0.074 and 0.114 dB at tt,
   slow_cold and fast_hot, bandwidth ratio at least 1.064) and at fast_hot_low (0.158 dB), and
   bench supply at the three corners. The variants not kept were run on the deck of bench
   pool_block with each variant's pool files in place of the project's, at the same corners, and
