@@ -6,13 +6,22 @@ LAYOUT_CELLS := moivo_cap moivo_res moivo_qbias moivo_int moivo_core
 LAYOUTS := $(LAYOUT_CELLS:%=build/layout/%.gds)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac codes noise thd_a thd_b supply startup stability
+MODELS := $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
 
-.PHONY: all benches layout rules picture test pytest signoff crossings mismatch clean
+.PHONY: all model benches layout rules picture test pytest signoff crossings mismatch thd_amplitude \
+	clean
 
-all: benches
+all: model benches
+
+# Verilog-A model, one module a block, loaded by [spice] osdi in signoff/moivo.toml
+model: $(MODELS)
+
+build/model/%.osdi: model/%.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # one bench at a time at tt, no mismatch; signoff leaves the table of each run
-benches:
+benches: model
 	@for bench in $(BENCHES); do \
 		signoff sim signoff/moivo.toml $$bench --corner tt --samples 0 || exit 1; \
 		cat build/signoff/moivo.sim.$$bench/spec/table.md; \
@@ -43,7 +52,7 @@ test: pytest rules signoff
 pytest:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff: layout
+signoff: layout model
 	@mkdir -p build
 	@status=0; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
@@ -65,6 +74,13 @@ crossings:
 	$(PYTHON) -m measure corners build/crossings/spec/codes span_a span_b q_every_code_min \
 		q_every_code_max shape_worst_db || status=1; \
 	exit $$status
+
+# LP distortion against amplitude and frequency on the model fitted at each corner, spot checks on
+# the transistors at tt
+thd_amplitude: model layout
+	signoff sim signoff/moivo.toml model --corner tt,slow_cold,fast_hot --samples 0 -j 3 \
+		--out build/thd_model
+	$(PYTHON) -m measure thd_records build/thd_model --out doc/records/thd_amplitude.csv -j 4
 
 mismatch:
 	@status=0; \

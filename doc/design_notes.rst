@@ -916,3 +916,104 @@ the cause, at 113 mV of Vds = Vgs against 122 mV of Vdsat, in triode. The cascod
 of range A, F = 1 failed gmin and source stepping and then the transient operating point, at one
 code out of 32. That revision still had the Q OTA mirror at W/L = 1/20, and with W/L = 1/5
 (revision 4acba67) bench codes met every row there.
+
+Integrator phase error stays over 0.19 deg
+------------------------------------------
+
+The project's row integrator_phase asks each integrator to be within 0.19 deg of 90 deg at its
+unity-gain frequency, which is the lead that a DC gain of 300 leaves. It has stayed open through
+three designs of the integrator, each recorded above:
+
+=======================================  ==================================  =====================
+attempt                                  entry                               worst phase error
+=======================================  ==================================  =====================
+NMOS-pair OTA, gain near 40, loss        "Integrator gain of 300 is out of   0.63 deg (bench integ,
+cancelled by a moivo_negg cell per node  reach"                              fast_hot, first cut)
+the same OTA with a capacitor on each    "Mirror-pole trim fails away from   met at f0 only, shape
+mirror node to trim the lead with a lag  f0"                                 1.08 dB at tt (codes)
+segmented PMOS-pair OTAs, no canceller,  "Segmented integrators" and the     0.60, 0.61, 0.64 deg
+mirror lengths split between stages      entries after it                    (extracted core, CI)
+=======================================  ==================================  =====================
+
+The lead at unity gain is about 57.3/A deg for a DC gain A, less the lag of the mirror pole at that
+frequency. The PMOS-pair segments reach gm/gds of 89 to 233 (table "Unit figures"), which alone
+leaves 0.25 to 0.64 deg. The limit is the NMOS mirror's output device at Vds = VREF (bench
+segment: the mirror alone gives 130 to 300, the PMOS pair alone 247 to 1716). A gain of 300 needs
+the mirror past 600, and a longer mirror moves its pole down until its lag, which grows with f0,
+breaks the shape at the top codes ("Whole-OTA gain set by the NMOS mirror"). A cascoded mirror was
+not tried. Trimming the lead with a lag only holds at one frequency, and the split mirror lengths
+already use the lag to hold the BS notch on f0. The rows that this budget serves (shape at every code and corner, Q, the AP and HP
+phase at f0) are met at every corner and crossing, so the row stays open with its best figure,
+0.60 deg at tt on the extracted core, rather than the OTA growing a gain stage.
+
+Verilog-A model
+---------------
+
+The model is one Verilog-A module a block in ``model/`` and the netlist ``model/moivo_model.sp``,
+which puts them together on the pins of ``moivo``:
+
+==============  ===========================================================================
+module          equations
+==============  ===========================================================================
+moivo_ota       tanh pair, gm = I/(2 n UT) times 2/(1 + sqrt(1 + 2 I/Ispec)), half the
+                signal through the mirror pole, output conductance I/(2 VA) about mid-supply,
+                and the offset current of its node (integrators, Q OTA, canceller on X)
+moivo_pool      two tanh pairs on one output (V1 - OUT and V3 - V2), one mirror pole, output
+                conductance, input and output capacitance (HP, AP and the BS follower)
+moivo_dac       the tail current of every OTA at every code, as a ratio of IBIAS or of the
+                constant-gm current
+moivo_cgm       n UT ln 8 / R2, a quarter of it at the output
+==============  ===========================================================================
+
+C1 and C2 in the model are the whole capacitance of the BP and LP nodes inside the core (MIM, gates
+and wiring, about 10.8 pF at tt). The 2 pF pin loads come from the bench, as for the transistors.
+
+The command bench model (``python3 -m measure model``) fits every parameter at each corner from
+block runs of the extracted core, the DAC, the constant-gm cell and the pools, with X, BP, LP and
+VIN held at VREF and each pool input on its own source. Each integrator's gm and tail current come
+from a sweep of its input at every F code, the Q OTA's at every Q code, and the node capacitance,
+output conductance and mirror poles from AC at the middle codes. The bench then runs the model's
+filter and the transistor filter through the same ac bench, and prints both with the parameters.
+The figures below come from ``signoff sim signoff/moivo.toml model`` at each corner (model against
+extracted core):
+
+==========  ===============  ===============  =========  ===========  ===========  ==============
+corner      f0 A model /     f0 B model /     f0 error   Q A model /  Q B model /  LP THD A / B,
+            transistors      transistors                 transistors  transistors  model (dBc)
+==========  ===============  ===============  =========  ===========  ===========  ==============
+tt          4825 / 4833 Hz   48704 / 48753    0.16 %     2.01 / 2.00  2.00 / 2.00  -58.7 / -60.1
+slow_cold   4379 / 4385 Hz   44187 / 44209    0.15 %     2.03 / 2.03  2.05 / 2.05  -52.6 / -53.7
+fast_hot    4926 / 4916 Hz   52474 / 52545    0.21 %     2.06 / 2.01  2.03 / 2.00  -57.3 / -65.7
+==========  ===============  ===============  =========  ===========  ===========  ==============
+
+The model's LP THD at 100 mVpp and f0/4 is 4 to 17 dB lower than the transistors' (bench thd_a
+and thd_b read -52.4 and -52.9 dBc at tt, -46.9 and -48.9 dBc at fast_hot). The model's only
+nonlinearity is the tanh of each pair, so whatever the transistors add beyond it (output
+conductance that moves with the output voltage, the mirror, the rhigh resistors) is missing. Which
+of these dominates was not investigated, so the THD records on the model are a lower bound and the
+transistor spot checks beside them are the figures to use.
+
+Q from one slope factor over the Q codes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: The model's Q read 2.58 against 2.00 on the transistors at tt, in both ranges.
+:Cause: The Q OTA pair runs into moderate inversion at the upper Q codes, so gm3 over its tail
+  falls with the code. One n fitted over the eight codes missed gm3 by 28 % at Q code 1.
+:Fix: moivo_ota takes the EKV interpolation 2/(1 + sqrt(1 + 4 IC)) on gm with a fitted specific
+  current, and the fit weighs every code's relative error alike. The worst code's gm error is now
+  1.6 % at tt and 3.9 % at fast_hot, and Q agrees within 2.4 %.
+:Run: Bench model at tt (q_gm_fit_err_pct, q_model_a against q_transistors_a).
+
+f0 of range A high at fast_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: The model's f0 read 2.6 % over the transistors' in range A at fast_hot, 0.4 % in range
+  B and under 0.2 % at tt.
+:Cause: In the transistor filter at fast_hot, range A, F = 4, the first integrator's inputs sit
+  17 mV apart and the second's 8.5 mV (operating point of the model bench's transistor deck). The
+  leakage into the BP and LP nodes and the OTAs' own offsets are a larger share of a 29 nA tail
+  at 70 C, and the loop balances them with a differential input, which compresses each pair's gm
+  (tanh) by 3.7 % and 0.9 %. The block runs hold every input at VREF, so they saw no compression.
+:Fix: Each moivo_ota carries the current that flows into its held node at zero input, so the
+  model's loop settles at the same offsets. The error is now 0.21 %.
+:Run: Bench model at fast_hot (f0_err_a_pct).

@@ -1,4 +1,4 @@
-"""Command line: python3 -m measure {ac,codes,thd,corners,samples} ..."""
+"""Command line: python3 -m measure {ac,codes,thd,corners,samples,model,thd_records} ..."""
 
 import argparse
 import math
@@ -6,6 +6,7 @@ import os
 import sys
 from pathlib import Path
 
+from . import model, thd_records
 from .benches import measure_ac, measure_codes
 from .records import gather, statistics
 from .thd import measure_thd
@@ -38,6 +39,8 @@ def parse(argv):
     thd.add_argument("--name", default="lp_thd_dbc", help="name of the THD figure")
     thd.add_argument("--fund-name", default="lp_fund_mv",
                      help="name of the fundamental figure")
+
+    commands.add_parser("model", help="command bench model, run under signoff at one corner")
 
     for name, about in (("corners", "one figure per corner run of a bench"),
                         ("samples", "mean, sigma and extremes over the mismatch samples")):
@@ -79,7 +82,12 @@ def measure(args):
 
 
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["thd_records"]:
+        return thd_records.main(argv[1:])
     args = parse(argv)
+    if args.command == "model":
+        return model.main()
 
     # Every figure is computed before any is printed, so failed data prints none.
     try:
