@@ -7,7 +7,7 @@ LAYOUTS := $(LAYOUT_CELLS:%=build/layout/%.gds)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac codes noise thd_a thd_b supply startup stability
 
-.PHONY: all benches layout rules picture test pytest signoff crossings mismatch clean
+.PHONY: all benches layout rules picture datasheet test pytest signoff crossings mismatch clean
 
 all: benches
 
@@ -35,6 +35,10 @@ rules: layout
 
 picture: layout
 	$(PYTHON) doc/layout_png.py $(LAYOUTS) --out doc/moivo_layout.png
+
+# doc/datasheet.rst, its plots and the README's results, from the last signoff run and the records
+datasheet:
+	$(PYTHON) doc/datasheet.py build/signoff
 
 test: pytest rules signoff
 	@echo "== signoff/pending"

@@ -57,6 +57,8 @@ no canceller.
 
 ## Results
 
+<!-- results: written by doc/datasheet.py from a signoff run -->
+
 All figures come from the `signoff run signoff/moivo.toml` of `.ci/run` on a clean clone of
 revision c496d7d, at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V,
 70 C). The core (integrator segments, Q OTA, canceller on X, range references, C1, C2, R1 and R2)
@@ -93,10 +95,13 @@ with fixed seeds.
 | stretch: THD at most -40 dBc | | | | -46.9 | met |
 | stretch: range A current at most 2 uA | | 5.74 | | | missed |
 
+<!-- end of results -->
+
 The open rows and the parts not built yet, with their causes and best figures, are listed in
 `signoff/pending`. The design review, with the first cut's faults and the reviews of the segmented
 integrators, is in `doc/design_review.rst`, and the design notes, with the crossings and the
-100-sample mismatch run, in `doc/design_notes.rst`. The whole CI run took 1205 s on 8 cores.
+100-sample mismatch run, in `doc/design_notes.rst`. The clean-clone CI run of c496d7d took 1205 s on
+8 cores.
 
 ## Layout
 
@@ -160,7 +165,7 @@ Metal1 (0.22 um), 1.65 um on Metal2, 0.25 um on Metal3 (0.24 um) and 0.98 um on 
 ## Use
 
 Tools needed: ngspice 45 and Magic 8.3 with the IHP SG13G2 PDK in `$PDK_ROOT`, Python 3 with
-numpy, pytest and the klayout module, and `signoff`, the sign-off command installed on the machine. Only a run whose last line is
+numpy, pytest, matplotlib and the klayout module, and `signoff`, the sign-off command installed on the machine. Only a run whose last line is
 SIGNOFF PASS is signed off.
 
 ```
@@ -168,6 +173,7 @@ make          # the main benches at tt, one table per bench
 make layout   # build/layout/*.gds from layout/moivo_core.tcl
 make rules    # LU.b and the wide-metal spaces on build/layout/*.gds
 make picture  # doc/moivo_layout.png from the GDS
+make datasheet  # doc/datasheet.rst, its plots and the results above, from build/signoff and doc/records
 make test     # tests, kit rules, then signoff run on every configuration, then signoff/pending
 make crossings  # the block benches, ac and codes at six crossings of the corners (not in CI)
 make mismatch   # 100 mismatch samples of bench ac at tt, with mean, sigma and extremes (not in CI)
