@@ -1861,7 +1861,7 @@ README_LINES = [
     ("shape error, middle codes (dB)", ("function",)),
     ("shape error, middle codes, every mismatch sample (dB)", ("function_mismatch",)),
     ("shape error, every code (dB)", ("function_every_code",)),
-    ("shape error, every code, against its tt-only row (dB)", ("function_all_codes",)),
+    ("shape error, every code, row held at tt only (dB)", ("function_all_codes",)),
     ("shape error, every code, every mismatch sample (dB)", ("function_all_codes_mismatch",)),
     ("AP and HP phase at f0 (deg)", ("allpass_highpass_phase",)),
     ("pool gain error (dB)", ("pool_gain",)),
