@@ -59,41 +59,54 @@ no canceller.
 
 <!-- results: written by doc/datasheet.py from a signoff run -->
 
-All figures come from the `signoff run signoff/moivo.toml` of `.ci/run` on a clean clone of
-revision c496d7d, at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V,
-70 C). The core (integrator segments, Q OTA, canceller on X, range references, C1, C2, R1 and R2)
-is simulated from its extracted layout. The DAC, the constant-gm cell and the pools are on the
-schematic, so the sign-off tool labels every row "on the schematic". Mismatch rows are at tt
-with fixed seeds.
+All figures come from the signoff runs signoff/moivo.toml and signoff/moivo_core.toml of CI at
+revision 3afc39f, at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C).
+The core (integrator segments, Q OTA, canceller on X, range references, C1, C2, R1 and R2) is
+simulated from its extracted layout. The DAC, the constant-gm cell and the pools are on the
+schematic, so the sign-off tool labels every row "on the schematic". Mismatch rows are at tt with
+fixed seeds. `doc/datasheet.rst` gives every row with its source and condition, and the plots.
 
 | figure | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| LP f0, range A / B, F = 4 | 3750 to 6250 Hz / 37.5 to 62.5 kHz | 4833 / 48753 | 4385 / 44209 | 4916 / 52545 | met |
-| f0 over 20 mismatch samples, 3 sigma | as above | 4401 to 5283, 45772 to 51492 | | | met |
-| span, range A / B | at least 7 | 7.95 / 7.93 | 7.95 / 7.93 | 8.03 / 7.88 | met |
-| monotonic in F, both ranges, and in 10 mismatch samples | 1 | 1 | 1 | 1 | met |
-| f0 move over Q codes, range A / B | at most 5 % | 0.39 / 0.47 | 0.31 / 0.45 | 0.40 / 0.55 | met |
-| Q at Q code 1, range A / B | 1.5 to 2.7 | 2.00 / 2.00 | 2.03 / 2.05 | 2.01 / 2.00 | met |
-| Q over 20 mismatch samples, 3 sigma | 1.5 to 2.7 | 1.61 to 2.37 | | | met |
-| Q at Q code 1 over every F code | 1.5 to 2.7 | 1.93 to 2.05 | 1.97 to 2.11 | 1.92 to 2.06 | met |
-| gm3 R1 at Q code 1 | 0.45 to 0.55 | 0.505 | 0.496 | 0.503 | met |
-| LP noise, 10 Hz to 1 MHz | at most 150 uV | 105.9 | 101.3 | 120.3 | met |
-| LP THD, range A / B, 100 mVpp at f0/4 | at most -30 dBc | -52.4 / -52.9 | -48.2 / -48.3 | -46.9 / -48.9 | met |
-| supply, range B, F = 7, Q code 7 | at most 9 uA (8.1 at tt) | 7.07 | 6.11 | 8.73 | met |
-| supply in power-down, less IBIAS | at most 50 nA | 2.2 | 0.5 | 47.6 | met |
-| output DC from VREF, worst output | at most 10 mV | 4.6 | 3.2 | 8.5 | met |
-| shape error, middle codes | at most 1 dB | 0.31 | 0.36 | 0.25 | met |
-| shape error, every code | at most 1 dB | 0.66 | 0.76 | 0.67 | met |
-| shape error, 20 samples of the middle codes / 10 samples of every code | at most 1 dB | 0.52 / 0.74 | | | met |
-| AP and HP phase at f0 | within 20 deg | 3.1 | 3.0 | 3.0 | met |
-| pool gain error | at most 0.2 dB | 0.070 | 0.074 | 0.114 | met |
-| pool phase margin | at least 60 deg | 86.3 | 86.5 | 86.3 | met |
-| constant-gm settle after PD / after VDD ramp | at most 100 us | 1.2 / 0 | 4.6 / 1.9 | 1.3 / 0 | met |
-| LP settling after RANGE A to B / B to A / PD pulse / F step, no forced step | 150 / 1200 / 1200 / 1200 us | 39 / 0 / 300 / 4 | 58 / 116 / 51 / 69 | 64 / 428 / 608 / 199 | met |
-| integrator phase error at unity gain (own row) | at most 0.19 deg | 0.60 | 0.61 | 0.64 | missed |
-| model LP f0 against the transistors | at most 5 % | no model yet | | | open |
-| stretch: THD at most -40 dBc | | | | -46.9 | met |
-| stretch: range A current at most 2 uA | | 5.74 | | | missed |
+| LP f0, range A / B, F = 4 (Hz) | 3750 to 6250 Hz / 37500 to 62500 Hz | 4833 / 48753 | 4385 / 44209 | 4916 / 52545 | met |
+| LP f0 over mismatch, 3 sigma, range A / B (Hz) | 3750 to 6250 Hz / 37500 to 62500 Hz | 4401 to 5283 / 45772 to 51492 |  |  | met |
+| span, range A / B | at least 7 | 7.946 / 7.925 | 7.948 / 7.931 | 8.034 / 7.884 | met |
+| monotonic in F, range A / B | at least 1 | 1 / 1 | 1 / 1 | 1 / 1 | met |
+| monotonic in F in every mismatch sample, range A / B | at least 1 | 1 / 1 |  |  | met |
+| f0 move over Q codes, range A / B (%) | at most 5 % | 0.3942 / 0.4705 | 0.3138 / 0.4461 | 0.4004 / 0.5538 | met |
+| Q at Q code 1, range A / B | 1.5 to 2.7 | 1.996 / 1.996 | 2.031 / 2.052 | 2.013 / 1.996 | met |
+| Q over mismatch, 3 sigma, range A / B | 1.5 to 2.7 | 1.612 to 2.359 / 1.627 to 2.369 |  |  | met |
+| Q at Q code 1 over every F code, least / greatest | at least 1.5 / at most 2.7 | 1.925 / 2.052 | 1.971 / 2.112 | 1.920 / 2.057 | met |
+| gm3 R1 at Q code 1 | 0.45 to 0.55 | 0.5047 | 0.4961 | 0.5031 | met |
+| LP noise, 10 Hz to 1 MHz (uV) | at most 150 uV | 105.9 | 101.3 | 120.3 | met |
+| LP THD, range A / B, 100 mVpp at f0/4 (dBc) | at most -30 dBc | -52.38 / -52.88 | -48.24 / -48.31 | -46.88 / -48.92 | met |
+| LP THD over mismatch, 3 sigma, range A (dBc) | at most -30 dBc | -55.60 to -48.81 |  |  | met |
+| supply, range B, F = 7, Q code 7 (uA) | at most 9 uA | 7.066 | 6.114 | 8.725 | met |
+| supply at tt, range B, F = 7, against 9 uA / 8.1 uA (uA) | at most 9 uA / at most 8.1 uA | 7.066 |  |  | met |
+| supply in power-down, less IBIAS (nA) | at most 50 nA | 2.158 | 0.5109 | 47.63 | met |
+| output DC from VREF, worst output (mV) | at most 10 mV | 4.632 | 3.218 | 8.549 | met |
+| shape error, middle codes (dB) | at most 1 dB | 0.3098 | 0.3611 | 0.2518 | met |
+| shape error, middle codes, every mismatch sample (dB) | at most 1 dB | 0.2735 to 0.5226 |  |  | met |
+| shape error, every code (dB) | at most 1 dB | 0.6636 | 0.7605 | 0.6652 | met |
+| shape error, every code, row held at tt only (dB) | at most 1 dB | 0.6636 |  |  | met |
+| shape error, every code, every mismatch sample (dB) | at most 1 dB | 0.6227 to 0.7403 |  |  | met |
+| AP and HP phase at f0 (deg) | at most 20 deg | 3.101 | 3.013 | 2.961 | met |
+| pool gain error (dB) | at most 0.2 dB | 0.06974 | 0.07378 | 0.1138 | met |
+| pool pole over 1.04 MHz | at least 1 | 1.105 | 1.064 | 1.159 | met |
+| pool phase margin (deg) | at least 60 deg | 86.33 | 86.52 | 86.30 | met |
+| DAC off-leg current (nA) | at most 0.8 nA | 5.00e-04 | 7.91e-05 | 0.01051 | met |
+| constant-gm settle after PD / after VDD ramp (us) | at most 100 us | 1.214 / 0 | 4.645 / 1.884 | 1.311 / 0 | met |
+| constant-gm output copy (nA) / match of both starts (%) | 8 to 40 nA / at most 2 % | 17.15 / 1.11e-04 | 11.62 / 2.71e-05 | 30.01 / 2.16e-05 | met |
+| LP settling after RANGE A to B / B to A / PD pulse / F step (us) | at most 150 us / at most 1200 us / at most 1200 us / at most 1200 us | 38.64 / 0 / 300.4 / 4.393 | 58.35 / 116.0 / 50.69 / 69.18 | 63.83 / 428.2 / 607.8 / 198.6 | met |
+| supply after RANGE A to B / B to A / PD pulse / F step (uA) | at most 9 uA | 6.231 / 5.626 / 5.626 / 5.658 | 5.485 / 4.945 / 4.945 / 4.974 | 7.464 / 6.751 / 6.751 / 6.790 | met |
+| integrator phase error at unity gain (deg) | at most 0.19 deg | 0.5976 | 0.6134 | 0.6356 | missed, open |
+| integrator gm/Id, range A / B (1/V) | at least 13 /V | 14.27 / 13.77 |  |  | met |
+| model LP f0 against the transistors (%) | at most 5 % | not run |  |  | not run |
+| stretch: LP THD, range A / B (dBc) | at most -40 dBc | -52.38 / -52.88 | -48.24 / -48.31 | -46.88 / -48.92 | stretch, met |
+| stretch: supply, range A, F = 7 (uA) | at most 2 uA | 5.744 |  |  | stretch, missed |
+| core alone: LP f0, range A, F = 4 (Hz) | 3750 to 6250 Hz | 4926 | 4477 | 5016 | met |
+| core alone: R2/R1 / C1/C2 of the drawn arrays | 3.92 to 4.08 / 0.98 to 1.02 | 4.000 / 1.001 | 4.000 / 1.001 | 4.000 / 1.001 | met |
+| core alone: R2/R1 / C1/C2 in every mismatch sample | 3.92 to 4.08 / 0.98 to 1.02 | 3.987 to 4.025 / 1.001 to 1.001 |  |  | met |
 
 <!-- end of results -->
 
