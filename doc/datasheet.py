@@ -6,7 +6,6 @@ import csv
 import hashlib
 import json
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -173,9 +172,6 @@ class Record:
     def where(self, **conditions):
         return [row for row in self.rows
                 if all(row[key] == value for key, value in conditions.items())]
-
-    def values(self, key):
-        return sorted({row[key] for row in self.rows})
 
 
 def read_record(name, path):
@@ -391,6 +387,7 @@ class Run:
     report: dict
     statuses: dict
     sources: dict
+    corner_table: list
 
     def bench_folder(self, bench):
         return self.folder / self.config / "spec" / bench
@@ -409,7 +406,7 @@ def read_run(folder, config):
         elif (spec_folder / bench).is_dir():
             sources[bench] = bench_source(spec_folder / bench)
     return Run(Path(folder), config, [corner["name"] for corner in corners], specs, values,
-               report, statuses, sources)
+               report, statuses, sources, corners)
 
 
 SAMPLE = re.compile(r"^(\w+) sample (\d+)$")
@@ -616,8 +613,8 @@ def read_subcircuits(folder):
         for line in lines:
             tokens = line.split()
             if tokens[0].lower() == ".subckt":
-                current = {"defaults": [token.split("=", 1) for token in tokens[2:] if "=" in token],
-                           "body": [], "path": path}
+                defaults = [token.split("=", 1) for token in tokens[2:] if "=" in token]
+                current = {"defaults": defaults, "body": [], "path": path}
                 subcircuits[tokens[1]] = current
             elif tokens[0].lower() == ".ends":
                 current = None
@@ -723,7 +720,8 @@ def area_figures(layout_folder, run, warnings):
     except (KeyError, ValueError, IndexError) as error:
         result["why"] = f"the circuits in ip/ can't be read for the estimate ({error})"
         return result
-    passives = sum(width * height for name, (width, height) in sizes.items() if name != "moivo_core")
+    passives = sum(width * height for name, (width, height) in sizes.items()
+                   if name != "moivo_core")
     core_width, core_height = sizes["moivo_core"]
     factor = (core_width * core_height - passives) / core["mos"]
     result.update(core_mos=core["mos"], passives=passives, factor=factor,
@@ -732,7 +730,7 @@ def area_figures(layout_folder, run, warnings):
     return result
 
 
-def kit_rules(gds, warnings):
+def kit_rules(gds):
     """{name: (space, rule)} and the LU.b figures of scripts/kit_rules.py on the core's GDS."""
     if gds is None:
         return None, "no GDS of the core"
@@ -1084,10 +1082,6 @@ class Context:
                 return rows[name]
         return None
 
-    def value(self, name, corner="tt"):
-        row = self.row(name)
-        return row.corners.get(corner) if row else None
-
     def corner(self, name):
         for corner in self.corner_table:
             if corner["name"] == name:
@@ -1096,7 +1090,7 @@ class Context:
 
     @property
     def corner_table(self):
-        return read_config(ROOT / "signoff" / "moivo.toml")[0]
+        return self.runs["moivo"].corner_table
 
     def figure(self, name, default=None):
         """A figure that the tt run of a bench printed, as 'bench.name'."""
@@ -1105,11 +1099,6 @@ class Context:
         if not folder.is_dir():
             folder = self.runs["moivo_core"].bench_folder(bench) / "tt"
         return run_figures(folder).get(figure, default)
-
-
-def range_pair(context, name_a, name_b, corner="tt"):
-    values = [context.value(name, corner) for name in (name_a, name_b)]
-    return " and ".join(show(value) if value is not None else "not run" for value in values)
 
 
 def intro(context):
@@ -1128,8 +1117,8 @@ def intro(context):
         "from another run, such as a record of a long sweep, it names that run. In every bench of",
         "the whole filter the core (integrator segments, Q OTA, canceller on X, range references,",
         "C1, C2, R1 and R2) is simulated from its extracted layout, while the DAC, the",
-        "constant-gm cell and the pools are on the schematic. The sign-off tool labels every row of",
-        "that configuration \"schematic\", because the configuration is of kind models, so this",
+        "constant-gm cell and the pools are on the schematic. The sign-off tool labels every row",
+        "of that configuration \"schematic\", because the configuration is of kind models, so this",
         "datasheet gives the source of each figure from the cells that each bench actually ran:")
     lines += simple_table(("source", "what was simulated"),
                           [(name, text) for name, text in SOURCE_WORDS.items()])
@@ -1275,7 +1264,8 @@ def codes_section(context):
     for kind, caption in (("f0_codes", "LP f0 against the F code at Q code 1, at each corner."),
                           ("q_codes", "Q against the Q code at F = 4, at each corner.")):
         if context.plots.get(kind):
-            lines += figure_block(context.plots[kind], f"{caption} {context.codes_source.capitalize()}.")
+            lines += figure_block(context.plots[kind],
+                                  f"{caption} {context.codes_source.capitalize()}.")
     if not table:
         lines += paragraph("No code sweep was found in the run or the records, so the measured",
                            "columns and their plots are empty.")
@@ -1382,8 +1372,8 @@ def allpass(context):
         "It peaks near f0 and, for a given Q, scales with 1/f0.")
     record = context.records.get("group_delay")
     if record and context.plots.get("group_delay"):
-        lines += figure_block(context.plots["group_delay"],
-                              f"AP group delay from the group delay record ({record_words(context, 'group_delay')}).")
+        lines += figure_block(context.plots["group_delay"], "AP group delay from the group delay "
+                              f"record ({record_words(context, 'group_delay')}).")
     else:
         lines += paragraph("The group delay record was not run, so only the figures of bench ac",
                            "above are given.")
@@ -1443,7 +1433,8 @@ def pin_load(context):
         f"and the wiring each node carries about {NODE_PF} pF. f0 goes as 1/sqrt(C_BP C_LP) and Q",
         "as sqrt(C_BP/C_LP), so a pin load other than 2 pF moves both. For example, 1 pF more on",
         f"LP lowers f0 by {show(100 * (1 - down), 2)} % and Q by {show(100 * (1 - down), 2)} %,",
-        f"and 1 pF more on BP lowers f0 by the same and raises Q by {show(100 * (1 / down - 1), 2)} %.",
+        "and 1 pF more on BP lowers f0 by the same and raises Q by",
+        f"{show(100 * (1 / down - 1), 2)} %.",
         "A resistive load on LP or BP adds loss to the integrator and lowers Q, so LP and BP",
         "should drive only capacitive loads such as a buffer's gate.")
     bandwidth = context.row("pool_bandwidth")
@@ -1458,8 +1449,10 @@ def pin_load(context):
 
 def record_words(context, name):
     record = context.records.get(name)
-    if record is None:
-        return "not run"
+    return record_words_of(record) if record else "not run"
+
+
+def record_words_of(record):
     revision = record_revision(record.path)
     at = f", last changed at revision {revision}" if revision else ""
     return f"{record.path.name}{at}"
@@ -1480,7 +1473,8 @@ def noise_distortion(context):
         lines += paragraph("The noise density record was not run, so no density is plotted.")
     top = context.records.get("noise_top")
     if top:
-        rows = [(entry["corner"], RANGES[entry["range"]], entry["fcode"], show(entry["lp_noise_uv"]))
+        rows = [(entry["corner"], RANGES[entry["range"]], entry["fcode"],
+                 show(entry["lp_noise_uv"]))
                 for entry in sorted(top.rows, key=lambda entry: (entry["range"], entry["fcode"],
                                                                   corner_rank(entry["corner"])))]
         lines += paragraph("Integrated LP noise by F code, from the record of noise at the top",
@@ -1494,7 +1488,8 @@ def noise_distortion(context):
             "LP THD with 100 mVpp at f0/4 (F = 4, Q code 1) is",
             f"{show(thd_a.corners.get('tt'), 3)} dBc in range A and",
             f"{show(thd_b.corners.get('tt'), 3)} dBc in range B at tt, and at worst",
-            f"{show(max(thd_a.corners.values()), 3)} and {show(max(thd_b.corners.values()), 3)} dBc",
+            f"{show(max(thd_a.corners.values()), 3)} and",
+            f"{show(max(thd_b.corners.values()), 3)} dBc",
             f"over the corners (rows thd_a and thd_b, {thd_a.source}).")
     if context.plots.get("thd"):
         lines += figure_block(context.plots["thd"],
@@ -1527,8 +1522,8 @@ def supply_section(context):
             "corners, besides the IBIAS current that the host sinks.")
     lines += paragraph(*sentences)
     if context.plots.get("supply"):
-        lines += figure_block(context.plots["supply"],
-                              f"VDD current against the codes ({record_words(context, 'supply_codes')}).")
+        lines += figure_block(context.plots["supply"], "VDD current against the codes "
+                              f"({record_words(context, 'supply_codes')}).")
     else:
         lines += paragraph("The record of supply current against the codes was not run, so only",
                            "the rows above are given.")
@@ -1731,9 +1726,8 @@ def model_section(context):
 def layout_section(context):
     lines = heading("Layout and area", "-")
     if context.plots.get("layout"):
-        lines += figure_block(context.plots["layout"],
-                              "moivo_cap, moivo_res, moivo_qbias, moivo_int and moivo_core, left to "
-                              "right.")
+        lines += figure_block(context.plots["layout"], "moivo_cap, moivo_res, moivo_qbias, "
+                              "moivo_int and moivo_core, left to right.")
     area = context.area
     if not area.get("core"):
         lines += paragraph(f"The area is not given, because {area.get('why')}.")
@@ -1753,7 +1747,8 @@ def layout_section(context):
         lines += paragraph(
             "The DAC, the constant-gm cell, the pools and the BS follower are not drawn yet. Their",
             "area is an estimate from the devices in the circuits of ip/. Each transistor counts",
-            f"its fingers with one contacted source or drain strip ({SOURCE_DRAIN_UM} um) each, and",
+            "its fingers with one contacted source or drain strip",
+            f"({SOURCE_DRAIN_UM} um) each, and",
             "each MIM capacitor its plate. We scale that device area by the factor that the drawn",
             f"core shows: its bounding box less the capacitor and resistor arrays",
             f"({show(width * height - area['passives'])} um^2) over the device area of its",
@@ -1820,7 +1815,8 @@ def records_section(context):
 
 
 def datasheet(context):
-    lines = [f".. Written by {GENERATOR} from a signoff run. Edit the generator, not this file.", ""]
+    lines = [f".. Written by {GENERATOR} from a signoff run. Edit the generator, not this file.",
+             ""]
     lines += intro(context)
     lines += pins(context)
     lines += codes_section(context)
@@ -1855,7 +1851,8 @@ README_LINES = [
     ("LP THD, range A / B, 100 mVpp at f0/4 (dBc)", ("thd_a", "thd_b")),
     ("LP THD over mismatch, 3 sigma, range A (dBc)", ("thd_a_mismatch",)),
     ("supply, range B, F = 7, Q code 7 (uA)", ("supply_every_corner",)),
-    ("supply at tt, range B, F = 7, against 9 uA / 8.1 uA (uA)", ("supply_b_top", "supply_tt_margin")),
+    ("supply at tt, range B, F = 7, against 9 uA / 8.1 uA (uA)",
+     ("supply_b_top", "supply_tt_margin")),
     ("supply in power-down, less IBIAS (nA)", ("pd_current",)),
     ("output DC from VREF, worst output (mV)", ("output_offset",)),
     ("shape error, middle codes (dB)", ("function",)),
@@ -2056,10 +2053,10 @@ def collect(args, warnings):
     codes_source = f"from bench codes of the run ({source})" if codes else ""
     if not codes and "sweeps" in records:
         codes = codes_from_record(records["sweeps"])
-        codes_source = f"from the sweep record ({record_revision(records['sweeps'].path) or 'sweeps.csv'})"
+        codes_source = f"from the sweep record ({record_words_of(records['sweeps'])})"
 
     area = area_figures(args.layout, runs["moivo"], warnings)
-    rules, rules_why = kit_rules(area.get("gds"), warnings) if area.get("core") else (
+    rules, rules_why = kit_rules(area.get("gds")) if area.get("core") else (
         None, area.get("why", "no GDS of the core"))
 
     return Context(runs=runs, rows=rows, folded=folded, records=records, missing=missing,
