@@ -291,3 +291,25 @@ def test_generator_statuses(tmp_path):
     assert "f0_mid_a_mismatch" not in folded
     assert datasheet.mismatch_text(folded["f0_mid_a"]) == "4450 to 5350 (20 samples)"
     assert "mismatch record" in datasheet.mismatch_text(folded["q_nom_a"])
+
+
+def test_generator_with_a_model_run(tmp_path):
+    pytest.importorskip("matplotlib")
+    run = make_run(tmp_path / "run")
+    values = run / "moivo" / "spec" / "values.csv"
+    values.write_text(values.read_text() + "model_f0,tt,1.8,%,schematic\n"
+                                           "model_f0,slow_cold,2.6,%,schematic\n"
+                                           "model_f0,fast_hot,2.2,%,schematic\n")
+    for corner in ("tt", "slow_cold", "fast_hot"):
+        folder = run / "moivo" / "spec" / "model" / corner
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text("model_f0_a_hz = 4950\ntransistor_f0_a_hz = 4900\n"
+                                            "f0_err_pct = 1.8\n")
+    out = tmp_path / "out"
+    assert datasheet.main([str(run), "--out", str(out), "--records", str(RECORDS),
+                           "--layout", str(tmp_path / "none")]) == 0
+    text = (out / "datasheet.rst").read_text()
+    assert "The Verilog-A model was not run" not in text
+    assert "model_f0_a_hz" in text and "transistor_f0_a_hz" in text
+    row = text[text.index("   * - ``model_f0``"):].split("   * - ")[1]
+    assert "- model" in row and "- met" in row
