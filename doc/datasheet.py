@@ -797,6 +797,15 @@ def check_revision(revision, run, warnings):
     return not differ
 
 
+def head_revision():
+    try:
+        done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                              capture_output=True, text=True, timeout=60)
+    except (OSError, subprocess.SubprocessError):
+        return ""
+    return done.stdout.strip() if done.returncode == 0 else ""
+
+
 def record_revision(path):
     try:
         done = subprocess.run(["git", "log", "-1", "--format=%h", "--", str(path)], cwd=ROOT,
@@ -1057,6 +1066,7 @@ class Context:
     records: dict
     missing: list
     revision: str
+    revision_how: str
     origin: str
     codes: dict
     codes_source: str
@@ -1072,7 +1082,12 @@ class Context:
 
     def run_name(self, *configs):
         origin = f" of {self.origin}" if self.origin else ""
-        at = f"at revision {self.revision}" if self.revision else "at a revision it did not record"
+        if self.revision_how == "matched":
+            at = f"whose circuits and benches match revision {self.revision}"
+        elif self.revision:
+            at = f"at revision {self.revision}"
+        else:
+            at = "at a revision it did not record"
         names = " and ".join(f"signoff/{config}.toml" for config in configs)
         return f"signoff run{'s' if len(configs) > 1 else ''} {names}{origin} {at}"
 
@@ -2046,7 +2061,14 @@ def collect(args, warnings):
         for config, run in runs.items():
             matches[config] = check_revision(revision, run, warnings)
     else:
-        warnings.append("the run records no revision and none was given (--revision)")
+        head = head_revision()
+        if head and all(run.report.get("inputs") and check_revision(head, run, [])
+                        for run in runs.values()):
+            revision, how = head, "matched"
+            print(f"revision {head} taken from HEAD, whose circuits and benches match the run's "
+                  "inputs")
+        else:
+            warnings.append("the run records no revision and none was given (--revision)")
 
     codes = code_sweeps(runs["moivo"], warnings)
     source = runs["moivo"].sources.get("codes")
@@ -2060,7 +2082,7 @@ def collect(args, warnings):
         None, area.get("why", "no GDS of the core"))
 
     return Context(runs=runs, rows=rows, folded=folded, records=records, missing=missing,
-                   revision=revision, origin=args.origin, codes=codes,
+                   revision=revision, revision_how=how, origin=args.origin, codes=codes,
                    codes_source=codes_source or "not measured", ac=read_ac(runs["moivo"], warnings),
                    area=area, rules=rules, rules_why=rules_why, model=read_model(runs["moivo"]),
                    pending=pending, plots={}, warnings=warnings, revision_matches=matches)
