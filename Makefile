@@ -8,8 +8,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac codes noise thd_a thd_b supply startup stability
 MODELS := $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
 
-.PHONY: all model benches layout rules picture test pytest signoff crossings mismatch thd_amplitude \
-	clean
+.PHONY: all model benches layout rules picture datasheet test pytest signoff crossings mismatch \
+	thd_amplitude clean
 
 all: model benches
 
@@ -44,6 +44,10 @@ rules: layout
 
 picture: layout
 	$(PYTHON) doc/layout_png.py $(LAYOUTS) --out doc/moivo_layout.png
+
+# doc/datasheet.rst, its plots and the README's results, from the last signoff run and the records
+datasheet:
+	$(PYTHON) doc/datasheet.py build/signoff
 
 test: pytest rules signoff
 	@echo "== signoff/pending"
