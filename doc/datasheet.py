@@ -1718,6 +1718,25 @@ def mismatch_record(context):
     return lines
 
 
+MODEL_FIGURES = (
+    ("LP f0 range A, model (Hz)", "f0_model_a_hz"),
+    ("LP f0 range A, transistors (Hz)", "f0_transistors_a_hz"),
+    ("LP f0 range B, model (Hz)", "f0_model_b_hz"),
+    ("LP f0 range B, transistors (Hz)", "f0_transistors_b_hz"),
+    ("f0 error, worst of both ranges (%)", "f0_err_pct"),
+    ("Q range A, model", "q_model_a"),
+    ("Q range A, transistors", "q_transistors_a"),
+    ("Q range B, model", "q_model_b"),
+    ("Q range B, transistors", "q_transistors_b"),
+    ("shape error, model (dB)", "shape_model_db"),
+    ("shape error, transistors (dB)", "shape_transistors_db"),
+    ("largest magnitude difference, range A (dB)", "response_diff_a_db"),
+    ("largest magnitude difference, range B (dB)", "response_diff_b_db"),
+    ("LP THD range A, model (dBc)", "thd_model_a_dbc"),
+    ("LP THD range B, model (dBc)", "thd_model_b_dbc"),
+)
+
+
 def model_section(context):
     lines = heading("Behavioural model", "-")
     row = context.row("model_f0")
@@ -1728,13 +1747,22 @@ def model_section(context):
             f"comes from the model. Reason: {reason}")
         return lines
     corners = [corner for corner in context.runs["moivo"].corners if corner in context.model]
-    names = sorted({name for figures in context.model.values() for name in figures})
     lines += paragraph(
-        "The command bench model runs the Verilog-A model beside the transistors and prints",
-        "these figures. The row model_f0 judges the worst f0 error of both middle codes.")
-    lines += simple_table(["figure"] + corners,
-                          [[name] + [show(context.model[corner].get(name)) for corner in corners]
-                           for name in names])
+        "The command bench model fits the Verilog-A model at each corner from block runs of the",
+        "extracted core, the DAC, the constant-gm cell and the pools, then runs the model's filter and",
+        "the transistors' through the same AC bench. The row model_f0 judges the worst f0 error of",
+        "both middle codes. The model's THD comes from the bench itself and the transistors' from the",
+        "rows thd_a and thd_b of the same run. The model's only nonlinearity is the tanh of each pair,",
+        "so its THD reads low, and the transistor figures are the ones to use.")
+    thd = {letter: context.row(f"thd_{letter}") for letter in "ab"}
+    rows = []
+    for label, name in MODEL_FIGURES:
+        rows.append([label] + [show(context.model[corner].get(name)) for corner in corners])
+    for letter in "ab":
+        row = thd[letter]
+        rows.append([f"LP THD range {letter.upper()}, transistors (dBc)"]
+                    + [show(row.corners.get(corner)) if row else "" for corner in corners])
+    lines += simple_table(["figure"] + corners, rows)
     return lines
 
 

@@ -303,13 +303,13 @@ def test_generator_with_a_model_run(tmp_path):
     for corner in ("tt", "slow_cold", "fast_hot"):
         folder = run / "moivo" / "spec" / "model" / corner
         folder.mkdir(parents=True)
-        (folder / "command.log").write_text("model_f0_a_hz = 4950\ntransistor_f0_a_hz = 4900\n"
+        (folder / "command.log").write_text("f0_model_a_hz = 4950\nf0_transistors_a_hz = 4900\n"
                                             "f0_err_pct = 1.8\n")
     out = tmp_path / "out"
     assert datasheet.main([str(run), "--out", str(out), "--records", str(RECORDS),
                            "--layout", str(tmp_path / "none")]) == 0
     text = (out / "datasheet.rst").read_text()
     assert "The Verilog-A model was not run" not in text
-    assert "model_f0_a_hz" in text and "transistor_f0_a_hz" in text
+    assert "LP f0 range A, model (Hz)" in text and "4950" in text and "4900" in text
     row = text[text.index("   * - ``model_f0``"):].split("   * - ")[1]
     assert "- model" in row and "- met" in row

@@ -177,12 +177,13 @@ Metal1 (0.22 um), 1.65 um on Metal2, 0.25 um on Metal3 (0.24 um) and 0.98 um on 
 
 ## Use
 
-Tools needed: ngspice 45 and Magic 8.3 with the IHP SG13G2 PDK in `$PDK_ROOT`, Python 3 with
-numpy, pytest, matplotlib and the klayout module, and `signoff`, the sign-off command installed on the machine. Only a run whose last line is
-SIGNOFF PASS is signed off.
+Tools needed: ngspice 45, OpenVAF and Magic 8.3 with the IHP SG13G2 PDK in `$PDK_ROOT`, Python 3
+with numpy, pytest, matplotlib and the klayout module, and `signoff`, the sign-off command
+installed on the machine. Only a run whose last line is SIGNOFF PASS is signed off.
 
 ```
-make          # the main benches at tt, one table per bench
+make          # the Verilog-A model, then the main benches at tt, one table per bench
+make model    # build/model/*.osdi from model/*.va with OpenVAF
 make layout   # build/layout/*.gds from layout/moivo_core.tcl
 make rules    # LU.b and the wide-metal spaces on build/layout/*.gds
 make picture  # doc/moivo_layout.png from the GDS
@@ -190,6 +191,21 @@ make datasheet  # doc/datasheet.rst, its plots and the results above, from build
 make test     # tests, kit rules, then signoff run on every configuration, then signoff/pending
 make crossings  # the block benches, ac and codes at six crossings of the corners (not in CI)
 make mismatch   # 100 mismatch samples of bench ac at tt, with mean, sigma and extremes (not in CI)
+make thd_amplitude  # LP THD against amplitude and frequency on the model, spot checks on transistors (not in CI)
 ```
 
-`.ci/run` installs what it needs and runs `make test`.
+`.ci/run` installs what it needs, runs `make test`, and then writes the datasheet from that run into
+`build/datasheet` to show that the generator works. The records of the long runs are described in
+`doc/records.rst`.
+
+## Model
+
+The Verilog-A model in `model/` has one module a block: the simple OTA as a tanh pair whose gm
+follows its tail current (with its output conductance, mirror pole and node offset), the pool
+adder, the DAC as the tail current of every OTA at every code, and the constant-gm cell.
+`model/moivo_model.sp` wires them on the pins of `moivo`, with C1, C2, R1 and the X node. Its
+parameters are fitted at each corner by the command bench model from block runs of the extracted
+core, the DAC, the constant-gm cell and the pools, and the same bench runs the model's filter and
+the transistors' at both middle codes. Row model_f0 holds the model's LP f0 within 5 % of the
+transistors'. To use the model elsewhere, run `signoff sim signoff/moivo.toml model --corner C`
+and include `model/moivo_model.sp` and the `model_parameters.sp` that the run leaves.
