@@ -1,8 +1,4 @@
-"""Command bench model: block runs at one corner, the fitted Verilog-A model, and its LP f0 against
-the transistors.
-
-Every step runs ngspice in its own folder under $SIGNOFF_DIR and keeps its deck and log there.
-"""
+"""Command bench model: block fits at one corner, and the model's LP f0 against the transistors."""
 
 import math
 import os
@@ -42,6 +38,7 @@ NGSPICE_MINUTES = 20
 
 RESULT = re.compile(r"^result (\S+) (\S+)\s*$", re.MULTILINE)
 POOLS = {"hp": ("hp1", "hp2", "hp3"), "ap": ("ap1", "ap2", "ap3"), "bs": ("bs1",)}
+POOL_GROUPS = {1: ("hp1", "ap1", "bs1"), 2: ("hp2", "ap2"), 3: ("hp3", "ap3")}
 
 
 @dataclass
@@ -246,8 +243,7 @@ def blocks_deck(corner):
                         f"alter @{driven}[acmag]=0"]
 
         # pools: inputs in three groups, then the outputs driven by current
-        groups = {1: ("hp1", "ap1", "bs1"), 2: ("hp2", "ap2"), 3: ("hp3", "ap3")}
-        for group, sources in groups.items():
+        for group, sources in POOL_GROUPS.items():
             control += [f"alter @v{source}[acmag]=1" for source in sources]
             control += ["ac dec 20 100 100meg"]
             names = []
@@ -468,9 +464,8 @@ def fit_pools(corner, folder, log, values, figures):
     per_pool = {pool: {key: [] for key in ("na", "nb", "va", "cmirror", "cin", "cout")}
                 for pool in POOLS}
     for band, letter in RANGES.items():
-        groups = {1: ("hp1", "ap1", "bs1"), 2: ("hp2", "ap2"), 3: ("hp3", "ap3")}
         inputs = {}
-        for group, sources in groups.items():
+        for group, sources in POOL_GROUPS.items():
             columns = output_columns + tuple(f"{source}_{part}" for source in sources
                                              for part in ("re", "im"))
             inputs[group] = load(folder, f"pool_in{group}_{band}.dat", columns)

@@ -1,9 +1,4 @@
-"""LP distortion against amplitude and frequency, on the model fitted by a model bench run, with spot
-checks on the transistors at tt.
-
-Reads the run folders that `signoff sim signoff/moivo.toml model --corner ...` leaves and writes one
-CSV row a point: source,corner,range,fcode,frequency_hz,amplitude_vpp,thd_dbc.
-"""
+"""LP distortion against amplitude and frequency, on the fitted model and on the transistors."""
 
 import argparse
 import csv
@@ -22,7 +17,6 @@ FREQUENCY_DIVISORS = (10, 6, 4, 3, 2)
 AMPLITUDE_DIVISOR = 4
 FREQUENCY_AMPLITUDE_MVPP = 100
 CODES = (4, 7)
-SPOT_AMPLITUDES_MVPP = (100, 200, 400)
 SPOT_CORNER = "tt"
 SETTLE_PERIODS = 8
 MEASURE_PERIODS = 8
@@ -118,9 +112,9 @@ def points(root, corners):
                 grid = {(f0 / AMPLITUDE_DIVISOR, amplitude) for amplitude in AMPLITUDES_MVPP}
                 grid |= {(f0 / divisor, FREQUENCY_AMPLITUDE_MVPP) for divisor in FREQUENCY_DIVISORS}
                 sources = [("model", grid)]
-                if corner == SPOT_CORNER and fcode == CODES[0]:
+                if corner == SPOT_CORNER:
                     sources.append(("transistors", {(f0 / AMPLITUDE_DIVISOR, amplitude)
-                                                    for amplitude in SPOT_AMPLITUDES_MVPP}))
+                                                    for amplitude in AMPLITUDES_MVPP}))
                 for source, pairs in sources:
                     for frequency, amplitude in sorted(pairs):
                         name = f"thd_{source}_r{band}_f{fcode}_{frequency:.0f}hz_{amplitude}mv"
