@@ -1,4 +1,4 @@
-"""Command line: python3 -m measure {ac,codes,thd,corners,samples} ..."""
+"""Command line: python3 -m measure {ac,codes,thd,corners,samples,sweeps,...} ..."""
 
 import argparse
 import math
@@ -6,8 +6,9 @@ import os
 import sys
 from pathlib import Path
 
+from . import tables
 from .benches import measure_ac, measure_codes
-from .records import gather, statistics
+from .records import collect, gather, statistics, write_samples
 from .thd import measure_thd
 from .wrdata import MeasureError
 
@@ -19,6 +20,36 @@ def positive_frequency(text):
     if not (math.isfinite(value) and value > 0):
         raise argparse.ArgumentTypeError(f"{text} is not a positive frequency")
     return value
+
+
+TABLES = {
+    "sweeps": "f0, Q, shape and AP phase error at every F and Q code, into a CSV",
+    "noise_density": "LP, BP and HP noise density, into a CSV",
+    "noise_top": "integrated LP noise, into a CSV",
+    "group_delay": "AP group delay, into a CSV",
+    "supply_codes": "VDD current at every F code, into a CSV",
+}
+
+
+def names(text):
+    words = [word for word in text.split(",") if word]
+    if not words:
+        raise argparse.ArgumentTypeError("no names given")
+    return words
+
+
+def code(text):
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text} is not a code") from None
+    if value not in range(8):
+        raise argparse.ArgumentTypeError(f"code {value} is outside 0 to 7")
+    return value
+
+
+def codes(text):
+    return [code(word) for word in names(text)]
 
 
 def parse(argv):
@@ -45,11 +76,33 @@ def parse(argv):
         record.add_argument("bench_folder", type=Path,
                             help="a bench's folder of a signoff sim, e.g. build/x/spec/ac")
         record.add_argument("figures", nargs="+", help="figure names")
+        if name == "samples":
+            record.add_argument("--csv", type=Path,
+                                help="also write each sample's figures to this file")
+
+    for name, about in TABLES.items():
+        table = commands.add_parser(name, help=about)
+        table.add_argument("bench_folder", type=Path,
+                           help="a bench's folder of a signoff sim, e.g. build/sweeps/spec/sweep")
+        table.add_argument("--corners", type=names, required=True,
+                           help="corners, with commas between them")
+        table.add_argument("--csv", type=Path, required=True, help="the record to write")
+        if name in ("noise_density", "noise_top"):
+            table.add_argument("--fcode", type=code, required=True, help="F code of the runs")
+        if name == "supply_codes":
+            table.add_argument("--qcodes", type=codes, required=True,
+                               help="Q codes of the runs, with commas between them")
     return parser.parse_args(argv)
 
 
 def print_records(args):
-    table = gather(args.bench_folder, args.figures, samples=args.command == "samples")
+    if getattr(args, "csv", None) is not None:
+        table, failures = collect(args.bench_folder, args.figures, samples=True)
+        write_samples(table, args.figures, args.csv)
+        if failures:
+            raise failures[0]
+    else:
+        table = gather(args.bench_folder, args.figures, samples=args.command == "samples")
     if args.command == "corners":
         print(" ".join(["run"] + args.figures))
         for run, row in table.items():
@@ -58,6 +111,35 @@ def print_records(args):
     print("figure count mean sigma least greatest")
     for name, values in statistics(table, args.figures).items():
         print(" ".join([name, str(values[0])] + [f"{value:.5g}" for value in values[1:]]))
+
+
+def write_table(args):
+    """Write the record, print its summary, and list every value left empty."""
+    if args.command == "sweeps":
+        table = tables.sweeps(args.bench_folder, args.corners)
+        summary = tables.sweep_summary(table)
+    elif args.command == "noise_density":
+        table = tables.noise_density(args.bench_folder, args.corners, args.fcode)
+        summary = []
+    elif args.command == "noise_top":
+        table = tables.noise_top(args.bench_folder, args.corners, args.fcode)
+        summary = [" ".join(tables.NOISE_TOP_HEADER)]
+        summary += [" ".join(tables.cell(value) or "-" for value in row) for row in table.rows]
+    elif args.command == "group_delay":
+        table = tables.group_delays(args.bench_folder, args.corners)
+        summary = tables.group_delay_summary(table)
+    else:
+        table = tables.supply_codes(args.bench_folder, args.corners, args.qcodes)
+        summary = [" ".join(tables.SUPPLY_HEADER)]
+        summary += [" ".join(tables.cell(value) or "-" for value in row) for row in table.rows]
+    table.write(args.csv)
+
+    for line in summary:
+        print(line)
+    print(f"{args.csv}: {len(table.rows)} rows, {len(table.failures)} failed")
+    for failure in table.failures:
+        print(f"measure {args.command}: failed: {failure}", file=sys.stderr)
+    return EXIT_BAD_DATA if table.failures else 0
 
 
 def run_folder(args):
@@ -86,6 +168,8 @@ def main(argv=None):
         if args.command in ("corners", "samples"):
             print_records(args)
             return 0
+        if args.command in TABLES:
+            return write_table(args)
         figures = measure(args)
     except MeasureError as error:
         print(f"measure {args.command}: {error}", file=sys.stderr)

@@ -1,5 +1,6 @@
 """Figures gathered from the run folders of a signoff sim: per corner, and over mismatch samples."""
 
+import csv
 import math
 import re
 from pathlib import Path
@@ -48,24 +49,46 @@ def sample_number(name):
     return int(match.group(1)) if match else None
 
 
-def gather(bench_folder, names, samples):
-    """{run: {figure: value}} over the sample runs (samples=True) or the corner runs."""
-    table = {}
+def collect(bench_folder, names, samples):
+    """({run: {figure: value or None}}, [failure]) over the sample runs or the corner runs."""
+    table, failures = {}, []
     for run, folder in runs_of(bench_folder).items():
         if (sample_number(run) is not None) != samples:
             continue
         figures = figures_of(folder)
         missing = [name for name in names if name not in figures]
         if missing:
-            raise MeasureError(folder, f"no figure {', '.join(missing)} (run failed?)")
+            failures.append(MeasureError(folder, f"no figure {', '.join(missing)} (run failed?)"))
         for name in names:
-            if not math.isfinite(figures[name]):
-                raise MeasureError(folder, f"{name} is {figures[name]}")
-        table[run] = {name: figures[name] for name in names}
+            if name in figures and not math.isfinite(figures[name]):
+                failures.append(MeasureError(folder, f"{name} is {figures[name]}"))
+        table[run] = {name: figures[name] if name in figures and math.isfinite(figures[name])
+                      else None for name in names}
     if not table:
         kind = "sample" if samples else "corner"
         raise MeasureError(bench_folder, f"holds no {kind} runs")
+    return table, failures
+
+
+def gather(bench_folder, names, samples):
+    """{run: {figure: value}} over the sample runs (samples=True) or the corner runs."""
+    table, failures = collect(bench_folder, names, samples)
+    if failures:
+        raise failures[0]
     return table
+
+
+def write_samples(table, names, path):
+    """One row a sample, in sample order, with an empty cell for a figure the run lacks."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as stream:
+        writer = csv.writer(stream, lineterminator="\n")
+        writer.writerow(["sample"] + list(names))
+        for run in sorted(table, key=sample_number):
+            row = table[run]
+            writer.writerow([sample_number(run)] + ["" if row[name] is None else f"{row[name]:.7g}"
+                                                    for name in names])
 
 
 def statistics(table, names):

@@ -71,6 +71,22 @@ def write_transient(path, time, lp):
     write_wrdata(path, ["time", "lp"], [time, lp])
 
 
+def write_noise(path, output, frequency, density):
+    write_wrdata(path, ["frequency", output], [frequency, density])
+
+
+def write_allpass(path, frequency, f0, q):
+    response = biquad(frequency, f0, q)["ap"]
+    write_wrdata(path, ["frequency", "ap_re", "ap_im"], [frequency, response.real, response.imag])
+
+
+def write_figures(folder, figures, log="run.log"):
+    """A run folder whose log prints each figure as 'name = value'."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / log).write_text("".join(f"{name} = {value}\n" for name, value in figures.items()))
+
+
 def write_examples(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
