@@ -1,0 +1,48 @@
+Moivo AC response at every Q code of both ranges, at the F code given by fcode
+
+.param range=0 fcode=4 qcode=1
+.include benches/pins.sp
+vpd pd_s 0 0
+vsig sig 0 dc {vref} ac 1
+rsig sig vin 10k
+
+.control
+save vin lp bp hp bs ap
+set wr_singlescale
+set wr_vecnames
+let written = 0
+
+foreach rng 0 1
+  alterparam range=$rng
+  if $rng = 0
+    set band = a
+    set start = 10
+  else
+    set band = b
+    set start = 100
+  end
+  let stop = $start*1e4
+  foreach code 0 1 2 3 4 5 6 7
+    alterparam qcode=$code
+    reset
+    ac dec 50 $start $&stop
+    let lp_re = real(v(lp)/v(vin))
+    let lp_im = imag(v(lp)/v(vin))
+    let bp_re = real(v(bp)/v(vin))
+    let bp_im = imag(v(bp)/v(vin))
+    let hp_re = real(v(hp)/v(vin))
+    let hp_im = imag(v(hp)/v(vin))
+    let bs_re = real(v(bs)/v(vin))
+    let bs_im = imag(v(bs)/v(vin))
+    let ap_re = real(v(ap)/v(vin))
+    let ap_im = imag(v(ap)/v(vin))
+    set file = sweep_{$band}_q{$code}.dat
+    wrdata $file lp_re lp_im bp_re bp_im hp_re hp_im bs_re bs_im ap_re ap_im
+    destroy all
+    let written = written + 1
+  end
+end
+echo "sweep_files = $&written"
+.endc
+
+.end
