@@ -7,7 +7,8 @@ LAYOUTS := $(LAYOUT_CELLS:%=build/layout/%.gds)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac codes noise thd_a thd_b supply startup stability
 
-.PHONY: all benches layout rules picture test pytest signoff crossings mismatch clean
+.PHONY: all benches layout rules picture test pytest signoff crossings mismatch clean \
+	core_gds sweeps records noise_density group_delay supply_codes
 
 all: benches
 
@@ -66,11 +67,61 @@ crossings:
 		q_every_code_max shape_worst_db || status=1; \
 	exit $$status
 
-mismatch:
-	@status=0; \
-	signoff sim signoff/moivo.toml ac --corner tt --samples 100 --out build/mismatch || status=$$?; \
-	$(PYTHON) -m measure samples build/mismatch/spec/ac f0_a_hz f0_b_hz q_a q_b shape_db || status=1; \
-	exit $$status
+mismatch: core_gds
+	@start=$$(date +%s); status=0; \
+	signoff sim signoff/moivo.toml ac --corner tt --samples 100 -j $(JOBS) --out build/mismatch \
+		|| status=$$?; \
+	$(PYTHON) -m measure samples build/mismatch/spec/ac f0_a_hz f0_b_hz q_a q_b shape_db \
+		--csv doc/records/mismatch.csv || status=1; \
+	$(WALL_TIME); exit $$status
+
+# Long records from sweeps/records.toml. Each writes its CSV even when a run or a point fails,
+# leaves the failed values empty, lists them, and then fails the target.
+
+RECORDS := sweeps/records.toml
+RECORD_CORNERS := tt,slow_cold,fast_hot
+JOBS ?= 4
+WALL_TIME = echo "wall time $$(( $$(date +%s) - start )) s at $$(git rev-parse --short HEAD)"
+
+core_gds:
+	@[ -s build/layout/moivo_core.gds ] || { echo "build/layout/moivo_core.gds is missing, run make layout"; exit 1; }
+
+sweeps: core_gds
+	@start=$$(date +%s); status=0; \
+	signoff sim $(RECORDS) sweep --corner $(RECORD_CORNERS) --samples 0 --at fcode=0,1,2,3,4,5,6,7 \
+		-j $(JOBS) --out build/sweeps || status=$$?; \
+	$(PYTHON) -m measure sweeps build/sweeps/spec/sweep --corners $(RECORD_CORNERS) \
+		--csv doc/records/sweeps.csv || status=1; \
+	$(WALL_TIME); exit $$status
+
+records: noise_density group_delay supply_codes
+
+# F = 4 gives the densities and F = 7 the integrated LP noise at the top codes
+noise_density: core_gds
+	@start=$$(date +%s); status=0; \
+	signoff sim $(RECORDS) noise_density --corner $(RECORD_CORNERS) --samples 0 --at fcode=4,7 \
+		-j $(JOBS) --out build/noise_density || status=$$?; \
+	$(PYTHON) -m measure noise_density build/noise_density/spec/noise_density \
+		--corners $(RECORD_CORNERS) --fcode 4 --csv doc/records/noise.csv || status=1; \
+	$(PYTHON) -m measure noise_top build/noise_density/spec/noise_density \
+		--corners $(RECORD_CORNERS) --fcode 7 --csv doc/records/noise_top.csv || status=1; \
+	$(WALL_TIME); exit $$status
+
+group_delay: core_gds
+	@start=$$(date +%s); status=0; \
+	signoff sim $(RECORDS) group_delay --corner $(RECORD_CORNERS) --samples 0 -j $(JOBS) \
+		--out build/group_delay || status=$$?; \
+	$(PYTHON) -m measure group_delay build/group_delay/spec/group_delay \
+		--corners $(RECORD_CORNERS) --csv doc/records/group_delay.csv || status=1; \
+	$(WALL_TIME); exit $$status
+
+supply_codes: core_gds
+	@start=$$(date +%s); status=0; \
+	signoff sim $(RECORDS) supply_codes --corner tt --samples 0 --at fcode=0,1,2,3,4,5,6,7 \
+		--at qcode=1,7 -j $(JOBS) --out build/supply_codes || status=$$?; \
+	$(PYTHON) -m measure supply_codes build/supply_codes/spec/supply_codes --corners tt \
+		--qcodes 1,7 --csv doc/records/supply_codes.csv || status=1; \
+	$(WALL_TIME); exit $$status
 
 clean:
 	rm -rf build
