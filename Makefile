@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac codes noise thd_a thd_b supply startup stability
 
 .PHONY: all benches layout rules picture test pytest signoff crossings mismatch clean \
-	core_gds sweeps records noise_density group_delay supply_codes
+	core_gds sweeps records noise_density group_delay supply_codes supply_op supply_settle
 
 all: benches
 
@@ -121,6 +121,22 @@ supply_codes: core_gds
 		--at qcode=1,7 -j $(JOBS) --out build/supply_codes || status=$$?; \
 	$(PYTHON) -m measure supply_codes build/supply_codes/spec/supply_codes --corners tt \
 		--qcodes 1,7 --csv doc/records/supply_codes.csv || status=1; \
+	$(WALL_TIME); exit $$status
+
+# Bench supply reads its window 200 to 300 us after PD is released. supply_op gives the operating
+# point at the same codes, and supply_settle follows the wake to 2 ms where the two disagree.
+supply_op: core_gds
+	@start=$$(date +%s); status=0; \
+	signoff sim $(RECORDS) supply_op --corner tt --samples 0 --at fcode=0,1,2,3,4,5,6,7 \
+		--at qcode=1,7 -j $(JOBS) --out build/supply_op || status=$$?; \
+	$(PYTHON) -m measure supply_codes build/supply_op/spec/supply_op --corners tt \
+		--qcodes 1,7 --csv doc/records/supply_codes_op.csv || status=1; \
+	$(WALL_TIME); exit $$status
+
+supply_settle: core_gds
+	@start=$$(date +%s); status=0; \
+	signoff sim $(RECORDS) supply_settle --corner tt --samples 0 --at range=0,1 --at fcode=0,7 \
+		--at qcode=7 -j $(JOBS) --out build/supply_settle || status=$$?; \
 	$(WALL_TIME); exit $$status
 
 clean:
