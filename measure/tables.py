@@ -49,8 +49,8 @@ def cell(value):
 
 
 def run_folder(bench_folder, corner, **parameters):
-    """Folder of one run, named by signoff sim after the corner and each --at parameter."""
-    name = corner + "".join(f"_{key}_{float(value)}" for key, value in parameters.items())
+    """Folder of one run, named by signoff sim after the corner and each --at parameter by name."""
+    name = corner + "".join(f"_{key}_{float(parameters[key])}" for key in sorted(parameters))
     return Path(bench_folder) / name
 
 

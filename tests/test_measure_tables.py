@@ -66,6 +66,7 @@ def sweep_bench(tmp_path, corners=("tt",)):
 def test_run_folder_follows_the_at_parameters(tmp_path):
     assert tables.run_folder(tmp_path, "tt", fcode=3).name == "tt_fcode_3.0"
     assert tables.run_folder(tmp_path, "tt", fcode=0, qcode=7).name == "tt_fcode_0.0_qcode_7.0"
+    assert tables.run_folder(tmp_path, "tt", range=1, fcode=7).name == "tt_fcode_7.0_range_1.0"
 
 
 def test_sweeps_record_every_point(tmp_path):
