@@ -68,7 +68,7 @@ crossings:
 	exit $$status
 
 mismatch: core_gds
-	@start=$$(date +%s); status=0; \
+	@start=$$(date +%s); revision=$$(git rev-parse --short HEAD); status=0; \
 	signoff sim signoff/moivo.toml ac --corner tt --samples 100 -j $(JOBS) --out build/mismatch \
 		|| status=$$?; \
 	$(PYTHON) -m measure samples build/mismatch/spec/ac f0_a_hz f0_b_hz q_a q_b shape_db \
@@ -81,13 +81,13 @@ mismatch: core_gds
 RECORDS := sweeps/records.toml
 RECORD_CORNERS := tt,slow_cold,fast_hot
 JOBS ?= 4
-WALL_TIME = echo "wall time $$(( $$(date +%s) - start )) s at $$(git rev-parse --short HEAD)"
+WALL_TIME = echo "wall time $$(( $$(date +%s) - start )) s at $$revision"
 
 core_gds:
 	@[ -s build/layout/moivo_core.gds ] || { echo "build/layout/moivo_core.gds is missing, run make layout"; exit 1; }
 
 sweeps: core_gds
-	@start=$$(date +%s); status=0; \
+	@start=$$(date +%s); revision=$$(git rev-parse --short HEAD); status=0; \
 	signoff sim $(RECORDS) sweep --corner $(RECORD_CORNERS) --samples 0 --at fcode=0,1,2,3,4,5,6,7 \
 		-j $(JOBS) --out build/sweeps || status=$$?; \
 	$(PYTHON) -m measure sweeps build/sweeps/spec/sweep --corners $(RECORD_CORNERS) \
@@ -98,7 +98,7 @@ records: noise_density group_delay supply_codes
 
 # F = 4 gives the densities and F = 7 the integrated LP noise at the top codes
 noise_density: core_gds
-	@start=$$(date +%s); status=0; \
+	@start=$$(date +%s); revision=$$(git rev-parse --short HEAD); status=0; \
 	signoff sim $(RECORDS) noise_density --corner $(RECORD_CORNERS) --samples 0 --at fcode=4,7 \
 		-j $(JOBS) --out build/noise_density || status=$$?; \
 	$(PYTHON) -m measure noise_density build/noise_density/spec/noise_density \
@@ -108,7 +108,7 @@ noise_density: core_gds
 	$(WALL_TIME); exit $$status
 
 group_delay: core_gds
-	@start=$$(date +%s); status=0; \
+	@start=$$(date +%s); revision=$$(git rev-parse --short HEAD); status=0; \
 	signoff sim $(RECORDS) group_delay --corner $(RECORD_CORNERS) --samples 0 -j $(JOBS) \
 		--out build/group_delay || status=$$?; \
 	$(PYTHON) -m measure group_delay build/group_delay/spec/group_delay \
@@ -116,7 +116,7 @@ group_delay: core_gds
 	$(WALL_TIME); exit $$status
 
 supply_codes: core_gds
-	@start=$$(date +%s); status=0; \
+	@start=$$(date +%s); revision=$$(git rev-parse --short HEAD); status=0; \
 	signoff sim $(RECORDS) supply_codes --corner tt --samples 0 --at fcode=0,1,2,3,4,5,6,7 \
 		--at qcode=1,7 -j $(JOBS) --out build/supply_codes || status=$$?; \
 	$(PYTHON) -m measure supply_codes build/supply_codes/spec/supply_codes --corners tt \
@@ -126,7 +126,7 @@ supply_codes: core_gds
 # Bench supply reads its window 200 to 300 us after PD is released. supply_op gives the operating
 # point at the same codes, and supply_settle follows the wake to 2 ms where the two disagree.
 supply_op: core_gds
-	@start=$$(date +%s); status=0; \
+	@start=$$(date +%s); revision=$$(git rev-parse --short HEAD); status=0; \
 	signoff sim $(RECORDS) supply_op --corner tt --samples 0 --at fcode=0,1,2,3,4,5,6,7 \
 		--at qcode=1,7 -j $(JOBS) --out build/supply_op || status=$$?; \
 	$(PYTHON) -m measure supply_codes build/supply_op/spec/supply_op --corners tt \
@@ -134,7 +134,7 @@ supply_op: core_gds
 	$(WALL_TIME); exit $$status
 
 supply_settle: core_gds
-	@start=$$(date +%s); status=0; \
+	@start=$$(date +%s); revision=$$(git rev-parse --short HEAD); status=0; \
 	signoff sim $(RECORDS) supply_settle --corner tt --samples 0 --at range=0,1 --at fcode=0,7 \
 		--at qcode=7 -j $(JOBS) --out build/supply_settle || status=$$?; \
 	$(WALL_TIME); exit $$status
