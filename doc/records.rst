@@ -1,0 +1,236 @@
+Long records
+============
+
+These records come from runs that take too long for CI. Each is a make target that runs its
+bench with ``signoff sim`` at the specification's corners (tt alone for the supply records) and,
+except for the wake record, reduces the run folders to one CSV file in ``doc/records/``. The CSV
+files are generated data and are committed with the benches and the ``measure`` code that wrote
+them. A point that can't be measured is kept as a row with empty values and listed in the target's
+output, and the target then exits non-zero.
+
+Every run is at transistor level in ngspice 45 with the sg13_lv models of the PDK. The
+integrator-and-Q core (integrator segments, Q OTA, canceller on X, range references, C1, C2, R1
+and R2) is simulated from its extracted layout, built by ``make layout`` at the revision of the
+run. The DAC, the constant-gm cell, the pools and the BS follower are on the schematic, so signoff
+labels each run "on the schematic". The benches use the fixture of every whole-filter bench: the
+corner's supply, IBIAS and VREF, code pins through 1 kOhm, 2 pF on each output, and VIN driven
+through 10 kOhm. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives) and
+fast_hot (ff, 1.32 V, 70 C, bcs passives). The targets run at most four ngspice processes at a
+time, one thread each, with fixed seeds.
+
+Code sweeps
+-----------
+
+``make sweeps`` runs bench sweep at every F code against every Q code in both ranges, 128 AC runs a
+corner and 384 in all. Each run of the bench takes one F code (``--at fcode``) and sweeps the eight
+Q codes of both ranges, 10 Hz to 100 kHz in range A and 100 Hz to 1 MHz in range B at 50 points a
+decade. f0, Q, the shape error (the worst of the five outputs) and the AP phase error at f0 are
+measured as in bench ac. The run was made at revision 201ce08 and took 570 s. Every one of the
+384 points was measured, none failed, and ``doc/records/sweeps.csv`` was written by the target.
+
+=========  =====  ==============  =============  ===========  ==============
+corner     range  f0 (Hz)         Q              worst shape  worst AP phase
+=========  =====  ==============  =============  ===========  ==============
+tt         A      970 to 7722     0.598 to 3.92  0.72 dB      0.59 deg
+tt         B      9801 to 77787   0.594 to 4.03  1.16 dB      5.76 deg
+slow_cold  A      880 to 7002     0.582 to 4.03  0.66 dB      0.52 deg
+slow_cold  B      8900 to 70678   0.580 to 4.25  1.34 dB      5.89 deg
+fast_hot   A      984 to 7919     0.651 to 3.82  1.09 dB      0.76 deg
+fast_hot   B      10599 to 83709  0.637 to 3.95  1.09 dB      5.21 deg
+=========  =====  ==============  =============  ===========  ==============
+
+Six points exceed 1 dB, the bound of the specification's function rows. Those rows judge the
+middle codes, every F code at Q code 1 and every Q code at F = 4 (bench codes), so none of the six
+is judged by a row or in CI. All are at Q code 0 (Q near 4), and in each the allpass is the worst
+output.
+
+=========  =====  ======  ==========  ============
+corner     range  F code  AP shape    next output
+=========  =====  ======  ==========  ============
+tt         B      7       1.16 dB     BS 0.62 dB
+slow_cold  B      6       1.07 dB     BS 0.61 dB
+slow_cold  B      7       1.34 dB     BS 0.73 dB
+fast_hot   A      0       1.09 dB     HP 0.24 dB
+fast_hot   B      0       1.02 dB     BS 0.19 dB
+fast_hot   B      7       1.09 dB     BS 0.45 dB
+=========  =====  ======  ==========  ============
+
+The allpass is the most sensitive output, because AP = 2X - VIN doubles any error of X, and the
+six points lie where the design notes give the largest integrator phase errors (range B at F = 7,
+and F = 0 at fast_hot, in section Results under Segmented integrators). The cause has not been
+analysed beyond that.
+
+Over the whole sweep f0 rises with F at every Q code, corner and range, by at least 13.9 % a step,
+and the span from F = 0 to F = 7 lies between 7.81 and 8.05. Over the Q codes f0 moves by at most
+0.96 % (fast_hot, range B, F = 7, Q code 7). Q reads 1.92 to 2.11 at Q code 1 and 3.48 to 4.25 at Q
+code 0, against the nominal 2 and 4. At the low-Q end it reads high, 0.58 to 0.67 at Q code 7
+against the nominal 0.5, which no row of the specification bounds. The worst AP phase error, 5.89
+deg at slow_cold in range B at F = 7 and Q code 0, is well inside the 20 deg of the row
+allpass_highpass_phase.
+
+Noise density
+-------------
+
+``make noise_density`` runs bench noise_density at F = 4 and F = 7 with Q code 1 in both ranges. At
+each point it runs one noise analysis for each of LP, BP and HP, referred to the output, from 10 Hz
+to 1 MHz at 50 points a decade, and integrates each output over that band as bench noise does
+(ngspice's total). The run was made at revision 201ce08 and took 56 s, and it also gives the next
+record. ``doc/records/noise.csv`` holds the densities at F = 4 (251 points for each corner and
+range, 1506 rows, none failed) and was written by the target.
+
+The densities in nV/sqrt(Hz) at 10 Hz, 1 kHz and the sweep point nearest the nominal f0 (5012 Hz
+in range A, 50119 Hz in range B):
+
+=========  =====  ==================  ==================  ==================
+corner     range  LP                  BP                  HP
+=========  =====  ==================  ==================  ==================
+tt         A      7672, 940, 1392     6376, 792, 1315     8068, 942, 1410
+tt         B      8008, 819, 470      6380, 648, 456      8376, 849, 489
+slow_cold  A      7520, 927, 1176     6283, 785, 1127     7840, 923, 1216
+slow_cold  B      7816, 801, 412      6264, 636, 414      8117, 823, 455
+fast_hot   A      8096, 1047, 1629    6621, 844, 1493     8516, 1035, 1646
+fast_hot   B      8352, 853, 495      6633, 675, 466      8733, 886, 498
+=========  =====  ==================  ==================  ==================
+
+Below about 1 kHz the densities fall as 1/sqrt(f), the mark of flicker noise. Near f0 the filter's
+own noise peaks. Its integral is set by kT/C, so spread over ten times the bandwidth in range B it
+gives about a third of the range-A density at f0. HP keeps a floor of about 90 nV/sqrt(Hz) at 1 MHz,
+where LP and BP have fallen to 1 to 9 nV/sqrt(Hz). Integrated from 10 Hz to 1 MHz at F = 4, LP
+carries 105.9, 101.3 and 120.3 uV in range A (the figures of bench noise) and 118.4, 115.1 and 124.7
+uV in range B at tt, slow_cold and fast_hot.
+
+Integrated LP noise at the top codes
+------------------------------------
+
+The same run at F = 7 gives the LP noise integrated from 10 Hz to 1 MHz at the top codes, for the
+dynamic range at F = 7. ``doc/records/noise_top.csv`` was written by ``make noise_density``, and
+none of its six values failed.
+
+=========  =========  =========
+corner     range A    range B
+=========  =========  =========
+tt         97.0 uV    111.7 uV
+slow_cold  92.4 uV    109.4 uV
+fast_hot   112.1 uV   116.8 uV
+=========  =========  =========
+
+Each is 5.7 to 8.9 uV below the figure at F = 4. The row noise_lp (at most 150 uV) is set at range
+A, F = 4, and the top codes also stay below that bound.
+
+AP group delay
+--------------
+
+``make group_delay`` runs bench group_delay at the middle codes (F = 4, Q code 1) in both ranges at
+the three corners. The bench sweeps AP over VIN at 100 points a decade, 10 Hz to 100 kHz in range A
+and 100 Hz to 1 MHz in range B. The group delay is -d(phase)/d(omega) of the unwrapped phase, by a
+fourth-order central difference on the log grid. The run was made at revision 201ce08 and took
+17 s. ``doc/records/group_delay.csv`` (401 points for each corner and range, 2406 rows, none
+failed) was written by the target.
+
+=========  =====  ===============  ==========  ==============
+corner     range  delay at start   peak delay  peak frequency
+=========  =====  ===============  ==========  ==============
+tt         A      33.2 us          267 us      4677 Hz
+tt         B      3.55 us          26.4 us     46774 Hz
+slow_cold  A      35.9 us          300 us      4266 Hz
+slow_cold  B      3.84 us          29.8 us     42658 Hz
+fast_hot   A      32.1 us          267 us      4786 Hz
+fast_hot   B      3.27 us          24.6 us     51286 Hz
+=========  =====  ===============  ==========  ==============
+
+The peak is read at the sweep point, so its frequency lies on the 100-a-decade grid. An ideal
+second-order allpass has a delay of 2/(Q w0) at low frequency and 4Q/w0 at f0. With the f0 and Q
+of bench ac at tt in range A (4833 Hz, 2.00) these are 33.0 us and 263 us, within 1 % and 2 % of
+the record.
+
+Supply current against code
+---------------------------
+
+``make supply_codes`` runs bench supply_codes at tt at every F code with Q code 1 and Q code 7.
+Each run reads the VDD current as bench supply does: PD is released at 5 us with a 100 ns edge,
+the time step is held to 10 ns, and the current is averaged from 200 to 300 us, first in range B
+and then in range A. The run was made at revision 201ce08 and took 1880 s. All 32 values were
+measured, and ``doc/records/supply_codes.csv`` was written by the target.
+
+``make supply_op`` reads the same 32 points at the operating point with PD low throughout. Its run
+was made at revision 017e045 and took 39 s, and ``doc/records/supply_codes_op.csv``, in the same
+format, was written by that target. Both are in uA below, the window of bench supply first and
+the operating point second.
+
+======  =============  =============  =============  =============
+F code  A, Q code 1    A, Q code 7    B, Q code 1    B, Q code 7
+======  =============  =============  =============  =============
+0       5.75 / 5.58    6.71 / 6.08    5.63 / 5.79    5.92 / 6.29
+1       5.76 / 5.59    6.72 / 6.09    5.90 / 5.90    6.40 / 6.40
+2       5.77 / 5.60    6.73 / 6.10    6.00 / 6.01    6.51 / 6.51
+3       5.76 / 5.62    6.66 / 6.12    6.12 / 6.12    6.62 / 6.62
+4       5.68 / 5.63    6.31 / 6.13    6.23 / 6.23    6.73 / 6.73
+5       5.61 / 5.64    6.03 / 6.14    6.34 / 6.34    6.84 / 6.84
+6       5.57 / 5.65    5.84 / 6.15    6.45 / 6.45    6.96 / 6.96
+7       5.55 / 5.66    5.74 / 6.16    6.56 / 6.56    7.07 / 7.07
+======  =============  =============  =============  =============
+
+At the operating point the current rises with F by one unit tail in each integrator a step (11 nA
+in range A, 111 nA in range B), and Q code 7 adds 0.50 uA over Q code 1 in both ranges. In range B
+from F = 1 upward the window of bench supply reads the operating point to within 0.01 uA, and the
+top code (7.07 uA) is the figure of the row supply_tt_margin. In range A at every F code, and in
+range B at F = 0, the two disagree by up to 0.63 uA, and the window value even falls with F in
+range A. The filter has not finished waking in the window there, as the next record shows. The
+range-A values of the supply record are therefore not the settled current. The same holds for the
+range-A figure of bench supply (idd_a_top_ua, 5.74 uA at F = 7 and Q code 7, judged by the stretch
+row supply_a_top_stretch), which settles at 6.16 uA.
+
+Wake after PD
+~~~~~~~~~~~~~
+
+``make supply_settle`` follows the wake of bench supply to 2 ms at Q code 7, at F = 0 and F = 7 in
+both ranges at tt. Each run first reads the operating point with PD low, then releases PD at 5 us
+as bench supply does and averages the VDD current and LP (from VREF) over three windows. The run
+was made at revision 017e045 and took 1371 s, and it writes no CSV file.
+
+=====  ======  =================  =================  =================  =================
+range  F code  operating point    200 to 300 us      0.9 to 1.0 ms      1.9 to 2.0 ms
+=====  ======  =================  =================  =================  =================
+A      0       6.08 uA, -3.7 mV   6.71 uA, -490 mV   6.49 uA, -595 mV   5.52 uA, -270 mV
+A      7       6.16 uA, -3.0 mV   5.74 uA, -484 mV   6.16 uA, -3.0 mV   6.16 uA, -3.0 mV
+B      0       6.29 uA, -3.1 mV   5.92 uA, -80 mV    6.29 uA, -3.1 mV   6.29 uA, -3.1 mV
+B      7       7.07 uA, -3.0 mV   7.07 uA, -3.0 mV   7.07 uA, -3.0 mV   7.07 uA, -3.0 mV
+=====  ======  =================  =================  =================  =================
+
+Where the wake ends within the run, the current settles at the operating point to the last
+printed digit, so the operating points of the supply table are the settled supply current. Only
+range B at F = 7 has woken by 200 us. Range A at F = 7 and range B at F = 0 have woken by 0.9 ms.
+Q code 1 was not followed.
+
+Range A at F = 0 and Q code 7 has not woken by 2 ms. LP is still 270 mV below VREF there, after
+falling to 595 mV below it at 1 ms. The row modes_wake_settle (LP within 1 mV of its final DC at
+most 1200 us after PD is released in range A) is judged by bench wake at F = 4 and Q code 1 only,
+so no row judges this case, but it lies outside that bound. It is a failure of the wake at the
+lowest code, and its cause has not been found. The design notes describe the same kind of slow
+wake in range B (section Integrators asleep long after PD is released at slow_cold), which was
+mended there by a stronger range-B reference. Range A at F = 0 runs the integrators on a single
+5 nA unit each.
+
+Mismatch
+--------
+
+``make mismatch`` runs bench ac at tt over 100 mismatch samples with the fixed seeds 1 to
+100, at the middle codes of both ranges. The run was made at revision 201ce08 and took
+277 s. Every sample gave its five figures, and ``doc/records/mismatch.csv``, one row a sample,
+was written by the target. Sigma is taken with n - 1, and the 3-sigma bounds are about the mean.
+
+==============  =========  =========  =======================  ===================
+figure          mean       sigma      mean - 3 sigma to + 3    least to greatest
+==============  =========  =========  =======================  ===================
+LP f0, range A  4834.5 Hz  130.7 Hz   4442 to 5227 Hz          4463 to 5111 Hz
+LP f0, range B  48.63 kHz  1.133 kHz  45.23 to 52.03 kHz       45.83 to 51.15 kHz
+Q, range A      1.999      0.106      1.679 to 2.318           1.710 to 2.239
+Q, range B      1.999      0.102      1.693 to 2.305           1.747 to 2.255
+shape           0.360 dB   0.082 dB   0.112 to 0.607 dB        0.239 to 0.620 dB
+==============  =========  =========  =======================  ===================
+
+Every 3-sigma bound lies inside the specification's limits (f0 within 25 % of 5 kHz and 50 kHz, Q
+1.5 to 2.7, shape at most 1 dB), and so does every sample. The shape error is skewed upward, so
+its worst sample (0.620 dB, sample 70) lies just above mean + 3 sigma. Against the run at revision
+1e906de in the design notes (section Mismatch, 100 samples) f0 is unchanged and Q has moved up
+from a mean of 1.966 to 1.999, as expected from the 2 % narrower Q legs of the DAC.
