@@ -173,11 +173,12 @@ make crossings  # the block benches, ac and codes at six crossings of the corner
 make mismatch   # 100 mismatch samples of bench ac at tt, with mean, sigma and extremes (not in CI)
 make sweeps     # every F code against every Q code at three corners (not in CI)
 make records    # noise densities, AP group delay and supply current against code (not in CI)
+make supply_op supply_settle  # supply at the operating point, and the wake after PD to 2 ms
 ```
 
-`make mismatch`, `make sweeps` and the three targets of `make records` (`noise_density`,
-`group_delay`, `supply_codes`) write their CSV files to `doc/records/`, and the document Long
-records describes each run and its results. They need `make layout` first and run at most `JOBS`
-(4) simulations at a time.
+`make mismatch`, `make sweeps`, `make supply_op` and the three targets of `make records`
+(`noise_density`, `group_delay`, `supply_codes`) write their CSV files to `doc/records/`, and
+the document Long records describes each run and its results. They need `make layout` first and
+run at most `JOBS` (4) simulations at a time.
 
 `.ci/run` installs what it needs and runs `make test`.
