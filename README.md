@@ -191,12 +191,19 @@ make datasheet  # doc/datasheet.rst, its plots and the results above, from build
 make test     # tests, kit rules, then signoff run on every configuration, then signoff/pending
 make crossings  # the block benches, ac and codes at six crossings of the corners (not in CI)
 make mismatch   # 100 mismatch samples of bench ac at tt, with mean, sigma and extremes (not in CI)
-make thd_amplitude  # LP THD against amplitude and frequency on the model, spot checks on transistors (not in CI)
+make thd_amplitude  # LP THD against amplitude and frequency on the model, transistors at tt (not in CI)
+make sweeps     # every F code against every Q code at three corners (not in CI)
+make records    # noise densities, AP group delay and supply current against code (not in CI)
+make supply_op supply_settle  # supply at the operating point, and the wake after PD to 2 ms
 ```
 
+`make mismatch`, `make sweeps`, `make supply_op`, `make thd_amplitude` and the three targets of
+`make records` (`noise_density`, `group_delay`, `supply_codes`) write their CSV files to
+`doc/records/`, and the document Long records describes each run and its results. They need
+`make layout` first and run at most `JOBS` (4) simulations at a time.
+
 `.ci/run` installs what it needs, runs `make test`, and then writes the datasheet from that run into
-`build/datasheet` to show that the generator works. The records of the long runs are described in
-`doc/records.rst`.
+`build/datasheet` to show that the generator works.
 
 ## Model
 
