@@ -234,3 +234,39 @@ Every 3-sigma bound lies inside the specification's limits (f0 within 25 % of 5 
 its worst sample (0.620 dB, sample 70) lies just above mean + 3 sigma. Against the run at revision
 1e906de in the design notes (section Mismatch, 100 samples) f0 is unchanged and Q has moved up
 from a mean of 1.966 to 1.999, as expected from the 2 % narrower Q legs of the DAC.
+LP distortion against amplitude and frequency
+---------------------------------------------
+
+``make thd_amplitude`` at revision 6e32cdf (509 s on 8 cores shared with other runs). It runs the
+command bench model at tt, slow_cold and fast_hot, and then drives the model fitted at each corner,
+and the transistors at tt, with a sine on VIN through 10 kOhm at Q code 1. The transistor runs have
+the extracted core with the DAC, the constant-gm cell and the pools on the schematic. Each point
+settles for eight periods and is measured over the next eight (harmonics 2 to 10, ``measure.thd``).
+``doc/records/thd_amplitude.csv`` holds all 176 points, written by the target, none failed.
+
+The amplitude sweep runs from 50 to 400 mVpp at f0/4 and the frequency sweep from f0/10 to f0/2
+at 100 mVpp, at F = 4 and F = 7 of both ranges. The input amplitudes at which LP THD reaches
+-40 and -30 dBc, read between the sweep's points on a log scale:
+
+===========  ===========  =====  ========  =======  =======  ==============
+source       corner       range  F         -40 dBc  -30 dBc  at 100 mVpp
+===========  ===========  =====  ========  =======  =======  ==============
+transistors  tt           A      4         211 mVpp 318 mVpp -52.4 dBc
+transistors  tt           A      7         209 mVpp 316 mVpp -52.1 dBc
+transistors  tt           B      4         217 mVpp 328 mVpp -52.9 dBc
+transistors  tt           B      7         214 mVpp 324 mVpp -52.5 dBc
+model        tt           A      4         268 mVpp 385 mVpp -58.8 dBc
+model        tt           B      4         284 mVpp over 400 -60.0 dBc
+model        slow_cold    A      4         190 mVpp 287 mVpp -52.6 dBc
+model        slow_cold    B      4         201 mVpp 300 mVpp -53.7 dBc
+model        fast_hot     A      4         316 mVpp over 400 -57.3 dBc
+model        fast_hot     B      4         over 400 over 400 -65.7 dBc
+===========  ===========  =====  ========  =======  =======  ==============
+
+At tt the model reads 6 to 8 dB lower THD than the transistors at 100 mVpp, and its -40 dBc
+amplitude is 27 to 31 % higher. Its only nonlinearity is the tanh of each pair, so the
+transistor figures are the ones to quote, and the model's are a lower bound that shows the trend
+over the corners and with frequency. On the model, THD at 100 mVpp rises from about -85 dBc at
+f0/10 to -39 to -42 dBc at f0/2 at tt, because BP and HP, which the integrator inputs see, grow
+toward f0. Against the integrated LP noise of the noise bench at tt (106 uV at F = 4, range A), the
+211 mVpp at -40 dBc (74.6 mV rms) gives a dynamic range of 57 dB.
