@@ -1017,3 +1017,43 @@ f0 of range A high at fast_hot
 :Fix: Each moivo_ota carries the current that flows into its held node at zero input, so the
   model's loop settles at the same offsets. The error is now 0.21 %.
 :Run: Bench model at fast_hot (f0_err_a_pct).
+
+Found by the long records
+-------------------------
+
+These two are open. Each stands in ``signoff/pending`` with its figures.
+
+Allpass over 1 dB at Q code 0
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: Every F code against every Q code reads over 1 dB of shape error at six of 384 points,
+  all at Q code 0 (Q near 4) with AP the worst output, up to 1.34 dB at slow_cold in range B at
+  F = 7. The function rows, which sample every F at Q code 1 and every Q at F = 4, are met.
+:Cause: Not analysed. AP doubles any error of X, and at Q = 4 the loss that the integrators leave
+  is a larger share of the damping 1/Q, as |AP(f0)| = (1/Q - 2/A)/(1/Q + 2/A) shows. The points
+  lie where the integrator phase errors are largest (range B at F = 7, F = 0 at fast_hot).
+:Fix: None tried yet.
+:Run: ``make sweeps`` at revision 201ce08 (extracted core), record "Code sweeps".
+
+Range A slow to wake at F = 0
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: At tt, range A, F = 0 and Q code 7, LP is 490 mV below VREF 200 to 300 us after PD is
+  released, 595 mV below at 1 ms and still 270 mV below at 2 ms. The row modes_wake_settle, at
+  F = 4 and Q code 1, is met.
+:Cause: Not found. Each range-A integrator runs on one 5 nA unit at F = 0, and 5 nA into the 12.3 pF
+  node slews at 0.4 V/ms, so a node that drifted by half a volt in power-down needs over a
+  millisecond. That estimate has not been tested against the run, and it does not explain why LP
+  moved further from VREF between 0.3 ms and 1 ms.
+:Fix: None tried yet.
+:Run: ``make supply_settle`` at revision 017e045, record "Wake after PD".
+
+Bench supply read range A before it had woken
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: Bench supply read 5.74 uA in range A at F = 7 and Q code 7, and 5.55 to 6.73 uA over the
+  range-A codes, falling with F, where the operating point gives 5.58 to 6.16 uA rising with F.
+:Cause: The bench averaged 200 to 300 us after PD, before range A had woken.
+:Fix: Bench supply reads range A at the operating point. It reads 6.16 uA at tt.
+:Run: Bench supply at tt, beside ``make supply_op`` and ``make supply_settle`` (record "Supply
+  current against code").
