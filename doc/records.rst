@@ -8,7 +8,8 @@ files are generated data and are committed with the benches and the ``measure`` 
 them. A point that can't be measured is kept as a row with empty values and listed in the target's
 output, and the target then exits non-zero.
 
-Every run is at transistor level in ngspice 45 with the sg13_lv models of the PDK. The
+Every run is at transistor level in ngspice 45 with the sg13_lv models of the PDK, except the
+model points of the distortion record, which run the Verilog-A model. The
 integrator-and-Q core (integrator segments, Q OTA, canceller on X, range references, C1, C2, R1
 and R2) is simulated from its extracted layout, built by ``make layout`` at the revision of the
 run. The DAC, the constant-gm cell, the pools and the BS follower are on the schematic, so signoff
