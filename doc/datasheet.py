@@ -43,6 +43,8 @@ RECORDS = {
                     ("corner", "range", "frequency_hz")),
     "supply_codes": (("corner", "range", "fcode", "qcode", "idd_ua"),
                      ("corner", "range", "fcode", "qcode")),
+    "supply_codes_op": (("corner", "range", "fcode", "qcode", "idd_ua"),
+                        ("corner", "range", "fcode", "qcode")),
     "mismatch": (("sample", "f0_a_hz", "f0_b_hz", "q_a", "q_b", "shape_db"), ("sample",)),
     "thd_amplitude": (("source", "corner", "range", "fcode", "frequency_hz", "amplitude_vpp",
                        "thd_dbc"),
@@ -69,6 +71,7 @@ SOURCE_WORDS = {
 # drain strip, which is what a gate needs beside it on this kit.
 SOURCE_DRAIN_UM = 0.38
 THD_TARGET_DBC = -40.0
+THD_FREQUENCY_SWEEP_VPP = 0.1
 
 
 # readers
@@ -946,20 +949,38 @@ def plot_group_delay(record, path):
 
 def plot_thd(record, path):
     plt = pyplot()
-    figure, axis = plt.subplots(figsize=(5.4, 3.2))
-    keys = ("source", "corner", "range", "fcode", "frequency_hz")
-    for index, (group, entries) in enumerate(series_by(record, keys, "amplitude_vpp")):
-        source, corner, number, fcode, frequency = group
-        axis.plot([entry["amplitude_vpp"] * 1e3 for entry in entries],
-                      [entry["thd_dbc"] for entry in entries], marker="o", markersize=2.5,
-                      linewidth=1, color=colour(corner, index),
+    figure, (left, right) = plt.subplots(1, 2, figsize=(7.2, 3.0), sharey=True)
+
+    # against amplitude at f0/4, and against frequency at one amplitude, both at F = 4
+    sweeps = {"amplitude": {}, "frequency": {}}
+    for entry in record.rows:
+        if entry["fcode"] != 4:
+            continue
+        f0 = (entry["fcode"] + 1) * 1e3 * (10 if entry["range"] else 1)
+        group = (entry["source"], entry["corner"], entry["range"])
+        if abs(entry["frequency_hz"] / f0 - 0.25) < 1e-3:
+            sweeps["amplitude"].setdefault(group, []).append(
+                (entry["amplitude_vpp"] * 1e3, entry["thd_dbc"]))
+        if abs(entry["amplitude_vpp"] - THD_FREQUENCY_SWEEP_VPP) < 1e-9:
+            sweeps["frequency"].setdefault(group, []).append(
+                (entry["frequency_hz"] / f0, entry["thd_dbc"]))
+    for axis, name in ((left, "amplitude"), (right, "frequency")):
+        for index, (group, points) in enumerate(sorted(sweeps[name].items())):
+            source, corner, number = group
+            if len(points) < 2:
+                continue
+            points.sort()
+            axis.plot([point[0] for point in points], [point[1] for point in points],
+                      marker="o", markersize=2.5, linewidth=1, color=colour(corner, index),
                       linestyle="-" if source == "transistors" else "--",
-                      label=f"{source}, {corner}, {RANGES[number]}, F = {fcode}, "
-                            f"{show(frequency)} Hz")
-    axis.axhline(THD_TARGET_DBC, color="grey", linewidth=0.6, linestyle=":")
-    axis.set_xlabel("input amplitude (mVpp)")
-    axis.set_ylabel("LP THD (dBc)")
-    axis.legend(fontsize=6)
+                      label=f"{source}, {corner}, {RANGES[number]}")
+        axis.axhline(THD_TARGET_DBC, color="grey", linewidth=0.6, linestyle=":")
+        axis.grid(linewidth=0.3)
+    left.set_xlabel("input amplitude at f0/4 (mVpp)")
+    right.set_xlabel(f"input frequency over f0, {THD_FREQUENCY_SWEEP_VPP * 1e3:.0f} mVpp")
+    right.set_xscale("log")
+    left.set_ylabel("LP THD, F = 4 (dBc)")
+    left.legend(fontsize=5.5)
     return save(figure, path)
 
 
@@ -1538,11 +1559,19 @@ def supply_section(context):
     lines += paragraph(*sentences)
     if context.plots.get("supply"):
         lines += figure_block(context.plots["supply"], "VDD current against the codes "
-                              f"({record_words(context, 'supply_codes')}).")
+                              f"({record_words(context, settled_supply(context)[0])}).")
     else:
         lines += paragraph("The record of supply current against the codes was not run, so only",
                            "the rows above are given.")
     return lines
+
+
+def settled_supply(context):
+    """The supply record at the operating point where it exists, since range A wakes slowly."""
+    for key in ("supply_codes_op", "supply_codes"):
+        if key in context.records:
+            return key, context.records[key]
+    return None, None
 
 
 def figure_of_merit(context, letter):
@@ -1550,7 +1579,7 @@ def figure_of_merit(context, letter):
     result = {"missing": [], "notes": []}
     vdd = context.corner("tt")["vdd"]
 
-    supply = context.records.get("supply_codes")
+    supply = settled_supply(context)[1]
     entries = supply.where(corner="tt", range=number, fcode=7) if supply else []
     entries.sort(key=lambda entry: (entry["qcode"] != 1, entry["qcode"]))
     if entries:
@@ -1839,9 +1868,11 @@ def kit_rules_section(context):
 def records_section(context):
     lines = heading("Records of long runs", "-")
     lines += paragraph(
-        "Long sweeps run outside sign-off and leave records in doc/records/. A record does not",
-        "state its netlist. THD against amplitude names its source (model or transistors) on each",
-        "row. A record that is missing was not run, and the datasheet gives none of its figures.")
+        "Long sweeps run outside sign-off and leave records in doc/records/. The document Long",
+        "records gives each one's make target, the revision it ran on and its netlist, which is the",
+        "extracted core with the rest on the schematic, except the model rows of THD against",
+        "amplitude. A record that is missing was not run, and the datasheet gives none of its",
+        "figures. The last column is the commit that last changed the CSV file.")
     rows = []
     for name in RECORDS:
         record = context.records.get(name)
@@ -1853,7 +1884,7 @@ def records_section(context):
             rows.append((f"{name}.csv", f"{len(record.rows)} rows",
                          ", ".join(corners) if corners else "tt",
                          record_revision(record.path) or "not committed"))
-    lines += simple_table(("record", "status", "corners", "revision"), rows)
+    lines += simple_table(("record", "status", "corners", "committed at"), rows)
     return lines
 
 
@@ -2062,10 +2093,13 @@ def make_plots(context, out, made):
         plot("f0_codes", "datasheet_f0_codes.png", plot_codes, context.codes, corners + extra, "f")
         plot("q_codes", "datasheet_q_codes.png", plot_codes, context.codes, corners + extra, "q")
     for key, function in (("noise", plot_noise), ("group_delay", plot_group_delay),
-                          ("thd_amplitude", plot_thd), ("supply_codes", plot_supply)):
+                          ("thd_amplitude", plot_thd)):
         if key in context.records:
-            short = {"thd_amplitude": "thd", "supply_codes": "supply"}.get(key, key)
+            short = {"thd_amplitude": "thd"}.get(key, key)
             plot(short, f"datasheet_{short}.png", function, context.records[key])
+    supply_key, supply = settled_supply(context)
+    if supply is not None:
+        plot("supply", "datasheet_supply.png", plot_supply, supply)
 
     picture = ROOT / "doc" / "moivo_layout.png"
     if picture.exists():

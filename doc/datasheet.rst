@@ -11,7 +11,7 @@ integrator OTAs, which the host's PTAT reference current on IBIAS sets, and Q re
 R2/R1 of two matched rhigh resistors.
 
 The figures of the whole filter come from the signoff run signoff/moivo.toml of CI at revision
-3afc39f, and those of the drawn core alone from signoff/moivo_core.toml in the same run. Where a
+e97c8f1, and those of the drawn core alone from signoff/moivo_core.toml in the same run. Where a
 figure comes from another run, such as a record of a long sweep, it names that run. In every bench
 of the whole filter the core (integrator segments, Q OTA, canceller on X, range references, C1, C2,
 R1 and R2) is simulated from its extracted layout, while the DAC, the constant-gm cell and the
@@ -63,7 +63,7 @@ Pins
    * - VIN
      - in
      - filter input
-     - DC at VREF. The THD rows drive 100 mVpp at f0/4. The amplitude at which LP THD reaches -40 dBc is not known, because the THD against amplitude record was not run. The source sees R1 (about 250.1 kOhm) at f0 and more on either side (see Input impedance).
+     - DC at VREF. The THD rows drive 100 mVpp at f0/4. LP THD reaches -40 dBc at 208.7 mVpp in range A and 214.0 mVpp in range B at F = 7 and tt (THD record, transistors). The source sees R1 (about 250.1 kOhm) at f0 and more on either side (see Input impedance).
    * - VREF
      - in
      - mid-supply reference from the host
@@ -161,7 +161,18 @@ falls short of (Qc + 1)/4 at the upper Q codes, so Q reads high there.
 
    Q against the Q code at F = 4, at each corner. From bench codes of the run (extracted core).
 
-The sweep record was not run, so the codes are shown at the three corners of the run alone.
+The sweep record (sweeps.csv, last changed at revision fd7561e) gives, over the codes it holds:
+
+=========  =====  =====  =====  ==============  ================  ====================
+corner     range  codes  span   Q at Q code 1   worst shape (dB)  worst AP phase (deg)
+=========  =====  =====  =====  ==============  ================  ====================
+tt         A      64     7.946  1.946 to 2.031  0.7205            0.5852
+slow_cold  A      64     7.948  1.985 to 2.064  0.6585            0.5218
+fast_hot   A      64     8.034  1.959 to 2.043  1.088             0.7643
+tt         B      64     7.925  1.925 to 2.052  1.162             5.764
+slow_cold  B      64     7.931  1.971 to 2.112  1.339             5.892
+fast_hot   B      64     7.884  1.920 to 2.057  1.087             5.214
+=========  =====  =====  =====  ==============  ================  ====================
 
 Responses
 ---------
@@ -197,7 +208,9 @@ allpass_highpass_phase judges it together with HP at every corner. Group delay, 
 of bench ac at tt, is 33.2 us at 10.00 Hz and 259 us at f0 in range A and 3.55 us at 100.0 Hz and
 25.7 us at f0 in range B. It peaks near f0 and, for a given Q, scales with 1/f0.
 
-The group delay record was not run, so only the figures of bench ac above are given.
+.. figure:: datasheet_group_delay.png
+
+   AP group delay from the group delay record (group_delay.csv, last changed at revision fd7561e).
 
 Input impedance and source resistance
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -255,24 +268,42 @@ Noise and distortion
 LP output noise from 10 Hz to 1 MHz is 105.9 uV at tt and at most 120.3 uV over the corners, at
 range A, F = 4 and Q code 1 (row noise_lp, extracted core, limit at most 150 uV).
 
-The noise density record was not run, so no density is plotted.
+.. figure:: datasheet_noise.png
 
-The record of integrated noise at the top codes was not run.
+   LP output noise density (noise.csv, last changed at revision fd7561e).
+
+Integrated LP noise by F code, from the record of noise at the top codes (noise_top.csv, last
+changed at revision fd7561e):
+
+=========  =====  =  =============
+corner     range  F  LP noise (uV)
+=========  =====  =  =============
+tt         A      7  97.04
+slow_cold  A      7  92.37
+fast_hot   A      7  112.1
+tt         B      7  111.7
+slow_cold  B      7  109.4
+fast_hot   B      7  116.8
+=========  =====  =  =============
 
 LP THD with 100 mVpp at f0/4 (F = 4, Q code 1) is -52.4 dBc in range A and -52.9 dBc in range B at
 tt, and at worst -46.9 and -48.3 dBc over the corners (rows thd_a and thd_b, extracted core).
 
-The THD against amplitude record was not run, so the largest amplitude at -40 dBc is not known.
+.. figure:: datasheet_thd.png
+
+   LP THD against input amplitude, model dashed and transistors solid (thd_amplitude.csv, last changed at revision 9a048f6).
 
 Supply current
 --------------
 
 At range B, F = 7 and Q code 7, the codes that draw most, VDD current is 7.066 uA at tt and 8.725
-uA at worst (row supply_every_corner, at most 9 uA). Range A at F = 7 draws 5.744 uA at tt against
+uA at worst (row supply_every_corner, at most 9 uA). Range A at F = 7 draws 6.158 uA at tt against
 a stretch goal of 2 uA, because the pools run at one bias in both ranges. With PD = 1 the IP draws
 at most 47.63 nA over the corners, besides the IBIAS current that the host sinks.
 
-The record of supply current against the codes was not run, so only the rows above are given.
+.. figure:: datasheet_supply.png
+
+   VDD current against the codes (supply_codes_op.csv, last changed at revision fd7561e).
 
 Dynamic range and figure of merit
 ---------------------------------
@@ -283,15 +314,14 @@ largest input at which LP THD stays at -40 dBc, from the THD against amplitude r
 (transistors), over the integrated LP noise from the record of noise at the top codes. f0 is the
 measured LP f0 at F = 7.
 
-=====  =======  ==========  ================  =============  =======  ============
+=====  =======  ==========  ================  =============  =======  ========
 range  f0 (Hz)  power (uW)  amplitude (mVpp)  LP noise (uV)  DR (dB)  FOM (fJ)
-=====  =======  ==========  ================  =============  =======  ============
-A      7710     6.893                                                 not computed
-B      77688    8.479                                                 not computed
-=====  =======  ==========  ================  =============  =======  ============
+=====  =======  ==========  ================  =============  =======  ========
+A      7710     6.790       208.7             97.04          57.6     579.1
+B      77688    7.876       214.0             111.7          56.6     74.86
+=====  =======  ==========  ================  =============  =======  ========
 
-It is not computed in either range, because thd_amplitude.csv and noise_top.csv are missing. Both
-ranges take the supply current from bench supply at Q code 7, which draws the most.
+Both ranges take the supply current from the supply record at Q code 1.
 
 Specification
 -------------
@@ -305,7 +335,7 @@ limit.
 Whole filter
 ~~~~~~~~~~~~
 
-From the signoff run signoff/moivo.toml of CI at revision 3afc39f.
+From the signoff run signoff/moivo.toml of CI at revision e97c8f1.
 
 .. list-table::
    :header-rows: 1
@@ -468,7 +498,7 @@ From the signoff run signoff/moivo.toml of CI at revision 3afc39f.
      - VDD current, range A, F = 7
      - at most 2 uA
      -
-     - 5.744
+     - 6.158
      -
      -
      - extracted core
@@ -521,12 +551,12 @@ From the signoff run signoff/moivo.toml of CI at revision 3afc39f.
    * - ``model_f0``
      - Verilog-A model LP f0 against the transistors, worst of both middle codes
      - at most 5 %
-     -
-     -
-     -
+     - 0.1473
+     - 0.1709
+     - 0.2068
      -
      - model
-     - not run
+     - met
    * - ``function_every_code``
      - as function_all_codes, at every corner
      - at most 1 dB
@@ -756,7 +786,7 @@ From the signoff run signoff/moivo.toml of CI at revision 3afc39f.
 Core alone
 ~~~~~~~~~~
 
-From the signoff run signoff/moivo_core.toml of CI at revision 3afc39f.
+From the signoff run signoff/moivo_core.toml of CI at revision e97c8f1.
 
 .. list-table::
    :header-rows: 1
@@ -802,7 +832,18 @@ From the signoff run signoff/moivo_core.toml of CI at revision 3afc39f.
 Mismatch record
 ~~~~~~~~~~~~~~~
 
-The mismatch record was not run, so the mismatch column above rests on the sign-off run alone.
+The mismatch record (mismatch.csv, last changed at revision fd7561e) holds f0, Q and the shape
+error of each sample at both middle codes. Sigma is taken with n - 1:
+
+========  =======  ======  =======  ================  =================
+figure    samples  mean    sigma    mean and 3 sigma  limit
+========  =======  ======  =======  ================  =================
+f0_a_hz   100      4834    130.7    4442 to 5227      3750 to 6250 Hz
+f0_b_hz   100      48629   1133     45230 to 52028    37500 to 62500 Hz
+q_a       100      1.999   0.1065   1.679 to 2.318    1.5 to 2.7
+q_b       100      1.999   0.1020   1.693 to 2.305    1.5 to 2.7
+shape_db  100      0.3597  0.08242  0.1125 to 0.6069  at most 1 dB
+========  =======  ======  =======  ================  =================
 
 These rows hold at tt only:
 
@@ -816,21 +857,46 @@ These rows hold at tt only:
 Open rows
 ~~~~~~~~~
 
-``model_f0`` (not run). signoff/pending gives this reason: the Verilog-A model and its command
-bench are not built yet.
-
-``integrator_phase`` (missed, open). signoff/pending gives this reason: 0.60, 0.61 and 0.64 deg at
-tt, slow_cold and fast_hot on the extracted core (bench integ, clean-clone CI run of c496d7d), 0.48
-to 0.77 deg over the six crossings, against the project's 0.19 deg (the loss of a gain of 300). The
-segmented PMOS-pair integrators have no loss canceller and a gain of 89 to 233, and the drawn tiles
-add their wiring to each mirror node (3.7 to 35 fF). The shape rows that this budget serves are met
-at every corner and crossing.
+``integrator_phase`` (missed, open). signoff/pending gives this reason: best figure 0.60 deg at tt
+(0.61 at slow_cold, 0.64 at fast_hot) on the extracted core, bench integ in the clean-clone CI run
+of e97c8f1, 0.48 to 0.77 deg over the six crossings, against the project's 0.19 deg (the loss of a
+gain of 300). Three designs of the integrator were recorded without meeting it (NMOS pair with loss
+cancellers, mirror-pole trim, segmented PMOS pairs with split mirrors), and the analysis in the
+design notes ("Integrator phase error stays over 0.19 deg") puts the limit at the NMOS mirror's
+output conductance at Vds = VREF. The shape, Q and phase rows that this budget serves are met at
+every corner and crossing.
 
 Behavioural model
 -----------------
 
-The Verilog-A model was not run in this sign-off run, so no figure of this datasheet comes from the
-model. Reason: the Verilog-A model and its command bench are not built yet.
+The command bench model fits the Verilog-A model at each corner from block runs of the extracted
+core, the DAC, the constant-gm cell and the pools, then runs the model's filter and the
+transistors' through the same AC bench. The row model_f0 judges the worst f0 error of both middle
+codes. The model's THD comes from the bench itself and the transistors' from the rows thd_a and
+thd_b of the same run. The model's only nonlinearity is the tanh of each pair, so its THD reads
+low, and the transistor figures are the ones to use.
+
+==========================================  ======  =========  ========
+figure                                      tt      slow_cold  fast_hot
+==========================================  ======  =========  ========
+LP f0 range A, model (Hz)                   4827    4379       4926
+LP f0 range A, transistors (Hz)             4833    4385       4916
+LP f0 range B, model (Hz)                   48670   44187      52474
+LP f0 range B, transistors (Hz)             48753   44209      52545
+f0 error, worst of both ranges (%)          0.1709  0.1473     0.2068
+Q range A, model                            2.006   2.033      2.061
+Q range A, transistors                      1.996   2.031      2.013
+Q range B, model                            2.001   2.046      2.030
+Q range B, transistors                      1.996   2.052      1.996
+shape error, model (dB)                     0.2873  0.3024     0.3017
+shape error, transistors (dB)               0.3098  0.3611     0.2518
+largest magnitude difference, range A (dB)  0.3265  0.2918     0.7800
+largest magnitude difference, range B (dB)  0.3108  0.1039     0.1567
+LP THD range A, model (dBc)                 -58.78  -52.58     -57.25
+LP THD range B, model (dBc)                 -60.02  -53.68     -65.72
+LP THD range A, transistors (dBc)           -52.38  -48.24     -46.88
+LP THD range B, transistors (dBc)           -52.88  -48.31     -48.92
+==========================================  ======  =========  ========
 
 Layout and area
 ---------------
@@ -890,18 +956,21 @@ TM2.bR  inf                                        5 um     met
 Records of long runs
 --------------------
 
-Long sweeps run outside sign-off and leave records in doc/records/. A record does not state its
-netlist. THD against amplitude names its source (model or transistors) on each row. A record that
-is missing was not run, and the datasheet gives none of its figures.
+Long sweeps run outside sign-off and leave records in doc/records/. The document Long records gives
+each one's make target, the revision it ran on and its netlist, which is the extracted core with
+the rest on the schematic, except the model rows of THD against amplitude. A record that is missing
+was not run, and the datasheet gives none of its figures. The last column is the commit that last
+changed the CSV file.
 
-=================  =======  =======  ========
-record             status   corners  revision
-=================  =======  =======  ========
-sweeps.csv         not run
-noise.csv          not run
-noise_top.csv      not run
-group_delay.csv    not run
-supply_codes.csv   not run
-mismatch.csv       not run
-thd_amplitude.csv  not run
-=================  =======  =======  ========
+===================  =========  =======================  ============
+record               status     corners                  committed at
+===================  =========  =======================  ============
+sweeps.csv           384 rows   tt, slow_cold, fast_hot  fd7561e
+noise.csv            1506 rows  tt, slow_cold, fast_hot  fd7561e
+noise_top.csv        6 rows     tt, slow_cold, fast_hot  fd7561e
+group_delay.csv      2406 rows  tt, slow_cold, fast_hot  fd7561e
+supply_codes.csv     32 rows    tt                       fd7561e
+supply_codes_op.csv  32 rows    tt                       fd7561e
+mismatch.csv         100 rows   tt                       fd7561e
+thd_amplitude.csv    176 rows   tt, slow_cold, fast_hot  9a048f6
+===================  =========  =======================  ============

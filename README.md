@@ -60,7 +60,7 @@ no canceller.
 <!-- results: written by doc/datasheet.py from a signoff run -->
 
 All figures come from the signoff runs signoff/moivo.toml and signoff/moivo_core.toml of CI at
-revision 3afc39f, at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C).
+revision e97c8f1, at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C).
 The core (integrator segments, Q OTA, canceller on X, range references, C1, C2, R1 and R2) is
 simulated from its extracted layout. The DAC, the constant-gm cell and the pools are on the
 schematic, so the sign-off tool labels every row "on the schematic". Mismatch rows are at tt with
@@ -101,20 +101,21 @@ fixed seeds. `doc/datasheet.rst` gives every row with its source and condition, 
 | supply after RANGE A to B / B to A / PD pulse / F step (uA) | at most 9 uA | 6.231 / 5.626 / 5.626 / 5.658 | 5.485 / 4.945 / 4.945 / 4.974 | 7.464 / 6.751 / 6.751 / 6.790 | met |
 | integrator phase error at unity gain (deg) | at most 0.19 deg | 0.5976 | 0.6134 | 0.6356 | missed, open |
 | integrator gm/Id, range A / B (1/V) | at least 13 /V | 14.27 / 13.77 |  |  | met |
-| model LP f0 against the transistors (%) | at most 5 % | not run |  |  | not run |
+| model LP f0 against the transistors (%) | at most 5 % | 0.1709 | 0.1473 | 0.2068 | met |
 | stretch: LP THD, range A / B (dBc) | at most -40 dBc | -52.38 / -52.88 | -48.24 / -48.31 | -46.88 / -48.92 | stretch, met |
-| stretch: supply, range A, F = 7 (uA) | at most 2 uA | 5.744 |  |  | stretch, missed |
+| stretch: supply, range A, F = 7 (uA) | at most 2 uA | 6.158 |  |  | stretch, missed |
 | core alone: LP f0, range A, F = 4 (Hz) | 3750 to 6250 Hz | 4926 | 4477 | 5016 | met |
 | core alone: R2/R1 / C1/C2 of the drawn arrays | 3.92 to 4.08 / 0.98 to 1.02 | 4.000 / 1.001 | 4.000 / 1.001 | 4.000 / 1.001 | met |
 | core alone: R2/R1 / C1/C2 in every mismatch sample | 3.92 to 4.08 / 0.98 to 1.02 | 3.987 to 4.025 / 1.001 to 1.001 |  |  | met |
 
 <!-- end of results -->
 
-The open rows and the parts not built yet, with their causes and best figures, are listed in
-`signoff/pending`. The design review, with the first cut's faults and the reviews of the segmented
-integrators, is in `doc/design_review.rst`, and the design notes, with the crossings and the
-100-sample mismatch run, in `doc/design_notes.rst`. The clean-clone CI run of c496d7d took 1205 s on
-8 cores.
+The open rows, the misses that the long records found, and the parts not built yet are listed
+with their causes and best figures in `signoff/pending`. The datasheet is `doc/datasheet.rst`. The
+design review, with the first cut's faults and the reviews of the segmented integrators, is in
+`doc/design_review.rst`, the design notes, with the crossings, the model and the failures found by
+the long records, in `doc/design_notes.rst`, and the long records in `doc/records.rst`. The
+clean-clone CI run of e97c8f1 took 1065 s on 8 cores.
 
 ## Layout
 
