@@ -3,7 +3,6 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -12,7 +11,7 @@ import numpy as np
 
 from .biquad import measure_sweep, read_sweep
 from .fit import fit_tanh, inversion_factor, mirror_pole, slope_at_zero, slope_factor
-from .netlist import ROOT, body_lines, flatten, subckt_names
+from .netlist import ROOT, body_lines, flatten, run_deck, signoff_spiceinit, subckt_names, use_model
 from .thd import measure_thd
 from .wrdata import MeasureError, read_wrdata
 
@@ -38,6 +37,7 @@ NGSPICE_MINUTES = 20
 
 RESULT = re.compile(r"^result (\S+) (\S+)\s*$", re.MULTILINE)
 POOLS = {"hp": ("hp1", "hp2", "hp3"), "ap": ("ap1", "ap2", "ap3"), "bs": ("bs1",)}
+HELD = ("vvin", "vx", "vbp", "vlp")
 POOL_GROUPS = {1: ("hp1", "ap1", "bs1"), 2: ("hp2", "ap2"), 3: ("hp3", "ap3")}
 
 
@@ -87,32 +87,10 @@ def environment():
     return corner
 
 
-def spiceinit(corner):
-    """signoff's .spiceinit for this run (the kit's OSDI models and ours)."""
-    for parent in corner.folder.resolve().parents:
-        if (parent / ".signoff").exists():
-            path = parent / "spice" / ".spiceinit"
-            if not path.is_file():
-                raise MeasureError(path, "signoff's .spiceinit not found")
-            return path.read_text()
-    raise MeasureError(corner.folder, "not inside a signoff run folder")
-
-
 def ngspice(corner, name, deck):
     """Run one deck in its own folder and return the folder and its log text."""
     folder = corner.folder / name
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit(corner))
-    (folder / "run.sp").write_text(deck)
-    try:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
-                                text=True, timeout=NGSPICE_MINUTES * 60)
-    except subprocess.TimeoutExpired:
-        raise MeasureError(folder / "run.sp", f"ngspice ran over {NGSPICE_MINUTES} minutes") from None
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    if result.returncode != 0:
-        raise MeasureError(folder / "run.log", f"ngspice exited with {result.returncode}")
+    log = run_deck(folder, deck, signoff_spiceinit(corner.folder), NGSPICE_MINUTES)
     for line in log.splitlines():
         lowered = line.lower()
         if lowered.startswith("error") or "fatal" in lowered or "singular matrix" in lowered \
@@ -176,6 +154,16 @@ def replace_nodes(line, replacements):
     return " ".join([tokens[0]] + [replacements.get(token.upper(), token) for token in tokens[1:]])
 
 
+def write_complex(file, vectors):
+    """Control lines that write the real and imaginary parts of each (name, expression)."""
+    lines = []
+    names = []
+    for name, expression in vectors:
+        lines += [f"let {name}_re = real({expression})", f"let {name}_im = imag({expression})"]
+        names += [f"{name}_re", f"{name}_im"]
+    return lines + [f"wrdata {file} {' '.join(names)}"]
+
+
 def blocks_deck(corner):
     """The bias chain and the core with X, BP, LP and VIN held, and the pools with their own inputs."""
     instances = {line.split()[0].lower(): line for line in body_lines("ip/moivo.sp", "moivo")}
@@ -232,37 +220,23 @@ def blocks_deck(corner):
         for pool in POOLS:
             control += [f"let ipool = i(vm{pool})", f"echo \"result ipool_{pool}_{band} $&ipool\""]
         control += ["let icgm = i(vmcgm)", f"echo \"result icgm_{band} $&icgm\""]
-        for driven in ("vvin", "vx", "vbp", "vlp"):
+        for driven in HELD:
             control += [f"alter @{driven}[acmag]=1", f"ac dec 10 {start:g} {start * 100:g}"]
-            names = []
-            for source in ("vvin", "vx", "vbp", "vlp"):
-                control += [f"let {source}_re = real(i({source}))",
-                            f"let {source}_im = imag(i({source}))"]
-                names += [f"{source}_re", f"{source}_im"]
-            control += [f"wrdata ac_{driven}_{band}.dat {' '.join(names)}",
-                        f"alter @{driven}[acmag]=0"]
+            control += write_complex(f"ac_{driven}_{band}.dat",
+                                     [(source, f"i({source})") for source in HELD])
+            control.append(f"alter @{driven}[acmag]=0")
 
         # pools: inputs in three groups, then the outputs driven by current
         for group, sources in POOL_GROUPS.items():
             control += [f"alter @v{source}[acmag]=1" for source in sources]
             control += ["ac dec 20 100 100meg"]
-            names = []
-            for pool in POOLS:
-                control += [f"let {pool}_re = real(v({pool}))", f"let {pool}_im = imag(v({pool}))"]
-                names += [f"{pool}_re", f"{pool}_im"]
-            for source in sources:
-                control += [f"let {source}_re = real(i(v{source}))",
-                            f"let {source}_im = imag(i(v{source}))"]
-                names += [f"{source}_re", f"{source}_im"]
-            control += [f"wrdata pool_in{group}_{band}.dat {' '.join(names)}"]
+            control += write_complex(f"pool_in{group}_{band}.dat",
+                                     [(pool, f"v({pool})") for pool in POOLS]
+                                     + [(source, f"i(v{source})") for source in sources])
             control += [f"alter @v{source}[acmag]=0" for source in sources]
         control += [f"alter @i{pool}[acmag]=1" for pool in POOLS]
         control += ["ac dec 20 100 100meg"]
-        names = []
-        for pool in POOLS:
-            control += [f"let {pool}_re = real(v({pool}))", f"let {pool}_im = imag(v({pool}))"]
-            names += [f"{pool}_re", f"{pool}_im"]
-        control += [f"wrdata pool_out_{band}.dat {' '.join(names)}"]
+        control += write_complex(f"pool_out_{band}.dat", [(pool, f"v({pool})") for pool in POOLS])
         control += [f"alter @i{pool}[acmag]=0" for pool in POOLS]
     control += [".endc", ".end"]
     return "\n".join(lines + control) + "\n"
@@ -305,8 +279,7 @@ def filter_deck(corner, bench, title, model=None):
     head = [title, f".include {corner.header}", f".include {corner.cells}"]
     if model is not None:
         head += [f".include {ROOT / 'model' / 'moivo_model.sp'}", f".include {model}"]
-        lines = [re.sub(r"\smoivo\s*$", " moivo_model", line)
-                 if line.lower().startswith("xdut") else line for line in lines]
+        lines = use_model("\n".join(lines)).splitlines()
     return "\n".join(head + lines) + "\n"
 
 
@@ -406,7 +379,7 @@ def fit_blocks(corner, folder, log, passives):
     figures["x_conductance_ns"] = conductance * 1e9
 
     # node capacitance, output conductance and mirror pole at the middle codes
-    columns = ("frequency",) + tuple(f"{source}_{part}" for source in ("vvin", "vx", "vbp", "vlp")
+    columns = ("frequency",) + tuple(f"{source}_{part}" for source in HELD
                                      for part in ("re", "im"))
     capacitance = {"bp": [], "lp": [], "x": []}
     for band, letter in RANGES.items():

@@ -1,6 +1,7 @@
 """Decks of a command bench: the project's netlists flattened around signoff's cells."""
 
 import re
+import subprocess
 from pathlib import Path
 
 from .wrdata import MeasureError
@@ -10,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
 ENDS = re.compile(r"^\s*\.ends\b", re.IGNORECASE)
+DUT_MOIVO = re.compile(r"^(xdut .*)\smoivo\s*$", re.IGNORECASE | re.MULTILINE)
 
 
 def subckt_names(path):
@@ -83,3 +85,37 @@ def body_lines(path, subckt):
     if not lines:
         raise MeasureError(path, f"no subcircuit {subckt} with instances")
     return lines
+
+
+def use_model(text):
+    """A bench's text with the filter under test taken from the model, moivo_model."""
+    return DUT_MOIVO.sub(r"\1 moivo_model", text)
+
+
+def signoff_spiceinit(folder):
+    """signoff's .spiceinit for the run that holds `folder` (the kit's OSDI models and ours)."""
+    for parent in Path(folder).resolve().parents:
+        if (parent / ".signoff").exists():
+            path = parent / "spice" / ".spiceinit"
+            if not path.is_file():
+                raise MeasureError(path, "signoff's .spiceinit not found")
+            return path.read_text()
+    raise MeasureError(folder, "not inside a signoff run folder")
+
+
+def run_deck(folder, deck, spiceinit, minutes):
+    """Run one deck in its own folder with ngspice and return the log, which is kept as run.log."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit)
+    (folder / "run.sp").write_text(deck)
+    try:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
+                                text=True, timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise MeasureError(folder / "run.sp", f"ngspice ran over {minutes} minutes") from None
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    if result.returncode != 0:
+        raise MeasureError(folder / "run.log", f"ngspice exited with {result.returncode}")
+    return log

@@ -3,12 +3,11 @@
 import argparse
 import csv
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .netlist import ROOT, flatten, subckt_names
+from .netlist import ROOT, flatten, run_deck, signoff_spiceinit, subckt_names, use_model
 from .thd import measure_thd
 from .wrdata import MeasureError
 
@@ -68,7 +67,7 @@ def deck(run, source, body):
         lines = [line for line in header.read_text().splitlines() if HEADER_KEEP.match(line)]
         text = flatten(bench_file, {"moivo"}, skip_includes={"ip/moivo.sp"})
         lines += [f".include {ROOT / 'model' / 'moivo_model.sp'}", f".include {parameters}"]
-        text = re.sub(r"^(xdut .*)\smoivo\s*$", r"\1 moivo_model", text, flags=re.MULTILINE)
+        text = use_model(text)
     else:
         lines = [f".include {header}", f".include {cells}"]
         text = flatten(bench_file, subckt_names(cells))
@@ -76,27 +75,10 @@ def deck(run, source, body):
     return "\n".join([f"Moivo LP distortion, {source}"] + lines + body_lines) + "\n"
 
 
-def spiceinit(run):
-    for parent in run.resolve().parents:
-        if (parent / ".signoff").exists():
-            return (parent / "spice" / ".spiceinit").read_text()
-    raise MeasureError(run, "not inside a signoff run folder")
-
-
 def simulate(point):
     run, folder, text, frequency = point
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit(run))
-    (folder / "run.sp").write_text(text)
     try:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
-                                text=True, timeout=NGSPICE_MINUTES * 60)
-    except subprocess.TimeoutExpired:
-        return None, f"{folder}: ngspice ran over {NGSPICE_MINUTES} minutes"
-    (folder / "run.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        return None, f"{folder}: ngspice exited with {result.returncode}"
-    try:
+        run_deck(folder, text, signoff_spiceinit(run), NGSPICE_MINUTES)
         thd, _ = measure_thd(folder / "thd.dat", frequency)
     except MeasureError as error:
         return None, str(error)
