@@ -22,6 +22,7 @@ sys.path.insert(0, str(ROOT))
 from measure import MeasureError, measure_sweep, read_sweep  # noqa: E402
 from measure.biquad import OUTPUTS, Response  # noqa: E402
 from measure.records import FIGURE  # noqa: E402
+from measure.wrdata import read_text  # noqa: E402
 
 GENERATOR = "doc/datasheet.py"
 EXIT_BAD_DATA = 2
@@ -75,18 +76,6 @@ THD_FREQUENCY_SWEEP_VPP = 0.1
 
 
 # readers
-
-def read_text(path):
-    path = Path(path)
-    try:
-        return path.read_text()
-    except FileNotFoundError:
-        raise MeasureError(path, "file not found") from None
-    except UnicodeDecodeError:
-        raise MeasureError(path, "not a text file") from None
-    except OSError as error:
-        raise MeasureError(path, f"can't be read ({error.strerror})") from None
-
 
 def read_csv(path, columns):
     """[(line number, {column: text})] of a CSV whose header is exactly `columns`."""
@@ -765,8 +754,9 @@ def revision_of(run_folder, given):
         return given, "given"
     for config in CONFIGS:
         for path in (Path(run_folder) / "revision", Path(run_folder) / config / "revision"):
-            if path.exists() and read_text(path).strip():
-                return read_text(path).split()[0], "recorded"
+            words = read_text(path).split() if path.exists() else []
+            if words:
+                return words[0], "recorded"
         report = Path(run_folder) / config / "report.json"
         if report.exists():
             try:

@@ -23,17 +23,23 @@ def _is_number(token):
     return True
 
 
-def read_wrdata(path, columns):
-    """Return {name: array} sorted on the first of `columns`, which is the scale."""
+def read_text(path):
+    """The text of a data file, or a MeasureError that says why it can't be had."""
     path = Path(path)
     try:
-        text = path.read_text()
+        return path.read_text()
     except FileNotFoundError:
         raise MeasureError(path, "file not found") from None
     except UnicodeDecodeError:
         raise MeasureError(path, "not a text file") from None
     except OSError as error:
         raise MeasureError(path, f"can't be read ({error.strerror})") from None
+
+
+def read_wrdata(path, columns):
+    """Return {name: array} sorted on the first of `columns`, which is the scale."""
+    path = Path(path)
+    text = read_text(path)
 
     lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1)
              if line.strip()]
