@@ -1519,7 +1519,8 @@ def noise_distortion(context):
             f"over the corners (rows thd_a and thd_b, {thd_a.source}).")
     if context.plots.get("thd"):
         lines += figure_block(context.plots["thd"],
-                              "LP THD against input amplitude, model dashed and transistors solid "
+                              "LP THD at F = 4 against input amplitude at f0/4 (left) and against "
+                              "frequency at 100 mVpp (right), model dashed and transistors solid "
                               f"({record_words(context, 'thd_amplitude')}).")
     else:
         lines += paragraph("The THD against amplitude record was not run, so the largest",

@@ -291,7 +291,7 @@ tt, and at worst -46.9 and -48.3 dBc over the corners (rows thd_a and thd_b, ext
 
 .. figure:: datasheet_thd.png
 
-   LP THD against input amplitude, model dashed and transistors solid (thd_amplitude.csv, last changed at revision 9a048f6).
+   LP THD at F = 4 against input amplitude at f0/4 (left) and against frequency at 100 mVpp (right), model dashed and transistors solid (thd_amplitude.csv, last changed at revision 9a048f6).
 
 Supply current
 --------------
