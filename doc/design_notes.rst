@@ -974,14 +974,14 @@ VIN held at VREF and each pool input on its own source. Each integrator's gm and
 from a sweep of its input at every F code, the Q OTA's at every Q code, and the node capacitance,
 output conductance and mirror poles from AC at the middle codes. The bench then runs the model's
 filter and the transistor filter through the same ac bench, and prints both with the parameters.
-The figures below come from ``signoff sim signoff/moivo.toml model`` at each corner (model against
-extracted core):
+The figures below come from bench model in the clean-clone CI run of e97c8f1 (the model against
+the transistors with the extracted core):
 
 ==========  ===============  ===============  =========  ===========  ===========  ==============
 corner      f0 A model /     f0 B model /     f0 error   Q A model /  Q B model /  LP THD A / B,
             transistors      transistors                 transistors  transistors  model (dBc)
 ==========  ===============  ===============  =========  ===========  ===========  ==============
-tt          4825 / 4833 Hz   48704 / 48753    0.16 %     2.01 / 2.00  2.00 / 2.00  -58.7 / -60.1
+tt          4827 / 4833 Hz   48670 / 48753    0.17 %     2.01 / 2.00  2.00 / 2.00  -58.8 / -60.0
 slow_cold   4379 / 4385 Hz   44187 / 44209    0.15 %     2.03 / 2.03  2.05 / 2.05  -52.6 / -53.7
 fast_hot    4926 / 4916 Hz   52474 / 52545    0.21 %     2.06 / 2.01  2.03 / 2.00  -57.3 / -65.7
 ==========  ===============  ===============  =========  ===========  ===========  ==============
