@@ -1,6 +1,11 @@
 # Moivo: benches at the typical corner, the layout, the tests, and sign-off.
 
-PYTHON ?= python3
+# Python packages go into a virtual environment of our own, so a fresh machine needs only python3
+# with its venv module. Its bin comes first on PATH, because the sign-off posts call python3.
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+PYTHON_PACKAGES := numpy pytest matplotlib klayout
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_CELLS := moivo_cap moivo_res moivo_qbias moivo_int moivo_core
 LAYOUTS := $(LAYOUT_CELLS:%=build/layout/%.gds)
@@ -8,11 +13,19 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac codes noise thd_a thd_b supply startup stability
 MODELS := $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
 
-.PHONY: all model benches layout rules picture datasheet test pytest signoff crossings mismatch \
+.PHONY: all venv model benches layout rules picture datasheet test pytest signoff crossings mismatch \
 	thd_amplitude clean core_gds sweeps records noise_density group_delay supply_codes supply_op \
 	supply_settle
 
 all: model benches
+
+venv: $(VENV)/ready
+
+$(VENV)/ready:
+	@mkdir -p build
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PYTHON_PACKAGES)
+	@touch $@
 
 # Verilog-A model, one module a block, loaded by [spice] osdi in signoff/moivo.toml
 model: $(MODELS)
@@ -22,14 +35,15 @@ build/model/%.osdi: model/%.va
 	openvaf $< -o $@
 
 # one bench at a time at tt, no mismatch; signoff leaves the table of each run
-benches: model
+benches: model layout venv
 	@for bench in $(BENCHES); do \
+		echo "== bench $$bench at tt"; \
 		signoff sim signoff/moivo.toml $$bench --corner tt --samples 0 || exit 1; \
 		cat build/signoff/moivo.sim.$$bench/spec/table.md; \
 	done
 
 # Magic draws every cell, then the implant layers that its GDS lacks on rhigh are added
-layout:
+layout: venv
 	@mkdir -p build/layout
 	@rm -f build/layout/*.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/moivo_core.tcl < /dev/null > build/layout/magic.log 2>&1 \
@@ -47,17 +61,17 @@ picture: layout
 	$(PYTHON) doc/layout_png.py $(LAYOUTS) --out doc/moivo_layout.png
 
 # doc/datasheet.rst, its plots and the README's results, from the last signoff run and the records
-datasheet:
+datasheet: venv
 	$(PYTHON) doc/datasheet.py build/signoff
 
 test: pytest rules signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-pytest:
+pytest: venv
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff: layout model
+signoff: layout model venv
 	@mkdir -p build
 	@status=0; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
@@ -70,7 +84,7 @@ signoff: layout model
 CROSSINGS := slow_cold_high,fast_hot_low,slow_hot_low,fast_cold_high,slow_passives_low,fast_passives_high
 CROSSING_BENCHES := gm_id integ gm3r1 pool_block dac_leak stability startup ac codes
 
-crossings:
+crossings: core_gds
 	@status=0; \
 	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
 		--out build/crossings || status=$$?; \
@@ -82,7 +96,7 @@ crossings:
 
 # LP distortion against amplitude and frequency on the model fitted at each corner, spot checks on
 # the transistors at tt
-thd_amplitude: model layout
+thd_amplitude: model layout venv
 	signoff sim signoff/moivo.toml model --corner tt,slow_cold,fast_hot --samples 0 -j 3 \
 		--out build/thd_model
 	$(PYTHON) -m measure thd_records build/thd_model --out doc/records/thd_amplitude.csv -j 4
@@ -103,7 +117,7 @@ RECORD_CORNERS := tt,slow_cold,fast_hot
 JOBS ?= 4
 WALL_TIME = echo "wall time $$(( $$(date +%s) - start )) s at $$revision"
 
-core_gds:
+core_gds: venv
 	@[ -s build/layout/moivo_core.gds ] || { echo "build/layout/moivo_core.gds is missing, run make layout"; exit 1; }
 
 sweeps: core_gds

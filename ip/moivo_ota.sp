@@ -3,8 +3,9 @@
 .subckt moivo_ota INP INN OUT NB TS MS VDD VSS
 
 * input pair
-* W/L = 1 keeps gm3 = I/(2 n UT) within a few percent at the top Q code. L = 8 um because its
-* output resistance loads X against R1, a flat loss on every response.
+* At W/L = 1 the pair reaches moderate inversion at the top Q codes, so gm3 falls short of
+* I/(2 n UT) there (bench gm3r1 at tt reads gm3 R1 = 1.64 against 2.0 at Q code 7). L = 8 um
+* because its output resistance loads X against R1, a flat loss on every response.
 xm1 mirror INP tail VSS sg13_lv_nmos w=8u l=8u ng=16
 xm2 OUT INN tail VSS sg13_lv_nmos w=8u l=8u ng=16
 

@@ -51,7 +51,14 @@ def code_figures(name, f0_by_f, q_by_f, f0_by_q, q_by_q):
         f"f0_shift_{name}_pct": 100 * max(abs(f0 / f0_by_q[Q_CODE_NOMINAL] - 1)
                                           for f0 in f0_by_q),
         f"q_ratio_{name}": q_by_q[0] / q_by_q[7],
+        f"q_code_err_{name}_pct": 100 * max(abs(q / q_nominal(code) - 1)
+                                             for code, q in zip(CODES, q_by_q)),
     }
+
+
+def q_nominal(code):
+    """Q of the code table, 4/(Qc + 1)."""
+    return 4 / (code + 1)
 
 
 def measure_codes(directory):
@@ -76,6 +83,7 @@ def measure_codes(directory):
         figures[b_key] = by_range["b"][b_key]
     figures["q_every_code_min"] = min(figures["q_min_a"], figures["q_min_b"])
     figures["q_every_code_max"] = max(figures["q_max_a"], figures["q_max_b"])
+    figures["q_code_err_pct"] = max(figures["q_code_err_a_pct"], figures["q_code_err_b_pct"])
     figures["shape_worst_db"] = max(shapes)
 
     # each output over the F codes at Q code 1

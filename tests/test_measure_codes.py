@@ -15,18 +15,20 @@ NOMINAL_Q = [4 / (code + 1) for code in range(8)]
 GRID = make_cases.log_grid(10.0, 1e6, 200)
 
 
-def write_codes(folder, f_codes=None, f0_at_q=None, lp_gain=None, q_at_f=None):
+def write_codes(folder, f_codes=None, f0_at_q=None, lp_gain=None, q_at_f=None, q_at_q=None):
     """Write all 32 files. f_codes and f0_at_q hold f0 in units of 1 kHz (a) or 10 kHz (b)."""
     f_codes = f_codes or {}
     q_at_f = q_at_f or {}
     f0_at_q = f0_at_q or {}
     lp_gain = lp_gain or {}
+    q_at_q = q_at_q or {}
     for name, unit in UNIT.items():
         for code in range(8):
             cases = {
                 f"codes_{name}_f{code}": (f_codes.get(name, NOMINAL_F)[code],
                                            q_at_f.get(name, [2.0] * 8)[code]),
-                f"codes_{name}_q{code}": (f0_at_q.get(name, [5.0] * 8)[code], NOMINAL_Q[code]),
+                f"codes_{name}_q{code}": (f0_at_q.get(name, [5.0] * 8)[code],
+                                           q_at_q.get(name, NOMINAL_Q)[code]),
             }
             for stem, (f0, q) in cases.items():
                 outputs = make_cases.biquad(GRID, f0 * unit, q)
@@ -40,7 +42,8 @@ def test_nominal_codes(tmp_path):
     assert list(figures) == [
         "span_a", "span_b", "monotonic_a", "monotonic_b", "step_min_a_pct", "step_min_b_pct",
         "q_min_a", "q_min_b", "q_max_a", "q_max_b", "f0_shift_a_pct", "f0_shift_b_pct",
-        "q_ratio_a", "q_ratio_b", "q_every_code_min", "q_every_code_max", "shape_worst_db",
+        "q_ratio_a", "q_ratio_b", "q_code_err_a_pct", "q_code_err_b_pct", "q_every_code_min",
+        "q_every_code_max", "q_code_err_pct", "shape_worst_db",
     ] + [f"shape_{output}_{name}_db" for output in OUTPUTS for name in UNIT]
     for name in UNIT:
         assert figures[f"span_{name}"] == pytest.approx(8.0, rel=1e-4)
@@ -50,6 +53,7 @@ def test_nominal_codes(tmp_path):
         assert figures[f"q_ratio_{name}"] == pytest.approx(8.0, rel=2e-3)
         assert figures[f"q_min_{name}"] == pytest.approx(2.0, rel=1e-3)
         assert figures[f"q_max_{name}"] == pytest.approx(2.0, rel=1e-3)
+        assert figures[f"q_code_err_{name}_pct"] < 0.3
     assert figures["shape_worst_db"] < 0.05
 
 
@@ -106,3 +110,20 @@ def test_q_over_f_codes_picks_the_extremes_in_either_range(tmp_path, q_a, q_b):
     assert figures["q_max_b"] == pytest.approx(max(q_b), rel=2e-3)
     assert figures["q_every_code_min"] == pytest.approx(1.4, rel=2e-3)
     assert figures["q_every_code_max"] == pytest.approx(2.9, rel=2e-3)
+
+
+@pytest.mark.parametrize("high, low", [("a", "b"), ("b", "a")])
+def test_q_code_error_takes_the_worst_code_of_either_range(tmp_path, high, low):
+    q_high = [4 / (code + 1) for code in range(8)]
+    q_high[7] = 0.5 * 1.25
+    q_low = [4 / (code + 1) for code in range(8)]
+    q_low[0] = 4 * 0.9
+    figures = measure_codes_with_q(tmp_path, {high: q_high, low: q_low})
+    assert figures[f"q_code_err_{high}_pct"] == pytest.approx(25.0, abs=0.5)
+    assert figures[f"q_code_err_{low}_pct"] == pytest.approx(10.0, abs=0.5)
+    assert figures["q_code_err_pct"] == pytest.approx(25.0, abs=0.5)
+
+
+def measure_codes_with_q(folder, q_at_q):
+    write_codes(folder, q_at_q=q_at_q)
+    return measure_codes(folder)
