@@ -1057,3 +1057,22 @@ Bench supply read range A before it had woken
 :Fix: Bench supply reads range A at the operating point. It reads 6.16 uA at tt.
 :Run: Bench supply at tt, beside ``make supply_op`` and ``make supply_settle`` (record "Supply
   current against code").
+
+Power-down, range A and a fresh clone
+-------------------------------------
+
+These were found by the review of the drawn filter (see the design review, "Review of the drawn
+filter").
+
+A fresh clone could not run make
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: On a clean clone ``make`` stopped within a second because there was no
+  ``build/layout/moivo_core.gds``, and ``.ci/run`` failed at its first line because pip refused to
+  install into the system's python3.
+:Cause: The benches target did not depend on the layout, and the Python packages were installed
+  into whichever python3 came first on PATH, which Debian marks as externally managed (PEP 668).
+:Fix: The benches target builds the model, the layout and a virtual environment under
+  ``build/venv`` first, and the Makefile puts that environment first on PATH for the sign-off
+  posts.
+:Run: ``make`` on a clean clone with an empty HOME.

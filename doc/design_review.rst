@@ -246,3 +246,52 @@ next reviewer.
      - high
      - Long narrow NMOS mirrors (W/L at most 0.02), gain counted on the whole output node.
      - rows function_every_code, output_offset
+
+Review of the drawn filter
+--------------------------
+
+The filter with its core drawn and extracted was read again as a design review reads it, with runs
+on single benches at the corner where each case is worst, and this time from every state the host
+can leave it in: a long power-down, a normal input at f0, range A at every code and a fresh clone.
+N3 is the fault that the review of the range-A pool plan found before its design work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - C16
+     - LP noise at range A, F = 0, Q code 1 reads 171, 166 and 183 uV at tt, slow_cold and
+       fast_hot against the 150 uV held at the middle code. Flicker of the base segment's 0.2 um by
+       3.2 um pair devices gives most of it, R1 about 66 uV.
+     - medium
+     - None yet. The integrator's next design takes it.
+     - row noise_lp_f0 (bench noise at F = 0, every corner), open in ``signoff/pending``
+   * - C17
+     - The Q pair (W/L = 1) is in moderate inversion at the top Q codes, so gm3 R1 reads 1.64 at tt
+       and 1.53 at fast_hot against 2.0 at Q code 7, and Q at Q code 7 is 18 to 32 % over
+       4/(Qc + 1). The pair's comment said the opposite.
+     - medium
+     - Comment corrected. The Q OTA's next design takes the error.
+     - rows q_code_table_a and q_code_table_b (bench codes, every corner), open in
+       ``signoff/pending``
+   * - C18
+     - A fresh clone stopped at once on ``make`` because the benches did not build the layout, and
+       pip refused to install the Python packages into the system's python3 (PEP 668).
+     - medium
+     - The Python packages go into a virtual environment under ``build/``, which both README
+       commands make first. ``make`` builds the layout and names each bench as it starts.
+     - ``make`` and ``make test`` on a clean clone with an empty HOME (``.ci/run``)
+   * - C21
+     - In the drawn core pb_a and pb_b run beside the enables and couple 64.5 fF to OFF_A3 and
+       64.2 and 64.1 fF to OFF_B2 and OFF_B3. The range references' diodes sit 60 to 250 um from
+       their copies, every C1 unit is on the array's edge and every C2 unit inside, the weight-1
+       segments are not common-centroid, and the core's pins are labels inside its channel.
+     - low
+     - Recorded for the core's redraw. The modes bench's F step toggles every F bit, so the
+       coupling of the enables onto pb_a and pb_b is exercised today.
+     - bench modes (F step), every corner
