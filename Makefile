@@ -36,11 +36,7 @@ build/model/%.osdi: model/%.va
 
 # one bench at a time at tt, no mismatch; signoff leaves the table of each run
 benches: model layout venv
-	@for bench in $(BENCHES); do \
-		echo "== bench $$bench at tt"; \
-		signoff sim signoff/moivo.toml $$bench --corner tt --samples 0 || exit 1; \
-		cat build/signoff/moivo.sim.$$bench/spec/table.md; \
-	done
+	@scripts/benches.sh $(BENCHES)
 
 # Magic draws every cell, then the implant layers that its GDS lacks on rhigh are added
 layout: venv
