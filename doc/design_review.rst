@@ -264,6 +264,36 @@ N3 is the fault that the review of the range-A pool plan found before its design
      - severity
      - fix, or reason for none
      - covered by
+   * - C11
+     - Power-down left BP and LP floating. Over about a second they leaked down and the second
+       integrator's pairs conducted from VREF into their mirrors, so the VREF pin supplied 3.8 uA
+       at tt after 1 s, while bench pd read VDD alone 50 us after PD rose.
+     - high
+     - Two PD-gated NMOS switches (moivo_hold) hold BP and LP at VREF. X needs none, because R1
+       ties it to VIN. Bench pd is the power-down operating point and sums the host current on VDD,
+       VREF and VIN less IBIAS: 3837, 2082 and 1013 nA without the hold, 5.4, 0.71 and 108 nA with
+       it at tt, slow_cold and fast_hot. The 108 nA at fast_hot is leakage of the idle core
+       segments, R1 into the unbiased Q OTA, the DAC's logic and the constant-gm cell.
+     - row pd_current (bench pd, every corner), open at fast_hot in ``signoff/pending``; row
+       output_offset for the hold in normal operation
+   * - C12
+     - After a long power-down BP started 427 mV below VREF, the second integrator drove LP to the
+       rail, and range A at F = 0 was still 270 mV off 2 ms after PD was released. The wake row
+       passed only because its bench held PD for 0.4 ms.
+     - high
+     - C11's hold. Bench wake starts from the power-down operating point at five codes, each bound
+       100 us for the bias chain plus 4.14 envelope time constants Q/(pi f0) of its code.
+     - rows modes_wake_settle, modes_wake_a_f0_q0, modes_wake_a_f0_q1, modes_wake_a_f0_q7,
+       modes_wake_b_f0 (bench wake, every corner)
+   * - C13
+     - ngspice stopped ("timestep too small" at node vref) about 1 us after a PD edge, and after a
+       RANGE edge from a long stay in range B.
+     - high
+     - The DAC's 20-deep range-A reference stack had its gate pulled to VDD when off, so its inner
+       nodes floated and recharged one after another when the gate returned. The range units keep
+       their gates on IBIAS and a 1 um drain switch alone opens.
+     - every wake and modes row, with no forced step below 1 us, at every corner; rows
+       modes_range_a_first_settle, modes_range_a_first_pools, dac_off_leak
    * - C16
      - LP noise at range A, F = 0, Q code 1 reads 171, 166 and 183 uV at tt, slow_cold and
        fast_hot against the 150 uV held at the middle code. Flicker of the base segment's 0.2 um by
