@@ -26,4 +26,7 @@ xap X VIN X AP AP IPOOL_AP PD VREF VDD VSS moivo_pool
 * BS buffer
 xbs X BS BS IPOOL_BS PD VREF VDD VSS moivo_follower
 
+* integrator nodes held at VREF in power-down
+xhold BP LP PD VREF VSS moivo_hold
+
 .ends moivo
