@@ -138,8 +138,9 @@ xd_q1_off q1_on q1_off VDD VSS moivo_dac_inv
 xd_q2_off q2_on q2_off VDD VSS moivo_dac_inv
 
 * gate switches
-xg_a IBIAS g_a a_on a_off VDD VSS moivo_dac_gate
-xg_b IBIAS g_b b_on b_off VDD VSS moivo_dac_gate
+* The range units keep their gates on IBIAS in power-down and while their range is idle, and only the
+* drain switch opens. A gated-off stack leaves its inner nodes floating, and the 20-deep range-A unit
+* then charges node by node when the gate returns, which stopped transients after PD or RANGE edges.
 xg_p IBIAS g_p pd_n pd_t VDD VSS moivo_dac_gate
 xg_q ICGM g_q pd_n pd_t VDD VSS moivo_dac_gate
 xg_q0 ICGM g_q0 q0_on q0_off VDD VSS moivo_dac_gate
@@ -149,8 +150,8 @@ xg_q2 ICGM g_q2 q2_on q2_off VDD VSS moivo_dac_gate
 * integrator references, one unit in each range
 * The F code no longer reaches a current. It selects integrator segments in the core through the
 * enables, and every segment's tails copy the one reference of its range.
-xla IINTA g_a a_off VDD moivo_dac_leg20 w={wint_a}
-xlb IINTB g_b b_off VDD moivo_dac_leg2 w={wint_b}
+xla IINTA IBIAS a_off VDD moivo_dac_leg20 w={wint_a}
+xlb IINTB IBIAS b_off VDD moivo_dac_leg2 w={wint_b}
 
 * pools, one bias in both ranges, a quarter unit for their 1:36 diodes
 xlp_hp IPOOL_HP g_p pd_t VDD moivo_dac_leg4 w={wpool}
@@ -170,7 +171,7 @@ xlq2_4 IQ g_q2 q2_off VDD moivo_dac_leg4 w={wq}
 * wire loads
 xw1 IBIAS VSS cparasitic c=10f
 xw2 ICGM VSS cparasitic c=10f
-xw3 g_a VSS cparasitic c=10f
-xw4 g_b VSS cparasitic c=10f
+xw3 IBIAS VSS cparasitic c=10f
+xw4 IBIAS VSS cparasitic c=10f
 xw5 g_q VSS cparasitic c=10f
 .ends
