@@ -1,4 +1,4 @@
-Moivo mode changes: RANGE A to B to A, then an F step, with 100 ns edges
+Moivo mode changes: RANGE A to B to A, then F from 3 to 4, with 100 ns edges
 
 .include ip/moivo.sp
 
@@ -19,10 +19,13 @@ vpd pd_s 0 0
 rpd pd_s pd 1k
 vlow low_s 0 0
 vhigh high_s 0 {vdd}
-vfstep fstep_s 0 pwl(0 0 {t_f} 0 {t_f+edge} {vdd})
-rf0 fstep_s f0 1k
-rf1 fstep_s f1 1k
-rf2 high_s f2 1k
+
+* F from 3 to 4 turns every F bit over, F2 included
+vfrise frise_s 0 pwl(0 0 {t_f} 0 {t_f+edge} {vdd})
+vffall ffall_s 0 pwl(0 {vdd} {t_f} {vdd} {t_f+edge} 0)
+rf0 ffall_s f0 1k
+rf1 ffall_s f1 1k
+rf2 frise_s f2 1k
 rq0 high_s q0 1k
 rq1 low_s q1 1k
 rq2 low_s q2 1k
@@ -40,45 +43,69 @@ cap ap 0 2p
 
 .control
 set noaskquit
-save v(lp) vdd#branch
+save v(lp) v(hp) v(bs) v(ap) vdd#branch
 tran 1u 4.2m
 
-* LP must come back within 1 mV of the DC that it holds at the end of its window, read over the
-* last 0.2 ms of the window, as must the supply. Each measure is cleared before the next event
-* so that a failed one can never report the value of the event before. Events are
-* numbered because the control language compares numbers, not words, in an if.
+* Each output must come back within 1 mV of the DC that it holds at the end of its window, read over
+* the last 0.2 ms of the window, as must the supply. A RANGE edge also moves the pool bias, so HP, BS
+* and AP are judged beside LP. Each measure is cleared before the next event so that a failed one can
+* never report the value of the event before. Events are numbered because the control language
+* compares numbers, not words, in an if.
 foreach index 0 1 2
-  unlet lp_final idd_final tlast
+  unlet idd_final
   if $index = 0
     set event = range_b
     let t0 = 0.4e-3
     let t1 = 0.8e-3
-    meas tran lp_final avg v(lp) from=0.6m to=0.8m
-    meas tran idd_final avg vdd#branch from=0.6m to=0.8m
   end
   if $index = 1
     set event = range_a
     let t0 = 0.8e-3
     let t1 = 2.6e-3
-    meas tran lp_final avg v(lp) from=2.4m to=2.6m
-    meas tran idd_final avg vdd#branch from=2.4m to=2.6m
   end
   if $index = 2
     set event = fcode
     let t0 = 2.6e-3
     let t1 = 4.2e-3
-    meas tran lp_final avg v(lp) from=4m to=4.2m
-    meas tran idd_final avg vdd#branch from=4m to=4.2m
   end
+  let tf = t1 - 0.2e-3
+  set t_from = "$&tf"
+  set t_to = "$&t1"
   let window = (time ge t0) * (time le t1)
-  let outside = window * (abs(v(lp) - lp_final) gt 1e-3)
-  let tlast = vecmax(outside * time)
-  let settle = 0
-  if tlast > t0
-    let settle = (tlast - t0)*1e6
+  let pool_settle = 0
+  foreach output 0 1 2 3
+    if $output = 0
+      set node = lp
+    end
+    if $output = 1
+      set node = hp
+    end
+    if $output = 2
+      set node = bs
+    end
+    if $output = 3
+      set node = ap
+    end
+    unlet dc_final
+    meas tran dc_final avg v($node) from=$t_from to=$t_to
+    let outside = window * (abs(v($node) - dc_final) gt 1e-3)
+    let t_last = vecmax(outside * time)
+    let settle = 0
+    if t_last > t0
+      let settle = (t_last - t0)*1e6
+    end
+    if $output = 0
+      echo "modes_{$event}_settle_us = $&settle"
+    else
+      echo "modes_{$event}_{$node}_settle_us = $&settle"
+      if settle > pool_settle
+        let pool_settle = settle
+      end
+    end
   end
+  meas tran idd_final avg vdd#branch from=$t_from to=$t_to
   let idd_ua = -idd_final*1e6
-  echo "modes_{$event}_settle_us = $&settle"
+  echo "modes_{$event}_pool_settle_us = $&pool_settle"
   echo "modes_{$event}_idd_ua = $&idd_ua"
 end
 

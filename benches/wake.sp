@@ -1,77 +1,61 @@
-Moivo power-down pulse while running, range A, F = 4, with 100 ns edges
+Moivo wake from the power-down steady state, at the range and codes given by range, fcode and qcode
 
-.include ip/moivo.sp
+.param range=0 fcode=4 qcode=1
+.include benches/pins.sp
 
-* event times
-.param t_pd=0.4m t_wake=0.8m t_end=2.6m edge=100n
-
-vdd vdd 0 {vdd}
-vref_src vref_s 0 {vref}
-rref vref_s vref 1k
-ibias ibias 0 {iref}
+* PD is high at the operating point, which is the power-down steady state, and released at 10 us
+vpd pd_s 0 pwl(0 {vdd} 10u {vdd} 10.1u 0)
 vsig sig 0 dc {vref}
 rsig sig vin 10k
 
-* code pins through 1 kOhm, Q code 1 throughout
-vrange range_s 0 0
-rrange range_s range 1k
-vpd pd_s 0 pwl(0 0 {t_pd} 0 {t_pd+edge} {vdd} {t_wake} {vdd} {t_wake+edge} 0)
-rpd pd_s pd 1k
-vlow low_s 0 0
-vhigh high_s 0 {vdd}
-vfstep fstep_s 0 0
-rf0 fstep_s f0 1k
-rf1 fstep_s f1 1k
-rf2 high_s f2 1k
-rq0 high_s q0 1k
-rq1 low_s q1 1k
-rq2 low_s q2 1k
-
-xdut vin vref ibias range f0 f1 f2 q0 q1 q2 pd lp bp hp bs ap vdd 0 moivo
-
-* pin loads
-clp lp 0 2p
-cbp bp 0 2p
-chp hp 0 2p
-cbs bs 0 2p
-cap ap 0 2p
-
-.nodeset v(lp)={vref} v(bp)={vref} v(hp)={vref} v(bs)={vref} v(ap)={vref}
+* settle bound and run length
+* The bound is 100 us for the bias chain plus 4.14 envelope time constants Q/(pi f0) at the nominal
+* f0 and Q of the code: 1.8 covers f0 25 % low with Q 35 % high, and ln 10 takes a 10 mV error
+* into the 1 mV band. The run goes 0.5 ms past the bound, so the final window lies after it.
+.param f0_nominal={1e3*(fcode + 1)*(1 + 9*range)}
+.param q_nominal={4/(qcode + 1)}
+.param bound={100e-6 + 4.14*q_nominal/(3.14159265*f0_nominal)}
+vbound bound_node 0 {bound}
+rbound bound_node 0 1meg
 
 .control
 set noaskquit
-save v(lp) vdd#branch
-tran 1u 2.6m
+save v(lp) v(bp) v(vref) vdd#branch bound_node
+op
+let bound_op = v(bound_node)
+let t_end_op = 10e-6 + bound_op + 0.5e-3
+let t_final_op = t_end_op - 0.2e-3
+set bound = "$&bound_op"
+set t_end = "$&t_end_op"
+set t_final = "$&t_final_op"
+tran 1u $t_end
 
-* LP must come back within 1 mV of the DC that it holds at the end of its window, read over the
-* last 0.2 ms of the window, as must the supply. Each measure is cleared before the next event
-* so that a failed one can never report the value of the event before. Events are
-* numbered because the control language compares numbers, not words, in an if.
-foreach index 0
-  unlet lp_final idd_final tlast
-  if $index = 0
-    set event = wake
-    let t0 = 0.8e-3
-    let t1 = 2.6e-3
-    meas tran lp_final avg v(lp) from=2.4m to=2.6m
-    meas tran idd_final avg vdd#branch from=2.4m to=2.6m
+* A run that stops short leaves out its figures, so its rows fail.
+let t_done = time[length(time) - 1]
+if t_done < 0.999*$t_end
+  echo "wake_stopped_at_us = $&t_done"
+else
+  * LP within 1 mV of its DC over the last 0.2 ms, from the PD edge
+  meas tran lp_final avg v(lp) from=$t_final to=$t_end
+  meas tran bp_final avg v(bp) from=$t_final to=$t_end
+  meas tran vref_final avg v(vref) from=$t_final to=$t_end
+  meas tran idd_final avg vdd#branch from=$t_final to=$t_end
+  let outside = (time ge 10e-6) * (abs(v(lp) - lp_final) gt 1e-3)
+  let t_last = vecmax(outside*time)
+  let settle_us = 0
+  if t_last > 10e-6
+    let settle_us = (t_last - 10e-6)*1e6
   end
-  let window = (time ge t0) * (time le t1)
-  let outside = window * (abs(v(lp) - lp_final) gt 1e-3)
-  let tlast = vecmax(outside * time)
-  let settle = 0
-  if tlast > t0
-    let settle = (tlast - t0)*1e6
-  end
+  let bound_us = $bound*1e6
   let idd_ua = -idd_final*1e6
-  echo "modes_{$event}_settle_us = $&settle"
-  echo "modes_{$event}_idd_ua = $&idd_ua"
+  let lp_dc_mv = (lp_final - vref_final)*1e3
+  let bp_dc_mv = (bp_final - vref_final)*1e3
+  echo "modes_wake_settle_us = $&settle_us"
+  echo "modes_wake_bound_us = $&bound_us"
+  echo "modes_wake_idd_ua = $&idd_ua"
+  echo "wake_lp_dc_mv = $&lp_dc_mv"
+  echo "wake_bp_dc_mv = $&bp_dc_mv"
 end
-
-* supply in power-down, less the reference current that the host sinks
-meas tran idd_pd avg vdd#branch from=0.6m to=0.8m
-let pd_na = (-idd_pd - @ibias[dc])*1e9
-echo "modes_pd_current_na = $&pd_na"
 .endc
 
 .end
