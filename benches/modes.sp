@@ -1,9 +1,10 @@
-Moivo mode changes: RANGE A to B to A, then F from 3 to 4, with 100 ns edges
+Moivo mode changes: RANGE B to A to B to A, then F from 3 to 4, with 100 ns edges
 
 .include ip/moivo.sp
 
 * event times
-.param t_b=0.4m t_a=0.8m t_f=2.6m t_end=4.2m edge=100n
+* The run starts in range B at its operating point, so the first edge leaves a long stay in range B.
+.param t_a_first=0.2m t_b=1.6m t_a=2.0m t_f=3.4m t_end=5.0m edge=100n
 
 vdd vdd 0 {vdd}
 vref_src vref_s 0 {vref}
@@ -13,7 +14,8 @@ vsig sig 0 dc {vref}
 rsig sig vin 10k
 
 * code pins through 1 kOhm, Q code 1 throughout
-vrange range_s 0 pwl(0 0 {t_b} 0 {t_b+edge} {vdd} {t_a} {vdd} {t_a+edge} 0)
+vrange range_s 0 pwl(0 {vdd} {t_a_first} {vdd} {t_a_first+edge} 0 {t_b} 0 {t_b+edge} {vdd} {t_a} {vdd}
++ {t_a+edge} 0)
 rrange range_s range 1k
 vpd pd_s 0 0
 rpd pd_s pd 1k
@@ -44,29 +46,34 @@ cap ap 0 2p
 .control
 set noaskquit
 save v(lp) v(hp) v(bs) v(ap) vdd#branch
-tran 1u 4.2m
+tran 1u 5m
 
 * Each output must come back within 1 mV of the DC that it holds at the end of its window, read over
 * the last 0.2 ms of the window, as must the supply. A RANGE edge also moves the pool bias, so HP, BS
 * and AP are judged beside LP. Each measure is cleared before the next event so that a failed one can
 * never report the value of the event before. Events are numbered because the control language
 * compares numbers, not words, in an if.
-foreach index 0 1 2
+foreach index 0 1 2 3
   unlet idd_final
   if $index = 0
-    set event = range_b
-    let t0 = 0.4e-3
-    let t1 = 0.8e-3
+    set event = range_a_first
+    let t0 = 0.2e-3
+    let t1 = 1.6e-3
   end
   if $index = 1
-    set event = range_a
-    let t0 = 0.8e-3
-    let t1 = 2.6e-3
+    set event = range_b
+    let t0 = 1.6e-3
+    let t1 = 2.0e-3
   end
   if $index = 2
+    set event = range_a
+    let t0 = 2.0e-3
+    let t1 = 3.4e-3
+  end
+  if $index = 3
     set event = fcode
-    let t0 = 2.6e-3
-    let t1 = 4.2e-3
+    let t0 = 3.4e-3
+    let t1 = 5.0e-3
   end
   let tf = t1 - 0.2e-3
   set t_from = "$&tf"

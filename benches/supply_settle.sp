@@ -3,7 +3,8 @@ Moivo supply current and LP offset after PD is released, up to 2 ms, at the rang
 .param range=1 fcode=7 qcode=7 pd_start=0
 .include benches/pins.sp
 
-* PD low throughout for the operating point, then released at 5 us as in bench supply
+* PD low for the first operating point. The transient starts from the power-down steady state
+* and releases PD at 5 us, as in bench supply.
 vpd pd_s 0 pwl(0 {vdd*pd_start} 5u {vdd*pd_start} 5.1u 0)
 vsig sig 0 dc {vref}
 rsig sig vin 10k
@@ -18,7 +19,7 @@ echo "lp_op_mv = $&lp_op_mv"
 
 alterparam pd_start=1
 reset
-tran 5n 2m 0 10n
+tran 1u 2m
 
 * the window of bench supply, then two later ones
 meas tran idd_1 avg vdd#branch from=200u to=300u

@@ -1021,7 +1021,8 @@ f0 of range A high at fast_hot
 Found by the long records
 -------------------------
 
-These two are open. Each stands in ``signoff/pending`` with its figures.
+The first is open and stands in ``signoff/pending`` with its figures. The second is closed by
+"Wake takes milliseconds at range A, F = 0" below.
 
 Allpass over 1 dB at Q code 0
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1057,3 +1058,98 @@ Bench supply read range A before it had woken
 :Fix: Bench supply reads range A at the operating point. It reads 6.16 uA at tt.
 :Run: Bench supply at tt, beside ``make supply_op`` and ``make supply_settle`` (record "Supply
   current against code").
+
+Power-down and wake
+-------------------
+
+The entries below were met on the extracted core at revisions 60c83be to 1160635, with the
+DAC, the constant-gm cell, the hold and the pool OTAs on the schematic.
+
+Integrator nodes float in power-down
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: In the power-down steady state (the operating point with PD = 1) the VREF pin supplied
+  3.83 uA at tt, 2.08 uA at slow_cold and 0.95 uA at fast_hot, with LP 401 mV and BP 427 mV below
+  VREF at tt. The old bench pd read VDD alone over 50 us after PD rose, before the nodes had moved,
+  and so reported 2.2 nA at tt.
+:Cause: In power-down every segment switch is open, so BP and LP are held by nothing and leak
+  toward VSS over about a second. The segment switches hold each idle pair's common source at
+  VREF, so once BP is well below VREF the second integrator's PMOS pairs conduct from VREF into
+  their NMOS mirrors. X does not float, because R1 ties it to VIN.
+:Fix: moivo_hold puts one minimum NMOS switch, gated by PD, from BP and from LP to VREF. Running,
+  each switch sits at Vgs = -VREF, and its leakage moves LP by 9 uV and BP by 3 uV at fast_hot,
+  range A, F = 0, Q code 7 (operating points with and without the hold). The row output_offset
+  reads 4.632, 3.218 and 8.549 mV at tt, slow_cold and fast_hot before and 4.633, 3.219 and
+  8.551 mV after. Bench pd is now the operating point with PD = 1 and sums the host current on
+  VDD, VREF and VIN, less IBIAS. It reads 5.5 nA at tt and 0.71 nA at slow_cold. At fast_hot it
+  reads 112 nA, which is the next entry.
+:Run: Bench pd at three corners, and copies of its deck without the hold instance; bench supply
+  at three corners at revisions d539fcb (before) and 1160635 (after).
+
+Power-down current over 50 nA at fast_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: With BP and LP held, the power-down steady state at fast_hot draws 51.5 nA on VDD
+  beyond IBIAS, 46.8 nA on VREF and 14.0 nA on VIN, 112 nA in all against the 50 nA of row
+  pd_current.
+:Cause: Of the VREF current 40.4 nA enters the core and 3.2 nA the hold. Every idle segment has
+  its common source and its output held at VREF, and its pair at Vsg = 0 leaks into the NMOS
+  mirror. The VIN current flows through R1 into the unbiased Q OTA and canceller at X. On VDD the
+  DAC takes 29 nA (logic and off legs), the constant-gm cell 10.7 nA and the core 6.6 nA, and the
+  range units' off drain switches add 4.5 nA since the fix in "Transients stop after PD and RANGE
+  edges".
+:Fix: None yet. It needs the idle segments' holds and the Q OTA's power-down state in the core,
+  and the DAC's logic leakage. The row stands in ``signoff/pending``.
+:Run: Bench pd at fast_hot, and a copy of its deck with ammeters in the top level.
+
+Wake takes milliseconds at range A, F = 0
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+This entry closes "Range A slow to wake at F = 0" above.
+
+:Symptom: After a long power-down BP starts about 430 mV below VREF and slews at one segment's
+  current (5 nA into 12.3 pF, 0.41 V/ms at range A, F = 0), and while BP is below VREF the second
+  integrator drives LP to the rail. Range A at F = 0 and Q code 7 was 270 mV off at 2 ms. The
+  row modes_wake_settle passed only because the old bench wake held PD for 0.4 ms.
+:Cause: The floating BP and LP of the entry above. The bias chain settles within 50 us.
+:Fix: The hold. Bench wake now starts from the power-down steady state and releases PD at
+  10 us, at five codes. Each row's bound is 100 us for the bias chain plus 4.14 envelope time
+  constants Q/(pi f0) of its code, which takes a 10 mV error (the offset budget) into the 1 mV
+  band with f0 25 % low and Q 35 % high. Every row is met at every corner.
+:Run: Bench wake at tt, slow_cold and fast_hot, revision 1160635.
+
+==========================  ======  ==========  ==========  ==========
+case                        bound   tt          slow_cold   fast_hot
+==========================  ======  ==========  ==========  ==========
+range A, F = 4, Q code 1    627 us  271 us      217 us      426 us
+range A, F = 0, Q code 0    5371    2138        1236        3187
+range A, F = 0, Q code 1    2736    1109        690         1723
+range A, F = 0, Q code 7    759     442         465         527
+range B, F = 0, Q code 1    364     125         83          119
+==========================  ======  ==========  ==========  ==========
+
+Transients stop after PD and RANGE edges
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+This entry finds the cause that "Mode changes stop the simulator" and "Transients stop at the PD
+edge" above left open.
+
+:Symptom: From the power-down steady state, range A, F = 0, Q code 7 at tt stopped with
+  "timestep too small, trouble with node vref" 0.7 to 1.8 us after PD was released, with or without
+  the hold, with a 1 us PD edge, and with gmin = 1e-10. A RANGE edge from B to A after a long stay
+  in range B (operating point in range B) stopped the same way.
+:Cause: The DAC's range-A unit is a PMOS stack 20 devices deep. Its gate switch pulled the gates
+  to VDD in power-down and while range B ran, so the inner nodes of the stack floated down to 0.2
+  to 0.55 V. When the gate came back they charged one after another from the top (one node rose
+  0.5 V in 0.1 us), and the stop came with that front. The same deck with the stack replaced by
+  one 100 um device runs through. IQ slightly below VSS and the moving start-up node of the
+  constant-gm cell are only what the wake looks like at the time of the stop.
+:Fix: The range units keep their gates on IBIAS, and only their drain switches turn them off, so
+  the stacks stay biased. Bench wake and bench modes run with no forced step below 1 us, and
+  every case at every corner runs through. Bench modes now starts at the range-B operating point,
+  so its first edge leaves a long stay in range B (LP back within 1 mV after 0, 130 and 414 us at
+  tt, slow_cold and fast_hot, the pool outputs after 37, 213 and 456 us). The fix costs 4.5 nA of
+  power-down current at fast_hot.
+:Run: Bench wake at tt, slow_cold and fast_hot at revision 1160635, and bench modes at the three
+  corners at this revision; copies of the wake deck at tt with the stack replaced, the hold
+  removed, a 1 us PD edge and gmin raised.
