@@ -41,7 +41,7 @@ xs OUT ENB d VDD sg13_lv_pmos w=0.5u l=0.13u
 .subckt moivo_dac_leg2 OUT G ENB VDD w=1u
 xu1 d1 G VDD VDD sg13_lv_pmos w={w} l=5u
 xu2 d G d1 VDD sg13_lv_pmos w={w} l=5u
-xs OUT ENB d VDD sg13_lv_pmos w=0.5u l=0.13u
+xs OUT ENB d VDD sg13_lv_pmos w=0.5u l=1u $ 1 um long, the unit stays biased when off and its drain sits at VDD
 .ends
 
 .subckt moivo_dac_leg4 OUT G ENB VDD w=1u
@@ -73,7 +73,7 @@ xs OUT ENB d VDD sg13_lv_pmos w=0.5u l=0.13u
 .subckt moivo_dac_leg20 OUT G ENB VDD w=1u
 xc1 VDD mid G VDD moivo_dac_chain10 w={w}
 xc2 mid d G VDD moivo_dac_chain10 w={w}
-xs OUT ENB d VDD sg13_lv_pmos w=0.5u l=0.13u
+xs OUT ENB d VDD sg13_lv_pmos w=0.5u l=1u $ as in moivo_dac_leg2
 .ends
 
 .subckt moivo_dac IBIAS ICGM IINTA IINTB IQ IPOOL_HP IPOOL_AP IPOOL_BS RANGE F0 F1 F2 Q0 Q1 Q2 PD
