@@ -1062,7 +1062,7 @@ Bench supply read range A before it had woken
 Power-down and wake
 -------------------
 
-The entries below were met on the extracted core at revisions 60c83be to 1160635, with the
+The entries below were met on the extracted core at revisions 60c83be to 0a6baee, with the
 DAC, the constant-gm cell, the hold and the pool OTAs on the schematic.
 
 Integrator nodes float in power-down
@@ -1081,26 +1081,25 @@ Integrator nodes float in power-down
   range A, F = 0, Q code 7 (operating points with and without the hold). The row output_offset
   reads 4.632, 3.218 and 8.549 mV at tt, slow_cold and fast_hot before and 4.633, 3.219 and
   8.551 mV after. Bench pd is now the operating point with PD = 1 and sums the host current on
-  VDD, VREF and VIN, less IBIAS. It reads 5.5 nA at tt and 0.71 nA at slow_cold. At fast_hot it
-  reads 112 nA, which is the next entry.
-:Run: Bench pd at three corners, and copies of its deck without the hold instance; bench supply
-  at three corners at revisions d539fcb (before) and 1160635 (after).
+  VDD, VREF and VIN, less IBIAS. It reads 5.4 nA at tt and 0.71 nA at slow_cold. At fast_hot it
+  reads 108 nA, which is the next entry.
+:Run: Bench pd at three corners at revision 0a6baee, and copies of its deck without the hold
+  instance; bench supply at three corners at revisions d539fcb (before) and 1160635 (after).
 
 Power-down current over 50 nA at fast_hot
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-:Symptom: With BP and LP held, the power-down steady state at fast_hot draws 51.5 nA on VDD
-  beyond IBIAS, 46.8 nA on VREF and 14.0 nA on VIN, 112 nA in all against the 50 nA of row
+:Symptom: With BP and LP held, the power-down steady state at fast_hot draws 47.0 nA on VDD
+  beyond IBIAS, 46.8 nA on VREF and 14.0 nA on VIN, 108 nA in all against the 50 nA of row
   pd_current.
 :Cause: Of the VREF current 40.4 nA enters the core and 3.2 nA the hold. Every idle segment has
   its common source and its output held at VREF, and its pair at Vsg = 0 leaks into the NMOS
   mirror. The VIN current flows through R1 into the unbiased Q OTA and canceller at X. On VDD the
-  DAC takes 29 nA (logic and off legs), the constant-gm cell 10.7 nA and the core 6.6 nA, and the
-  range units' off drain switches add 4.5 nA since the fix in "Transients stop after PD and RANGE
-  edges".
+  DAC takes 29 nA (logic and off legs), the constant-gm cell 10.7 nA and the core 6.6 nA.
 :Fix: None yet. It needs the idle segments' holds and the Q OTA's power-down state in the core,
   and the DAC's logic leakage. The row stands in ``signoff/pending``.
-:Run: Bench pd at fast_hot, and a copy of its deck with ammeters in the top level.
+:Run: Bench pd at fast_hot at revision 0a6baee, and a copy of its deck with ammeters in the top
+  level.
 
 Wake takes milliseconds at range A, F = 0
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1116,16 +1115,16 @@ This entry closes "Range A slow to wake at F = 0" above.
   10 us, at five codes. Each row's bound is 100 us for the bias chain plus 4.14 envelope time
   constants Q/(pi f0) of its code, which takes a 10 mV error (the offset budget) into the 1 mV
   band with f0 25 % low and Q 35 % high. Every row is met at every corner.
-:Run: Bench wake at tt, slow_cold and fast_hot, revision 1160635.
+:Run: Bench wake at tt, slow_cold and fast_hot, revision 0a6baee.
 
 ==========================  ======  ==========  ==========  ==========
 case                        bound   tt          slow_cold   fast_hot
 ==========================  ======  ==========  ==========  ==========
-range A, F = 4, Q code 1    627 us  271 us      217 us      426 us
-range A, F = 0, Q code 0    5371    2138        1236        3187
-range A, F = 0, Q code 1    2736    1109        690         1723
-range A, F = 0, Q code 7    759     442         465         527
-range B, F = 0, Q code 1    364     125         83          119
+range A, F = 4, Q code 1    627 us  274 us      217 us      434 us
+range A, F = 0, Q code 0    5371    2140        1235        3189
+range A, F = 0, Q code 1    2736    1110        690         1724
+range A, F = 0, Q code 7    759     444         465         526
+range B, F = 0, Q code 1    364     126         83          120
 ==========================  ======  ==========  ==========  ==========
 
 Transients stop after PD and RANGE edges
@@ -1147,9 +1146,11 @@ edge" above left open.
 :Fix: The range units keep their gates on IBIAS, and only their drain switches turn them off, so
   the stacks stay biased. Bench wake and bench modes run with no forced step below 1 us, and
   every case at every corner runs through. Bench modes now starts at the range-B operating point,
-  so its first edge leaves a long stay in range B (LP back within 1 mV after 0, 130 and 414 us at
-  tt, slow_cold and fast_hot, the pool outputs after 37, 213 and 456 us). The fix costs 4.5 nA of
-  power-down current at fast_hot.
-:Run: Bench wake at tt, slow_cold and fast_hot at revision 1160635, and bench modes at the three
-  corners at this revision; copies of the wake deck at tt with the stack replaced, the hold
+  so its first edge leaves a long stay in range B (LP back within 1 mV after 0, 130 and 502 us at
+  tt, slow_cold and fast_hot, the pool outputs after 40, 213 and 498 us). With the stack biased,
+  an idle unit's drain sits at VDD, and its 0.13 um drain switch leaked 1.41 nA into IINTB at
+  fast_hot (row dac_off_leak, 0.8 nA). The range units' drain switches are 1 um long now, which
+  reads 0.062 nA there and leaves the power-down current as it was.
+:Run: Bench wake and bench modes at tt, slow_cold and fast_hot at revision 0a6baee; bench
+  dac_leak at the three corners; copies of the wake deck at tt with the stack replaced, the hold
   removed, a 1 us PD edge and gmin raised.
