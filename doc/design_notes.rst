@@ -1079,12 +1079,12 @@ Integrator nodes float in power-down
 :Fix: moivo_hold puts one minimum NMOS switch, gated by PD, from BP and from LP to VREF. Running,
   each switch sits at Vgs = -VREF, and its leakage moves LP by 9 uV and BP by 3 uV at fast_hot,
   range A, F = 0, Q code 7 (operating points with and without the hold). The row output_offset
-  reads 4.632, 3.218 and 8.549 mV at tt, slow_cold and fast_hot before and 4.633, 3.219 and
-  8.551 mV after. Bench pd is now the operating point with PD = 1 and sums the host current on
+  reads 4.6323, 3.2184 and 8.5493 mV at tt, slow_cold and fast_hot before and 4.6327, 3.2185 and
+  8.5515 mV after. Bench pd is now the operating point with PD = 1 and sums the host current on
   VDD, VREF and VIN, less IBIAS. It reads 5.4 nA at tt and 0.71 nA at slow_cold. At fast_hot it
   reads 108 nA, which is the next entry.
 :Run: Bench pd at three corners at revision 0a6baee, and copies of its deck without the hold
-  instance; bench supply at three corners at revisions d539fcb (before) and 1160635 (after).
+  instance; bench supply at three corners at revisions d539fcb (before) and 0a6baee (after).
 
 Power-down current over 50 nA at fast_hot
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
