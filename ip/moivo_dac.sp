@@ -138,9 +138,6 @@ xd_q1_off q1_on q1_off VDD VSS moivo_dac_inv
 xd_q2_off q2_on q2_off VDD VSS moivo_dac_inv
 
 * gate switches
-* The range units keep their gates on IBIAS in power-down and while their range is idle, and only the
-* drain switch opens. A gated-off stack leaves its inner nodes floating, and the 20-deep range-A unit
-* then charges node by node when the gate returns, which stopped transients after PD or RANGE edges.
 xg_p IBIAS g_p pd_n pd_t VDD VSS moivo_dac_gate
 xg_q ICGM g_q pd_n pd_t VDD VSS moivo_dac_gate
 xg_q0 ICGM g_q0 q0_on q0_off VDD VSS moivo_dac_gate
@@ -150,6 +147,9 @@ xg_q2 ICGM g_q2 q2_on q2_off VDD VSS moivo_dac_gate
 * integrator references, one unit in each range
 * The F code no longer reaches a current. It selects integrator segments in the core through the
 * enables, and every segment's tails copy the one reference of its range.
+* Both units keep their gates on IBIAS in power-down and while their range is idle, and only the
+* drain switch opens. A gated-off stack leaves its inner nodes floating, and the 20-deep range-A unit
+* then charged node by node when the gate returned, which stopped transients after PD or RANGE edges.
 xla IINTA IBIAS a_off VDD moivo_dac_leg20 w={wint_a}
 xlb IINTB IBIAS b_off VDD moivo_dac_leg2 w={wint_b}
 
