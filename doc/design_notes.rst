@@ -1154,3 +1154,20 @@ edge" above left open.
 :Run: Bench wake and bench modes at tt, slow_cold and fast_hot at revision 0a6baee; bench
   dac_leak at the three corners; copies of the wake deck at tt with the stack replaced, the hold
   removed, a 1 us PD edge and gmin raised.
+
+Q code step stops the simulator at slow_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: Range A, F = 0, with Q stepped from code 0 to code 7 (100 ns edge) after the operating
+  point at Q code 0, ngspice stopped with "timestep too small, trouble with node vref" 3.6 us
+  after the edge at slow_cold. The same step runs through to 0.5 ms at tt and fast_hot.
+:Cause: The mechanism of "Transients stop after PD and RANGE edges" in the Q bank. Each Q bit's
+  legs are stacks four deep whose gates the bit's gate switch pulls to VDD, so their inner nodes
+  float while the bit is 0. With those legs' gates held on ICGM the same step runs through.
+:Fix: None yet. Holding the Q legs' gates on ICGM puts their drains at VDD when off, and the
+  0.13 um drain switches that they share with the pool legs would then leak into IQ, so the Q
+  legs need their own longer drain switch, and rows q_loop_gain and q_code_table_a must be run
+  again. No bench steps the Q code yet, and the case stands in ``signoff/pending``.
+:Run: Copies of the deck that bench wake runs at range A, F = 0, Q code 7 (revision a095404),
+  with PD held low and Q stepped from 0 to 7 at 10 us, at the three corners, and at slow_cold
+  with the Q legs' gates on ICGM.
