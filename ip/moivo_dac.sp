@@ -52,6 +52,15 @@ xu4 d G d3 VDD sg13_lv_pmos w={w} l=5u
 xs OUT ENB d VDD sg13_lv_pmos w=0.5u l=0.13u
 .ends
 
+* Q bank bit leg
+.subckt moivo_dac_qleg OUT G ENB VDD w=1u
+xu1 d1 G VDD VDD sg13_lv_pmos w={w} l=5u
+xu2 d2 G d1 VDD sg13_lv_pmos w={w} l=5u
+xu3 d3 G d2 VDD sg13_lv_pmos w={w} l=5u
+xu4 d G d3 VDD sg13_lv_pmos w={w} l=5u
+xs OUT ENB d VDD sg13_lv_pmos w=0.5u l=8u $ 8 um long, seven off legs with their drains at VDD add 0.08 nA to 17.6 nA of IQ at fast_hot
+.ends
+
 .subckt moivo_dac_chain10 S D G VDD w=1u
 xu1 d1 G S VDD sg13_lv_pmos w={w} l=5u
 xu2 d2 G d1 VDD sg13_lv_pmos w={w} l=5u
@@ -140,9 +149,6 @@ xd_q2_off q2_on q2_off VDD VSS moivo_dac_inv
 * gate switches
 xg_p IBIAS g_p pd_n pd_t VDD VSS moivo_dac_gate
 xg_q ICGM g_q pd_n pd_t VDD VSS moivo_dac_gate
-xg_q0 ICGM g_q0 q0_on q0_off VDD VSS moivo_dac_gate
-xg_q1 ICGM g_q1 q1_on q1_off VDD VSS moivo_dac_gate
-xg_q2 ICGM g_q2 q2_on q2_off VDD VSS moivo_dac_gate
 
 * integrator references, one unit in each range
 * The F code no longer reaches a current. It selects integrator segments in the core through the
@@ -159,14 +165,17 @@ xlp_ap IPOOL_AP g_p pd_t VDD moivo_dac_leg4 w={wpool}
 xlp_bs IPOOL_BS g_p pd_t VDD moivo_dac_leg4 w={wpool}
 
 * Q bank, a quarter of the cell current a unit for the 1:4 Q diode
+* The bit legs keep their gates on ICGM and only their drain switches turn them off, as the range
+* units do. Gated off, their four-deep stacks floated, and a Q code step from 0 to 7 at range A,
+* F = 0 stopped the transient at slow_cold.
 xlq IQ g_q pd_t VDD moivo_dac_leg4 w={wq}
-xlq0 IQ g_q0 q0_off VDD moivo_dac_leg4 w={wq}
-xlq1_1 IQ g_q1 q1_off VDD moivo_dac_leg4 w={wq}
-xlq1_2 IQ g_q1 q1_off VDD moivo_dac_leg4 w={wq}
-xlq2_1 IQ g_q2 q2_off VDD moivo_dac_leg4 w={wq}
-xlq2_2 IQ g_q2 q2_off VDD moivo_dac_leg4 w={wq}
-xlq2_3 IQ g_q2 q2_off VDD moivo_dac_leg4 w={wq}
-xlq2_4 IQ g_q2 q2_off VDD moivo_dac_leg4 w={wq}
+xlq0 IQ ICGM q0_off VDD moivo_dac_qleg w={wq}
+xlq1_1 IQ ICGM q1_off VDD moivo_dac_qleg w={wq}
+xlq1_2 IQ ICGM q1_off VDD moivo_dac_qleg w={wq}
+xlq2_1 IQ ICGM q2_off VDD moivo_dac_qleg w={wq}
+xlq2_2 IQ ICGM q2_off VDD moivo_dac_qleg w={wq}
+xlq2_3 IQ ICGM q2_off VDD moivo_dac_qleg w={wq}
+xlq2_4 IQ ICGM q2_off VDD moivo_dac_qleg w={wq}
 
 * wire loads
 xw1 IBIAS VSS cparasitic c=10f
