@@ -49,7 +49,8 @@ save v(lp) v(hp) v(bs) v(ap) v(vdd) vdd#branch
 tran 1u 5m
 let t_done = time[length(time) - 1]
 if t_done < 4.999e-3
-  echo "modes_stopped_at_us = $&t_done"
+  let t_done_us = t_done*1e6
+  echo "modes_stopped_at_us = $&t_done_us"
   quit
 end
 
@@ -135,7 +136,8 @@ alter @vq12[pwl] = [ 0 0 10e-6 0 10.1e-6 $high 1.3e-3 $high 1.3001e-3 0 ]
 tran 1u 7.2m
 let t_done = time[length(time) - 1]
 if t_done < 7.199e-3
-  echo "modes_qcode_stopped_at_us = $&t_done"
+  let t_done_us = t_done*1e6
+  echo "modes_qcode_stopped_at_us = $&t_done_us"
   quit
 end
 
