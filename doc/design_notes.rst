@@ -1171,3 +1171,49 @@ Q code step stops the simulator at slow_cold
 :Run: Copies of the deck that bench wake runs at range A, F = 0, Q code 7 (revision a095404),
   with PD held low and Q stepped from 0 to 7 at 10 us, at the three corners, and at slow_cold
   with the Q legs' gates on ICGM.
+
+Q bank legs stay biased when off
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+This entry closes "Q code step stops the simulator at slow_cold" above.
+
+:Symptom: A Q code step from 0 to 7 at range A, F = 0, from the operating point at Q code 0,
+  stopped ngspice at slow_cold a few microseconds after the edge.
+:Cause: The Q bank's seven bit legs are PMOS stacks four deep whose gate switches pulled the gates
+  to VDD while the bit was 0, so the inner nodes floated, as in "Transients stop after PD and RANGE
+  edges" above.
+:Fix: The bit legs keep their gates on ICGM and the bit gate switches are gone. Each bit leg is a
+  new cell (moivo_dac_qleg) whose own drain switch alone turns it off, and the pool legs keep
+  moivo_dac_leg4. With the stack biased an off leg's drain sits at VDD, so the switch is 8 um
+  long (first table). It moves IQ at Q code 0 by +0.27 % at fast_hot and -0.09 % at slow_cold
+  against the gated legs. At fast_hot, Q at range A, F = 4 moves by +0.10 % at Q code 0, +0.17 %
+  at Q code 1 and -0.14 % at Q code 7 (bench codes). Bench modes now has a second run from the
+  operating point at range A, F = 0, Q code 0 that steps the Q code to 7 at 10 us and back to 0
+  at 1.3 ms, and both steps run through at every corner (second table). Each bound is that of the
+  wake row at the code the step lands on.
+:Run: Bench modes at tt, slow_cold and fast_hot and bench codes at fast_hot, at revision 31c500d
+  against c8261a8; a copy of the bench dac_leak deck that reads IQ at every Q code, at fast_hot
+  and slow_cold.
+
+The current that the seven off legs add to IQ at Q code 0 at fast_hot, against 17.6 nA with every
+bit leg removed, in the dac_leak fixture:
+
+================================  ========  ===========
+drain switch                      added     part of IQ
+================================  ========  ===========
+0.13 um, gates pulled to VDD      0.03 nA   0.2 %
+1 um, gates on ICGM               0.42 nA   2.4 %
+4 um, gates on ICGM               0.14 nA   0.8 %
+8 um, gates on ICGM               0.08 nA   0.5 %
+================================  ========  ===========
+
+The Q code steps in bench modes, schematic DAC with the extracted core:
+
+=================================  ======  ======  ==========  ==========
+row                                bound   tt      slow_cold   fast_hot
+=================================  ======  ======  ==========  ==========
+modes_qcode_up_settle (us)         760     0       303         439
+modes_qcode_down_settle (us)       5370    0.2     719         2131
+modes_qcode_up_supply (uA)         9       6.08    5.24        7.55
+modes_qcode_down_supply (uA)       9       5.50    4.85        6.56
+=================================  ======  ======  ==========  ==========
