@@ -1021,7 +1021,8 @@ f0 of range A high at fast_hot
 Found by the long records
 -------------------------
 
-These two are open. Each stands in ``signoff/pending`` with its figures.
+The first is open and stands in ``signoff/pending`` with its figures. The second is closed by
+"Wake takes milliseconds at range A, F = 0" below.
 
 Allpass over 1 dB at Q code 0
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1058,11 +1059,168 @@ Bench supply read range A before it had woken
 :Run: Bench supply at tt, beside ``make supply_op`` and ``make supply_settle`` (record "Supply
   current against code").
 
-Power-down, range A and a fresh clone
--------------------------------------
+Power-down and wake
+-------------------
 
-These were found by the review of the drawn filter (see the design review, "Review of the drawn
-filter").
+The entries below were found by the review of the drawn filter (see the design review) and met on
+the extracted core at revisions 60c83be to 0a6baee, with the DAC, the constant-gm cell, the hold
+and the pool OTAs on the schematic.
+
+Integrator nodes float in power-down
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: In the power-down steady state (the operating point with PD = 1) the VREF pin supplied
+  3.83 uA at tt, 2.08 uA at slow_cold and 0.95 uA at fast_hot, with LP 401 mV and BP 427 mV below
+  VREF at tt. The old bench pd read VDD alone over 50 us after PD rose, before the nodes had moved,
+  and so reported 2.2 nA at tt.
+:Cause: In power-down every segment switch is open, so BP and LP are held by nothing and leak
+  toward VSS over about a second. The segment switches hold each idle pair's common source at
+  VREF, so once BP is well below VREF the second integrator's PMOS pairs conduct from VREF into
+  their NMOS mirrors. X does not float, because R1 ties it to VIN.
+:Fix: moivo_hold puts one minimum NMOS switch, gated by PD, from BP and from LP to VREF. Running,
+  each switch sits at Vgs = -VREF, and its leakage moves LP by 9 uV and BP by 3 uV at fast_hot,
+  range A, F = 0, Q code 7 (operating points with and without the hold). The row output_offset
+  reads 4.6323, 3.2184 and 8.5493 mV at tt, slow_cold and fast_hot before and 4.6327, 3.2185 and
+  8.5515 mV after. Bench pd is now the operating point with PD = 1 and sums the host current on
+  VDD, VREF and VIN, less IBIAS. It reads 5.4 nA at tt and 0.71 nA at slow_cold. At fast_hot it
+  reads 108 nA, which is the next entry.
+:Run: Bench pd at three corners at revision 0a6baee, and copies of its deck without the hold
+  instance; bench supply at three corners at revisions d539fcb (before) and 0a6baee (after).
+
+Power-down current over 50 nA at fast_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: With BP and LP held, the power-down steady state at fast_hot draws 47.0 nA on VDD
+  beyond IBIAS, 46.8 nA on VREF and 14.0 nA on VIN, 108 nA in all against the 50 nA of row
+  pd_current.
+:Cause: Of the VREF current 40.4 nA enters the core and 3.2 nA the hold. Every idle segment has
+  its common source and its output held at VREF, and its pair at Vsg = 0 leaks into the NMOS
+  mirror. The VIN current flows through R1 into the unbiased Q OTA and canceller at X. On VDD the
+  DAC takes 29 nA (logic and off legs), the constant-gm cell 10.7 nA and the core 6.6 nA.
+:Fix: None yet. It needs the idle segments' holds and the Q OTA's power-down state in the core,
+  and the DAC's logic leakage. The row stands in ``signoff/pending``.
+:Run: Bench pd at fast_hot at revision 0a6baee, and a copy of its deck with ammeters in the top
+  level.
+
+Wake takes milliseconds at range A, F = 0
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+This entry closes "Range A slow to wake at F = 0" above.
+
+:Symptom: After a long power-down BP starts about 430 mV below VREF and slews at one segment's
+  current (5 nA into 12.3 pF, 0.41 V/ms at range A, F = 0), and while BP is below VREF the second
+  integrator drives LP to the rail. Range A at F = 0 and Q code 7 was 270 mV off at 2 ms. The
+  row modes_wake_settle passed only because the old bench wake held PD for 0.4 ms.
+:Cause: The floating BP and LP of the entry above. The bias chain settles within 50 us.
+:Fix: The hold. Bench wake now starts from the power-down steady state and releases PD at
+  10 us, at five codes. Each row's bound is 100 us for the bias chain plus 4.14 envelope time
+  constants Q/(pi f0) of its code, which takes a 10 mV error (the offset budget) into the 1 mV
+  band with f0 25 % low and Q 35 % high. Every row is met at every corner.
+:Run: Bench wake at tt, slow_cold and fast_hot, revision 0a6baee.
+
+==========================  ======  ==========  ==========  ==========
+case                        bound   tt          slow_cold   fast_hot
+==========================  ======  ==========  ==========  ==========
+range A, F = 4, Q code 1    627 us  274 us      217 us      434 us
+range A, F = 0, Q code 0    5371    2140        1235        3189
+range A, F = 0, Q code 1    2736    1110        690         1724
+range A, F = 0, Q code 7    759     444         465         526
+range B, F = 0, Q code 1    364     126         83          120
+==========================  ======  ==========  ==========  ==========
+
+Transients stop after PD and RANGE edges
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+This entry finds the cause that "Mode changes stop the simulator" and "Transients stop at the PD
+edge" above left open.
+
+:Symptom: From the power-down steady state, range A, F = 0, Q code 7 at tt stopped with
+  "timestep too small, trouble with node vref" 0.7 to 1.8 us after PD was released, with or without
+  the hold, with a 1 us PD edge, and with gmin = 1e-10. A RANGE edge from B to A after a long stay
+  in range B (operating point in range B) stopped the same way.
+:Cause: The DAC's range-A unit is a PMOS stack 20 devices deep. Its gate switch pulled the gates
+  to VDD in power-down and while range B ran, so the inner nodes of the stack floated down to 0.2
+  to 0.55 V. When the gate came back they charged one after another from the top (one node rose
+  0.5 V in 0.1 us), and the stop came with that front. The same deck with the stack replaced by
+  one 100 um device runs through. IQ slightly below VSS and the moving start-up node of the
+  constant-gm cell are only what the wake looks like at the time of the stop.
+:Fix: The range units keep their gates on IBIAS, and only their drain switches turn them off, so
+  the stacks stay biased. Bench wake and bench modes run with no forced step below 1 us, and
+  every case at every corner runs through. Bench modes now starts at the range-B operating point,
+  so its first edge leaves a long stay in range B (LP back within 1 mV after 0, 130 and 502 us at
+  tt, slow_cold and fast_hot, the pool outputs after 40, 213 and 498 us). With the stack biased,
+  an idle unit's drain sits at VDD, and its 0.13 um drain switch leaked 1.41 nA into IINTB at
+  fast_hot (row dac_off_leak, 0.8 nA). The range units' drain switches are 1 um long now, which
+  reads 0.062 nA there and leaves the power-down current as it was.
+:Run: Bench wake and bench modes at tt, slow_cold and fast_hot at revision 0a6baee; bench
+  dac_leak at the three corners; copies of the wake deck at tt with the stack replaced, the hold
+  removed, a 1 us PD edge and gmin raised.
+
+Q code step stops the simulator at slow_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: Range A, F = 0, with Q stepped from code 0 to code 7 (100 ns edge) after the operating
+  point at Q code 0, ngspice stopped with "timestep too small, trouble with node vref" 3.6 us
+  after the edge at slow_cold. The same step runs through to 0.5 ms at tt and fast_hot.
+:Cause: The mechanism of "Transients stop after PD and RANGE edges" in the Q bank. Each Q bit's
+  legs are stacks four deep whose gates the bit's gate switch pulls to VDD, so their inner nodes
+  float while the bit is 0. With those legs' gates held on ICGM the same step runs through.
+:Fix: None yet. Holding the Q legs' gates on ICGM puts their drains at VDD when off, and the
+  0.13 um drain switches that they share with the pool legs would then leak into IQ, so the Q
+  legs need their own longer drain switch, and rows q_loop_gain and q_code_table_a must be run
+  again. No bench steps the Q code yet, and the case stands in ``signoff/pending``.
+:Run: Copies of the deck that bench wake runs at range A, F = 0, Q code 7 (revision a095404),
+  with PD held low and Q stepped from 0 to 7 at 10 us, at the three corners, and at slow_cold
+  with the Q legs' gates on ICGM.
+
+Q bank legs stay biased when off
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+This entry closes "Q code step stops the simulator at slow_cold" above.
+
+:Symptom: A Q code step from 0 to 7 at range A, F = 0, from the operating point at Q code 0,
+  stopped ngspice at slow_cold a few microseconds after the edge.
+:Cause: The Q bank's seven bit legs are PMOS stacks four deep whose gate switches pulled the gates
+  to VDD while the bit was 0, so the inner nodes floated, as in "Transients stop after PD and RANGE
+  edges" above.
+:Fix: The bit legs keep their gates on ICGM and the bit gate switches are gone. Each bit leg is a
+  new cell (moivo_dac_qleg) whose own drain switch alone turns it off, and the pool legs keep
+  moivo_dac_leg4. With the stack biased an off leg's drain sits at VDD, so the switch is 8 um
+  long (first table). It moves IQ at Q code 0 by +0.27 % at fast_hot and -0.09 % at slow_cold
+  against the gated legs. At fast_hot, Q at range A, F = 4 moves by +0.10 % at Q code 0, +0.17 %
+  at Q code 1 and -0.14 % at Q code 7 (bench codes). Bench modes now has a second run from the
+  operating point at range A, F = 0, Q code 0 that steps the Q code to 7 at 10 us and back to 0
+  at 1.3 ms, and both steps run through at every corner (second table). Each bound is that of the
+  wake row at the code the step lands on.
+:Run: Bench modes at tt, slow_cold and fast_hot and bench codes at fast_hot, at revision 31c500d
+  against c8261a8; a copy of the bench dac_leak deck that reads IQ at every Q code, at fast_hot
+  and slow_cold.
+
+The current that the seven off legs add to IQ at Q code 0 at fast_hot, against 17.6 nA with every
+bit leg removed, in the dac_leak fixture:
+
+================================  ========  ===========
+drain switch                      added     part of IQ
+================================  ========  ===========
+0.13 um, gates pulled to VDD      0.03 nA   0.2 %
+1 um, gates on ICGM               0.42 nA   2.4 %
+4 um, gates on ICGM               0.14 nA   0.8 %
+8 um, gates on ICGM               0.08 nA   0.5 %
+================================  ========  ===========
+
+The Q code steps in bench modes, schematic DAC with the extracted core:
+
+=================================  ======  ======  ==========  ==========
+row                                bound   tt      slow_cold   fast_hot
+=================================  ======  ======  ==========  ==========
+modes_qcode_up_settle (us)         760     0       303         439
+modes_qcode_down_settle (us)       5370    0.2     719         2131
+modes_qcode_up_supply (uA)         9       6.08    5.24        7.55
+modes_qcode_down_supply (uA)       9       5.50    4.85        6.56
+=================================  ======  ======  ==========  ==========
+
+A fresh clone
+-------------
 
 A fresh clone could not run make
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -41,7 +41,7 @@ xs OUT ENB d VDD sg13_lv_pmos w=0.5u l=0.13u
 .subckt moivo_dac_leg2 OUT G ENB VDD w=1u
 xu1 d1 G VDD VDD sg13_lv_pmos w={w} l=5u
 xu2 d G d1 VDD sg13_lv_pmos w={w} l=5u
-xs OUT ENB d VDD sg13_lv_pmos w=0.5u l=0.13u
+xs OUT ENB d VDD sg13_lv_pmos w=0.5u l=1u $ 1 um long, the unit stays biased when off and its drain sits at VDD
 .ends
 
 .subckt moivo_dac_leg4 OUT G ENB VDD w=1u
@@ -50,6 +50,15 @@ xu2 d2 G d1 VDD sg13_lv_pmos w={w} l=5u
 xu3 d3 G d2 VDD sg13_lv_pmos w={w} l=5u
 xu4 d G d3 VDD sg13_lv_pmos w={w} l=5u
 xs OUT ENB d VDD sg13_lv_pmos w=0.5u l=0.13u
+.ends
+
+* Q bank bit leg
+.subckt moivo_dac_qleg OUT G ENB VDD w=1u
+xu1 d1 G VDD VDD sg13_lv_pmos w={w} l=5u
+xu2 d2 G d1 VDD sg13_lv_pmos w={w} l=5u
+xu3 d3 G d2 VDD sg13_lv_pmos w={w} l=5u
+xu4 d G d3 VDD sg13_lv_pmos w={w} l=5u
+xs OUT ENB d VDD sg13_lv_pmos w=0.5u l=8u $ 8 um long, seven off legs with their drains at VDD add 0.08 nA to 17.6 nA of IQ at fast_hot
 .ends
 
 .subckt moivo_dac_chain10 S D G VDD w=1u
@@ -73,7 +82,7 @@ xs OUT ENB d VDD sg13_lv_pmos w=0.5u l=0.13u
 .subckt moivo_dac_leg20 OUT G ENB VDD w=1u
 xc1 VDD mid G VDD moivo_dac_chain10 w={w}
 xc2 mid d G VDD moivo_dac_chain10 w={w}
-xs OUT ENB d VDD sg13_lv_pmos w=0.5u l=0.13u
+xs OUT ENB d VDD sg13_lv_pmos w=0.5u l=1u $ as in moivo_dac_leg2
 .ends
 
 .subckt moivo_dac IBIAS ICGM IINTA IINTB IQ IPOOL_HP IPOOL_AP IPOOL_BS RANGE F0 F1 F2 Q0 Q1 Q2 PD
@@ -138,19 +147,17 @@ xd_q1_off q1_on q1_off VDD VSS moivo_dac_inv
 xd_q2_off q2_on q2_off VDD VSS moivo_dac_inv
 
 * gate switches
-xg_a IBIAS g_a a_on a_off VDD VSS moivo_dac_gate
-xg_b IBIAS g_b b_on b_off VDD VSS moivo_dac_gate
 xg_p IBIAS g_p pd_n pd_t VDD VSS moivo_dac_gate
 xg_q ICGM g_q pd_n pd_t VDD VSS moivo_dac_gate
-xg_q0 ICGM g_q0 q0_on q0_off VDD VSS moivo_dac_gate
-xg_q1 ICGM g_q1 q1_on q1_off VDD VSS moivo_dac_gate
-xg_q2 ICGM g_q2 q2_on q2_off VDD VSS moivo_dac_gate
 
 * integrator references, one unit in each range
 * The F code no longer reaches a current. It selects integrator segments in the core through the
 * enables, and every segment's tails copy the one reference of its range.
-xla IINTA g_a a_off VDD moivo_dac_leg20 w={wint_a}
-xlb IINTB g_b b_off VDD moivo_dac_leg2 w={wint_b}
+* Both units keep their gates on IBIAS in power-down and while their range is idle, and only the
+* drain switch opens. A gated-off stack leaves its inner nodes floating, and the 20-deep range-A unit
+* then charged node by node when the gate returned, which stopped transients after PD or RANGE edges.
+xla IINTA IBIAS a_off VDD moivo_dac_leg20 w={wint_a}
+xlb IINTB IBIAS b_off VDD moivo_dac_leg2 w={wint_b}
 
 * pools, one bias in both ranges, a quarter unit for their 1:36 diodes
 xlp_hp IPOOL_HP g_p pd_t VDD moivo_dac_leg4 w={wpool}
@@ -158,19 +165,22 @@ xlp_ap IPOOL_AP g_p pd_t VDD moivo_dac_leg4 w={wpool}
 xlp_bs IPOOL_BS g_p pd_t VDD moivo_dac_leg4 w={wpool}
 
 * Q bank, a quarter of the cell current a unit for the 1:4 Q diode
+* The bit legs keep their gates on ICGM and only their drain switches turn them off, as the range
+* units do. Gated off, their four-deep stacks floated, and a Q code step from 0 to 7 at range A,
+* F = 0 stopped the transient at slow_cold.
 xlq IQ g_q pd_t VDD moivo_dac_leg4 w={wq}
-xlq0 IQ g_q0 q0_off VDD moivo_dac_leg4 w={wq}
-xlq1_1 IQ g_q1 q1_off VDD moivo_dac_leg4 w={wq}
-xlq1_2 IQ g_q1 q1_off VDD moivo_dac_leg4 w={wq}
-xlq2_1 IQ g_q2 q2_off VDD moivo_dac_leg4 w={wq}
-xlq2_2 IQ g_q2 q2_off VDD moivo_dac_leg4 w={wq}
-xlq2_3 IQ g_q2 q2_off VDD moivo_dac_leg4 w={wq}
-xlq2_4 IQ g_q2 q2_off VDD moivo_dac_leg4 w={wq}
+xlq0 IQ ICGM q0_off VDD moivo_dac_qleg w={wq}
+xlq1_1 IQ ICGM q1_off VDD moivo_dac_qleg w={wq}
+xlq1_2 IQ ICGM q1_off VDD moivo_dac_qleg w={wq}
+xlq2_1 IQ ICGM q2_off VDD moivo_dac_qleg w={wq}
+xlq2_2 IQ ICGM q2_off VDD moivo_dac_qleg w={wq}
+xlq2_3 IQ ICGM q2_off VDD moivo_dac_qleg w={wq}
+xlq2_4 IQ ICGM q2_off VDD moivo_dac_qleg w={wq}
 
 * wire loads
 xw1 IBIAS VSS cparasitic c=10f
 xw2 ICGM VSS cparasitic c=10f
-xw3 g_a VSS cparasitic c=10f
-xw4 g_b VSS cparasitic c=10f
+xw3 IBIAS VSS cparasitic c=10f
+xw4 IBIAS VSS cparasitic c=10f
 xw5 g_q VSS cparasitic c=10f
 .ends
