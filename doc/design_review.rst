@@ -294,6 +294,15 @@ N3 is the fault that the review of the range-A pool plan found before its design
        their gates on IBIAS and a 1 um drain switch alone opens.
      - every wake and modes row, with no forced step below 1 us, at every corner; rows
        modes_range_a_first_settle, modes_range_a_first_pools, dac_off_leak
+   * - C13b
+     - A Q code step from 0 to 7 at range A, F = 0 stopped ngspice 3.6 us after the edge at
+       slow_cold, and no bench stepped the Q code.
+     - high
+     - The same floating stacks, in the Q bank's bit legs. They keep their gates on ICGM and an
+       8 um drain switch alone opens (moivo_dac_qleg), so the off legs add 0.08 nA to IQ at Q code 0
+       at fast_hot (Q 0.1 % high).
+     - rows modes_qcode_up_settle, modes_qcode_down_settle, modes_qcode_up_supply,
+       modes_qcode_down_supply (bench modes, every corner); q_nom_a, q_nom_b
    * - C16
      - LP noise at range A, F = 0, Q code 1 reads 171, 166 and 183 uV at tt, slow_cold and
        fast_hot against the 150 uV held at the middle code. Flicker of the base segment's 0.2 um by
