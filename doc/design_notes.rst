@@ -1031,7 +1031,7 @@ Allpass over 1 dB at Q code 0
   all at Q code 0 (Q near 4) with AP the worst output, up to 1.34 dB at slow_cold in range B at
   F = 7. The function rows, which sample every F at Q code 1 and every Q at F = 4, are met.
 :Cause: Not analysed. AP doubles any error of X, and at Q = 4 the loss that the integrators leave
-  is a larger share of the damping 1/Q, as |AP(f0)| = (1/Q - 2/A)/(1/Q + 2/A) shows. The points
+  is a larger share of the damping 1/Q, as \|AP(f0)\| = (1/Q - 2/A)/(1/Q + 2/A) shows. The points
   lie where the integrator phase errors are largest (range B at F = 7, F = 0 at fast_hot).
 :Fix: None tried yet.
 :Run: ``make sweeps`` at revision 201ce08 (extracted core), record "Code sweeps".
