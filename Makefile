@@ -15,7 +15,7 @@ MODELS := $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
 
 .PHONY: all venv model benches layout rules picture datasheet test pytest signoff crossings mismatch \
 	thd_amplitude clean core_gds sweeps records noise_density group_delay supply_codes supply_op \
-	supply_settle
+	supply_settle rated_inputs
 
 all: model benches
 
@@ -175,3 +175,15 @@ supply_settle: core_gds
 
 clean:
 	rm -rf build
+
+# Input at which LP and BP THD reach -40 dBc, range A, F = 4, at Q codes 0, 1 and 7 from f0/10 to
+# 3 f0, two transients a point
+RATED_JOBS ?= 2
+rated_inputs: core_gds
+	@start=$$(date +%s); revision=$$(git rev-parse --short HEAD); status=0; \
+	signoff sim $(RECORDS) rated_sweep --corner $(RECORD_CORNERS) --samples 0 --at qcode=0,1,7 \
+		--at ratio=0.1,0.2,0.333,0.5,0.8,1,1.25,2,3 -j $(RATED_JOBS) --out build/rated_inputs \
+		|| status=$$?; \
+	$(PYTHON) -m measure rated_inputs build/rated_inputs/spec/rated_sweep --corners $(RECORD_CORNERS) \
+		--csv doc/records/rated_inputs.csv || status=1; \
+	$(WALL_TIME); exit $$status

@@ -1,4 +1,4 @@
-"""Command line: python3 -m measure {ac,codes,thd,corners,samples,sweeps,model,thd_records,...} ..."""
+"""Command line: python3 -m measure {ac,codes,thd,rated,host_dc,host_ac,corners,samples,sweeps,...} ..."""
 
 import argparse
 import math
@@ -6,10 +6,11 @@ import os
 import sys
 from pathlib import Path
 
-from . import model, tables, thd_records
+from . import model, rated_records, tables, thd_records
 from .benches import measure_ac, measure_codes
+from .host import measure_host_ac, measure_host_dc
 from .records import collect, gather, statistics, write_samples
-from .thd import measure_thd
+from .thd import measure_rated, measure_thd
 from .wrdata import MeasureError
 
 EXIT_BAD_DATA = 2
@@ -28,6 +29,7 @@ TABLES = {
     "noise_top": "integrated LP noise, into a CSV",
     "group_delay": "AP group delay, into a CSV",
     "supply_codes": "VDD current at every F code, into a CSV",
+    "rated_inputs": "rated input of LP and BP against frequency and Q code, into a CSV",
 }
 
 
@@ -70,6 +72,10 @@ def parse(argv):
     thd.add_argument("--fund-name", default="lp_fund_mv",
                      help="name of the fundamental figure")
 
+    commands.add_parser("rated", parents=[common], help="rated.dat")
+    commands.add_parser("host_dc", parents=[common], help="host_dc.dat")
+    commands.add_parser("host_ac", parents=[common],
+                        help="{a,b}_base.dat, {a,b}_psrr.dat and the files of each condition")
     commands.add_parser("model", help="command bench model, run under signoff at one corner")
 
     for name, about in (("corners", "one figure per corner run of a bench"),
@@ -130,6 +136,9 @@ def write_table(args):
     elif args.command == "group_delay":
         table = tables.group_delays(args.bench_folder, args.corners)
         summary = tables.group_delay_summary(table)
+    elif args.command == "rated_inputs":
+        table = rated_records.rated_inputs(args.bench_folder, args.corners)
+        summary = rated_records.summary(table)
     else:
         table = tables.supply_codes(args.bench_folder, args.corners, args.qcodes)
         summary = [" ".join(tables.SUPPLY_HEADER)]
@@ -158,6 +167,12 @@ def measure(args):
         return measure_ac(folder)
     if args.command == "codes":
         return measure_codes(folder)
+    if args.command == "rated":
+        return measure_rated(folder / "rated.dat")
+    if args.command == "host_dc":
+        return measure_host_dc(folder)
+    if args.command == "host_ac":
+        return measure_host_ac(folder)
     thd_dbc, fundamental = measure_thd(folder / "thd.dat", args.freq)
     return {args.name: thd_dbc, args.fund_name: fundamental * 1e3}
 
