@@ -2,7 +2,7 @@ Moivo host interface in AC: supply rejection, VREF source, loads, VIN DC and IBI
 
 * VREF through rvref, every output loaded to VREF (LP and BP by rload_int, the rest by
 * rload_pool), VIN at VREF -+ vin_dc_mv, and IBIAS at 80 %, 120 % and a flat 100 nA
-.param range=0 fcode=4 qcode=1 rvref=100k rload_int=1g rload_pool=1meg vin_dc_mv=150
+.param range=0 fcode=4 qcode=1 rvref=100k rload_int=1g rload_pool=10meg vin_dc_mv=100
 .csparam vref_v={vref}
 .csparam iref_a={iref}
 .csparam rvref_ohm={rvref}
@@ -25,6 +25,14 @@ rload_ap ap vref 1e15
 save vin vdd lp bp hp bs ap
 set wr_singlescale
 set wr_vecnames
+let rvref_kohm = rvref_ohm/1k
+let rload_int_mohm = rload_int_ohm/1meg
+let rload_pool_mohm = rload_pool_ohm/1meg
+let vin_dc_mv = vin_dc_v*1000
+echo "rvref_kohm = $&rvref_kohm"
+echo "rload_int_mohm = $&rload_int_mohm"
+echo "rload_pool_mohm = $&rload_pool_mohm"
+echo "vin_dc_mv = $&vin_dc_mv"
 
 * range A
 

@@ -19,8 +19,8 @@ set wr_vecnames
 
 * IBIAS pin at 80, 100 and 120 % of the reference
 let half_vdd = vdd_v/2
-let quarter_vdd = vdd_v/4
-let three_quarters = 3*vdd_v/4
+let sweep_low = 0.35*vdd_v
+let sweep_high = 0.65*vdd_v
 alter @ibias[dc] = $&iref_a
 op
 let ibias_pin_v = v(ibias)
@@ -40,39 +40,41 @@ alter @ibias[dc] = $&iref_a
 * VIN DC from VREF - 0.4 V to VREF + 0.4 V
 let low = vref_v - 0.4
 let high = vref_v + 0.4
-dc vsig $&low $&high 5m
+set vin_low = $&low
+set vin_high = $&high
+dc vsig $vin_low $vin_high 5m
 let vin = v(vin) - v(vref)
 let lp = v(lp) - v(vref)
 let bp = v(bp) - v(vref)
 let hp = v(hp) - v(vref)
 let bs = v(bs) - v(vref)
 let ap = v(ap) - v(vref)
-wrdata host_dc.dat vin lp bp hp bs ap
+wrdata host_dc_a.dat vin lp bp hp bs ap
 
-* code-pin thresholds, each pin swept over the middle half of VDD with the others at their codes
+* code-pin thresholds, each pin swept from 35 % to 65 % of VDD with the others at their codes
 * Shell variables carry each threshold past the next sweep, which starts a new plot.
-dc vrange $&quarter_vdd $&three_quarters 10m
+dc vrange $&sweep_low $&sweep_high 10m
 meas dc range_threshold_v when v(xdut.xdac.range_n)=half_vdd
 set range_threshold = $&range_threshold_v
-dc vf0 $&quarter_vdd $&three_quarters 10m
+dc vf0 $&sweep_low $&sweep_high 10m
 meas dc f0_threshold_v when v(xdut.xdac.f0_n)=half_vdd
 set f0_threshold = $&f0_threshold_v
-dc vf1 $&quarter_vdd $&three_quarters 10m
+dc vf1 $&sweep_low $&sweep_high 10m
 meas dc f1_threshold_v when v(xdut.xdac.f1_n)=half_vdd
 set f1_threshold = $&f1_threshold_v
-dc vf2 $&quarter_vdd $&three_quarters 10m
+dc vf2 $&sweep_low $&sweep_high 10m
 meas dc f2_threshold_v when v(xdut.xdac.f2_n)=half_vdd
 set f2_threshold = $&f2_threshold_v
-dc vq0 $&quarter_vdd $&three_quarters 10m
+dc vq0 $&sweep_low $&sweep_high 10m
 meas dc q0_threshold_v when v(xdut.xdac.q0_n)=half_vdd
 set q0_threshold = $&q0_threshold_v
-dc vq1 $&quarter_vdd $&three_quarters 10m
+dc vq1 $&sweep_low $&sweep_high 10m
 meas dc q1_threshold_v when v(xdut.xdac.q1_n)=half_vdd
 set q1_threshold = $&q1_threshold_v
-dc vq2 $&quarter_vdd $&three_quarters 10m
+dc vq2 $&sweep_low $&sweep_high 10m
 meas dc q2_threshold_v when v(xdut.xdac.q2_n)=half_vdd
 set q2_threshold = $&q2_threshold_v
-dc vpd $&quarter_vdd $&three_quarters 10m
+dc vpd $&sweep_low $&sweep_high 10m
 meas dc pd_threshold_v when v(xdut.xdac.pd_n)=half_vdd
 set pd_threshold = $&pd_threshold_v
 let thresholds = vector(8)
@@ -84,63 +86,45 @@ let thresholds[4] = $q0_threshold
 let thresholds[5] = $q1_threshold
 let thresholds[6] = $q2_threshold
 let thresholds[7] = $pd_threshold
-let code_threshold_min_v = vecmin(thresholds)
-let code_threshold_max_v = vecmax(thresholds)
-echo "code_threshold_min_v = $&code_threshold_min_v"
-echo "code_threshold_max_v = $&code_threshold_max_v"
+let code_threshold_min_pct = 100*vecmin(thresholds)/vdd_v
+let code_threshold_max_pct = 100*vecmax(thresholds)/vdd_v
+echo "code_threshold_min_pct = $&code_threshold_min_pct"
+echo "code_threshold_max_pct = $&code_threshold_max_pct"
 
-* code-pin capacitance from the pin current at 100 kHz, one pin at a time
+* code-pin capacitance from each pin's current at 100 kHz, all pins driven at once
+* One pin at a time read the same greatest capacitance at tt.
 alter @vrange[acmag] = 1
-ac lin 1 100k 100k
-let capacitance = abs(imag(vrange#branch))/(2*pi*100k)
-set range_cin = $&capacitance
-alter @vrange[acmag] = 0
 alter @vf0[acmag] = 1
-ac lin 1 100k 100k
-let capacitance = abs(imag(vf0#branch))/(2*pi*100k)
-set f0_cin = $&capacitance
-alter @vf0[acmag] = 0
 alter @vf1[acmag] = 1
-ac lin 1 100k 100k
-let capacitance = abs(imag(vf1#branch))/(2*pi*100k)
-set f1_cin = $&capacitance
-alter @vf1[acmag] = 0
 alter @vf2[acmag] = 1
-ac lin 1 100k 100k
-let capacitance = abs(imag(vf2#branch))/(2*pi*100k)
-set f2_cin = $&capacitance
-alter @vf2[acmag] = 0
 alter @vq0[acmag] = 1
-ac lin 1 100k 100k
-let capacitance = abs(imag(vq0#branch))/(2*pi*100k)
-set q0_cin = $&capacitance
-alter @vq0[acmag] = 0
 alter @vq1[acmag] = 1
-ac lin 1 100k 100k
-let capacitance = abs(imag(vq1#branch))/(2*pi*100k)
-set q1_cin = $&capacitance
-alter @vq1[acmag] = 0
 alter @vq2[acmag] = 1
-ac lin 1 100k 100k
-let capacitance = abs(imag(vq2#branch))/(2*pi*100k)
-set q2_cin = $&capacitance
-alter @vq2[acmag] = 0
 alter @vpd[acmag] = 1
 ac lin 1 100k 100k
-let capacitance = abs(imag(vpd#branch))/(2*pi*100k)
-set pd_cin = $&capacitance
-alter @vpd[acmag] = 0
 let cin = vector(8)
-let cin[0] = $range_cin
-let cin[1] = $f0_cin
-let cin[2] = $f1_cin
-let cin[3] = $f2_cin
-let cin[4] = $q0_cin
-let cin[5] = $q1_cin
-let cin[6] = $q2_cin
-let cin[7] = $pd_cin
+let cin[0] = abs(imag(vrange#branch))/(2*pi*100k)
+let cin[1] = abs(imag(vf0#branch))/(2*pi*100k)
+let cin[2] = abs(imag(vf1#branch))/(2*pi*100k)
+let cin[3] = abs(imag(vf2#branch))/(2*pi*100k)
+let cin[4] = abs(imag(vq0#branch))/(2*pi*100k)
+let cin[5] = abs(imag(vq1#branch))/(2*pi*100k)
+let cin[6] = abs(imag(vq2#branch))/(2*pi*100k)
+let cin[7] = abs(imag(vpd#branch))/(2*pi*100k)
 let code_cin_max_ff = vecmax(cin)*1e15
 echo "code_cin_max_ff = $&code_cin_max_ff"
+
+* VIN DC in range B
+alterparam range=1
+reset
+dc vsig $vin_low $vin_high 5m
+let vin = v(vin) - v(vref)
+let lp = v(lp) - v(vref)
+let bp = v(bp) - v(vref)
+let hp = v(hp) - v(vref)
+let bs = v(bs) - v(vref)
+let ap = v(ap) - v(vref)
+wrdata host_dc_b.dat vin lp bp hp bs ap
 .endc
 
 .end

@@ -3,6 +3,8 @@ Moivo distortion at f0 at the rated input, range A, F = 4, Q code 1
 .param range=0 fcode=4 qcode=1 vin_mvpp=10
 .csparam vref_v={vref}
 .csparam amplitude={vin_mvpp/2000}
+.csparam sweep_low={1k*10**range}
+.csparam sweep_high={20k*10**range}
 .include benches/pins.sp
 vpd pd_s 0 0
 vsig sig 0 dc {vref} ac 1 sin({vref} {vin_mvpp/2000} 5k)
@@ -12,7 +14,7 @@ rsig sig vin 10k
 save vin lp bp hp bs ap vref
 
 * f0 where BP crosses its centre phase
-ac dec 200 1k 20k
+ac dec 200 $&sweep_low $&sweep_high
 let bp_phase = 180/pi*cph(v(bp)/v(vin))
 meas ac f0_hz when bp_phase=0
 

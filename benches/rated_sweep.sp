@@ -1,13 +1,14 @@
 Moivo LP and BP distortion at two inputs, range A, F = 4, at a ratio of f0
 
 * Both inputs are sized so that the larger integrator input (BP, or X - LP above f0) of the
-* ideal biquad peaks at 6 mV and 24 mV. The record marks a rated input that falls outside the two.
+* ideal biquad peaks at 8 mV and 64 mV, which brackets -40 dBc at f0 from fast_hot to tt.
+* The record marks a rated input that falls outside the two.
 .param range=0 fcode=4 qcode=1 ratio=1
 .param q_nominal={4/(qcode + 1)}
 .param bp_gain={ratio/sqrt((1 - ratio*ratio)**2 + (ratio/q_nominal)**2)}
 .csparam vref_v={vref}
-.csparam small={min(0.1, 0.006/(bp_gain*max(1, ratio)))}
-.csparam large={min(0.25, 0.024/(bp_gain*max(1, ratio)))}
+.csparam small={min(0.1, 0.008/(bp_gain*max(1, ratio)))}
+.csparam large={min(0.25, 0.064/(bp_gain*max(1, ratio)))}
 .csparam ratio_v={ratio}
 .include benches/pins.sp
 vpd pd_s 0 0

@@ -50,9 +50,16 @@ RECORDS = {
     "thd_amplitude": (("source", "corner", "range", "fcode", "frequency_hz", "amplitude_vpp",
                        "thd_dbc"),
                       ("source", "corner", "range", "fcode", "frequency_hz", "amplitude_vpp")),
+    "rated_inputs": (("corner", "qcode", "ratio", "frequency_hz", "vin_small_vpp", "vin_large_vpp",
+                      "lp_thd_small_dbc", "lp_thd_large_dbc", "bp_thd_small_dbc",
+                      "bp_thd_large_dbc", "lp_rated_vpp", "bp_rated_vpp", "lp_swing_vpp",
+                      "bp_swing_vpp", "lp_found", "bp_found"),
+                     ("corner", "qcode", "ratio")),
 }
 POSITIVE = {"f0_hz", "q", "frequency_hz", "lp_v_rthz", "bp_v_rthz", "hp_v_rthz", "lp_noise_uv",
-            "ap_group_delay_s", "idd_ua", "amplitude_vpp", "f0_a_hz", "f0_b_hz", "q_a", "q_b"}
+            "ap_group_delay_s", "idd_ua", "amplitude_vpp", "f0_a_hz", "f0_b_hz", "q_a", "q_b",
+            "ratio", "vin_small_vpp", "vin_large_vpp", "lp_rated_vpp", "bp_rated_vpp",
+            "lp_swing_vpp", "bp_swing_vpp"}
 SOURCES = ("model", "transistors")
 IDENTIFIER = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 
@@ -1176,6 +1183,11 @@ def corner_rows(context):
     return rows
 
 
+def least(context, bench, name, pick=min):
+    values = corner_values(context, bench, name)
+    return pick(values.values()) if values else None
+
+
 def pins(context):
     corners = context.corner_table
     vdds = [corner["vdd"] for corner in corners if "vdd" in corner]
@@ -1186,28 +1198,55 @@ def pins(context):
     offset = context.row("output_offset")
     offset_limit = limit_text(offset.spec) if offset else "not specified"
     amplitude = thd_clause(context)
+
+    rated = least(context, "rated_a", "rated_vin_mvpp")
+    rated_text = (f"Rated input {show(rated, 3)} mVpp at f0 and Q code 1, more away from f0 "
+                  "(see Input range and output swing)." if rated else
+                  "The rated input at f0 was not measured.")
+    low, high = least(context, "host_dc", "vin_dc_low_mv"), least(context, "host_dc",
+                                                                   "vin_dc_high_mv")
+    dc_text = (f"DC within {show(low, 3)} mV below and {show(high, 3)} mV above VREF (see Host "
+               "interface)." if low and high else "DC at VREF.")
+    rvref = context.figure("host_ac.rvref_kohm")
+    vref_text = (f"The benches drive it through 1 kOhm, and through {show(rvref, 3)} kOhm the "
+                 "responses hold (see Host interface)." if rvref else
+                 "The benches drive it through 1 kOhm.")
+    pin_v = least(context, "host_dc", "ibias_pin_high_v")
+    ibias_text = (f" The pin sits at {show(pin_v, 3)} V or more up to 120 % of IBIAS, which the "
+                  "host's sink must allow." if pin_v else "")
+    low_pct, high_pct = (least(context, "host_dc", "code_threshold_min_pct"),
+                         least(context, "host_dc", "code_threshold_max_pct", max))
+    cin = least(context, "host_dc", "code_cin_max_ff", max)
+    code_text = (f"CMOS levels. The thresholds lie between {show(low_pct, 3)} % and "
+                 f"{show(high_pct, 3)} % of VDD and the pin capacitance is at most {show(cin, 3)} "
+                 "fF. The benches drive them through 1 kOhm." if low_pct and cin else
+                 "Logic levels at VSS and VDD. The code pins drive CMOS gates only, and the "
+                 "benches drive them through 1 kOhm. Their thresholds are not characterised.")
+    load_int = context.figure("host_ac.rload_int_mohm")
+    load_pool = context.figure("host_ac.rload_pool_mohm")
     lines = heading("Pins", "-")
     lines += list_table(("pin", "direction", "function", "electrical limits"), [
         ("VIN", "in", "filter input",
-         f"DC at VREF. The THD rows drive 100 mVpp at f0/4. {amplitude} The source sees R1 "
-         f"(about {show(context.figure('passives.r1_kohm', 250.0))} kOhm) at f0 and more on "
-         "either side (see Input impedance)."),
+         f"{dc_text} {rated_text} The THD rows drive 100 mVpp at f0/4. {amplitude} The source "
+         f"sees R1 (about {show(context.figure('passives.r1_kohm', 250.0))} kOhm) at f0 and "
+         "more on either side (see Input impedance)."),
         ("VREF", "in", "mid-supply reference from the host",
-         f"Half of VDD ({vrefs} at the corners). The benches drive it through 1 kOhm."),
+         f"Half of VDD ({vrefs} at the corners). {vref_text}"),
         ("IBIAS", "in", "PTAT reference current, sunk by the host",
-         f"{irefs}."),
-        ("RANGE", "in", "0 selects range A, 1 range B",
-         "Logic levels at VSS and VDD. The code pins drive CMOS gates only, and the benches "
-         "drive them through 1 kOhm. Their thresholds are not characterised."),
+         f"{irefs}.{ibias_text}"),
+        ("RANGE", "in", "0 selects range A, 1 range B", code_text),
         ("F2, F1, F0", "in", "f0 code, F = 4 is the middle code", "As RANGE."),
         ("Q2, Q1, Q0", "in", "Q code, Q code 1 gives Q = 2", "As RANGE."),
         ("PD", "in", "1 turns every current off", "As RANGE."),
         ("LP, BP", "out", "integrator nodes",
-         f"2 pF in every bench, part of the integrating capacitance (see Pin load). No "
-         f"resistive load. DC from VREF {offset_limit}."),
+         f"2 pF in every bench, part of the integrating capacitance (see Pin load). "
+         + (f"Resistive load at least {show(load_int, 3)} MOhm to VREF. " if load_int else
+            "No resistive load. ")
+         + f"DC from VREF {offset_limit}."),
         ("HP, BS, AP", "out", "pool and follower outputs",
-         f"2 pF in every bench, and the pool bandwidth row holds 2.2 pF. DC from VREF "
-         f"{offset_limit}."),
+         f"2 pF in every bench, and the pool bandwidth row holds 2.2 pF. "
+         + (f"Resistive load at least {show(load_pool, 3)} MOhm to VREF. " if load_pool else "")
+         + f"DC from VREF {offset_limit}."),
         ("VDD, VSS", "supply", "supply", f"{min(vdds)} to {max(vdds)} V."),
     ], widths=(12, 10, 28, 50))
     lines += heading("Operating conditions", "-")
@@ -1462,7 +1501,7 @@ def pin_load(context):
         "and 1 pF more on BP lowers f0 by the same and raises Q by",
         f"{show(100 * (1 / down - 1), 2)} %.",
         "A resistive load on LP or BP adds loss to the integrator and lowers Q, so LP and BP",
-        "should drive only capacitive loads such as a buffer's gate.")
+        "should drive a buffer's gate or a load no heavier than the one in Host interface.")
     bandwidth = context.row("pool_bandwidth")
     worst = min(bandwidth.corners.values()) if bandwidth and bandwidth.corners else None
     lines += paragraph(
@@ -1565,7 +1604,7 @@ def settled_supply(context):
     return None, None
 
 
-def figure_of_merit(context, letter):
+def figure_of_merit(context, letter, basis="quarter"):
     number = RANGES.index(letter)
     result = {"missing": [], "notes": []}
     vdd = context.corner("tt")["vdd"]
@@ -1594,16 +1633,25 @@ def figure_of_merit(context, letter):
     if not measured:
         result["notes"].append("nominal f0, since no code sweep was found")
 
-    record = context.records.get("thd_amplitude")
-    if record is None:
-        result["missing"].append("thd_amplitude.csv")
-    else:
-        amplitude, reached = largest_amplitude(
-            record.where(source="transistors", corner="tt", range=number, fcode=7))
-        if amplitude is None:
-            result["missing"].append("a transistor THD run at tt, F = 7 that stays under -40 dBc")
+    if basis == "rated":
+        vin = corner_values(context, "rated_a", "rated_vin_mvpp")
+        row = context.row("rated_bp_thd")
+        if not vin or row is None or row.status != "met":
+            result["missing"].append("a rated input at f0 held by row rated_bp_thd")
         else:
-            result["amplitude"], result["reached"] = amplitude, reached
+            result["amplitude"], result["reached"] = min(vin.values()) * 1e-3, True
+    else:
+        record = context.records.get("thd_amplitude")
+        if record is None:
+            result["missing"].append("thd_amplitude.csv")
+        else:
+            amplitude, reached = largest_amplitude(
+                record.where(source="transistors", corner="tt", range=number, fcode=7))
+            if amplitude is None:
+                result["missing"].append("a transistor THD run at tt, F = 7 that stays under "
+                                         "-40 dBc")
+            else:
+                result["amplitude"], result["reached"] = amplitude, reached
 
     noise = context.records.get("noise_top")
     entries = noise.where(corner="tt", range=number, fcode=7) if noise else []
@@ -1626,30 +1674,37 @@ def merit_section(context):
     lines = heading("Dynamic range and figure of merit", "-")
     lines += paragraph(
         "The figure of merit is the power over 2 f0 times the dynamic range, at the top code",
-        "(F = 7, Q code 1) of each range at tt. Power is VDD times the supply current. The",
-        "dynamic range is the rms of the largest input at which LP THD stays at -40 dBc, from",
-        "the THD against amplitude record (transistors), over the integrated LP noise from the",
-        "record of noise at the top codes. f0 is the measured LP f0 at F = 7.")
+        "(F = 7, Q code 1) of each range at tt. Power is VDD times the supply current, and f0 is",
+        "the measured LP f0 at F = 7. The dynamic range is the rms of the largest input over the",
+        "integrated LP noise from the record of noise at the top codes. We give it for two",
+        "inputs. The -40 dBc input at f0/4 is the largest input at which LP THD stays at",
+        "-40 dBc at f0/4, from the THD against amplitude record (transistors, F = 7). The rated",
+        "input at f0 is the input of Input range and output swing, at which BP THD stays at",
+        "-40 dBc at f0 at every corner (bench rated_a, range A, F = 4, Q code 1). It is taken",
+        "for both ranges and for F = 7, because the integrator's linear range is set by n UT",
+        "and not by the code. The rated input is the one that holds at every frequency, and it",
+        "gives the lower dynamic range.")
     rows, notes = [], {}
-    for letter in RANGES:
-        result = figure_of_merit(context, letter)
-        if result["missing"]:
-            rows.append((letter, show(result["f0"]), show(result.get("power")), "", "", "",
-                         "not computed"))
-            missing = " and ".join(result["missing"])
-            notes.setdefault(("is not computed", f"because {missing} "
-                             f"{'is' if len(result['missing']) == 1 else 'are'} missing."),
-                             []).append(letter)
-        else:
-            bound = "" if result["reached"] else "over "
-            rows.append((letter, show(result["f0"]), show(result["power"]),
-                         f"{bound}{show(result['amplitude'] * 1e3)}", show(result["noise"]),
-                         f"{bound}{show(result['dr_db'], 3)}",
-                         f"{'under ' if bound else ''}{show(result['fom'] * 1e15)}"))
-        if result["notes"]:
-            notes.setdefault(("takes", f"the {', the '.join(result['notes'])}."),
-                             []).append(letter)
-    lines += simple_table(("range", "f0 (Hz)", "power (uW)", "amplitude (mVpp)",
+    for basis, words in (("quarter", "-40 dBc input at f0/4"), ("rated", "rated input at f0")):
+        for letter in RANGES:
+            result = figure_of_merit(context, letter, basis)
+            if result["missing"]:
+                rows.append((letter, words, show(result["f0"]), show(result.get("power")), "",
+                             "", "", "not computed"))
+                missing = " and ".join(result["missing"])
+                notes.setdefault(("is not computed", f"with the {words}, because {missing} "
+                                 f"{'is' if len(result['missing']) == 1 else 'are'} missing."),
+                                 []).append(letter)
+            else:
+                bound = "" if result["reached"] else "over "
+                rows.append((letter, words, show(result["f0"]), show(result["power"]),
+                             f"{bound}{show(result['amplitude'] * 1e3)}", show(result["noise"]),
+                             f"{bound}{show(result['dr_db'], 3)}",
+                             f"{'under ' if bound else ''}{show(result['fom'] * 1e15)}"))
+            if result["notes"] and basis == "quarter":
+                notes.setdefault(("takes", f"the {', the '.join(result['notes'])}."),
+                                 []).append(letter)
+    lines += simple_table(("range", "input", "f0 (Hz)", "power (uW)", "input (mVpp)",
                            "LP noise (uV)", "DR (dB)", "FOM (fJ)"), rows)
     sentences = []
     for (verb, text), letters in notes.items():
@@ -1660,6 +1715,242 @@ def merit_section(context):
         else:
             sentences.append(f"It {verb} in either range, {text}")
     lines += paragraph(*sentences)
+    return lines
+
+
+# rated input and output swing
+
+RATED_QCODES = (0, 1, 7)
+RATED_LINES = {0: ":", 1: "-", 7: "--"}
+# extended from both inputs, at least the larger input, at most the smaller (measure.thd)
+RATED_MARKERS = {0: "o", 2: "^", 3: "v"}
+
+
+def plot_rated(record, path):
+    plt = pyplot()
+    figure, axes = plt.subplots(1, 2, figsize=(7.2, 3.0), sharey=True)
+    for axis, output in zip(axes, ("lp", "bp")):
+        groups = {}
+        for entry in record.rows:
+            groups.setdefault((entry["corner"], entry["qcode"]), []).append(entry)
+        for index, ((corner, qcode), entries) in enumerate(
+                sorted(groups.items(), key=lambda item: (corner_rank(item[0][0]), item[0][1]))):
+            entries.sort(key=lambda entry: entry["ratio"])
+            ratios = [entry["ratio"] for entry in entries]
+            rated = [entry[f"{output}_rated_vpp"] * 1e3 for entry in entries]
+            axis.plot(ratios, rated, color=colour(corner, index),
+                      linestyle=RATED_LINES.get(qcode, "-."), linewidth=1,
+                      label=f"{corner}, Q code {qcode}")
+            for found, marker in RATED_MARKERS.items():
+                marked = [(ratio, value) for ratio, value, entry in zip(ratios, rated, entries)
+                          if entry[f"{output}_found"] == found]
+                if marked:
+                    axis.plot(*zip(*marked), linestyle="none", marker=marker, markersize=3,
+                              markerfacecolor="none", color=colour(corner, index))
+        axis.set_xscale("log")
+        axis.set_yscale("log")
+        axis.set_xlabel("input frequency over f0")
+        axis.set_title(f"{output.upper()} THD at -40 dBc", fontsize=8)
+        axis.grid(linewidth=0.3, which="both")
+    axes[0].set_ylabel("input (mVpp)")
+    axes[0].legend(fontsize=5.5)
+    return save(figure, path)
+
+
+def rated_record_rows(record):
+    """Per Q code: least rated LP and BP input over frequency and corners, where it falls, and
+    the largest output swing at the rated input."""
+    rows = []
+    for qcode in sorted({entry["qcode"] for entry in record.rows}):
+        entries = record.where(qcode=qcode)
+        cells = [str(qcode), show(4 / (qcode + 1), 3)]
+        for output in ("lp", "bp"):
+            least = min(entries, key=lambda entry: entry[f"{output}_rated_vpp"])
+            cells += [show(least[f"{output}_rated_vpp"] * 1e3, 3),
+                      f"{least['ratio']:g} f0, {least['corner']}",
+                      show(max(entry[f"{output}_swing_vpp"] for entry in entries) * 1e3, 3)]
+        rows.append(cells)
+    return rows
+
+
+def rated_section(context):
+    lines = heading("Input range and output swing", "-")
+    lines += paragraph(
+        "LP and BP are the integrator nodes, and each integrator's input swings with them: BP",
+        "itself for the second integrator, X - LP for the first. A simple OTA in weak inversion",
+        "is linear only over a few tens of mV at its input, so the input that the filter takes",
+        "is set by those nodes, not by the supply. At f0 both LP and BP are Q times the input,",
+        "so the input range is least at f0 and falls as Q rises. We rate the input as the",
+        "amplitude at VIN at which THD of LP or BP reaches -40 dBc.")
+    row = context.row("rated_bp_thd")
+    vin = corner_values(context, "rated_a", "rated_vin_mvpp")
+    if row and row.corners and vin:
+        rated = show(min(vin.values()), 3)
+        lines += paragraph(
+            f"The rated input at f0 is {rated} mVpp at Q code 1 (range A, F = 4). Bench rated_a",
+            f"drives it at the measured f0 at every corner, and the row rated_bp_thd holds BP THD",
+            f"there at {limit_text(row.spec)} ({row.status}, {row.source}). The other outputs",
+            "of the same run are:")
+        figures = {corner: run_figures(context.runs["moivo"].bench_folder("rated_a") / corner)
+                   for corner in context.runs["moivo"].corners}
+        corners = [corner for corner in context.runs["moivo"].corners if figures[corner]]
+        table = []
+        for output in ("lp", "bp", "hp", "ap"):
+            table.append([f"{output.upper()} THD (dBc)"] + [
+                show(figures[corner].get(f"{output}_rated_thd_dbc"), 3) for corner in corners])
+            table.append([f"{output.upper()} amplitude (mV)"] + [
+                show(figures[corner].get(f"{output}_rated_mv"), 3) for corner in corners])
+        table.append(["BS notch below VIN (dB)"] + [
+            show(figures[corner].get("bs_notch_db"), 3) for corner in corners])
+        lines += simple_table(["at the rated input, f0"] + corners, table)
+    else:
+        lines += paragraph("The run holds no figures of bench rated_a, so the rated input at f0 is",
+                           "not given.")
+
+    record = context.records.get("rated_inputs")
+    if record is None:
+        lines += paragraph("The rated-input record was not run, so the input range away from f0",
+                           "is not known.")
+        return lines
+    lines += paragraph(
+        "Away from f0 the rated input rises. The rated-input record",
+        f"({record_words(context, 'rated_inputs')}) drives VIN at two amplitudes at each point,",
+        "sized from the ideal biquad so that the larger integrator input peaks at 6 mV and",
+        "24 mV (at most 200 and 500 mVpp), and takes",
+        "the -40 dBc input by interpolation on a log scale. Where both amplitudes fall on one",
+        "side of -40 dBc, the curve is extended with its own slope (one to two dB per dB), and",
+        "the plot marks the point with an open circle. Where THD does not rise with the input",
+        "there, the point is the larger input (a triangle up, the rated input is at least that)",
+        "or the smaller one (a triangle down, at most that). The table gives the least rated input of",
+        "LP and BP for each Q code over the frequencies and corners, where it falls, and the",
+        "largest output amplitude at the rated input. Note that the output swing is largest",
+        "well below f0 for LP and near f0 for BP.")
+    lines += simple_table(("Q code", "Q", "LP least (mVpp)", "at", "LP swing (mVpp)",
+                           "BP least (mVpp)", "at", "BP swing (mVpp)"),
+                          rated_record_rows(record))
+    if context.plots.get("rated"):
+        lines += figure_block(context.plots["rated"],
+                              "Input at which LP (left) and BP (right) THD reach -40 dBc, range A, "
+                              "F = 4, against frequency, at Q codes 0 (dotted), 1 (solid) and 7 "
+                              f"(dashed) ({record_words(context, 'rated_inputs')}).")
+    lines += paragraph(
+        "HP, BS and AP are formed from X, LP and VIN, so their distortion follows that of the",
+        "integrators. They were judged only at f0 at the rated input (bench rated_a above).")
+    return lines
+
+
+# host interface
+
+HOST_FIGURES = [
+    ("VIN DC below VREF, outputs within 5 mV (mV)", "host_dc", "vin_dc_low_mv"),
+    ("VIN DC above VREF, outputs within 5 mV (mV)", "host_dc", "vin_dc_high_mv"),
+    ("f0 shift, VIN DC at VREF -+ {vin_dc_mv} mV (%)", "host_ac",
+     ("vin_low_f0_shift_pct", "vin_high_f0_shift_pct")),
+    ("Q shift, VIN DC at VREF -+ {vin_dc_mv} mV (%)", "host_ac",
+     ("vin_low_q_shift_pct", "vin_high_q_shift_pct")),
+    ("f0 shift, VREF through {rvref_kohm} kOhm (%)", "host_ac", "vref_f0_shift_pct"),
+    ("Q shift, VREF through {rvref_kohm} kOhm (%)", "host_ac", "vref_q_shift_pct"),
+    ("shape error, VREF through {rvref_kohm} kOhm (dB)", "host_ac", "vref_shape_db"),
+    ("IBIAS pin at 80 / 100 / 120 % of IBIAS (V)", "host_dc",
+     ("ibias_pin_low_v", "ibias_pin_v", "ibias_pin_high_v")),
+    ("f0 sensitivity to IBIAS, d ln f0 / d ln IBIAS", "host_ac", "ibias_sensitivity"),
+    ("f0 shift, IBIAS at 80 % (%)", "host_ac", "ibias_low_f0_shift_a_pct"),
+    ("f0 shift, IBIAS a flat 100 nA in place of PTAT (%)", "host_ac", "ibias_flat_f0_shift_a_pct"),
+    ("Q shift, IBIAS at 80 % / 120 % / flat (%)", "host_ac",
+     ("ibias_low_q_shift_a_pct", "ibias_high_q_shift_a_pct", "ibias_flat_q_shift_a_pct")),
+    ("code-pin threshold, least / greatest (% of VDD)", "host_dc",
+     ("code_threshold_min_pct", "code_threshold_max_pct")),
+    ("code-pin capacitance, greatest (fF)", "host_dc", "code_cin_max_ff"),
+    ("f0 shift, loads {rload_int_mohm} MOhm on LP, BP and {rload_pool_mohm} MOhm on HP, BS, AP "
+     "(%)", "host_ac", "load_f0_shift_pct"),
+    ("Q shift, the same loads (%)", "host_ac", "load_q_shift_pct"),
+    ("shape error, the same loads (dB)", "host_ac", "load_shape_db"),
+]
+PSRR_POINTS = (("100hz", "100 Hz"), ("f0", "f0"), ("10f0", "10 f0"))
+
+
+def row_on_figure(context, bench, name):
+    for rows in context.rows.values():
+        for row in rows.values():
+            if row.spec.figure == f"{bench}.{name}" and not row.spec.stretch:
+                return row
+    return None
+
+
+def host_section(context):
+    lines = heading("Host interface", "-")
+    corners = context.runs["moivo"].corners
+    figures = {bench: {corner: run_figures(context.runs["moivo"].bench_folder(bench) / corner)
+                       for corner in corners} for bench in ("host_dc", "host_ac")}
+    if not any(figures["host_ac"][corner] or figures["host_dc"][corner] for corner in corners):
+        lines += paragraph("The run holds no figures of benches host_dc and host_ac, so the host",
+                           "interface is not characterised.")
+        return lines
+    conditions = figures["host_ac"].get("tt") or {}
+    words = {key: show(conditions.get(key), 3) or "?" for key in
+             ("vin_dc_mv", "rvref_kohm", "rload_int_mohm", "rload_pool_mohm")}
+    lines += paragraph(
+        "These figures tell the host what the filter needs from it. They come from benches",
+        "host_dc (operating points and DC sweeps) and host_ac (AC runs) of the same run, at",
+        "range A, F = 4 and Q code 1, and also range B where the AC figures are the worse of the",
+        "two ranges. Each bench changes one condition at a time from the fixture of every bench.",
+        "Shifts are taken against the same bench's run at the fixture's own conditions, and",
+        "the row column names the row that holds a bound.")
+    table = []
+    for label, bench, names in HOST_FIGURES:
+        names = (names,) if isinstance(names, str) else names
+        cells = [label.format(**words)]
+        for corner in corners:
+            values = [figures[bench][corner].get(name) for name in names]
+            cells.append(" / ".join(show(value, 3) for value in values)
+                         if any(value is not None for value in values) else "")
+        rows = [row_on_figure(context, bench, name) for name in names]
+        cells.append(", ".join(f"{row.spec.name} ({limit_text(row.spec)})"
+                               for row in rows if row) or "none")
+        table.append(cells)
+    lines += list_table(["figure"] + corners + ["row"], table,
+                        widths=(40,) + (12,) * len(corners) + (24,))
+    lines += paragraph(
+        "The code pins drive the gates of the DAC's input inverters and the power-down inverters",
+        "of the constant-gm cell and the pools. The thresholds are those of the DAC's inverters.",
+        "The host should drive the pins to within 20 % of VSS and VDD. A resistive load of an",
+        "integrator node adds loss and lowers Q, and a pool output loses gain into a load, so",
+        "loads should be at least those of the table, tied to VREF.")
+
+    lines += paragraph(
+        "Supply rejection is taken from VDD to each output with VIN and VREF held by their own",
+        "sources, in dB, as the worse of range A and range B. A host whose VREF follows VDD/2",
+        "adds that share to the outputs as well.")
+    table = []
+    for output in ("lp", "bp", "hp"):
+        for point, words_point in PSRR_POINTS:
+            cells = [f"{output.upper()} at {words_point}"]
+            for corner in corners:
+                values = [figures["host_ac"][corner].get(f"psrr_{output}_{point}_{letter}_db")
+                          for letter in ("a", "b")]
+                cells.append(" / ".join(show(value, 3) for value in values)
+                             if all(value is not None for value in values) else "")
+            table.append(cells)
+    lines += simple_table(["PSRR, range A / B (dB)"] + corners, table)
+    return lines
+
+
+def open_items(context):
+    """Every row of signoff/pending with its reason, then the rows missed without one."""
+    lines = heading("Open items", "~")
+    if not context.pending:
+        return lines + paragraph("signoff/pending holds no open item.")
+    lines += paragraph("Each item of signoff/pending is given here with the reason it gives.")
+    for key, reason in context.pending.items():
+        parts = key.split(":")
+        row = context.row(parts[-1]) if len(parts) == 3 and parts[1] == "spec" else None
+        status = f" ({row.status})" if row else ""
+        lines += paragraph(f"``{parts[-1]}``{status}: {reason}")
+    unlisted = [row for rows in context.rows.values() for row in rows.values()
+                if row.status in ("missed", "not run")
+                and f"{row.config}:spec:{row.spec.name}" not in context.pending]
+    for row in unlisted:
+        lines += paragraph(f"``{row.spec.name}`` ({row.status}) has no item in signoff/pending.")
     return lines
 
 
@@ -1704,17 +1995,7 @@ def specification(context):
         for row in tt_rows:
             lines += [f"- ``{row.spec.name}``: {row.spec.reason or 'no reason given'}."]
         lines += [""]
-    open_rows = [row for rows in context.rows.values() for row in rows.values()
-                 if row.status in ("missed", "missed, open", "not run")]
-    if open_rows:
-        lines += heading("Open rows", "~")
-        for row in open_rows:
-            key = f"{row.config}:spec:{row.spec.name}"
-            if key in context.pending:
-                reason = f"signoff/pending gives this reason: {context.pending[key]}"
-            else:
-                reason = row.reason or "no reason is recorded."
-            lines += paragraph(f"``{row.spec.name}`` ({row.status}). {reason}")
+    lines += open_items(context)
     return lines
 
 
@@ -1887,6 +2168,8 @@ def datasheet(context):
     lines += codes_section(context)
     lines += responses(context)
     lines += noise_distortion(context)
+    lines += rated_section(context)
+    lines += host_section(context)
     lines += supply_section(context)
     lines += merit_section(context)
     lines += specification(context)
@@ -1915,6 +2198,7 @@ README_LINES = [
     ("LP noise, 10 Hz to 1 MHz (uV)", ("noise_lp",)),
     ("LP THD, range A / B, 100 mVpp at f0/4 (dBc)", ("thd_a", "thd_b")),
     ("LP THD over mismatch, 3 sigma, range A (dBc)", ("thd_a_mismatch",)),
+    ("BP / LP THD at f0, rated input of Q code 1 (dBc)", ("rated_bp_thd", "rated_lp_thd")),
     ("supply, range B, F = 7, Q code 7 (uA)", ("supply_every_corner",)),
     ("supply at tt, range B, F = 7, against 9 uA / 8.1 uA (uA)",
      ("supply_b_top", "supply_tt_margin")),
@@ -1937,6 +2221,19 @@ README_LINES = [
      ("modes_range_b_settle", "modes_range_a_settle", "modes_wake_settle", "modes_fcode_settle")),
     ("supply after RANGE A to B / B to A / PD pulse / F step (uA)",
      ("modes_range_b_supply", "modes_range_a_supply", "modes_wake_supply", "modes_fcode_supply")),
+    ("VIN DC range around VREF, outputs within 5 mV (mV)", ("vin_dc_range",)),
+    ("Q shift / shape error, VIN DC at VREF -+ 100 mV (% / dB)", ("vin_dc_q", "vin_dc_shape")),
+    ("Q shift / shape error, VREF through 100 kOhm (% / dB)",
+     ("vref_source_q", "vref_source_shape")),
+    ("Q shift / shape error, 1 GOhm on LP and BP, 10 MOhm on HP, BS, AP (% / dB)",
+     ("load_q", "load_shape")),
+    ("PSRR of LP, BP and HP at 100 Hz / f0 / 10 f0, least (dB)",
+     ("psrr_100hz", "psrr_f0", "psrr_10f0")),
+    ("IBIAS pin at 120 % of IBIAS (V)", ("ibias_pin",)),
+    ("f0 sensitivity to IBIAS / Q shift over IBIAS (%)", ("ibias_sensitivity", "ibias_q")),
+    ("code-pin threshold, least / greatest (% of VDD)", ("code_threshold_low",
+                                                           "code_threshold_high")),
+    ("code-pin capacitance (fF)", ("code_cin",)),
     ("integrator phase error at unity gain (deg)", ("integrator_phase",)),
     ("integrator gm/Id, range A / B (1/V)", ("integrator_gm_id_a", "integrator_gm_id_b")),
     ("model LP f0 against the transistors (%)", ("model_f0",)),
@@ -2084,9 +2381,9 @@ def make_plots(context, out, made):
         plot("f0_codes", "datasheet_f0_codes.png", plot_codes, context.codes, corners + extra, "f")
         plot("q_codes", "datasheet_q_codes.png", plot_codes, context.codes, corners + extra, "q")
     for key, function in (("noise", plot_noise), ("group_delay", plot_group_delay),
-                          ("thd_amplitude", plot_thd)):
+                          ("thd_amplitude", plot_thd), ("rated_inputs", plot_rated)):
         if key in context.records:
-            short = {"thd_amplitude": "thd"}.get(key, key)
+            short = {"thd_amplitude": "thd", "rated_inputs": "rated"}.get(key, key)
             plot(short, f"datasheet_{short}.png", function, context.records[key])
     supply_key, supply = settled_supply(context)
     if supply is not None:

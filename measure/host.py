@@ -53,10 +53,17 @@ def dc_range(path, tolerance=DC_TOLERANCE_V):
 
 
 def measure_host_dc(folder):
-    low, high, low_found, high_found = dc_range(Path(folder) / "host_dc.dat")
-    return {"vin_dc_low_mv": -1e3 * low, "vin_dc_high_mv": 1e3 * high,
-            "vin_dc_range_mv": 1e3 * min(-low, high),
-            "vin_dc_edges_found": int(low_found) + int(high_found)}
+    """The VIN DC range of each range and the narrower of the two, as magnitudes in mV."""
+    figures = {}
+    for letter in ("a", "b"):
+        low, high, low_found, high_found = dc_range(Path(folder) / f"host_dc_{letter}.dat")
+        figures[f"vin_dc_low_{letter}_mv"] = -1e3 * low
+        figures[f"vin_dc_high_{letter}_mv"] = 1e3 * high
+        figures[f"vin_dc_edges_{letter}_found"] = int(low_found) + int(high_found)
+    figures["vin_dc_low_mv"] = min(figures["vin_dc_low_a_mv"], figures["vin_dc_low_b_mv"])
+    figures["vin_dc_high_mv"] = min(figures["vin_dc_high_a_mv"], figures["vin_dc_high_b_mv"])
+    figures["vin_dc_range_mv"] = min(figures["vin_dc_low_mv"], figures["vin_dc_high_mv"])
+    return figures
 
 
 def read_complex(path, names):
@@ -165,6 +172,8 @@ def measure_host_ac(folder):
             abs(figures[f"{condition}_q_shift_{letter}_pct"]) for letter in ("a", "b"))
         figures[f"{condition}_shape_db"] = max(
             figures[f"{condition}_shape_{letter}_db"] for letter in ("a", "b"))
+    for kind in ("f0_shift_pct", "q_shift_pct", "shape_db"):
+        figures[f"vin_dc_{kind}"] = max(figures[f"vin_low_{kind}"], figures[f"vin_high_{kind}"])
     for point in ("100hz", "f0", "10f0"):
         figures[f"psrr_{point}_min_db"] = min(
             figures[f"psrr_{output}_{point}_{letter}_db"]

@@ -1,4 +1,8 @@
-"""Record of the rated input against frequency and Q code, from runs of bench rated_sweep."""
+"""Record of the rated input against frequency and Q code, from runs of bench rated_sweep.
+
+The found columns say how each rated input was had: 1 between the two inputs, 0 extended from
+them, 2 at least the larger input and 3 at most the smaller (measure.thd.rated_input).
+"""
 
 from .tables import Table, check_bench_folder, run_folder
 from .thd import measure_rated_sweep
@@ -8,8 +12,8 @@ QCODES = (0, 1, 7)
 RATIOS = (0.1, 0.2, 0.333, 0.5, 0.8, 1, 1.25, 2, 3)
 HEADER = ("corner", "qcode", "ratio", "frequency_hz", "vin_small_vpp", "vin_large_vpp",
           "lp_thd_small_dbc", "lp_thd_large_dbc", "bp_thd_small_dbc", "bp_thd_large_dbc",
-          "lp_rated_vpp", "bp_rated_vpp", "lp_swing_vpp", "bp_swing_vpp", "lp_bracketed",
-          "bp_bracketed")
+          "lp_rated_vpp", "bp_rated_vpp", "lp_swing_vpp", "bp_swing_vpp", "lp_found",
+          "bp_found")
 
 
 def rated_inputs(bench_folder, corners, qcodes=QCODES, ratios=RATIOS):
@@ -33,7 +37,7 @@ def rated_inputs(bench_folder, corners, qcodes=QCODES, ratios=RATIOS):
                           figures["bp_thd1_dbc"], figures["bp_thd2_dbc"],
                           figures["lp_rated_vpp"], figures["bp_rated_vpp"],
                           figures["lp_swing_vpp"], figures["bp_swing_vpp"],
-                          figures["lp_rated_measured"], figures["bp_rated_measured"])
+                          figures["lp_rated_how"], figures["bp_rated_how"])
     return table
 
 

@@ -89,12 +89,18 @@ def measure_rated(path):
     return figures
 
 
+BRACKETED, EXTENDED, AT_LEAST, AT_MOST = 1, 0, 2, 3
+
+
 def rated_input(points, target=RATED_DBC):
-    """(input at which THD reaches `target`, True when it lies between measured inputs).
+    """(input at which THD reaches `target`, how it was found).
 
     `points` are (input, THD in dBc) pairs, at least two with distinct inputs. Between two
-    points the THD is interpolated on a log scale of input. Outside them it is extended from
-    the nearest two with their slope, held between the limits of SLOPE_RANGE.
+    points the THD is interpolated on a log scale of input (BRACKETED). Outside them it is
+    extended from the nearest two with their slope, held between the limits of SLOPE_RANGE
+    (EXTENDED). Where THD does not rise with the input there, no slope can be trusted, and the
+    answer is the largest input tested when every point is under the target (AT_LEAST) or the
+    smallest when every point is over it (AT_MOST).
     """
     points = sorted(points)
     if len(points) < 2 or len({value for value, _ in points}) < len(points):
@@ -104,15 +110,18 @@ def rated_input(points, target=RATED_DBC):
     for (low, thd_low), (high, thd_high) in zip(points, points[1:]):
         if thd_low <= target <= thd_high:
             share = (target - thd_low) / (thd_high - thd_low) if thd_high > thd_low else 0.0
-            return math.exp(math.log(low) + share * math.log(high / low)), True
+            return math.exp(math.log(low) + share * math.log(high / low)), BRACKETED
 
-    if points[0][1] > target:
+    above = points[0][1] > target
+    if above:
         (base, thd_base), (other, thd_other) = points[0], points[1]
     else:
         (other, thd_other), (base, thd_base) = points[-2], points[-1]
     slope = (thd_base - thd_other) / (20 * math.log10(base / other))
+    if slope <= 0:
+        return base, AT_MOST if above else AT_LEAST
     slope = min(max(slope, SLOPE_RANGE[0]), SLOPE_RANGE[1])
-    return base * 10 ** ((target - thd_base) / (20 * slope)), False
+    return base * 10 ** ((target - thd_base) / (20 * slope)), EXTENDED
 
 
 def measure_rated_sweep(folder):
@@ -132,11 +141,11 @@ def measure_rated_sweep(folder):
         points = [(figures[f"vin{index}_vpp"], figures[f"{output}_thd{index}_dbc"])
                   for index in (1, 2)]
         try:
-            rated, inside = rated_input(points)
+            rated, how = rated_input(points)
         except ValueError as error:
             raise MeasureError(folder, f"{output}: {error}") from None
         gain = figures[f"{output}2_vpp"] / figures["vin2_vpp"]
         figures[f"{output}_rated_vpp"] = rated
         figures[f"{output}_swing_vpp"] = rated * gain
-        figures[f"{output}_rated_measured"] = 1 if inside else 0
+        figures[f"{output}_rated_how"] = how
     return figures
