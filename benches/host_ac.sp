@@ -2,7 +2,7 @@ Moivo host interface in AC: supply rejection, VREF source, loads, VIN DC and IBI
 
 * VREF through rvref, every output loaded to VREF (LP and BP by rload_int, the rest by
 * rload_pool), VIN at VREF -+ vin_dc_mv, and IBIAS at 80 %, 120 % and a flat 100 nA
-.param range=0 fcode=4 qcode=1 rvref=100k rload_int=1g rload_pool=10meg vin_dc_mv=100
+.param range=0 fcode=4 qcode=1 rvref=100k rload_int=1g rload_pool=10meg vin_dc_mv=30
 .csparam vref_v={vref}
 .csparam iref_a={iref}
 .csparam rvref_ohm={rvref}

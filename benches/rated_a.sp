@@ -3,6 +3,7 @@ Moivo distortion at f0 at the rated input, range A, F = 4, Q code 1
 .param range=0 fcode=4 qcode=1 vin_mvpp=10
 .csparam vref_v={vref}
 .csparam amplitude={vin_mvpp/2000}
+.csparam source_mvpp={vin_mvpp}
 .csparam sweep_low={1k*10**range}
 .csparam sweep_high={20k*10**range}
 .include benches/pins.sp
@@ -12,6 +13,8 @@ rsig sig vin 10k
 
 .control
 save vin lp bp hp bs ap vref
+
+echo "rated_source_mvpp = $&source_mvpp"
 
 * f0 where BP crosses its centre phase
 ac dec 200 $&sweep_low $&sweep_high

@@ -1199,14 +1199,19 @@ def pins(context):
     offset_limit = limit_text(offset.spec) if offset else "not specified"
     amplitude = thd_clause(context)
 
-    rated = least(context, "rated_a", "rated_vin_mvpp")
-    rated_text = (f"Rated input {show(rated, 3)} mVpp at f0 and Q code 1, more away from f0 "
-                  "(see Input range and output swing)." if rated else
+    rated = least(context, "rated_a", "rated_source_mvpp")
+    rated_text = (f"Rated input {show(rated, 3)} mVpp at f0 and Q code 1 for LP, BP and HP, less "
+                  "for AP, more away from f0 (see Input range and output swing)." if rated else
                   "The rated input at f0 was not measured.")
     low, high = least(context, "host_dc", "vin_dc_low_mv"), least(context, "host_dc",
                                                                    "vin_dc_high_mv")
-    dc_text = (f"DC within {show(low, 3)} mV below and {show(high, 3)} mV above VREF (see Host "
-               "interface)." if low and high else "DC at VREF.")
+    held = context.figure("host_ac.vin_dc_mv")
+    dc_text = "DC at VREF."
+    if held:
+        dc_text = f"DC within {show(held, 2)} mV of VREF, where the responses hold."
+    if low and high:
+        dc_text += (f" Every output follows the DC within 5 mV from {show(low, 3)} mV below to "
+                    f"{show(high, 3)} mV above VREF (see Host interface).")
     rvref = context.figure("host_ac.rvref_kohm")
     vref_text = (f"The benches drive it through 1 kOhm, and through {show(rvref, 3)} kOhm the "
                  "responses hold (see Host interface)." if rvref else
@@ -1222,6 +1227,10 @@ def pins(context):
                  "fF. The benches drive them through 1 kOhm." if low_pct and cin else
                  "Logic levels at VSS and VDD. The code pins drive CMOS gates only, and the "
                  "benches drive them through 1 kOhm. Their thresholds are not characterised.")
+    range_a = least(context, "host_dc", "dc_offset_a_mv", max)
+    if offset and range_a is not None and not offset.spec.holds(range_a):
+        offset_limit += (f" at range B, F = 7, while range A at F = 4 reads up to {show(range_a, 3)} "
+                         "mV (row output_offset_range_a)")
     load_int = context.figure("host_ac.rload_int_mohm")
     load_pool = context.figure("host_ac.rload_pool_mohm")
     lines = heading("Pins", "-")
@@ -1679,11 +1688,11 @@ def merit_section(context):
         "integrated LP noise from the record of noise at the top codes. We give it for two",
         "inputs. The -40 dBc input at f0/4 is the largest input at which LP THD stays at",
         "-40 dBc at f0/4, from the THD against amplitude record (transistors, F = 7). The rated",
-        "input at f0 is the input of Input range and output swing, at which BP THD stays at",
-        "-40 dBc at f0 at every corner (bench rated_a, range A, F = 4, Q code 1). It is taken",
-        "for both ranges and for F = 7, because the integrator's linear range is set by n UT",
-        "and not by the code. The rated input is the one that holds at every frequency, and it",
-        "gives the lower dynamic range.")
+        "input at f0 is the input of Input range and output swing, at which LP and BP THD stay",
+        "at -40 dBc at f0 at every corner (bench rated_a, range A, F = 4, Q code 1). It is",
+        "taken for both ranges and for F = 7, which the design notes (Rated input at f0 set by",
+        "the range-A offsets at fast_hot) show to hold. The rated input is the one that holds at",
+        "every frequency, and it gives the lower dynamic range.")
     rows, notes = [], {}
     for basis, words in (("quarter", "-40 dBc input at f0/4"), ("rated", "rated input at f0")):
         for letter in RANGES:
@@ -1783,14 +1792,16 @@ def rated_section(context):
         "so the input range is least at f0 and falls as Q rises. We rate the input as the",
         "amplitude at VIN at which THD of LP or BP reaches -40 dBc.")
     row = context.row("rated_bp_thd")
+    source = corner_values(context, "rated_a", "rated_source_mvpp")
     vin = corner_values(context, "rated_a", "rated_vin_mvpp")
-    if row and row.corners and vin:
-        rated = show(min(vin.values()), 3)
+    if row and row.corners and source and vin:
         lines += paragraph(
-            f"The rated input at f0 is {rated} mVpp at Q code 1 (range A, F = 4). Bench rated_a",
-            f"drives it at the measured f0 at every corner, and the row rated_bp_thd holds BP THD",
-            f"there at {limit_text(row.spec)} ({row.status}, {row.source}). The other outputs",
-            "of the same run are:")
+            f"The rated input at f0 is {show(max(source.values()), 3)} mVpp at Q code 1 (range A,",
+            f"F = 4), driven through the benches' 10 kOhm, which leaves {show(min(vin.values()), 3)}",
+            f"to {show(max(vin.values()), 3)} mVpp at the VIN pin. Bench rated_a drives it at the",
+            "measured f0 at every corner, and the rows rated_bp_thd and rated_lp_thd hold BP and",
+            f"LP THD there at {limit_text(row.spec)} ({row.status}, {row.source}). Every output",
+            "of the same run is given below. Amplitudes are the fundamental's peak.")
         figures = {corner: run_figures(context.runs["moivo"].bench_folder("rated_a") / corner)
                    for corner in context.runs["moivo"].corners}
         corners = [corner for corner in context.runs["moivo"].corners if figures[corner]]
@@ -1803,6 +1814,12 @@ def rated_section(context):
         table.append(["BS notch below VIN (dB)"] + [
             show(figures[corner].get("bs_notch_db"), 3) for corner in corners])
         lines += simple_table(["at the rated input, f0"] + corners, table)
+        lines += paragraph(
+            "AP is rated apart. At f0 the harmonics of BP reach X through gm3 R1 and AP doubles",
+            "them, while AP's fundamental is only the input, so AP THD sits about 6 dB over BP's",
+            "where the integrators dominate. The design notes (Allpass distortion at f0) give",
+            "6 mVpp as AP's rated input at f0, from a run of bench rated_a at fast_hot outside",
+            "sign-off, and record that range B and F = 7 hold the rating of LP and BP.")
     else:
         lines += paragraph("The run holds no figures of bench rated_a, so the rated input at f0 is",
                            "not given.")
@@ -1861,6 +1878,8 @@ HOST_FIGURES = [
     ("code-pin threshold, least / greatest (% of VDD)", "host_dc",
      ("code_threshold_min_pct", "code_threshold_max_pct")),
     ("code-pin capacitance, greatest (fF)", "host_dc", "code_cin_max_ff"),
+    ("worst output DC from VREF at VIN = VREF, range A / B (mV)", "host_dc",
+     ("dc_offset_a_mv", "dc_offset_b_mv")),
     ("f0 shift, loads {rload_int_mohm} MOhm on LP, BP and {rload_pool_mohm} MOhm on HP, BS, AP "
      "(%)", "host_ac", "load_f0_shift_pct"),
     ("Q shift, the same loads (%)", "host_ac", "load_q_shift_pct"),
@@ -1912,8 +1931,12 @@ def host_section(context):
                         widths=(40,) + (12,) * len(corners) + (24,))
     lines += paragraph(
         "The code pins drive the gates of the DAC's input inverters and the power-down inverters",
-        "of the constant-gm cell and the pools. The thresholds are those of the DAC's inverters.",
-        "The host should drive the pins to within 20 % of VSS and VDD. A resistive load of an",
+        "of the constant-gm cell and the pools. The thresholds are those of the DAC's inverters,",
+        "and the rows hold them between 30 % and 70 % of VDD, so a level under 30 % of VDD reads",
+        "as 0 and one over 70 % as 1. IBIAS sits on the DAC's PMOS diode, so the pin voltage",
+        "is VDD less its Vsg, and the host's sink must work down to the least value of the table.",
+        "A flat bias in place of a PTAT one moves f0 with the ratio of the two currents, up at",
+        "0 C and down at 70 C, while Q stays on R2/R1. A resistive load of an",
         "integrator node adds loss and lowers Q, and a pool output loses gain into a load, so",
         "loads should be at least those of the table, tied to VREF.")
 
@@ -2222,7 +2245,7 @@ README_LINES = [
     ("supply after RANGE A to B / B to A / PD pulse / F step (uA)",
      ("modes_range_b_supply", "modes_range_a_supply", "modes_wake_supply", "modes_fcode_supply")),
     ("VIN DC range around VREF, outputs within 5 mV (mV)", ("vin_dc_range",)),
-    ("Q shift / shape error, VIN DC at VREF -+ 100 mV (% / dB)", ("vin_dc_q", "vin_dc_shape")),
+    ("Q shift / shape error, VIN DC at VREF -+ 30 mV (% / dB)", ("vin_dc_q", "vin_dc_shape")),
     ("Q shift / shape error, VREF through 100 kOhm (% / dB)",
      ("vref_source_q", "vref_source_shape")),
     ("Q shift / shape error, 1 GOhm on LP and BP, 10 MOhm on HP, BS, AP (% / dB)",

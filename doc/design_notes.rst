@@ -1057,3 +1057,70 @@ Bench supply read range A before it had woken
 :Fix: Bench supply reads range A at the operating point. It reads 6.16 uA at tt.
 :Run: Bench supply at tt, beside ``make supply_op`` and ``make supply_settle`` (record "Supply
   current against code").
+
+Input range and host interface
+------------------------------
+
+These were found while the rated input at f0 and the host interface were characterised, on the
+circuit of revision d539fcb. The figures are from the extracted core with the rest on the
+schematic.
+
+Rated input at f0 set by the range-A offsets at fast_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: In range A at F = 4 and Q code 1, 30 mVpp at f0 gave BP THD of -44.0 dBc at tt and
+  -42.8 dBc at slow_cold but -32.1 dBc at fast_hot, where the second harmonic alone read
+  -32.2 dBc. 14 mVpp gave -39.1 dBc and 10 mVpp -42.0 dBc at fast_hot.
+:Cause: At f0 the second integrator's input is BP itself and the first one's is X - LP, both Q
+  times the input, so a pair that is linear over a few tens of mV limits the input. At fast_hot
+  the loop holds LP 17.6 mV below VREF and BP 8.5 mV above it with VIN at VREF, because leakage and
+  the OTAs' own offsets are a large share of the range-A tails at 70 C (see "f0 of range A high at
+  fast_hot"). Each pair then works off its centre, its tanh is no longer odd, and second-order
+  distortion rises one for one with the input. Range B, with ten times the tail current, reads
+  -55.5 dBc at 10 mVpp at fast_hot.
+:Fix: The rated input at f0 is 10 mVpp at Q code 1, held at every corner by rows rated_bp_thd and
+  rated_lp_thd (BP -57.1, -57.0 and -42.0 dBc at tt, slow_cold and fast_hot). Range A at F = 7
+  reads -41.9 dBc at fast_hot. A smaller range-A offset at 70 C would raise the rating, which is a
+  matter for the integrator's next design.
+:Run: Bench rated_a at fast_hot with ``--at vin_mvpp=30``, ``14`` and ``10``, with ``--at
+  range=1`` and with ``--at fcode=7``; bench host_dc at fast_hot for the offsets.
+
+Allpass distortion at f0
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: At the rated input of 10 mVpp at f0, AP THD read -45.6 dBc at tt, -46.6 dBc at
+  slow_cold and -35.6 dBc at fast_hot, while LP, BP and HP stayed at -42 dBc or under.
+:Cause: The harmonics of BP reach X through gm3 R1 = 1/Q, and AP = 2X - VIN doubles them, while
+  AP's fundamental is the input alone, Q times less than BP. Where the integrators dominate, AP
+  THD therefore sits 20 log 2 = 6 dB over BP's, as at fast_hot (-42.0 and -35.6 dBc). At tt AP
+  reads 11 dB over BP, so the AP pool adds distortion of its own there. That part was not
+  analysed.
+:Fix: None in the circuit. The datasheet rates AP at f0 separately: 6 mVpp gives AP -40.1 dBc at
+  fast_hot.
+:Run: Bench rated_a at every corner, and at fast_hot with ``--at vin_mvpp=6``.
+
+Output offsets of range A at fast_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: With VIN at VREF in range A at F = 4 and Q code 1, LP sits 17.6 mV below VREF and HP
+  18.6 mV above it at fast_hot, against the 10 mV that the swing budget of row output_offset
+  leaves. That row judges range B at F = 7 and Q code 7, where the worst output reads 8.5 mV.
+:Cause: As in the entry on the rated input above. HP = X - LP + VREF carries LP's offset with the
+  opposite sign.
+:Fix: None yet. Row output_offset_range_a judges range A at every corner and stands in
+  signoff/pending.
+:Run: Bench host_dc at fast_hot (the VIN sweep of range A at VIN = VREF).
+
+VIN off VREF at fast_hot
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: With VIN 50 mV below VREF, Q rose 5.1 % and the shape error reached 0.98 dB at fast_hot
+  in range B, against 0.4 % and 0.29 dB at tt with 30 mV.
+:Cause: In the DC sweep AP is the first output to leave its ideal DC, 1.5 mV at 50 mV below VREF
+  at fast_hot, because AP = 2X - VIN doubles any move of X from VIN, and at fast_hot the nodes
+  start from the offsets of the entry above. Why Q moves was not analysed.
+:Fix: The datasheet allows VIN DC within 30 mV of VREF, where Q moves 1.9 % and the shape error
+  is 0.49 dB at fast_hot (rows vin_dc_q and vin_dc_shape). The DC range in which every output
+  stays within 5 mV of its ideal DC is wider, 80 mV below and 145 mV above VREF at fast_hot (row
+  vin_dc_range).
+:Run: Bench host_ac at fast_hot with ``--at vin_dc_mv=50`` and ``30``; bench host_dc at fast_hot.

@@ -18,6 +18,15 @@ IDEAL_DC = {output: (1.0 if output in DC_FOLLOWERS else 0.0) for output in DC_CO
 PSRR_OUTPUTS = ("lp", "bp", "hp")
 
 
+def dc_offset(path):
+    """Worst output DC from VREF, in V, with VIN at VREF."""
+    data = read_wrdata(path, DC_COLUMNS)
+    vin = data["vin"]
+    if not vin[0] <= 0 <= vin[-1]:
+        raise MeasureError(path, "VIN - VREF does not reach 0")
+    return max(abs(float(np.interp(0.0, vin, data[output]))) for output in IDEAL_DC)
+
+
 def dc_range(path, tolerance=DC_TOLERANCE_V):
     """(lowest, highest) VIN - VREF in V over which every output stays within `tolerance`
     of its ideal DC, taken from its own error at VIN = VREF and walking out from there."""
@@ -53,13 +62,15 @@ def dc_range(path, tolerance=DC_TOLERANCE_V):
 
 
 def measure_host_dc(folder):
-    """The VIN DC range of each range and the narrower of the two, as magnitudes in mV."""
+    """The VIN DC range of each range and the narrower of the two, as magnitudes in mV, and
+    each range's worst output offset at VIN = VREF."""
     figures = {}
     for letter in ("a", "b"):
         low, high, low_found, high_found = dc_range(Path(folder) / f"host_dc_{letter}.dat")
         figures[f"vin_dc_low_{letter}_mv"] = -1e3 * low
         figures[f"vin_dc_high_{letter}_mv"] = 1e3 * high
         figures[f"vin_dc_edges_{letter}_found"] = int(low_found) + int(high_found)
+        figures[f"dc_offset_{letter}_mv"] = 1e3 * dc_offset(Path(folder) / f"host_dc_{letter}.dat")
     figures["vin_dc_low_mv"] = min(figures["vin_dc_low_a_mv"], figures["vin_dc_low_b_mv"])
     figures["vin_dc_high_mv"] = min(figures["vin_dc_high_a_mv"], figures["vin_dc_high_b_mv"])
     figures["vin_dc_range_mv"] = min(figures["vin_dc_low_mv"], figures["vin_dc_high_mv"])

@@ -313,3 +313,78 @@ def test_generator_with_a_model_run(tmp_path):
     assert "LP f0 range A, model (Hz)" in text and "4950" in text and "4900" in text
     row = text[text.index("   * - ``model_f0``"):].split("   * - ")[1]
     assert "- model" in row and "- met" in row
+
+
+# rated input, host interface and open items on a made-up run
+
+HOST_FIGURES = {
+    "rated_a": {"rated_source_mvpp": 10, "rated_vin_mvpp": 9.6, "bp_rated_thd_dbc": -57.1,
+                "bp_rated_mv": 9.7, "lp_rated_thd_dbc": -56.9, "lp_rated_mv": 9.6,
+                "hp_rated_thd_dbc": -59.8, "hp_rated_mv": 9.6, "ap_rated_thd_dbc": -45.5,
+                "ap_rated_mv": 4.8, "bs_notch_db": 34.0},
+    "host_dc": {"vin_dc_low_mv": 137.5, "vin_dc_high_mv": 192.5, "ibias_pin_high_v": 0.716,
+                "code_threshold_min_pct": 48.2, "code_threshold_max_pct": 48.3,
+                "code_cin_max_ff": 24.0, "dc_offset_a_mv": 3.94, "dc_offset_b_mv": 4.63},
+    "host_ac": {"rvref_kohm": 100, "rload_int_mohm": 1000, "rload_pool_mohm": 10,
+                "vin_dc_mv": 30, "psrr_lp_f0_a_db": 30.8, "psrr_lp_f0_b_db": 28.6,
+                "ibias_sensitivity": 0.869},
+}
+
+
+def add_rated_row(run):
+    values = run / "moivo" / "spec" / "values.csv"
+    values.write_text(values.read_text() + "rated_bp_thd,tt,-57.1,dBc,schematic\n")
+
+
+def test_generator_host_interface_and_open_items(tmp_path):
+    run = make_run(tmp_path / "run")
+    add_rated_row(run)
+    for bench, figures in HOST_FIGURES.items():
+        make_cases.write_figures(run / "moivo" / "spec" / bench / "tt", figures)
+    out = tmp_path / "out"
+    assert datasheet.main([str(run), "--out", str(out), "--layout", str(tmp_path / "none"),
+                           "--records", str(tmp_path / "empty")]) == 0
+    text = (out / "datasheet.rst").read_text()
+    flat = " ".join(text.split())
+
+    # input range: the bench's source amplitude, the pin's, and every output's THD
+    assert "The rated input at f0 is 10.0 mVpp at Q code 1" in flat
+    assert "leaves 9.60 to 9.60 mVpp at the VIN pin" in flat
+    assert "AP THD (dBc)" in text and "-45.5" in text
+    assert "The rated-input record was not run" in flat
+
+    # host interface, with the conditions printed by the bench
+    assert "VREF through 100 kOhm" in text
+    assert "loads 1000 MOhm on LP, BP and 10.0 MOhm on HP, BS, AP" in flat
+    assert "30.8 / 28.6" in text
+    assert "0.869" in text
+    assert "Resistive load at least 10.0 MOhm to VREF" in flat
+
+    # every item of signoff/pending, whatever its key
+    pending = datasheet.read_pending(ROOT / "signoff" / "pending")
+    assert {"wake_every_code", "shape_every_f_and_q"} <= {key.split(":")[-1] for key in pending}
+    for key in pending:
+        assert f"``{key.split(':')[-1]}``" in text
+
+
+def test_merit_with_both_inputs(tmp_path):
+    run = make_run(tmp_path / "run")
+    make_cases.write_figures(run / "moivo" / "spec" / "rated_a" / "tt", HOST_FIGURES["rated_a"])
+    context = datasheet.collect(datasheet.parse([str(run), "--records", str(RECORDS),
+                                                 "--layout", str(tmp_path / "none")]), [])
+    quarter = datasheet.figure_of_merit(context, "A", "quarter")
+    rated = datasheet.figure_of_merit(context, "A", "rated")
+    assert not quarter["missing"]
+    # no row rated_bp_thd in the made-up run, so the rated input is not used
+    assert rated["missing"] == ["a rated input at f0 held by row rated_bp_thd"]
+    text = "\n".join(datasheet.merit_section(context))
+    assert "-40 dBc input at f0/4" in text and "rated input at f0" in text
+
+    add_rated_row(run)
+    context = datasheet.collect(datasheet.parse([str(run), "--records", str(RECORDS),
+                                                 "--layout", str(tmp_path / "none")]), [])
+    rated = datasheet.figure_of_merit(context, "A", "rated")
+    assert not rated["missing"]
+    assert rated["amplitude"] == pytest.approx(9.6e-3)
+    # the same power and noise, a smaller input: a lower dynamic range and a larger FOM
+    assert rated["dr_db"] < quarter["dr_db"] and rated["fom"] > quarter["fom"]

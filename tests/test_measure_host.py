@@ -52,6 +52,10 @@ def test_dc_range_figures_are_magnitudes_of_the_narrower_range(tmp_path, narrow)
     assert figures["vin_dc_high_mv"] == pytest.approx(200.0, abs=1e-6)
     assert figures["vin_dc_range_mv"] == pytest.approx(200.0, abs=1e-6)
     assert figures[f"vin_dc_edges_{narrow}_found"] == 1
+    # LP sits 2 mV and BP 3 mV off VREF in the wider range, and nothing in the narrower
+    other = "b" if narrow == "a" else "a"
+    assert figures[f"dc_offset_{other}_mv"] == pytest.approx(3.0, abs=1e-6)
+    assert figures[f"dc_offset_{narrow}_mv"] == pytest.approx(0.0, abs=1e-6)
 
 
 def test_dc_range_needs_both_ranges(tmp_path):
