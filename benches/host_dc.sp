@@ -17,10 +17,12 @@ save vin vref lp bp hp bs ap ibias
 set wr_singlescale
 set wr_vecnames
 
-* IBIAS pin at 80, 100 and 120 % of the reference
+* code-pin sweep limits, made here in the constant plot so that every later plot sees them
 let half_vdd = vdd_v/2
 let sweep_low = 0.35*vdd_v
 let sweep_high = 0.65*vdd_v
+
+* IBIAS pin at 80, 100 and 120 % of the reference
 alter @ibias[dc] = $&iref_a
 op
 let ibias_pin_v = v(ibias)
@@ -42,7 +44,7 @@ let low = vref_v - 0.4
 let high = vref_v + 0.4
 set vin_low = $&low
 set vin_high = $&high
-dc vsig $vin_low $vin_high 5m
+dc vsig $vin_low $vin_high 10m
 let vin = v(vin) - v(vref)
 let lp = v(lp) - v(vref)
 let bp = v(bp) - v(vref)
@@ -117,7 +119,7 @@ echo "code_cin_max_ff = $&code_cin_max_ff"
 * VIN DC in range B
 alterparam range=1
 reset
-dc vsig $vin_low $vin_high 5m
+dc vsig $vin_low $vin_high 10m
 let vin = v(vin) - v(vref)
 let lp = v(lp) - v(vref)
 let bp = v(bp) - v(vref)
