@@ -1080,10 +1080,12 @@ Rated input at f0 set by the range-A offsets at fast_hot
   -55.5 dBc at 10 mVpp at fast_hot.
 :Fix: The rated input at f0 is 10 mVpp at Q code 1, held at every corner by rows rated_bp_thd and
   rated_lp_thd (BP -57.1, -57.0 and -42.0 dBc at tt, slow_cold and fast_hot). Range A at F = 7
-  reads -41.9 dBc at fast_hot. A smaller range-A offset at 70 C would raise the rating, which is a
-  matter for the integrator's next design.
+  reads -41.9 dBc at fast_hot, and the crossing fast_hot_low (1.08 V, 70 C) -41.4 dBc. A smaller
+  range-A offset at 70 C would raise the rating, which is a matter for the integrator's next
+  design.
 :Run: Bench rated_a at fast_hot with ``--at vin_mvpp=30``, ``14`` and ``10``, with ``--at
-  range=1`` and with ``--at fcode=7``; bench host_dc at fast_hot for the offsets.
+  range=1`` and with ``--at fcode=7``; bench rated_a of ``sweeps/crossings.toml`` at
+  fast_hot_low; bench host_dc at fast_hot for the offsets.
 
 Allpass distortion at f0
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1096,20 +1098,24 @@ Allpass distortion at f0
   reads 11 dB over BP, so the AP pool adds distortion of its own there. That part was not
   analysed.
 :Fix: None in the circuit. The datasheet rates AP at f0 separately: 6 mVpp gives AP -40.1 dBc at
-  fast_hot.
-:Run: Bench rated_a at every corner, and at fast_hot with ``--at vin_mvpp=6``.
+  fast_hot. At the crossing fast_hot_low AP reads -34.6 dBc at 10 mVpp, and 6 mVpp was not run
+  there.
+:Run: Bench rated_a at every corner, at fast_hot with ``--at vin_mvpp=6``, and of
+  ``sweeps/crossings.toml`` at fast_hot_low.
 
 Output offsets of range A at fast_hot
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 :Symptom: With VIN at VREF in range A at F = 4 and Q code 1, LP sits 17.6 mV below VREF and HP
-  18.6 mV above it at fast_hot, against the 10 mV that the swing budget of row output_offset
-  leaves. That row judges range B at F = 7 and Q code 7, where the worst output reads 8.5 mV.
+  18.6 mV above it at fast_hot (18.2 mV at the crossing fast_hot_low), against the 10 mV that the
+  swing budget of row output_offset leaves. That row judges range B at F = 7 and Q code 7, where
+  the worst output reads 8.5 mV.
 :Cause: As in the entry on the rated input above. HP = X - LP + VREF carries LP's offset with the
   opposite sign.
 :Fix: None yet. Row output_offset_range_a judges range A at every corner and stands in
   signoff/pending.
-:Run: Bench host_dc at fast_hot (the VIN sweep of range A at VIN = VREF).
+:Run: Bench host_dc at fast_hot (the VIN sweep of range A at VIN = VREF), and of
+  ``sweeps/crossings.toml`` at fast_hot_low.
 
 VIN off VREF at fast_hot
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1120,7 +1126,9 @@ VIN off VREF at fast_hot
   at fast_hot, because AP = 2X - VIN doubles any move of X from VIN, and at fast_hot the nodes
   start from the offsets of the entry above. Why Q moves was not analysed.
 :Fix: The datasheet allows VIN DC within 30 mV of VREF, where Q moves 1.9 % and the shape error
-  is 0.49 dB at fast_hot (rows vin_dc_q and vin_dc_shape). The DC range in which every output
+  is 0.49 dB at fast_hot and 3.4 % and 0.79 dB at the crossing fast_hot_low (rows vin_dc_q and
+  vin_dc_shape). The DC range in which every output
   stays within 5 mV of its ideal DC is wider, 80 mV below and 145 mV above VREF at fast_hot (row
   vin_dc_range).
-:Run: Bench host_ac at fast_hot with ``--at vin_dc_mv=50`` and ``30``; bench host_dc at fast_hot.
+:Run: Bench host_ac at fast_hot with ``--at vin_dc_mv=50`` and ``30``, and of
+  ``sweeps/crossings.toml`` at fast_hot_low; bench host_dc at fast_hot.
