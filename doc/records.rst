@@ -271,3 +271,42 @@ over the corners and with frequency. On the model, THD at 100 mVpp rises from ab
 f0/10 to -39 to -42 dBc at f0/2 at tt, because BP and HP, which the integrator inputs see, grow
 toward f0. Against the integrated LP noise of the noise bench at tt (106 uV at F = 4, range A), the
 211 mVpp at -40 dBc (74.6 mV rms) gives a dynamic range of 57 dB.
+
+Rated input against frequency
+-----------------------------
+
+``make rated_inputs`` runs bench rated_sweep in range A at F = 4, at Q codes 0, 1 and 7 and at
+0.1, 0.2, 0.333, 0.5, 0.8, 1, 1.25, 2 and 3 times the f0 that the bench first measures, 27 runs a
+corner and 81 in all. Each run drives VIN through 10 kOhm at two amplitudes, sized from the ideal
+biquad so that the larger integrator input (BP, or X - LP above f0) peaks at 8 mV and 64 mV, at
+most 200 and 500 mVpp. Each transient settles for eight periods and is measured over the next
+eight (harmonics 2 to 10). The input at which LP and BP THD reach -40 dBc is interpolated between
+the two amplitudes on a log scale, or extended from them with their own slope where both fall on
+one side (``measure.thd.rated_input``). The run was made at revision 1c858f4 with one simulation
+at a time and took 4637 s. Every one of the 81 points was measured and
+``doc/records/rated_inputs.csv`` was written by the target. 59 points are between the two
+amplitudes for both outputs, 15 are extended for LP and 7 for BP, all away from f0.
+
+Range A is the one recorded, because range B holds more: at fast_hot and 10 mVpp at f0, bench
+rated_a reads BP THD of -42.0 dBc in range A and -55.5 dBc in range B.
+
+==========  ======  =============  =============  ==================  ==================
+corner      Q code  LP at f0       BP at f0       least LP            least BP
+==========  ======  =============  =============  ==================  ==================
+tt          0       29.7 mVpp      22.6 mVpp      22.0 mVpp at 3 f0   22.6 mVpp at f0
+tt          1       49.6 mVpp      35.5 mVpp      42.9 mVpp at 0.8 f0 35.5 mVpp at f0
+tt          7       160 mVpp       91.2 mVpp      130 mVpp at 0.5 f0  73.7 mVpp at 3 f0
+slow_cold   0       30.8 mVpp      22.5 mVpp      19.2 mVpp at 3 f0   22.5 mVpp at f0
+slow_cold   1       51.2 mVpp      34.2 mVpp      44.5 mVpp at 0.8 f0 34.2 mVpp at f0
+slow_cold   7       173 mVpp       84.6 mVpp      134 mVpp at 0.5 f0  72.1 mVpp at 3 f0
+fast_hot    0       10.4 mVpp      6.6 mVpp       10.4 mVpp at f0     6.6 mVpp at f0
+fast_hot    1       19.2 mVpp      11.8 mVpp      19.2 mVpp at f0     11.8 mVpp at f0
+fast_hot    7       73.5 mVpp      40.5 mVpp      61.1 mVpp at 3 f0   32.3 mVpp at 3 f0
+==========  ======  =============  =============  ==================  ==================
+
+BP sets the rating near f0 at every Q code, and fast_hot is the worst corner by a factor of about
+three, because of the range-A offsets in the design notes (Rated input at f0 set by the range-A
+offsets at fast_hot). At f0/10 the rated input is 200 to 320 mVpp for LP and 135 to 209 mVpp for BP.
+At tt and slow_cold LP reads its least at 3 f0 for Q code 0, where LP is only a ninth of the input
+and the harmonics that the loop feeds back are a large share of it. The row rated_bp_thd holds
+10 mVpp at Q code 1 at f0 at every corner, under the 11.8 mVpp that this record gives at fast_hot.
