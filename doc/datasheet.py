@@ -1832,8 +1832,8 @@ def rated_section(context):
     lines += paragraph(
         "Away from f0 the rated input rises. The rated-input record",
         f"({record_words(context, 'rated_inputs')}) drives VIN at two amplitudes at each point,",
-        "sized from the ideal biquad so that the larger integrator input peaks at 6 mV and",
-        "24 mV (at most 200 and 500 mVpp), and takes",
+        "sized from the ideal biquad so that the larger integrator input peaks at 8 mV and",
+        "64 mV (at most 200 and 500 mVpp), and takes",
         "the -40 dBc input by interpolation on a log scale. Where both amplitudes fall on one",
         "side of -40 dBc, the curve is extended with its own slope (one to two dB per dB), and",
         "the plot marks the point with an open circle. Where THD does not rise with the input",

@@ -307,6 +307,7 @@ fast_hot    7       73.5 mVpp      40.5 mVpp      61.1 mVpp at 3 f0   32.3 mVpp 
 BP sets the rating near f0 at every Q code, and fast_hot is the worst corner by a factor of about
 three, because of the range-A offsets in the design notes (Rated input at f0 set by the range-A
 offsets at fast_hot). At f0/10 the rated input is 200 to 320 mVpp for LP and 135 to 209 mVpp for BP.
-At tt and slow_cold LP reads its least at 3 f0 for Q code 0, where LP is only a ninth of the input
-and the harmonics that the loop feeds back are a large share of it. The row rated_bp_thd holds
+At tt and slow_cold LP reads its least at 3 f0 for Q code 0, where LP is only about an eighth of the
+input, so harmonics from elsewhere in the loop weigh more against it. That was not analysed
+further. The row rated_bp_thd holds
 10 mVpp at Q code 1 at f0 at every corner, under the 11.8 mVpp that this record gives at fast_hot.

@@ -220,7 +220,8 @@ def test_generator_with_every_record(tmp_path, capsys):
     assert text.startswith(".. Written by doc/datasheet.py")
     assert "signoff run signoff/moivo.toml at revision made-up" in text
     assert "record was not run" not in text
-    for name in ("responses", "f0_codes", "q_codes", "noise", "group_delay", "thd", "supply"):
+    for name in ("responses", "f0_codes", "q_codes", "noise", "group_delay", "thd", "supply",
+                 "rated"):
         path = out / f"datasheet_{name}.png"
         assert path.exists() and path.stat().st_size < 60_000
     readme = (out / "README.md").read_text()
