@@ -1248,12 +1248,12 @@ def pins(context):
         ("Q2, Q1, Q0", "in", "Q code, Q code 1 gives Q = 2", "As RANGE."),
         ("PD", "in", "1 turns every current off", "As RANGE."),
         ("LP, BP", "out", "integrator nodes",
-         f"2 pF in every bench, part of the integrating capacitance (see Pin load). "
+         "2 pF in every bench, part of the integrating capacitance (see Pin load). "
          + (f"Resistive load at least {show(load_int, 3)} MOhm to VREF. " if load_int else
             "No resistive load. ")
          + f"DC from VREF {offset_limit}."),
         ("HP, BS, AP", "out", "pool and follower outputs",
-         f"2 pF in every bench, and the pool bandwidth row holds 2.2 pF. "
+         "2 pF in every bench, and the pool bandwidth row holds 2.2 pF. "
          + (f"Resistive load at least {show(load_pool, 3)} MOhm to VREF. " if load_pool else "")
          + f"DC from VREF {offset_limit}."),
         ("VDD, VSS", "supply", "supply", f"{min(vdds)} to {max(vdds)} V."),
