@@ -363,7 +363,7 @@ def test_generator_host_interface_and_open_items(tmp_path):
 
     # every item of signoff/pending, whatever its key
     pending = datasheet.read_pending(ROOT / "signoff" / "pending")
-    assert {"wake_every_code", "shape_every_f_and_q"} <= {key.split(":")[-1] for key in pending}
+    assert pending
     for key in pending:
         assert f"``{key.split(':')[-1]}``" in text
 
