@@ -2324,13 +2324,33 @@ def readme_results(context):
         f"All figures come from the {context.run_name(*CONFIGS)}, at",
         f"{', '.join(described[:-1])} and {described[-1]}.",
         "The core (integrator segments, Q OTA, canceller on X, range references, C1, C2, R1 and",
-        "R2) is simulated from its extracted layout. The DAC, the constant-gm cell and the pools",
-        "are on the schematic, so the sign-off tool labels every row \"on the schematic\".",
+        "R2) is simulated from its extracted layout. The DAC, the constant-gm cell, the pools and",
+        "the power-down hold are not drawn yet and run from their schematics. The sign-off tool",
+        "labels a row \"on the schematic\" when any block of its netlist is, so every row of",
+        "signoff/moivo.toml carries that label although the core in it is extracted.",
         "Mismatch rows are at tt with fixed seeds. `doc/datasheet.rst` gives every row with its",
         "source and condition, and the plots.")
+    lines += readme_verdict(context)
     lines += readme_table(context)
     lines += ["", README_END]
     return "\n".join(lines)
+
+
+def readme_verdict(context):
+    """The last line of each sign-off run, and the items of signoff/pending that keep it open."""
+    verdicts = []
+    for name, run in context.runs.items():
+        verdict = run.report.get("verdict")
+        verdicts.append(f"SIGNOFF {verdict} for {name}" if verdict else f"no verdict for {name}")
+    lines = paragraph(f"That run ends with {' and '.join(verdicts)}. Only SIGNOFF PASS is signed "
+                      "off.")
+    if context.pending:
+        keys = [f"`{key.split(':')[-1]}`" for key in context.pending]
+        listed = f"{', '.join(keys[:-1])} and {keys[-1]}" if len(keys) > 1 else keys[0]
+        lines += paragraph(f"The open items of `signoff/pending` are {listed}. Rows among them "
+                           "are run and printed, and a miss on one of them leaves the verdict "
+                           "open rather than failed.")
+    return lines
 
 
 def rewrite_readme(text, results):

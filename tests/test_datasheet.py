@@ -196,7 +196,7 @@ def make_run(folder):
         (folder / config / "report.json").write_text(json.dumps(
             {"checks": {"spec": {"items": [{"name": "integrator_phase", "status": "fail",
                                              "text": ""}]}},
-             "inputs": {}}))
+             "inputs": {}, "verdict": "OPEN"}))
     make_cases.write_examples(folder / "moivo" / "spec" / "ac" / "tt")
     make_cases.write_examples(folder / "moivo" / "spec" / "codes" / "tt")
     (folder / "moivo" / "spec" / "ac" / "tt" / "cells.spice").write_text(
@@ -227,6 +227,9 @@ def test_generator_with_every_record(tmp_path, capsys):
     readme = (out / "README.md").read_text()
     assert datasheet.README_START in readme and datasheet.README_END in readme
     assert "| LP f0, range A / B, F = 4 (Hz) |" in readme
+    flat = " ".join(readme.split())
+    assert "That run ends with SIGNOFF OPEN for moivo and SIGNOFF OPEN for moivo_core." in flat
+    assert "`integrator_phase`" in flat
     assert "records not run" not in capsys.readouterr().out
 
 
