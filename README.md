@@ -1,5 +1,9 @@
 # Moivo
 
+A gm-C universal biquad for IHP SG13G2 with LP, BP, HP, BS and AP outputs, f0 from 1 to 8 kHz and
+10 to 80 kHz in two ranges of eight codes, Q from 4 down to 0.5 in eight codes, and at most 9 uA
+from 1.08 to 1.32 V, whose integrator-and-Q core is drawn in 117,300 um^2.
+
 Moivo is a microwatt, electronically tunable gm-C universal biquad, hard IP for IHP SG13G2 on
 sg13_lv devices (1.08 to 1.32 V, 0 to 70 C). From one input it gives lowpass, bandpass,
 highpass, bandstop and allpass outputs at once. f0 is set by the bias of two integrator OTAs in
@@ -178,9 +182,20 @@ Metal1 (0.22 um), 1.65 um on Metal2, 0.25 um on Metal3 (0.24 um) and 0.98 um on 
 
 ## Use
 
-Tools needed: ngspice 45, OpenVAF and Magic 8.3 with the IHP SG13G2 PDK in `$PDK_ROOT`, Python 3
-with numpy, pytest, matplotlib and the klayout module, and `signoff`, the sign-off command
-installed on the machine. Only a run whose last line is SIGNOFF PASS is signed off.
+Tools needed: ngspice 45, OpenVAF and Magic 8.3 with the IHP SG13G2 PDK in `$PDK_ROOT`, python3
+with its venv module, and `signoff`. The two commands below make a virtual environment under
+`build/venv` with numpy, pytest, matplotlib and the klayout module the first time they run, so
+nothing is installed into the system's Python and an empty HOME will do.
+
+`signoff` is the sign-off command installed on this machine (`/usr/local/bin/signoff`, from
+`/opt/signoff`). It is not part of this project, and the project never edits it. It reads the
+configurations in `signoff/` and ends with one verdict line, and only a run whose last line is
+SIGNOFF PASS is signed off.
+
+`make` takes about 13 minutes on an 8-core machine, most of it in the benches codes, thd_a and
+thd_b. It prints the name of each bench as it starts and its table when it ends, and stops only if
+a run fails or a row misses that `signoff/pending` does not list. `make test` takes about
+20 minutes.
 
 ```
 make          # the Verilog-A model, then the main benches at tt, one table per bench
@@ -196,14 +211,15 @@ make thd_amplitude  # LP THD against amplitude and frequency on the model, trans
 make sweeps     # every F code against every Q code at three corners (not in CI)
 make records    # noise densities, AP group delay and supply current against code (not in CI)
 make supply_op supply_settle  # supply at the operating point, and the wake after PD to 2 ms
+make rated_inputs  # the input at which LP and BP reach -40 dBc, f0/10 to 3 f0 (not in CI)
 ```
 
-`make mismatch`, `make sweeps`, `make supply_op`, `make thd_amplitude` and the three targets of
-`make records` (`noise_density`, `group_delay`, `supply_codes`) write their CSV files to
+`make mismatch`, `make sweeps`, `make supply_op`, `make thd_amplitude`, `make rated_inputs` and
+the three targets of `make records` (`noise_density`, `group_delay`, `supply_codes`) write their CSV files to
 `doc/records/`, and the document Long records describes each run and its results. They need
 `make layout` first and run at most `JOBS` (4) simulations at a time.
 
-`.ci/run` installs what it needs, runs `make test`, and then writes the datasheet from that run into
+`.ci/run` installs the venv module with apt if python3 lacks it, runs `make test`, and then writes the datasheet from that run into
 `build/datasheet` to show that the generator works.
 
 ## Model
