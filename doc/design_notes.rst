@@ -1057,3 +1057,129 @@ Bench supply read range A before it had woken
 :Fix: Bench supply reads range A at the operating point. It reads 6.16 uA at tt.
 :Run: Bench supply at tt, beside ``make supply_op`` and ``make supply_settle`` (record "Supply
   current against code").
+
+Pools biased by range
+---------------------
+
+Each pool and the BS follower now have a set of OTAs for each range on the same output and the
+same bias line. The range-B halves are the pool OTAs as before. The range-A halves
+(``moivo_pool_ota_a``) have a tenth of the W/L of every device and tails of four fingers on the
+pool diode (1:4 against 1:36), so they run at a tenth of the current at the range-B current
+density and keep the range-B Vgs and headroom. Their output-side stack sits at 185 mV at
+fast_hot, against 181 mV in range B. The DAC and its pool legs are unchanged. RANGE and PD select
+a set through the DAC's enables of the base segments (ON_A0, OFF_A0, ON_B0 and OFF_B0): each set has
+its own header, and each OTA a minimum-length switch under its tail. Range A at F = 7 and Q code 7
+draws 1.67 uA at tt, where it drew 6.16 uA.
+
+The figures below are on the pools' schematic, from bench pool_block and bench stability.
+
+=========================  ==========  ==========  ==========  ============  =====
+figure                     tt          slow_cold   fast_hot    fast_hot_low  range
+=========================  ==========  ==========  ==========  ============  =====
+gain error (dB)            0.036       0.038       0.085       0.124         A
+pole over 104 kHz          1.161       1.122       1.195       1.173         A
+phase margin (deg)         88.4        88.5        88.6        88.8          A
+gain error (dB)            0.070       0.074       0.114       0.159         B
+pole over 1.04 MHz         1.091       1.048       1.139       1.117         B
+phase margin (deg)         86.6        86.8        86.6        86.8          B
+=========================  ==========  ==========  ==========  ============  =====
+
+Idle OTAs load the pool output
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: With the range-A halves in place and one PD header for both sets, range A read 0.67 dB
+  of pool gain error at fast_hot (HP from LP), against 0.2 dB, while tt read 0.08 dB.
+:Cause: The idle range-B OTAs keep their gates on the pool inputs and their drains on OUT. With
+  the tail cut and the mirror still on the supply, current ran from each idle mirror diode through
+  the pair into OUT (about 1 nA an OTA at fast_hot, and as much again through the mirror output),
+  and the idle stack put a conductance on OUT beside the 1.7 uS of the range-A halves.
+:Fix: A header for each range's set, gated by the DAC's OFF_A0 and OFF_B0, so the idle set has no
+  supply. Range A then reads 0.10 dB at fast_hot.
+:Run: Bench pool_block at fast_hot and tt, range-A figures (pool_gain_err_a_db).
+
+Idle tails leak at Vgs = 0
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: A tail gate switch (pass gate from the pool diode and a pull-down) left 4.6 nA in each
+  idle range-B tail at fast_hot, and the tails in use ran 20 % low.
+:Cause: The 0.15 um by 10 um tail fingers and 1 um long switches have the lowest Vth of the kit and
+  leak nanoamperes at Vgs = 0 at 70 C. The off pass gates drew about 2 nA each from the 28 nA of
+  the pool diode.
+:Fix: The tail gates stay on the pool diode, and a switch of minimum length under each tail cuts
+  the idle set. At Vgs = 0 and 150 mV, 0.3 um of it leaks 0.11 nA at fast_hot, against 1.6 nA for
+  0.3 um by 0.5 um and 2.4 nA for 0.15 um by 2 um.
+:Run: Bench pool_block at fast_hot; the leakage figures come from a deck of single devices outside
+  the project.
+
+Tail switch degenerates the range-B tail
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: With a 0.3 um switch under every tail, pool_bandwidth fell to 1.013 at slow_cold (from
+  1.064) and the range-B tails ran 3.6 % low at fast_hot.
+:Cause: The switch sits in the tail's source, and 3 mV there is 8 % of n UT for a weak-inversion
+  tail.
+:Fix: The range-B switch is 1.5 um wide (0.5 mV, about 1.5 %). The range-A switch stays at 0.3 um,
+  under a tail of a tenth of the current.
+:Run: Bench pool_block at three corners (bandwidth ratio 1.048 at slow_cold after).
+
+Range-A pools with tenth-size devices have a large random offset
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: Range-A halves made of the range-B devices at a tenth of the fingers (lower pair device
+  two fingers of 0.3 um by 0.5 um) met every pool row, but over 10 mismatch samples at tt each
+  pool output sat 8.4 to 14.8 mV (one sigma) from where it should, against 2.2 to 4.3 mV in range B.
+:Cause: A tenth of the gate area on the lower pair device, which sets the pair's Vth.
+:Fix: The lower device is three 0.5 um segments in series of six 0.3 um fingers each. The W/L is
+  the same, each segment keeps the halo that sets the Vth, and the gate area is nine times larger.
+  The upper device is two 1 um segments of twelve 0.15 um fingers, and the mirror 0.5 um by 10 um.
+  The random offset is now 2.8 to 4.7 mV, and the gain error fell from 0.10 to 0.085 dB at fast_hot.
+:Run: Bench pool_block at tt with 10 mismatch samples (``--samples 10``, pool_*_a_offset_mv), and
+  at three corners and fast_hot_low.
+
+Range-A output offset at fast_hot comes from the integrator mirror
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: With no mismatch, range A at fast_hot and Q code 7 reads LP -25.0 mV, HP +17.9 mV,
+  AP -13.8 mV and BP +8.6 mV from VREF at F = 0, and nearly the same at F = 7. Range B reads at most
+  8.6 mV there, and tt and slow_cold at most 4.4 mV in either range.
+:Cause: The systematic offset of the range-A integrator segment. Its NMOS mirror carries 2.4 nA a
+  unit through 0.15 um fingers, and at fast_hot the diode then sits at Vds = Vgs = 43 mV in the
+  first integrator (8 um) and 70 mV in the second (20 um), under the four U_T (118 mV) that a
+  weak-inversion device needs to saturate. The output device at Vds = VREF copies 1.51 times the
+  diode, so the pair balances 15.7 mV (first integrator) and 8.6 mV (second) off zero. LP takes
+  the first, BP the second, and HP = X - LP and AP carry them on. The pools add under 1.8 mV. No
+  NMOS of the kit gives 118 mV at 2.4 nA at fast_hot with a practical length: 0.15 um by 20 um
+  reads 65 mV and 0.5 um by 20 um 69 mV. A self-cascoded mirror (0.6 um by 1 um over the present
+  device) brought LP only from -25 mV to -20 mV.
+:Fix: None in this revision. The fix lies in the drawn core (the range-A segment's mirror, for
+  example a mirror whose diode and output device sit at the same drain voltage), so it waits for
+  the core's redraw, and row output_offset_range_a stands in ``signoff/pending``.
+:Run: Bench offset at fast_hot (dc_*_a_f0_mv); the operating point of the segment devices from
+  the deck of bench offset at fast_hot, schematic core (``--schematic``).
+
+Output offset over mismatch and the swing budget
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The swing budget of "Output offsets and swing budget" gives the pool's output-side stack about 60 mV of
+travel at fast_hot, 50 mV for the peak of a 100 mVpp output and 10 mV for its DC. Over 10 mismatch
+samples at tt, Q code 7 (bench offset, row output_offset_mismatch), the worst output at F = 0 is
+25.3 mV from VREF, and the spread (mean plus three sigma) is as follows.
+
+======  ==============  ==============  ==============  ==============
+output  range A, F = 0  range A, F = 7  range B, F = 0  range B, F = 7
+======  ==============  ==============  ==============  ==============
+LP      30 mV           14 mV           32 mV           13 mV
+HP      33 mV           15 mV           29 mV           15 mV
+BS      18 mV           14 mV           31 mV           14 mV
+AP      30 mV           25 mV           54 mV           29 mV
+======  ==============  ==============  ==============  ==============
+
+The spread is largest at F = 0, where one unit segment forms each integrator, and on AP, which
+carries twice the offset of X at gm3 R1 = 2. The pools' own share is 2.2 to 4.7 mV (one sigma).
+Held at three sigma, the budget reads: the output's peak swing plus its DC must stay within 60 mV.
+At Q code 7 that rates the input at about 12 mVpp at F = 0 in range B (AP), 54 mVpp at F = 0 in
+range A, and 62 mVpp at F = 7 in either range, where the specification's rows take 100 mVpp. The
+10 mV of the row output_offset therefore holds without mismatch only, and row
+output_offset_mismatch stands in ``signoff/pending`` with its figure. Ten samples give sigma to
+about 25 %.
+
