@@ -50,7 +50,7 @@ cl5 bs_x 0 2p
 .control
 save vref hp_x hp_lp ap_x ap_vin bs_x vm1#branch vm5#branch
 + @n.xhp_x.xa.xm5.nsg13_lv_nmos[ids] @n.xhp_x.xb.xm5.nsg13_lv_nmos[ids]
-+ @n.xhp_x.xaa.xm5.nsg13_lv_nmos[ids] @n.xhp_x.xba.xm5.nsg13_lv_nmos[ids]
++ @n.xhp_x.xaa.xm5a.nsg13_lv_nmos[ids] @n.xhp_x.xba.xm5a.nsg13_lv_nmos[ids]
 
 * The closed-loop pole must clear 13 times the top f0 of the range with 2.2 pF.
 foreach range 0 1
@@ -69,8 +69,8 @@ foreach range 0 1
   let idd_pool = i(vm1)*1e6
   let idd_follower = i(vm5)*1e6
   if $range = 0
-    let tail_a = @n.xhp_x.xaa.xm5.nsg13_lv_nmos[ids]*1e9
-    let tail_b = @n.xhp_x.xba.xm5.nsg13_lv_nmos[ids]*1e9
+    let tail_a = @n.xhp_x.xaa.xm5a.nsg13_lv_nmos[ids]*1e9
+    let tail_b = @n.xhp_x.xba.xm5a.nsg13_lv_nmos[ids]*1e9
   else
     let tail_a = @n.xhp_x.xa.xm5.nsg13_lv_nmos[ids]*1e9
     let tail_b = @n.xhp_x.xb.xm5.nsg13_lv_nmos[ids]*1e9

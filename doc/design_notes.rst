@@ -1067,9 +1067,11 @@ same bias line. The range-B halves are the pool OTAs as before. The range-A halv
 pool diode (1:4 against 1:36), so they run at a tenth of the current at the range-B current
 density and keep the range-B Vgs and headroom. Their output-side stack sits at 185 mV at
 fast_hot, against 181 mV in range B. The DAC and its pool legs are unchanged. RANGE and PD select
-a set through the DAC's enables of the base segments (ON_A0, OFF_A0, ON_B0 and OFF_B0): each set has
-its own header, and each OTA a minimum-length switch under its tail. Range A at F = 7 and Q code 7
-draws 1.67 uA at tt, where it drew 6.16 uA.
+a set through the DAC's enables of the base segments (ON_A0, OFF_A0, ON_B0 and OFF_B0). Each set
+has its own header, whose node is held at OUT by a weak device while the set is idle, and each OTA
+has a minimum-length switch under its tail. The mirror wells stay on VDD. Range A at F = 7 and
+Q code 7 draws 1.67 uA at tt, where it drew 6.16 uA (bench supply at tt, core from its extracted
+layout).
 
 The figures below are on the pools' schematic, from bench pool_block and bench stability.
 
@@ -1077,11 +1079,11 @@ The figures below are on the pools' schematic, from bench pool_block and bench s
 figure                     tt          slow_cold   fast_hot    fast_hot_low  range
 =========================  ==========  ==========  ==========  ============  =====
 gain error (dB)            0.036       0.038       0.085       0.124         A
-pole over 104 kHz          1.161       1.122       1.195       1.173         A
-phase margin (deg)         88.4        88.5        88.6        88.8          A
+pole over 104 kHz          1.158       1.118       1.174       1.143         A
+phase margin (deg)         88.4        88.5        89.0        89.2          A
 gain error (dB)            0.070       0.074       0.114       0.159         B
-pole over 1.04 MHz         1.091       1.048       1.139       1.117         B
-phase margin (deg)         86.6        86.8        86.6        86.8          B
+pole over 1.04 MHz         1.092       1.050       1.141       1.119         B
+phase margin (deg)         86.5        86.7        86.5        86.7          B
 =========================  ==========  ==========  ==========  ============  =====
 
 Idle OTAs load the pool output
@@ -1094,8 +1096,49 @@ Idle OTAs load the pool output
   the pair into OUT (about 1 nA an OTA at fast_hot, and as much again through the mirror output),
   and the idle stack put a conductance on OUT beside the 1.7 uS of the range-A halves.
 :Fix: A header for each range's set, gated by the DAC's OFF_A0 and OFF_B0, so the idle set has no
-  supply. Range A then reads 0.10 dB at fast_hot.
+  supply. Range A then reads 0.10 dB at fast_hot. Pulling the idle mirror gate to VDD instead, with
+  the supply kept, left 0.39 dB, because the idle pair then conducts from VDD through its
+  mirror-side device. A switch between the idle output device and OUT met the row as well
+  (0.087 dB) but stopped bench modes (next entry).
 :Run: Bench pool_block at fast_hot and tt, range-A figures (pool_gain_err_a_db).
+
+RANGE and PD edges stop the simulator with the range halves
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: With the range halves in the filter, bench modes stops with "timestep too small, trouble
+  with node vref" 30 to 45 ns into a RANGE edge, and bench wake at a PD edge, at some corners. The
+  stop comes before the DAC's decode has moved (RANGE is at 0.4 V at the stop in the run below),
+  and which corner stops changes with small changes of the idle set's circuit:
+
+  ====================================================  =============  =============  =============
+  idle set's circuit                                    tt             slow_cold      fast_hot
+  ====================================================  =============  =============  =============
+  header only, wells on its node                        stop, edge 1   not run        not run
+  header only, wells on VDD                             edge 1 passes  not run        stop, edge 1
+  header, node held at VREF (0.3 um by 0.5 um)          stop, edge 1   stop, edge 1   passes
+  header, node held at VREF (0.3 um by 0.13 um)         stop, edge 2   passes         stop, edge 2
+  header, node held at OUT (0.3 um by 0.13 um)          passes         not run        stop, edge 2
+  header, node held at OUT (0.15 um by 1 um)            passes         stop, edge 1   passes
+  header, node held at OUT (0.15 um by 0.5 um)          stop, edge 2   passes         passes
+  the same with the range-A tail three deep, kept       stop, edge 1   stop, edge 1   passes
+  no header, supply kept                                edge 1 passes  edge 1 passes  edge 1 passes
+  no header, idle mirror gate at VDD                    edge 1 passes  edge 1 passes  edge 1 passes
+  no header, mirror gate at VDD, output switch          edge 1 passes  stop, edge 1   stop, edge 1
+  ====================================================  =============  =============  =============
+
+  With the kept circuit, bench wake stops at tt 0.75 us after PD is released and passes at
+  slow_cold and fast_hot (LP back within 1 mV after 106 and 415 us).
+:Cause: Not found. It looks like the stop of "Mode changes stop the simulator": a node that only
+  leakage defines, here the idle set's foot, tail and pair nodes, whose state at the edge depends
+  on the step history. The two circuits without a header run through edge 1 at every corner but
+  load OUT (0.39 and 0.66 dB of pool gain error in range A at fast_hot).
+:Fix: None yet. The kept circuit is the one that is right electrically (headers, idle node held,
+  tails three deep), and the rows of bench modes and bench wake stand in ``signoff/pending`` with
+  the corners that stop. The circuits before the last row were run with the range-A tail of four
+  single fingers.
+:Run: Bench modes and bench wake at three corners, each circuit in ``ip/moivo_pool.sp`` and
+  ``ip/moivo_follower.sp`` in turn; "edge 1 passes" means the first RANGE edge run alone (the deck
+  of bench modes stopped at 0.45 ms).
 
 Idle tails leak at Vgs = 0
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1120,7 +1163,7 @@ Tail switch degenerates the range-B tail
   tail.
 :Fix: The range-B switch is 1.5 um wide (0.5 mV, about 1.5 %). The range-A switch stays at 0.3 um,
   under a tail of a tenth of the current.
-:Run: Bench pool_block at three corners (bandwidth ratio 1.048 at slow_cold after).
+:Run: Bench pool_block at three corners (bandwidth ratio 1.050 at slow_cold after).
 
 Range-A pools with tenth-size devices have a large random offset
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1132,9 +1175,14 @@ Range-A pools with tenth-size devices have a large random offset
 :Fix: The lower device is three 0.5 um segments in series of six 0.3 um fingers each. The W/L is
   the same, each segment keeps the halo that sets the Vth, and the gate area is nine times larger.
   The upper device is two 1 um segments of twelve 0.15 um fingers, and the mirror 0.5 um by 10 um.
-  The random offset is now 2.8 to 4.7 mV, and the gain error fell from 0.10 to 0.085 dB at fast_hot.
-:Run: Bench pool_block at tt with 10 mismatch samples (``--samples 10``, pool_*_a_offset_mv), and
-  at three corners and fast_hot_low.
+  The random offset is now 2.8 to 5.0 mV, and the gain error fell from 0.10 to 0.086 dB at fast_hot.
+  The same samples read up to 0.62 dB of range-A gain error, because the gain of a pool path is
+  the ratio of its two halves' tails, and four tail fingers matched poorly. The range-A tail is
+  now twelve fingers three deep, with the gate area of the range-B tail, and the samples read
+  0.11 to 0.24 dB (range B 0.07 to 0.21 dB). No row holds the pool gain over mismatch. The row
+  function_mismatch covers the shape that it feeds.
+:Run: Bench pool_block at tt with 10 mismatch samples (``--samples 10``, pool_*_offset_mv and
+  pool_gain_err_a_db), and at three corners and fast_hot_low.
 
 Range-A output offset at fast_hot comes from the integrator mirror
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1163,22 +1211,23 @@ Output offset over mismatch and the swing budget
 The swing budget of "Output offsets and swing budget" gives the pool's output-side stack about 60 mV of
 travel at fast_hot, 50 mV for the peak of a 100 mVpp output and 10 mV for its DC. Over 10 mismatch
 samples at tt, Q code 7 (bench offset, row output_offset_mismatch), the worst output at F = 0 is
-25.3 mV from VREF, and the spread (mean plus three sigma) is as follows.
+26.2 mV from VREF, and the spread (mean plus three sigma) is as follows.
 
 ======  ==============  ==============  ==============  ==============
 output  range A, F = 0  range A, F = 7  range B, F = 0  range B, F = 7
 ======  ==============  ==============  ==============  ==============
 LP      30 mV           14 mV           32 mV           13 mV
-HP      33 mV           15 mV           29 mV           15 mV
-BS      18 mV           14 mV           31 mV           14 mV
-AP      30 mV           25 mV           54 mV           29 mV
+HP      34 mV           15 mV           27 mV           12 mV
+BS      19 mV           16 mV           31 mV           17 mV
+AP      33 mV           30 mV           52 mV           26 mV
 ======  ==============  ==============  ==============  ==============
 
 The spread is largest at F = 0, where one unit segment forms each integrator, and on AP, which
-carries twice the offset of X at gm3 R1 = 2. The pools' own share is 2.2 to 4.7 mV (one sigma).
+carries twice the offset of X at gm3 R1 = 2. The pools' own share is 2.4 to 5.0 mV (one sigma,
+bench pool_block).
 Held at three sigma, the budget reads: the output's peak swing plus its DC must stay within 60 mV.
-At Q code 7 that rates the input at about 12 mVpp at F = 0 in range B (AP), 54 mVpp at F = 0 in
-range A, and 62 mVpp at F = 7 in either range, where the specification's rows take 100 mVpp. The
+At Q code 7 that rates the input at about 16 mVpp at F = 0 in range B (AP), 52 mVpp at F = 0 in
+range A, and 60 mVpp at F = 7 in either range, where the specification's rows take 100 mVpp. The
 10 mV of the row output_offset therefore holds without mismatch only, and row
 output_offset_mismatch stands in ``signoff/pending`` with its figure. Ten samples give sigma to
 about 25 %.
