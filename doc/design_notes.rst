@@ -1131,7 +1131,9 @@ RANGE and PD edges stop the simulator with the range halves
 :Cause: Not found. It looks like the stop of "Mode changes stop the simulator": a node that only
   leakage defines, here the idle set's foot, tail and pair nodes, whose state at the edge depends
   on the step history. The two circuits without a header run through edge 1 at every corner but
-  load OUT (0.39 and 0.66 dB of pool gain error in range A at fast_hot).
+  load OUT (0.39 and 0.66 dB of pool gain error in range A at fast_hot). Bench modes at tt on
+  revision d539fcb, before the range halves, runs through in the same setup, and the kept circuit
+  with a hold of 0.15 um by 1 um stops at tt and slow_cold as well.
 :Fix: None yet. The kept circuit is the one that is right electrically (headers, idle node held,
   tails three deep), and the rows of bench modes and bench wake stand in ``signoff/pending`` with
   the corners that stop. The circuits before the last row were run with the range-A tail of four
