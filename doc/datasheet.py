@@ -1590,11 +1590,13 @@ def supply_section(context):
     if range_a and range_a.corners:
         sentences.append(
             f"Range A at F = 7 draws {show(range_a.corners.get('tt'))} uA at tt against a stretch "
-            "goal of 2 uA, because the pools run at one bias in both ranges.")
+            "goal of 2 uA, with its pools at a tenth of their range-B current.")
     if down and down.corners:
         sentences.append(
-            f"With PD = 1 the IP draws at most {show(max(down.corners.values()))} nA over the "
-            "corners, besides the IBIAS current that the host sinks.")
+            "In the power-down steady state (PD = 1) the host supplies "
+            f"{show(down.corners.get('tt'))} nA at tt and {show(max(down.corners.values()))} nA "
+            "at worst on VDD, VREF and VIN together, besides the IBIAS current that it sinks "
+            f"(row pd_current, {limit_text(down.spec)}).")
     lines += paragraph(*sentences)
     if context.plots.get("supply"):
         lines += figure_block(context.plots["supply"], "VDD current against the codes "
@@ -2218,32 +2220,46 @@ README_LINES = [
     ("Q over mismatch, 3 sigma, range A / B", ("q_nom_a_mismatch", "q_nom_b_mismatch")),
     ("Q at Q code 1 over every F code, least / greatest", ("q_every_code_min", "q_every_code_max")),
     ("gm3 R1 at Q code 1", ("q_loop_gain",)),
-    ("LP noise, 10 Hz to 1 MHz (uV)", ("noise_lp",)),
+    ("Q against 4/(Qc + 1), worst Q code, range A / B (%)", ("q_code_table_a", "q_code_table_b")),
+    ("LP noise, 10 Hz to 1 MHz, F = 4 / F = 0 (uV)", ("noise_lp", "noise_lp_f0")),
     ("LP THD, range A / B, 100 mVpp at f0/4 (dBc)", ("thd_a", "thd_b")),
     ("LP THD over mismatch, 3 sigma, range A (dBc)", ("thd_a_mismatch",)),
     ("BP / LP THD at f0, rated input of Q code 1 (dBc)", ("rated_bp_thd", "rated_lp_thd")),
     ("supply, range B, F = 7, Q code 7 (uA)", ("supply_every_corner",)),
     ("supply at tt, range B, F = 7, against 9 uA / 8.1 uA (uA)",
      ("supply_b_top", "supply_tt_margin")),
-    ("supply in power-down, less IBIAS (nA)", ("pd_current",)),
+    ("host current on VDD, VREF and VIN in power-down, less IBIAS (nA)", ("pd_current",)),
     ("output DC from VREF, worst output (mV)", ("output_offset",)),
+    ("output DC from VREF at F = 0 and 7, range A / B (mV)",
+     ("output_offset_range_a", "output_offset_range_b")),
+    ("output DC from VREF at F = 0, every mismatch sample (mV)", ("output_offset_mismatch",)),
     ("shape error, middle codes (dB)", ("function",)),
     ("shape error, middle codes, every mismatch sample (dB)", ("function_mismatch",)),
     ("shape error, every code (dB)", ("function_every_code",)),
     ("shape error, every code, row held at tt only (dB)", ("function_all_codes",)),
     ("shape error, every code, every mismatch sample (dB)", ("function_all_codes_mismatch",)),
     ("AP and HP phase at f0 (deg)", ("allpass_highpass_phase",)),
-    ("pool gain error (dB)", ("pool_gain",)),
-    ("pool pole over 1.04 MHz", ("pool_bandwidth",)),
-    ("pool phase margin (deg)", ("pool_stability",)),
+    ("pool gain error, range B / A (dB)", ("pool_gain", "pool_gain_a")),
+    ("pool pole over 1.04 MHz / over 104 kHz, range B / A", ("pool_bandwidth", "pool_bandwidth_a")),
+    ("pool phase margin, range B / A (deg)", ("pool_stability", "pool_stability_a")),
     ("DAC off-leg current (nA)", ("dac_off_leak",)),
     ("constant-gm settle after PD / after VDD ramp (us)", ("startup_pd", "startup_ramp")),
     ("constant-gm output copy (nA) / match of both starts (%)",
      ("startup_icgm_final", "startup_icgm_match")),
-    ("LP settling after RANGE A to B / B to A / PD pulse / F step (us)",
-     ("modes_range_b_settle", "modes_range_a_settle", "modes_wake_settle", "modes_fcode_settle")),
-    ("supply after RANGE A to B / B to A / PD pulse / F step (uA)",
-     ("modes_range_b_supply", "modes_range_a_supply", "modes_wake_supply", "modes_fcode_supply")),
+    ("LP settling after RANGE A to B / B to A / first B to A / F 3 to 4 (us)",
+     ("modes_range_b_settle", "modes_range_a_settle", "modes_range_a_first_settle",
+      "modes_fcode_settle")),
+    ("HP, BS and AP settling after RANGE A to B / B to A / first B to A (us)",
+     ("modes_range_b_pools", "modes_range_a_pools", "modes_range_a_first_pools")),
+    ("supply after RANGE A to B / B to A / F step (uA)",
+     ("modes_range_b_supply", "modes_range_a_supply", "modes_fcode_supply")),
+    ("LP settling after Q code 0 to 7 / 7 to 0, range A, F = 0 (us)",
+     ("modes_qcode_up_settle", "modes_qcode_down_settle")),
+    ("supply after Q code 0 to 7 / 7 to 0 (uA)", ("modes_qcode_up_supply", "modes_qcode_down_supply")),
+    ("wake from power-down, range A, F = 4, Q code 1 / F = 0, Q code 0, 1, 7 (us)",
+     ("modes_wake_settle", "modes_wake_a_f0_q0", "modes_wake_a_f0_q1", "modes_wake_a_f0_q7")),
+    ("wake from power-down, range B, F = 0 (us) / supply after wake (uA)",
+     ("modes_wake_b_f0", "modes_wake_supply")),
     ("VIN DC range around VREF, outputs within 5 mV (mV)", ("vin_dc_range",)),
     ("Q shift / shape error, VIN DC at VREF -+ 30 mV (% / dB)", ("vin_dc_q", "vin_dc_shape")),
     ("Q shift / shape error, VREF through 100 kOhm (% / dB)",
