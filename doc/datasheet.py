@@ -1150,7 +1150,7 @@ def intro(context):
         "from another run, such as a record of a long sweep, it names that run. In every bench of",
         "the whole filter the core (integrator segments, Q OTA, canceller on X, range references,",
         "C1, C2, R1 and R2) is simulated from its extracted layout, while the DAC, the",
-        "constant-gm cell and the pools are on the schematic. The sign-off tool labels every row",
+        "constant-gm cell, the pools and the power-down hold are on the schematic. The sign-off tool labels every row",
         "of that configuration \"schematic\", because the configuration is of kind models, so this",
         "datasheet gives the source of each figure from the cells that each bench actually ran:")
     lines += simple_table(("source", "what was simulated"),
@@ -2342,8 +2342,8 @@ def readme_results(context):
         "The core (integrator segments, Q OTA, canceller on X, range references, C1, C2, R1 and",
         "R2) is simulated from its extracted layout. The DAC, the constant-gm cell, the pools and",
         "the power-down hold are not drawn yet and run from their schematics. The sign-off tool",
-        "labels a row \"on the schematic\" when any block of its netlist is, so every row of",
-        "signoff/moivo.toml carries that label although the core in it is extracted.",
+        "labels every row of signoff/moivo.toml \"on the schematic\" because those blocks are in",
+        "its netlist, although the core in it is extracted.",
         "Mismatch rows are at tt with fixed seeds. `doc/datasheet.rst` gives every row with its",
         "source and condition, and the plots.")
     lines += readme_verdict(context)
