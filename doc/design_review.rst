@@ -303,6 +303,48 @@ N3 is the fault that the review of the range-A pool plan found before its design
        at fast_hot (Q 0.1 % high).
      - rows modes_qcode_up_settle, modes_qcode_down_settle, modes_qcode_up_supply,
        modes_qcode_down_supply (bench modes, every corner); q_nom_a, q_nom_b
+   * - C14
+     - An integrator node swings at most its tail current over its gm at f0, and at f0 BP and LP
+       are Q times the input, so 100 mVpp at f0 (range A, F = 4, Q code 1) gave BP -28.2 dBc and no
+       notch on BS. The THD rows at f0/4 cannot see it.
+     - high
+     - A rated input, the input at which LP and BP reach -40 dBc, given against frequency from
+       f0/10 to 3 f0 at Q codes 0, 1 and 7 in the datasheet. At f0 and Q code 1 it is 10 mVpp,
+       set by fast_hot, where the range-A offsets (C15) bend the integrators. A linearised
+       integrator is left to its next design.
+     - rows rated_bp_thd and rated_lp_thd (bench rated_a, every corner); ``make rated_inputs``
+   * - C14a
+     - AP at the rated input reads -35.6 dBc at fast_hot.
+     - medium
+     - AP is rated apart in the datasheet at 6 mVpp (-40.1 dBc at fast_hot). No circuit change.
+     - AP THD printed by bench rated_a, no row
+   * - C15
+     - Output offset in range A at fast_hot with no mismatch (HP +19.0 mV, LP -18.1 mV at every F
+       code), and LP sigma 7.6 mV over mismatch at F = 0, where row output_offset read only
+       range B.
+     - medium
+     - Cause found, no fix yet. The range-A segment's NMOS mirror diode sits at 43 mV (first
+       integrator) and 70 mV (second) at fast_hot, below saturation, and copies 1.51 times. A
+       self-cascoded mirror tried on the schematic reached 20 mV. The fix is left for the core's
+       redraw, and the swing budget and rated input are restated together in the design notes.
+     - rows output_offset_range_a, output_offset_range_b, output_offset_mismatch (bench offset),
+       open in ``signoff/pending`` except range B
+   * - C19
+     - The datasheet lacked what a host designer needs: input range and output swing, VIN DC range,
+       tolerated VREF source impedance, PSRR, the IBIAS pin's compliance and f0's sensitivity to
+       IBIAS, the code pins' thresholds and capacitance, and the largest load. Its open items
+       missed two items of ``signoff/pending``.
+     - medium
+     - Benches host_dc and host_ac at every corner, a host-interface table in the datasheet, and
+       the open items written from ``signoff/pending``.
+     - rows vin_dc_range, vin_dc_q, vin_dc_shape, vref_source_q, vref_source_shape, load_q,
+       load_shape, psrr_100hz, psrr_f0, psrr_10f0, ibias_pin, ibias_sensitivity, ibias_q,
+       code_threshold_low, code_threshold_high, code_cin; test of the datasheet's open items
+   * - C19a
+     - VIN 50 mV below VREF at fast_hot moves Q by 5.1 % and the shape by 0.98 dB.
+     - medium
+     - The datasheet allows VIN DC within 30 mV of VREF.
+     - rows vin_dc_q, vin_dc_shape
    * - C16
      - LP noise at range A, F = 0, Q code 1 reads 171, 166 and 183 uV at tt, slow_cold and
        fast_hot against the 150 uV held at the middle code. Flicker of the base segment's 0.2 um by
@@ -325,6 +367,13 @@ N3 is the fault that the review of the range-A pool plan found before its design
      - The Python packages go into a virtual environment under ``build/``, which both README
        commands make first. ``make`` builds the layout and names each bench as it starts.
      - ``make`` and ``make test`` on a clean clone with an empty HOME (``.ci/run``)
+   * - C20
+     - Texts that no longer matched the design: the Q pair's comment on gm3 at the top Q code, the
+       stability bench's comment on RANGE giving the lowest and highest pool bias, and row
+       dac_off_leak's text, which named DAC outputs that no longer exist.
+     - low
+     - All three rewritten to the present design.
+     - ``ip/moivo_ota.sp``, ``benches/stability.sp``, row dac_off_leak
    * - C21
      - In the drawn core pb_a and pb_b run beside the enables and couple 64.5 fF to OFF_A3 and
        64.2 and 64.1 fF to OFF_B2 and OFF_B3. The range references' diodes sit 60 to 250 um from
