@@ -1470,6 +1470,20 @@ range A, and 60 mVpp at F = 7 in either range, where the specification's rows ta
 output_offset_mismatch stands in ``signoff/pending`` with its figure. Ten samples give sigma to
 about 25 %.
 
+Model fit with the range halves
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: With the range halves in the pools the model's shape error read 2.11 dB at tt against
+  0.33 dB on the transistors, while row model_f0 was still met. Once the power-down hold was in the
+  filter, bench model stopped at once with "unknown subckt" for the hold.
+:Cause: The fit took every pool tail as 36 times its bias line, which holds only in range B. The
+  range-A tails copy it 1:4, so the fitted slope factor of each pool came out near 6.5. The bench's
+  cell list also lacked the range-A pool OTA and the hold.
+:Fix: The fit takes the ratio of each range, and the DAC model carries the range-A factor in its
+  pool current, so one pool model serves both ranges. The bench lists both new cells. The model's
+  shape error reads 0.30 dB against the transistors' 0.33 dB and model_f0 0.11 %.
+:Run: Bench model at tt.
+
 A fresh clone
 -------------
 
