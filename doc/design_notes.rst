@@ -1362,21 +1362,62 @@ RANGE and PD edges stop the simulator with the range halves
   no header, mirror gate at VDD, output switch          edge 1 passes  stop, edge 1   stop, edge 1
   ====================================================  =============  =============  =============
 
-  With the kept circuit, bench wake stops at tt 0.75 us after PD is released and passes at
-  slow_cold and fast_hot (LP back within 1 mV after 106 and 415 us).
-:Cause: Not found. It looks like the stop of "Mode changes stop the simulator": a node that only
-  leakage defines, here the idle set's foot, tail and pair nodes, whose state at the edge depends
-  on the step history. The two circuits without a header run through edge 1 at every corner but
-  load OUT (0.39 and 0.66 dB of pool gain error in range A at fast_hot). Bench modes at tt on
-  revision d539fcb, before the range halves, runs through in the same setup, and the kept circuit
-  with a hold of 0.15 um by 1 um stops at tt and slow_cold as well.
+  With the kept circuit at revision 21e85e4, bench modes runs through at tt and meets every row,
+  and stops at slow_cold and fast_hot 30 ns into the second RANGE edge (1600.03 us). Bench wake
+  runs through at fast_hot at every code, and stops at tt at range A, F = 0, Q codes 0 and 1 and
+  at range B, F = 0 (10.03 to 11.22 us), and at slow_cold at range A, F = 0, Q code 7 (10.41 us).
+:Cause: Not found, but it is not a node that Newton cannot settle. With ``set ngdebug`` ngspice
+  reports the solution of the failed step as NaN from its first iteration, at every step down to
+  1.25e-18 s, and the node that it names is only the first node in the deck's order (vref becomes
+  ibias when the line of the DUT is moved to the top of the deck). A device evaluation therefore
+  returns NaN next to the last accepted point. At the PD release the stop comes either in the PD
+  edge itself (10.03 us, before the DAC's decode has moved) or 1.1 to 1.2 us after it, while the
+  pool bias line is still at 30 to 50 mV. With KLU in place of Sparse 1.3 the same deck stops in
+  every run of the count below, so the linear solver's pivoting is not the cause either.
+
+  Because the stop depends on the step history, we counted stops over six runs of the deck of
+  bench wake at tt (range A, F = 0, Q code 1), with the HP pin load stepped from 2.00 to 2.05 pF
+  to vary that history:
+
+  ==============================================================  ==========
+  pools in the deck                                               stops of 6
+  ==============================================================  ==========
+  kept circuit                                                    4
+  each tail switch at the top of its stack                        5
+  range-A tail switch 1.5 um wide                                 6
+  range-A mirror of the range-B size (2 um by 4 um)               5
+  range-A tail as one device 30 um long                           6
+  range-A pair segments merged into single devices                4
+  the same with the range-A tail as one device                    4
+  no headers, the supply kept                                     4
+  no tail switches, the feet on VSS                               3
+  no range-B halves                                               3
+  range-A halves made of the range-B OTA                          3
+  the DAC's pool legs with their gates kept on IBIAS              3
+  no range-A halves (nothing drives the pool outputs)             0
+  no pools                                                        0
+  ==============================================================  ==========
+
+  At range B (F = 0, Q code 1) the kept circuit stopped in 3 of 6 runs and the pools without
+  their range-A halves in none. The stop thus comes with the second set of OTAs on each pool, in
+  use or idle, but no single part of the range-A half carries it. With the switch at the top of
+  each tail stack, the idle stack's nodes sit on VSS through their own channels, as the DAC's
+  units do since "Q bank legs stay biased when off", and the stops stay. The two circuits of the
+  first table without a header run through edge 1 at every corner but load OUT (0.39 and 0.66 dB
+  of pool gain error in range A at fast_hot), and bench modes at tt on revision d539fcb, before
+  the range halves, runs through in the same setup. The RANGE edges of bench modes have not been
+  counted in this way.
 :Fix: None yet. The kept circuit is the one that is right electrically (headers, idle node held,
   tails three deep), and the rows of bench modes and bench wake stand in ``signoff/pending`` with
-  the corners that stop. The circuits before the last row were run with the range-A tail of four
-  single fingers.
+  the corners that stop. The next step is to find the device that returns NaN, for example by
+  evaluating each device of the deck at the last accepted point of a run that stops. The circuits
+  of the first table before its last row were run with the range-A tail of four single fingers.
 :Run: Bench modes and bench wake at three corners, each circuit in ``ip/moivo_pool.sp`` and
   ``ip/moivo_follower.sp`` in turn; "edge 1 passes" means the first RANGE edge run alone (the deck
-  of bench modes stopped at 0.45 ms).
+  of bench modes stopped at 0.45 ms). The counts of the second table come from copies
+  of the deck of bench wake at tt (schematic pools, extracted core), each run to its stop or for
+  45 s. Every stop came 16 to 28 s into its run, so a run still going at 45 s is counted as
+  passing the PD release.
 
 Idle tails leak at Vgs = 0
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
