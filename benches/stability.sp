@@ -2,7 +2,7 @@ Moivo pool followers, loop gain by voltage injection at FB
 
 .include ip/moivo.sp
 
-* RANGE selects the range-A pool halves, at a tenth of the range-B current, or the range-B halves
+* The DAC gives the pools one bias in both ranges, so one range serves
 .param range_code=0
 
 * supplies and reference
@@ -38,17 +38,17 @@ vlp lp 0 {vref}
 vvin vin 0 {vref}
 
 * HP pool
-xhp vref lp x hp hp_fb ipool_hp on_a0 off_a0 on_b0 off_b0 vref vdd 0 moivo_pool
+xhp vref lp x hp hp_fb ipool_hp pd vref vdd 0 moivo_pool
 vinj_hp hp_fb hp dc 0 ac 1
 chp hp 0 2p
 
 * AP pool
-xap x vin x ap ap_fb ipool_ap on_a0 off_a0 on_b0 off_b0 vref vdd 0 moivo_pool
+xap x vin x ap ap_fb ipool_ap pd vref vdd 0 moivo_pool
 vinj_ap ap_fb ap dc 0 ac 1
 cap ap 0 2p
 
 * BS follower
-xbs x bs bs_fb ipool_bs on_a0 off_a0 on_b0 off_b0 vref vdd 0 moivo_follower
+xbs x bs bs_fb ipool_bs pd vref vdd 0 moivo_follower
 vinj_bs bs_fb bs dc 0 ac 1
 cbs bs 0 2p
 
@@ -56,7 +56,6 @@ cbs bs 0 2p
 save hp hp_fb ap ap_fb bs bs_fb
 set pm_min = 1000
 foreach code 0 1
-  set pm_band = 1000
   alterparam range_code = $code
   reset
   ac dec 50 100 1g
@@ -80,11 +79,7 @@ foreach code 0 1
     if pm < $pm_min
       set pm_min = "$&pm"
     end
-    if pm < $pm_band
-      set pm_band = "$&pm"
-    end
   end
-  echo "pool_pm_{$band}_deg = $pm_band"
 end
 echo "pool_pm_deg = $pm_min"
 .endc

@@ -1590,7 +1590,7 @@ def supply_section(context):
     if range_a and range_a.corners:
         sentences.append(
             f"Range A at F = 7 draws {show(range_a.corners.get('tt'))} uA at tt against a stretch "
-            "goal of 2 uA, with its pools at a tenth of their range-B current.")
+            "goal of 2 uA, because the pools run at one bias in both ranges.")
     if down and down.corners:
         sentences.append(
             "In the power-down steady state (PD = 1) the host supplies "
@@ -2239,9 +2239,9 @@ README_LINES = [
     ("shape error, every code, row held at tt only (dB)", ("function_all_codes",)),
     ("shape error, every code, every mismatch sample (dB)", ("function_all_codes_mismatch",)),
     ("AP and HP phase at f0 (deg)", ("allpass_highpass_phase",)),
-    ("pool gain error, range B / A (dB)", ("pool_gain", "pool_gain_a")),
-    ("pool pole over 1.04 MHz / over 104 kHz, range B / A", ("pool_bandwidth", "pool_bandwidth_a")),
-    ("pool phase margin, range B / A (deg)", ("pool_stability", "pool_stability_a")),
+    ("pool gain error (dB)", ("pool_gain",)),
+    ("pool pole over 1.04 MHz", ("pool_bandwidth",)),
+    ("pool phase margin (deg)", ("pool_stability",)),
     ("DAC off-leg current (nA)", ("dac_off_leak",)),
     ("constant-gm settle after PD / after VDD ramp (us)", ("startup_pd", "startup_ramp")),
     ("constant-gm output copy (nA) / match of both starts (%)",

@@ -1297,7 +1297,12 @@ VIN off VREF at fast_hot
 Pools biased by range
 ---------------------
 
-Each pool and the BS follower now have a set of OTAs for each range on the same output and the
+The range halves described here were designed and met every pool row in both ranges, but with
+them in the filter the mode-change and wake benches stop (see "RANGE and PD edges stop the
+simulator with the range halves" below), so the filter keeps the pools at one bias in both ranges
+until that is solved. The halves are at revision b54118d. This section records them as designed.
+
+Each pool and the BS follower had a set of OTAs for each range on the same output and the
 same bias line. The range-B halves are the pool OTAs as before. The range-A halves
 (``moivo_pool_ota_a``) have a tenth of the W/L of every device and tails of four fingers on the
 pool diode (1:4 against 1:36), so they run at a tenth of the current at the range-B current
@@ -1408,10 +1413,12 @@ RANGE and PD edges stop the simulator with the range halves
   the range halves, runs through in the same setup. The RANGE edges of bench modes have not been
   counted in this way.
 :Fix: None yet. The kept circuit is the one that is right electrically (headers, idle node held,
-  tails three deep), and the rows of bench modes and bench wake stand in ``signoff/pending`` with
-  the corners that stop. The next step is to find the device that returns NaN, for example by
-  evaluating each device of the deck at the last accepted point of a run that stops. The circuits
-  of the first table before its last row were run with the range-A tail of four single fingers.
+  tails three deep), but a bench that stops judges nothing, so the range halves were taken out of
+  the filter again and range A keeps the range-B pool bias. The range-A pool current stands in
+  ``signoff/pending`` (item range_a_pools) with this note as its reason. The next step is to find
+  the device that returns NaN, for example by evaluating each device of the deck at the last
+  accepted point of a run that stops. The circuits of the first table before its last row were run
+  with the range-A tail of four single fingers.
 :Run: Bench modes and bench wake at three corners, each circuit in ``ip/moivo_pool.sp`` and
   ``ip/moivo_follower.sp`` in turn; "edge 1 passes" means the first RANGE edge run alone (the deck
   of bench modes stopped at 0.45 ms). The counts of the second table come from copies
@@ -1487,10 +1494,12 @@ Range-A output offset at fast_hot comes from the integrator mirror
 Output offset over mismatch and the swing budget
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The swing budget of "Output offsets and swing budget" gives the pool's output-side stack about 60 mV of
-travel at fast_hot, 50 mV for the peak of a 100 mVpp output and 10 mV for its DC. Over 10 mismatch
-samples at tt, Q code 7 (bench offset, row output_offset_mismatch), the worst output at F = 0 is
-26.2 mV from VREF, and the spread (mean plus three sigma) is as follows.
+The swing budget of "Output offsets and swing budget" gives the pool's output-side stack about
+60 mV of travel at fast_hot, 50 mV for the peak of a 100 mVpp output and 10 mV for its DC. Over 10
+mismatch samples at tt, Q code 7 (bench offset, row output_offset_mismatch, with the range halves
+of revision b54118d), the worst output at F = 0 is 26.2 mV from VREF, and the spread (mean plus
+three sigma) is as follows. The integrators dominate it, so the filter with one pool bias reads
+alike, and its own figure is that of the row in the datasheet.
 
 ======  ==============  ==============  ==============  ==============
 output  range A, F = 0  range A, F = 7  range B, F = 0  range B, F = 7
@@ -1520,10 +1529,11 @@ Model fit with the range halves
 :Cause: The fit took every pool tail as 36 times its bias line, which holds only in range B. The
   range-A tails copy it 1:4, so the fitted slope factor of each pool came out near 6.5. The bench's
   cell list also lacked the range-A pool OTA and the hold.
-:Fix: The fit takes the ratio of each range, and the DAC model carries the range-A factor in its
-  pool current, so one pool model serves both ranges. The bench lists both new cells. The model's
-  shape error reads 0.30 dB against the transistors' 0.33 dB and model_f0 0.11 %.
-:Run: Bench model at tt.
+:Fix: The fit took the ratio of each range, and the DAC model carried the range-A factor in its
+  pool current, so one pool model served both ranges. The bench lists the hold among its cells. The
+  model's shape error read 0.30 dB against the transistors' 0.33 dB and model_f0 0.11 %. With the
+  range halves taken out again (see above), the fit is back to one ratio.
+:Run: Bench model at tt, at revision 21e85e4.
 
 A fresh clone
 -------------

@@ -18,13 +18,13 @@ xcore VIN VREF X BP LP IINTA IINTB
 + IQ R2A R2B VDD VSS moivo_core
 
 * HP = X - LP, formed by OTA B alone so that pool mismatch is a flat gain error
-xhp VREF LP X HP HP IPOOL_HP ON_A0 OFF_A0 ON_B0 OFF_B0 VREF VDD VSS moivo_pool
+xhp VREF LP X HP HP IPOOL_HP PD VREF VDD VSS moivo_pool
 
 * AP = 2 X - VIN
-xap X VIN X AP AP IPOOL_AP ON_A0 OFF_A0 ON_B0 OFF_B0 VREF VDD VSS moivo_pool
+xap X VIN X AP AP IPOOL_AP PD VREF VDD VSS moivo_pool
 
 * BS buffer
-xbs X BS BS IPOOL_BS ON_A0 OFF_A0 ON_B0 OFF_B0 VREF VDD VSS moivo_follower
+xbs X BS BS IPOOL_BS PD VREF VDD VSS moivo_follower
 
 * integrator nodes held at VREF in power-down
 xhold BP LP PD VREF VSS moivo_hold

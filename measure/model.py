@@ -23,11 +23,7 @@ Q_CODE_NOMINAL = 1
 RANGES = {0: "a", 1: "b"}
 NOMINAL_F0 = {0: 5e3, 1: 50e3}
 THD_FREQUENCY = {0: 1250.0, 1: 12500.0}
-# Each pool tail copies its bias line 1:36 in range B and 1:4 in range A, whose halves run at a
-# tenth of the current. The model's pool keeps the range-B ratio, so the DAC model carries the
-# range-A factor in poola.
 POOL_RATIO = 36
-POOL_RATIO_BY_RANGE = {"a": 4, "b": 36}
 CANCELLER_RATIO = 1 / 28
 CGM_K = 8
 CGM_COPY = 0.25
@@ -433,7 +429,7 @@ def fit_pools(corner, folder, log, values, figures):
     currents = results(folder, log, [f"ipool_{pool}_{band}" for pool in POOLS for band in RANGES])
     for band, letter in RANGES.items():
         values[f"pool{letter}"] = np.mean([currents[f"ipool_{pool}_{band}"] for pool in POOLS]) \
-            / corner.iref * POOL_RATIO_BY_RANGE[letter] / POOL_RATIO
+            / corner.iref
 
     output_columns = ("frequency",) + tuple(f"{pool}_{part}" for pool in POOLS
                                             for part in ("re", "im"))
@@ -449,7 +445,7 @@ def fit_pools(corner, folder, log, values, figures):
         frequency = outputs["frequency"]
         low = 0
         for pool in POOLS:
-            tail = POOL_RATIO_BY_RANGE[letter] * currents[f"ipool_{pool}_{band}"]
+            tail = POOL_RATIO * currents[f"ipool_{pool}_{band}"]
             impedance = outputs[f"{pool}_re"] + 1j * outputs[f"{pool}_im"]
             rout = impedance[low].real
             a1 = inputs[1][f"{pool}_re"][low]

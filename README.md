@@ -41,8 +41,7 @@ codes, nor its tail at slow_cold at the top code (see `doc/design_review.rst`). 
 segments have a gain of 89 to 233, so the integrator nodes need no loss canceller. X keeps a small
 positive-feedback OTA that cancels the Q OTA's output conductance. The pool OTAs keep the NMOS pair,
 each side a self-cascoded stack, whose output conductance is low enough that the pool outputs need
-no canceller. Each pool has a half for each range, and the range-A half runs at a tenth of the
-range-B current at the same current density, so range A draws under 2 uA. In power-down two small
+no canceller. The pools run at one bias in both ranges. In power-down two small
 switches hold BP and LP at VREF, so that the filter wakes from a known state however long it was
 left off.
 
@@ -57,8 +56,7 @@ left off.
 | `ip/moivo_core.sp` | integrator segments, Q OTA, canceller on X, range references, and the two passive arrays |
 | `ip/moivo_cap.sp` | C1 and C2, eight 1.25 pF MIM units each |
 | `ip/moivo_res.sp` | R1 and the four units of R2, equal rhigh stripes |
-| `ip/moivo_pool_ota.sp`, `ip/moivo_pool_ota_a.sp` | pool OTA of range B, and of range A at a tenth of its current |
-| `ip/moivo_pool.sp`, `ip/moivo_follower.sp` | pool adders and BS buffer, a half for each range with its own header |
+| `ip/moivo_pool_ota.sp`, `ip/moivo_pool.sp`, `ip/moivo_follower.sp` | pool adders and BS buffer, with PD headers |
 | `ip/moivo_hold.sp` | switches that hold BP and LP at VREF in power-down |
 | `ip/moivo_cgm.sp` | constant-gm cell with start-up and power-down |
 | `ip/moivo_dac.sp` | bias DAC, range references, segment enables, code inverters, PD gating |
