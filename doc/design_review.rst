@@ -264,6 +264,17 @@ N3 is the fault that the review of the range-A pool plan found before its design
      - severity
      - fix, or reason for none
      - covered by
+   * - N3
+     - A tenth of the pool bias at the same device width raises the common source by 68 mV at
+       70 C and leaves the output-side stack at Vds 113 mV against 122 mV needed at fast_hot.
+     - high
+     - Range halves were designed at a tenth of the W/L and current (stack at 185 mV at fast_hot,
+       every pool row met in both ranges at every corner and at fast_hot_low, range A at F = 7
+       drawing 1.67 uA at tt). With them in the filter the mode-change and wake benches stop, so
+       they were taken out again and range A keeps the range-B pool bias, which N3 does not
+       touch.
+     - rows pool_gain, pool_bandwidth, pool_stability at every corner; open as range_a_pools in
+       ``signoff/pending``
    * - C11
      - Power-down left BP and LP floating. Over about a second they leaked down and the second
        integrator's pairs conducted from VREF into their mirrors, so the VREF pin supplied 3.8 uA
