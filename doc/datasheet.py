@@ -412,13 +412,22 @@ SAMPLE = re.compile(r"^(\w+) sample (\d+)$")
 THREE_SIGMA = re.compile(r"3sigma of (\d+) samples")
 
 
+def corner_of(where):
+    """The corner of a value, also for a row run at its own parameters ('tt fcode=0')."""
+    corner, *params = where.split()
+    if params and all("=" in param for param in params):
+        return corner
+    return where
+
+
 def build_rows(run, pending, warnings):
     rows = {}
     for spec in run.specs:
         row = Row(spec, run.config, source=run.sources.get(spec.bench))
         for value in (value for value in run.values if value.row == spec.name):
-            if value.where in run.corners:
-                row.corners.setdefault(value.where, value.value)
+            corner = corner_of(value.where)
+            if corner in run.corners:
+                row.corners.setdefault(corner, value.value)
             elif SAMPLE.match(value.where):
                 row.samples.append(value.value)
             elif THREE_SIGMA.search(value.where):

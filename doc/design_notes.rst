@@ -1498,8 +1498,8 @@ The swing budget of "Output offsets and swing budget" gives the pool's output-si
 60 mV of travel at fast_hot, 50 mV for the peak of a 100 mVpp output and 10 mV for its DC. Over 10
 mismatch samples at tt, Q code 7 (bench offset, row output_offset_mismatch, with the range halves
 of revision b54118d), the worst output at F = 0 is 26.2 mV from VREF, and the spread (mean plus
-three sigma) is as follows. The integrators dominate it, so the filter with one pool bias reads
-alike, and its own figure is that of the row in the datasheet.
+three sigma) is as follows. The integrators dominate it. The filter with one pool bias reads
+9.8 to 34.5 mV over the same samples (the clean-clone CI run of db253b6).
 
 ======  ==============  ==============  ==============  ==============
 output  range A, F = 0  range A, F = 7  range B, F = 0  range B, F = 7

@@ -392,3 +392,9 @@ def test_merit_with_both_inputs(tmp_path):
     assert rated["amplitude"] == pytest.approx(9.6e-3)
     # the same power and noise, a smaller input: a lower dynamic range and a larger FOM
     assert rated["dr_db"] < quarter["dr_db"] and rated["fom"] > quarter["fom"]
+
+
+def test_corner_of_a_row_at_its_own_parameters():
+    assert datasheet.corner_of("tt") == "tt"
+    assert datasheet.corner_of("fast_hot fcode=0 qcode=7") == "fast_hot"
+    assert datasheet.corner_of("tt sample 7") == "tt sample 7"

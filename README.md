@@ -198,7 +198,7 @@ SIGNOFF PASS is signed off.
 `make` takes about 13 minutes on an 8-core machine, most of it in the benches codes, thd_a and
 thd_b. It prints the name of each bench as it starts and its table when it ends, and stops only if
 a run fails or a row misses that `signoff/pending` does not list. `make test` takes about
-20 minutes.
+24 minutes.
 
 ```
 make          # the Verilog-A model, then the main benches at tt, one table per bench
