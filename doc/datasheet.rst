@@ -11,13 +11,13 @@ integrator OTAs, which the host's PTAT reference current on IBIAS sets, and Q re
 R2/R1 of two matched rhigh resistors.
 
 The figures of the whole filter come from the signoff run signoff/moivo.toml of CI at revision
-e97c8f1, and those of the drawn core alone from signoff/moivo_core.toml in the same run. Where a
+da80693, and those of the drawn core alone from signoff/moivo_core.toml in the same run. Where a
 figure comes from another run, such as a record of a long sweep, it names that run. In every bench
 of the whole filter the core (integrator segments, Q OTA, canceller on X, range references, C1, C2,
-R1 and R2) is simulated from its extracted layout, while the DAC, the constant-gm cell and the
-pools are on the schematic. The sign-off tool labels every row of that configuration "schematic",
-because the configuration is of kind models, so this datasheet gives the source of each figure from
-the cells that each bench actually ran:
+R1 and R2) is simulated from its extracted layout, while the DAC, the constant-gm cell, the pools
+and the power-down hold are on the schematic. The sign-off tool labels every row of that
+configuration "schematic", because the configuration is of kind models, so this datasheet gives the
+source of each figure from the cells that each bench actually ran:
 
 ================  ========================================================================================
 source            what was simulated
@@ -63,19 +63,19 @@ Pins
    * - VIN
      - in
      - filter input
-     - DC at VREF. The THD rows drive 100 mVpp at f0/4. LP THD reaches -40 dBc at 208.7 mVpp in range A and 214.0 mVpp in range B at F = 7 and tt (THD record, transistors). The source sees R1 (about 250.1 kOhm) at f0 and more on either side (see Input impedance).
+     - DC within 30 mV of VREF, where the responses hold. Every output follows the DC within 5 mV from 79.7 mV below to 144 mV above VREF (see Host interface). Rated input 10.0 mVpp at f0 and Q code 1 for LP, BP and HP, less for AP, more away from f0 (see Input range and output swing). The THD rows drive 100 mVpp at f0/4. LP THD reaches -40 dBc at 208.7 mVpp in range A and 214.0 mVpp in range B at F = 7 and tt (THD record, transistors). The source sees R1 (about 250.1 kOhm) at f0 and more on either side (see Input impedance).
    * - VREF
      - in
      - mid-supply reference from the host
-     - Half of VDD (0.6 V, 0.54 V, 0.66 V at the corners). The benches drive it through 1 kOhm.
+     - Half of VDD (0.6 V, 0.54 V, 0.66 V at the corners). The benches drive it through 1 kOhm, and through 100 kOhm the responses hold (see Host interface).
    * - IBIAS
      - in
      - PTAT reference current, sunk by the host
-     - 100.0 nA at 27 C, 90.95 nA at 0 C, 114.3 nA at 70 C.
+     - 100.0 nA at 27 C, 90.95 nA at 0 C, 114.3 nA at 70 C. The pin sits at 0.543 V or more up to 120 % of IBIAS, which the host's sink must allow.
    * - RANGE
      - in
      - 0 selects range A, 1 range B
-     - Logic levels at VSS and VDD. The code pins drive CMOS gates only, and the benches drive them through 1 kOhm. Their thresholds are not characterised.
+     - CMOS levels. The thresholds lie between 46.9 % and 49.8 % of VDD and the pin capacitance is at most 25.2 fF. The benches drive them through 1 kOhm.
    * - F2, F1, F0
      - in
      - f0 code, F = 4 is the middle code
@@ -91,11 +91,11 @@ Pins
    * - LP, BP
      - out
      - integrator nodes
-     - 2 pF in every bench, part of the integrating capacitance (see Pin load). No resistive load. DC from VREF at most 10 mV.
+     - 2 pF in every bench, part of the integrating capacitance (see Pin load). Resistive load at least 1000 MOhm to VREF. DC from VREF at most 10 mV at range B, F = 7, while range A at F = 4 reads up to 18.5 mV (row output_offset_range_a).
    * - HP, BS, AP
      - out
      - pool and follower outputs
-     - 2 pF in every bench, and the pool bandwidth row holds 2.2 pF. DC from VREF at most 10 mV.
+     - 2 pF in every bench, and the pool bandwidth row holds 2.2 pF. Resistive load at least 10.0 MOhm to VREF. DC from VREF at most 10 mV at range B, F = 7, while range A at F = 4 reads up to 18.5 mV (row output_offset_range_a).
    * - VDD, VSS
      - supply
      - supply
@@ -126,31 +126,31 @@ are LP f0 and Q at tt, from bench codes of the run (extracted core).
 =  ====================  ==================  ====================  ==================
 F  range A nominal (Hz)  range A at tt (Hz)  range B nominal (Hz)  range B at tt (Hz)
 =  ====================  ==================  ====================  ==================
-0  1000                  970.4               10000                 9803
-1  2000                  1939                20000                 19573
-2  3000                  2906                30000                 29325
-3  4000                  3871                40000                 39038
-4  5000                  4833                50000                 48753
-5  6000                  5794                60000                 58414
-6  7000                  6753                70000                 68080
-7  8000                  7710                80000                 77688
+0  1000                  969.9               10000                 9793
+1  2000                  1938                20000                 19553
+2  3000                  2905                30000                 29296
+3  4000                  3869                40000                 38999
+4  5000                  4831                50000                 48705
+5  6000                  5791                60000                 58356
+6  7000                  6750                70000                 68013
+7  8000                  7707                80000                 77610
 =  ====================  ==================  ====================  ==================
 
 ======  =========  ==============  ============  ================  ================
 Q code  nominal Q  nominal gm3 R1  gm3 R1 at tt  Q at tt, range A  Q at tt, range B
 ======  =========  ==============  ============  ================  ================
-0       4.000      0.2500          0.2680        3.791             3.818
-1       2.000      0.5000          0.5047        1.996             1.996
-2       1.333      0.7500          0.7227        1.388             1.385
-3       1.000      1.000           0.9265        1.080             1.077
-4       0.8000     1.250           1.118         0.8931            0.8901
-5       0.6667     1.500           1.301         0.7666            0.7640
-6       0.5714     1.750           1.474         0.6752            0.6729
-7       0.5000     2.000           1.641         0.6058            0.6038
+0       4.000      0.2500          0.2674        3.800             3.827
+1       2.000      0.5000          0.5035        2.000             2.000
+2       1.333      0.7500          0.7213        1.391             1.388
+3       1.000      1.000           0.9249        1.082             1.079
+4       0.8000     1.250           1.117         0.8942            0.8912
+5       0.6667     1.500           1.299         0.7674            0.7648
+6       0.5714     1.750           1.473         0.6757            0.6734
+7       0.5000     2.000           1.640         0.6061            0.6041
 ======  =========  ==============  ============  ================  ================
 
 gm3 R1 comes from bench gm3r1 (range A, F = 4). Q is read from the LP response, so it also carries
-the small phase errors of the integrators. At tt Q departs from nominal by -5.2 % to 21 %. gm3 R1
+the small phase errors of the integrators. At tt Q departs from nominal by -5.0 % to 21 %. gm3 R1
 falls short of (Qc + 1)/4 at the upper Q codes, so Q reads high there.
 
 .. figure:: datasheet_f0_codes.png
@@ -191,11 +191,11 @@ to 4 f0, floored at -20 dB of the passband:
 ======  ===========  =====================  ===========  =====================
 output  range A, tt  range A, worst corner  range B, tt  range B, worst corner
 ======  ===========  =====================  ===========  =====================
-LP      0.09512      0.1020                 0.2331       0.2682
-BP      0.1018       0.1964                 0.3098       0.3098
-HP      0.1016       0.2408                 0.1744       0.2087
-BS      0.1047       0.1047                 0.2691       0.3190
-AP      0.1120       0.2296                 0.2978       0.3611
+LP      0.09500      0.1022                 0.2328       0.2681
+BP      0.1017       0.1963                 0.3095       0.3095
+HP      0.1016       0.2408                 0.1741       0.2086
+BS      0.1041       0.1041                 0.2691       0.3190
+AP      0.1118       0.2299                 0.2976       0.3610
 ======  ===========  =====================  ===========  =====================
 
 Allpass
@@ -205,8 +205,8 @@ The AP pool forms 2 X - VIN. Its magnitude stays flat, within 0.11 dB and 0.30 d
 range A and B at tt, and its phase falls from 0 to -360 deg, through -180 deg at f0. At tt the
 phase at f0 lies 0.086 deg and 3.1 deg from 180 deg in range A and B. The row
 allpass_highpass_phase judges it together with HP at every corner. Group delay, from the AP phase
-of bench ac at tt, is 33.2 us at 10.00 Hz and 259 us at f0 in range A and 3.55 us at 100.0 Hz and
-25.7 us at f0 in range B. It peaks near f0 and, for a given Q, scales with 1/f0.
+of bench ac at tt, is 33.2 us at 10.00 Hz and 260 us at f0 in range A and 3.55 us at 100.0 Hz and
+25.8 us at f0 in range B. It peaks near f0 and, for a given Q, scales with 1/f0.
 
 .. figure:: datasheet_group_delay.png
 
@@ -221,16 +221,16 @@ there. Away from f0 BP falls and the impedance rises, as 1/f below f0 and as f a
 current flows, since X then sits at VIN.
 
 The table takes BP from bench ac at tt, R1 = 250.1 kOhm from bench passives (extracted layout) and
-gm3 R1 = 0.5047 from bench gm3r1 at tt (range A, used for both ranges).
+gm3 R1 = 0.5035 from bench gm3r1 at tt (range A, used for both ranges).
 
 =========  ==============  ==============
 frequency  range A (kOhm)  range B (kOhm)
 =========  ==============  ==============
-0.1 f0     4896            4855
-0.5 f0     783.2           779.7
+0.1 f0     4907            4866
+0.5 f0     784.8           781.3
 1 f0       247.3           245.3
-2 f0       775.6           758.7
-4 f0       1858            1824
+2 f0       777.2           760.3
+4 f0       1862            1828
 =========  ==============  ==============
 
 A source resistance Rs adds to R1 inside the Q loop. Seen from the source, Q falls to Q R1/(R1 +
@@ -256,7 +256,7 @@ adds to them. With the gates and the wiring each node carries about 12.3 pF. f0 
 C_LP) and Q as sqrt(C_BP/C_LP), so a pin load other than 2 pF moves both. For example, 1 pF more on
 LP lowers f0 by 3.8 % and Q by 3.8 %, and 1 pF more on BP lowers f0 by the same and raises Q by 4.0
 %. A resistive load on LP or BP adds loss to the integrator and lowers Q, so LP and BP should drive
-only capacitive loads such as a buffer's gate.
+a buffer's gate or a load no heavier than the one in Host interface.
 
 HP, BS and AP come from the pool adders and the BS follower. The row pool_bandwidth holds their
 closed-loop pole above 1.04 MHz, 13 times the top of range B, with 2.2 pF (worst ratio 1.064 over
@@ -293,13 +293,211 @@ tt, and at worst -46.9 and -48.3 dBc over the corners (rows thd_a and thd_b, ext
 
    LP THD at F = 4 against input amplitude at f0/4 (left) and against frequency at 100 mVpp (right), model dashed and transistors solid (thd_amplitude.csv, last changed at revision 9a048f6).
 
+Input range and output swing
+----------------------------
+
+LP and BP are the integrator nodes, and each integrator's input swings with them: BP itself for the
+second integrator, X - LP for the first. A simple OTA in weak inversion is linear only over a few
+tens of mV at its input, so the input that the filter takes is set by those nodes, not by the
+supply. At f0 both LP and BP are Q times the input, so the input range is least at f0 and falls as
+Q rises. We rate the input as the amplitude at VIN at which THD of LP or BP reaches -40 dBc.
+
+The rated input at f0 is 10.0 mVpp at Q code 1 (range A, F = 4), driven through the benches' 10
+kOhm, which leaves 9.45 to 9.71 mVpp at the VIN pin. Bench rated_a drives it at the measured f0 at
+every corner, and the rows rated_bp_thd and rated_lp_thd hold BP and LP THD there at at most -40
+dBc (met, extracted core). Every output of the same run is given below. Amplitudes are the
+fundamental's peak.
+
+=======================  =====  =========  ========
+at the rated input, f0   tt     slow_cold  fast_hot
+=======================  =====  =========  ========
+LP THD (dBc)             -57.0  -57.3      -46.2
+LP amplitude (mV)        9.65   9.92       9.53
+BP THD (dBc)             -57.1  -57.0      -42.0
+BP amplitude (mV)        9.70   9.96       9.39
+HP THD (dBc)             -59.8  -54.2      -45.9
+HP amplitude (mV)        9.66   9.94       9.48
+AP THD (dBc)             -45.5  -46.6      -35.6
+AP amplitude (mV)        4.82   4.85       4.61
+BS notch below VIN (dB)  33.9   32.0       36.0
+=======================  =====  =========  ========
+
+AP is rated apart. At f0 the harmonics of BP reach X through gm3 R1 and AP doubles them, while AP's
+fundamental is only the input, so AP THD sits about 6 dB over BP's where the integrators dominate.
+The design notes (Allpass distortion at f0) give 6 mVpp as AP's rated input at f0, from a run of
+bench rated_a at fast_hot outside sign-off, and record that range B and F = 7 hold the rating of LP
+and BP.
+
+Away from f0 the rated input rises. The rated-input record (rated_inputs.csv, last changed at
+revision 6b59b34) drives VIN at two amplitudes at each point, sized from the ideal biquad so that
+the larger integrator input peaks at 8 mV and 64 mV (at most 200 and 500 mVpp), and takes the -40
+dBc input by interpolation on a log scale. Where both amplitudes fall on one side of -40 dBc, the
+curve is extended with its own slope (one to two dB per dB), and the plot marks the point with an
+open circle. Where THD does not rise with the input there, the point is the larger input (a
+triangle up, the rated input is at least that) or the smaller one (a triangle down, at most that).
+The table gives the least rated input of LP and BP for each Q code over the frequencies and
+corners, where it falls, and the largest output amplitude at the rated input. Note that the output
+swing is largest well below f0 for LP and near f0 for BP.
+
+======  =====  ===============  ==============  ===============  ===============  ==============  ===============
+Q code  Q      LP least (mVpp)  at              LP swing (mVpp)  BP least (mVpp)  at              BP swing (mVpp)
+======  =====  ===============  ==============  ===============  ===============  ==============  ===============
+0       4.00   10.4             1 f0, fast_hot  330              6.59             1 f0, fast_hot  212
+1       2.00   19.2             1 f0, fast_hot  309              11.8             1 f0, fast_hot  198
+7       0.500  61.1             3 f0, fast_hot  256              32.3             3 f0, fast_hot  132
+======  =====  ===============  ==============  ===============  ===============  ==============  ===============
+
+.. figure:: datasheet_rated.png
+
+   Input at which LP (left) and BP (right) THD reach -40 dBc, range A, F = 4, against frequency, at Q codes 0 (dotted), 1 (solid) and 7 (dashed) (rated_inputs.csv, last changed at revision 6b59b34).
+
+HP, BS and AP are formed from X, LP and VIN, so their distortion follows that of the integrators.
+They were judged only at f0 at the rated input (bench rated_a above).
+
+Host interface
+--------------
+
+These figures tell the host what the filter needs from it. They come from benches host_dc
+(operating points and DC sweeps) and host_ac (AC runs) of the same run, at range A, F = 4 and Q
+code 1, and also range B where the AC figures are the worse of the two ranges. Each bench changes
+one condition at a time from the fixture of every bench. Shifts are taken against the same bench's
+run at the fixture's own conditions, and the row column names the row that holds a bound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 24
+
+   * - figure
+     - tt
+     - slow_cold
+     - fast_hot
+     - row
+   * - VIN DC below VREF, outputs within 5 mV (mV)
+     - 137
+     - 174
+     - 79.7
+     - none
+   * - VIN DC above VREF, outputs within 5 mV (mV)
+     - 193
+     - 202
+     - 144
+     - none
+   * - f0 shift, VIN DC at VREF -+ 30.0 mV (%)
+     - 0.0549 / 0.0490
+     - 0.0303 / 0.0440
+     - 0.144 / 0.0930
+     - none
+   * - Q shift, VIN DC at VREF -+ 30.0 mV (%)
+     - 0.270 / 0.407
+     - 0.283 / 0.600
+     - 1.88 / 0.155
+     - none
+   * - f0 shift, VREF through 100 kOhm (%)
+     - 0.335
+     - 0.303
+     - 0.428
+     - none
+   * - Q shift, VREF through 100 kOhm (%)
+     - 1.43
+     - 1.29
+     - 1.60
+     - vref_source_q (at most 5 %)
+   * - shape error, VREF through 100 kOhm (dB)
+     - 0.471
+     - 0.521
+     - 0.482
+     - vref_source_shape (at most 1 dB)
+   * - IBIAS pin at 80 / 100 / 120 % of IBIAS (V)
+     - 0.749 / 0.732 / 0.716
+     - 0.573 / 0.557 / 0.543
+     - 0.936 / 0.916 / 0.898
+     - ibias_pin (at least 0.5 V)
+   * - f0 sensitivity to IBIAS, d ln f0 / d ln IBIAS
+     - 0.869
+     - 0.871
+     - 0.941
+     - ibias_sensitivity (0.8 to 1.1)
+   * - f0 shift, IBIAS at 80 % (%)
+     - -17.8
+     - -17.8
+     - -19.3
+     - none
+   * - f0 shift, IBIAS a flat 100 nA in place of PTAT (%)
+     - -3.39e-04
+     - 8.55
+     - -11.9
+     - none
+   * - Q shift, IBIAS at 80 % / 120 % / flat (%)
+     - -0.106 / 0.0926 / -1.58e-04
+     - -0.113 / 0.0985 / 0.0506
+     - 0.531 / -0.214 / 0.275
+     - none
+   * - code-pin threshold, least / greatest (% of VDD)
+     - 48.2 / 48.2
+     - 49.8 / 49.8
+     - 46.9 / 46.9
+     - code_threshold_low (at least 30 %), code_threshold_high (at most 70 %)
+   * - code-pin capacitance, greatest (fF)
+     - 24.8
+     - 24.2
+     - 25.2
+     - code_cin (at most 50 fF)
+   * - worst output DC from VREF at VIN = VREF, range A / B (mV)
+     - 3.94 / 4.63
+     - 1.95 / 2.14
+     - 18.5 / 8.55
+     - none
+   * - f0 shift, loads 1000 MOhm on LP, BP and 10.0 MOhm on HP, BS, AP (%)
+     - 0.0652
+     - 0.0662
+     - 0.0693
+     - none
+   * - Q shift, the same loads (%)
+     - 0.922
+     - 0.962
+     - 0.985
+     - load_q (at most 5 %)
+   * - shape error, the same loads (dB)
+     - 0.310
+     - 0.306
+     - 0.474
+     - load_shape (at most 1 dB)
+
+The code pins drive the gates of the DAC's input inverters and the power-down inverters of the
+constant-gm cell and the pools. The thresholds are those of the DAC's inverters, and the rows hold
+them between 30 % and 70 % of VDD, so a level under 30 % of VDD reads as 0 and one over 70 % as 1.
+IBIAS sits on the DAC's PMOS diode, so the pin voltage is VDD less its Vsg, and the host's sink
+must work down to the least value of the table. A flat bias in place of a PTAT one moves f0 with
+the ratio of the two currents, up at 0 C and down at 70 C, while Q stays on R2/R1. A resistive load
+of an integrator node adds loss and lowers Q, and a pool output loses gain into a load, so loads
+should be at least those of the table, tied to VREF.
+
+Supply rejection is taken from VDD to each output with VIN and VREF held by their own sources, in
+dB, as the worse of range A and range B. A host whose VREF follows VDD/2 adds that share to the
+outputs as well.
+
+======================  ===========  ===========  ===========
+PSRR, range A / B (dB)  tt           slow_cold    fast_hot
+======================  ===========  ===========  ===========
+LP at 100 Hz            39.9 / 39.9  40.2 / 40.2  37.9 / 39.1
+LP at f0                30.8 / 28.7  31.1 / 28.5  23.9 / 28.5
+LP at 10 f0             39.6 / 41.1  40.2 / 41.8  38.8 / 40.3
+BP at 100 Hz            87.1 / 90.6  86.2 / 105   62.2 / 89.4
+BP at f0                33.9 / 31.0  34.1 / 30.7  26.4 / 31.0
+BP at 10 f0             38.5 / 36.8  39.0 / 36.9  37.1 / 36.7
+HP at 100 Hz            43.0 / 43.0  41.3 / 41.4  46.0 / 43.9
+HP at f0                36.4 / 33.1  37.9 / 33.4  25.8 / 32.8
+HP at 10 f0             45.5 / 27.9  43.6 / 26.5  42.2 / 30.0
+======================  ===========  ===========  ===========
+
 Supply current
 --------------
 
-At range B, F = 7 and Q code 7, the codes that draw most, VDD current is 7.066 uA at tt and 8.725
-uA at worst (row supply_every_corner, at most 9 uA). Range A at F = 7 draws 6.158 uA at tt against
-a stretch goal of 2 uA, because the pools run at one bias in both ranges. With PD = 1 the IP draws
-at most 47.63 nA over the corners, besides the IBIAS current that the host sinks.
+At range B, F = 7 and Q code 7, the codes that draw most, VDD current is 7.062 uA at tt and 8.722
+uA at worst (row supply_every_corner, at most 9 uA). Range A at F = 7 draws 6.157 uA at tt against
+a stretch goal of 2 uA, because the pools run at one bias in both ranges. In the power-down steady
+state (PD = 1) the host supplies 5.312 nA at tt and 107.6 nA at worst on VDD, VREF and VIN
+together, besides the IBIAS current that it sinks (row pd_current, at most 50 nA).
 
 .. figure:: datasheet_supply.png
 
@@ -309,17 +507,24 @@ Dynamic range and figure of merit
 ---------------------------------
 
 The figure of merit is the power over 2 f0 times the dynamic range, at the top code (F = 7, Q code
-1) of each range at tt. Power is VDD times the supply current. The dynamic range is the rms of the
-largest input at which LP THD stays at -40 dBc, from the THD against amplitude record
-(transistors), over the integrated LP noise from the record of noise at the top codes. f0 is the
-measured LP f0 at F = 7.
+1) of each range at tt. Power is VDD times the supply current, and f0 is the measured LP f0 at F =
+7. The dynamic range is the rms of the largest input over the integrated LP noise from the record
+of noise at the top codes. We give it for two inputs. The -40 dBc input at f0/4 is the largest
+input at which LP THD stays at -40 dBc at f0/4, from the THD against amplitude record (transistors,
+F = 7). The rated input at f0 is the input of Input range and output swing, at which LP and BP THD
+stay at -40 dBc at f0 at every corner (bench rated_a, range A, F = 4, Q code 1). It is taken for
+both ranges and for F = 7, which the design notes (Rated input at f0 set by the range-A offsets at
+fast_hot) show to hold. The rated input is the one that holds at every frequency, and it gives the
+lower dynamic range.
 
-=====  =======  ==========  ================  =============  =======  ========
-range  f0 (Hz)  power (uW)  amplitude (mVpp)  LP noise (uV)  DR (dB)  FOM (fJ)
-=====  =======  ==========  ================  =============  =======  ========
-A      7710     6.790       208.7             97.04          57.6     579.1
-B      77688    7.876       214.0             111.7          56.6     74.86
-=====  =======  ==========  ================  =============  =======  ========
+=====  =====================  =======  ==========  ============  =============  =======  ========
+range  input                  f0 (Hz)  power (uW)  input (mVpp)  LP noise (uV)  DR (dB)  FOM (fJ)
+=====  =====================  =======  ==========  ============  =============  =======  ========
+A      -40 dBc input at f0/4  7707     6.790       208.7         97.04          57.6     579.4
+B      -40 dBc input at f0/4  77610    7.876       214.0         111.7          56.6     74.93
+A      rated input at f0      7707     6.790       9.445         97.04          30.7     12800
+B      rated input at f0      77610    7.876       9.445         111.7          29.5     1698
+=====  =====================  =======  ==========  ============  =============  =======  ========
 
 Both ranges take the supply current from the supply record at Q code 1.
 
@@ -335,7 +540,7 @@ limit.
 Whole filter
 ~~~~~~~~~~~~
 
-From the signoff run signoff/moivo.toml of CI at revision e97c8f1.
+From the signoff run signoff/moivo.toml of CI at revision da80693.
 
 .. list-table::
    :header-rows: 1
@@ -353,19 +558,19 @@ From the signoff run signoff/moivo.toml of CI at revision e97c8f1.
    * - ``f0_mid_a``
      - LP f0 at range A, F = 4, Q code 1, within 25 % of 5 kHz
      - 3750 to 6250 Hz
-     - 4385
-     - 4833
+     - 4383
+     - 4831
      - 4916
-     - 4401 to 5283 (20 samples)
+     - 4435 to 5219 (20 samples)
      - extracted core
      - met
    * - ``f0_mid_b``
      - LP f0 at range B, F = 4, Q code 1, within 25 % of 50 kHz
      - 37500 to 62500 Hz
-     - 44209
-     - 48753
-     - 52545
-     - 45772 to 51492 (20 samples)
+     - 44193
+     - 48705
+     - 52477
+     - 44612 to 52223 (20 samples)
      - extracted core
      - met
    * - ``span_a``
@@ -407,37 +612,37 @@ From the signoff run signoff/moivo.toml of CI at revision e97c8f1.
    * - ``f0_vs_q_a``
      - largest move of f0 over all Q codes, from its value at Q code 1, range A, F = 4
      - at most 5 %
-     - 0.3138
-     - 0.3942
-     - 0.4004
+     - 0.3127
+     - 0.3941
+     - 0.4002
      -
      - extracted core
      - met
    * - ``f0_vs_q_b``
      - largest move of f0 over all Q codes, from its value at Q code 1, range B, F = 4
      - at most 5 %
-     - 0.4461
-     - 0.4705
-     - 0.5538
+     - 0.4454
+     - 0.4699
+     - 0.5546
      -
      - extracted core
      - met
    * - ``q_nom_a``
      - Q at Q code 1 (nominal 2), range A, F = 4, untrimmed
      - 1.5 to 2.7
-     - 1.996
-     - 1.996
-     - 2.031
-     - 1.612 to 2.359 (20 samples)
+     - 2.000
+     - 2.000
+     - 2.032
+     - 1.561 to 2.439 (20 samples)
      - extracted core
      - met
    * - ``q_nom_b``
      - Q at Q code 1 (nominal 2), range B, F = 4, untrimmed
      - 1.5 to 2.7
-     - 1.996
-     - 1.996
-     - 2.052
-     - 1.627 to 2.369 (20 samples)
+     - 2.000
+     - 2.000
+     - 2.053
+     - 1.564 to 2.430 (20 samples)
      - extracted core
      - met
    * - ``noise_lp``
@@ -452,36 +657,36 @@ From the signoff run signoff/moivo.toml of CI at revision e97c8f1.
    * - ``thd_a``
      - LP THD, 100 mVpp input at f0/4, range A, F = 4, Q code 1
      - at most -30 dBc
-     - -52.38
-     - -52.38
-     - -46.88
-     - -55.60 to -48.81 (10 samples)
+     - -52.36
+     - -52.36
+     - -46.87
+     - -54.75 to -49.52 (10 samples)
      - extracted core
      - met
    * - ``thd_b``
      - LP THD, 100 mVpp input at f0/4, range B, F = 4, Q code 1
      - at most -30 dBc
-     - -52.88
-     - -52.88
-     - -48.31
+     - -52.85
+     - -52.85
+     - -48.30
      -
      - extracted core
      - met
    * - ``thd_a_stretch``
      - stretch goal for thd_a
      - at most -40 dBc
-     - -52.38
-     - -52.38
-     - -46.88
+     - -52.36
+     - -52.36
+     - -46.87
      -
      - extracted core
      - stretch, met
    * - ``thd_b_stretch``
      - stretch goal for thd_b
      - at most -40 dBc
-     - -52.88
-     - -52.88
-     - -48.31
+     - -52.85
+     - -52.85
+     - -48.30
      -
      - extracted core
      - stretch, met
@@ -489,7 +694,7 @@ From the signoff run signoff/moivo.toml of CI at revision e97c8f1.
      - VDD current, range B, F = 7
      - at most 9 uA
      -
-     - 7.066
+     - 7.062
      -
      -
      - extracted core
@@ -498,7 +703,7 @@ From the signoff run signoff/moivo.toml of CI at revision e97c8f1.
      - VDD current, range A, F = 7
      - at most 2 uA
      -
-     - 6.158
+     - 6.157
      -
      -
      - extracted core
@@ -506,19 +711,19 @@ From the signoff run signoff/moivo.toml of CI at revision e97c8f1.
    * - ``function``
      - worst error of LP, BP, HP, BS and AP magnitudes (from the VIN pin, floored at -20 dB of the passband) against the ideal biquad with the measured f0 and Q, f0/10 to 4 f0, both middle codes, Q code 1
      - at most 1 dB
-     - 0.2518
-     - 0.3098
-     - 0.3611
-     - 0.1405 to 0.5745 (20 samples)
+     - 0.2514
+     - 0.3095
+     - 0.3610
+     - 0.1809 to 0.5537 (20 samples)
      - extracted core
      - met
    * - ``function_all_codes``
      - as function, at every F in both ranges and every Q code at both middle codes
      - at most 1 dB
      -
-     - 0.6636
+     - 0.6642
      -
-     - 0.5694 to 0.7677 (10 samples)
+     - 0.4801 to 0.9565 (10 samples)
      - extracted core
      - met
    * - ``pool_stability``
@@ -533,9 +738,9 @@ From the signoff run signoff/moivo.toml of CI at revision e97c8f1.
    * - ``startup_pd``
      - from PD falling to the constant-gm current within 5 % of final
      - at most 100 us
-     - 1.214
-     - 1.214
-     - 4.645
+     - 1.290
+     - 1.302
+     - 4.456
      -
      - extracted core
      - met
@@ -543,25 +748,25 @@ From the signoff run signoff/moivo.toml of CI at revision e97c8f1.
      - from VDD reaching 90 % in a 10 us ramp, PD low, to the constant-gm current within 5 % of final
      - at most 100 us
      - 0
-     - 0
-     - 1.884
+     - 1.560
+     - 2.359
      -
      - extracted core
      - met
    * - ``model_f0``
      - Verilog-A model LP f0 against the transistors, worst of both middle codes
      - at most 5 %
-     - 0.1473
-     - 0.1709
-     - 0.2068
+     - 0.1042
+     - 0.1282
+     - 0.2445
      -
      - model
      - met
    * - ``function_every_code``
      - as function_all_codes, at every corner
      - at most 1 dB
-     - 0.6636
-     - 0.6636
+     - 0.6642
+     - 0.6642
      - 0.7605
      -
      - extracted core
@@ -569,32 +774,32 @@ From the signoff run signoff/moivo.toml of CI at revision e97c8f1.
    * - ``q_every_code_min``
      - least Q at Q code 1 over every F code in both ranges
      - at least 1.5
-     - 1.920
-     - 1.925
-     - 1.971
+     - 1.923
+     - 1.930
+     - 1.972
      -
      - extracted core
      - met
    * - ``q_every_code_max``
      - greatest Q at Q code 1 over every F code in both ranges
      - at most 2.7
-     - 2.052
-     - 2.052
-     - 2.112
+     - 2.056
+     - 2.056
+     - 2.113
      -
      - extracted core
      - met
    * - ``dac_off_leak``
-     - off-leg current reaching the three range-A bit-segment outputs at range A, F = 0, under a sixth of the 5 nA unit
+     - idle range-B reference current, and the move of the range-A reference from F = 0 to F = 7, at range A, under a sixth of the 5 nA range-A unit
      - at most 0.8 nA
-     - 7.91e-05
-     - 5.00e-04
-     - 0.01051
+     - 1.15e-04
+     - 0.001719
+     - 0.06192
      -
      - schematic
      - met
    * - ``pool_bandwidth``
-     - closed-loop pole of every pool output over 1.04 MHz (13 times the 80 kHz top of range B) with 2.2 pF, at the fixed pool bias
+     - closed-loop pole of every pool output over 1.04 MHz (13 times the 80 kHz top of range B) with 2.2 pF, at the one pool bias of both ranges
      - at least 1
      - 1.064
      - 1.105
@@ -615,17 +820,17 @@ From the signoff run signoff/moivo.toml of CI at revision e97c8f1.
      - AP phase at f0 within 20 deg of 180 and HP phase within 20 deg of +90, from the VIN pin, both middle codes
      - at most 20 deg
      - 2.961
-     - 3.101
-     - 3.101
+     - 3.102
+     - 3.102
      -
      - extracted core
      - met
    * - ``integrator_phase``
      - worst phase error of either integrator at its unity-gain frequency, both ranges, F = 4, cancellers in place; 0.19 deg is the loss of a gain of 300
      - at most 0.19 deg
-     - 0.5976
-     - 0.5976
-     - 0.6356
+     - 0.5970
+     - 0.5970
+     - 0.6348
      -
      - extracted core
      - missed, open
@@ -650,18 +855,18 @@ From the signoff run signoff/moivo.toml of CI at revision e97c8f1.
    * - ``q_loop_gain``
      - gm3 R1 at Q code 1, range A, F = 4, within 10 % of 0.5 (Q = 2)
      - 0.45 to 0.55
-     - 0.4961
-     - 0.5047
-     - 0.5047
+     - 0.4957
+     - 0.5035
+     - 0.5035
      -
      - extracted core
      - met
    * - ``supply_every_corner``
      - VDD current, range B, F = 7, Q code 7, at every corner; the IP is sold as drawing at most 9 uA
      - at most 9 uA
-     - 6.114
-     - 7.066
-     - 8.725
+     - 6.113
+     - 7.062
+     - 8.722
      -
      - extracted core
      - met
@@ -669,35 +874,71 @@ From the signoff run signoff/moivo.toml of CI at revision e97c8f1.
      - as supply_every_corner, with 10 % margin under 9 uA at tt
      - at most 8.1 uA
      -
-     - 7.066
+     - 7.062
      -
      -
      - extracted core
      - met
    * - ``pd_current``
-     - VDD current with PD = 1, less the IBIAS reference current that the host sinks
+     - current that the host supplies on VDD, VREF and VIN in the power-down steady state (the operating point with PD = 1), less the IBIAS reference current that it sinks
      - at most 50 nA
-     - 0.5109
-     - 2.158
-     - 47.63
+     - 0.7084
+     - 5.312
+     - 107.6
      -
      - extracted core
-     - met
+     - missed, open
    * - ``output_offset``
      - worst DC of LP, BP, HP, BS and AP from VREF at range B, F = 7, Q code 7; the swing budget leaves 10 mV for offset beside a 100 mVpp signal
      - at most 10 mV
-     - 3.218
-     - 4.632
-     - 8.549
-     -
+     - 3.217
+     - 4.633
+     - 8.552
+     - -0.2895 to 44.63 (10 samples)
      - extracted core
-     - met
+     - met; over mismatch missed, open
    * - ``modes_range_b_settle``
      - LP back within 1 mV of its final DC after RANGE goes from A to B, 100 ns edge, no forced time step
      - at most 150 us
-     - 38.64
-     - 38.64
-     - 63.83
+     - 35.55
+     - 35.55
+     - 66.04
+     -
+     - extracted core
+     - met
+   * - ``modes_range_a_first_settle``
+     - LP back within 1 mV of its final DC after RANGE goes from B to A, leaving the range-B steady state (operating point)
+     - at most 1200 us
+     - 0
+     - 0
+     - 503.9
+     -
+     - extracted core
+     - met
+   * - ``modes_range_a_first_pools``
+     - as modes_range_a_first_settle for the worst of HP, BS and AP
+     - at most 1200 us
+     - 40.46
+     - 40.46
+     - 497.9
+     -
+     - extracted core
+     - met
+   * - ``modes_range_b_pools``
+     - worst of HP, BS and AP back within 1 mV of its final DC after RANGE goes from A to B, which also moves the pool bias
+     - at most 150 us
+     - 41.55
+     - 41.55
+     - 65.04
+     -
+     - extracted core
+     - met
+   * - ``modes_range_a_pools``
+     - as modes_range_b_pools after RANGE goes from B to A
+     - at most 1200 us
+     - 38.40
+     - 38.40
+     - 497.9
      -
      - extracted core
      - met
@@ -706,43 +947,79 @@ From the signoff run signoff/moivo.toml of CI at revision e97c8f1.
      - at most 1200 us
      - 0
      - 0
-     - 428.2
+     - 502.9
      -
      - extracted core
      - met
    * - ``modes_wake_settle``
-     - LP back within 1 mV of its final DC after PD is released in range A
-     - at most 1200 us
-     - 50.69
-     - 300.4
-     - 607.8
+     - LP back within 1 mV of its final DC after PD is released from the power-down steady state, range A, F = 4, Q code 1
+     - at most 630 us
+     - 216.0
+     - 273.9
+     - 433.8
+     -
+     - extracted core
+     - met
+   * - ``modes_wake_a_f0_q0``
+     - as modes_wake_settle at range A, F = 0, Q code 0 (Q = 4, 1.27 ms envelope time constant)
+     - at most 5370 us
+     - 1235
+     - 2141
+     - 3189
+     -
+     - extracted core
+     - met
+   * - ``modes_wake_a_f0_q1``
+     - as modes_wake_settle at range A, F = 0, Q code 1 (Q = 2, 637 us)
+     - at most 2740 us
+     - 689.9
+     - 1112
+     - 1723
+     -
+     - extracted core
+     - met
+   * - ``modes_wake_a_f0_q7``
+     - as modes_wake_settle at range A, F = 0, Q code 7 (Q = 0.5, 159 us)
+     - at most 760 us
+     - 443.9
+     - 443.9
+     - 527.5
+     -
+     - extracted core
+     - met
+   * - ``modes_wake_b_f0``
+     - as modes_wake_settle at range B, F = 0, Q code 1 (Q = 2, 64 us)
+     - at most 365 us
+     - 82.75
+     - 125.8
+     - 125.8
      -
      - extracted core
      - met
    * - ``modes_fcode_settle``
-     - LP back within 1 mV of its final DC after F steps from 4 to 7 in range A
+     - LP back within 1 mV of its final DC after F steps from 3 to 4 in range A, which turns every F bit over
      - at most 1200 us
-     - 4.393
-     - 4.393
-     - 198.6
+     - 64.14
+     - 64.14
+     - 197.3
      -
      - extracted core
      - met
    * - ``modes_range_b_supply``
      - supply current at the end of the range-B window
      - at most 9 uA
-     - 5.485
-     - 6.231
-     - 7.464
+     - 5.384
+     - 6.116
+     - 7.332
      -
      - extracted core
      - met
    * - ``modes_range_a_supply``
      - supply current at the end of the range-A window after the return from range B
      - at most 9 uA
-     - 4.945
-     - 5.626
-     - 6.751
+     - 4.935
+     - 5.615
+     - 6.742
      -
      - extracted core
      - met
@@ -750,17 +1027,53 @@ From the signoff run signoff/moivo.toml of CI at revision e97c8f1.
      - supply current at the end of the window after PD is released
      - at most 9 uA
      - 4.945
-     - 5.626
-     - 6.751
+     - 5.625
+     - 6.752
      -
      - extracted core
      - met
    * - ``modes_fcode_supply``
      - supply current at the end of the window after the F step
      - at most 9 uA
-     - 4.974
-     - 5.658
-     - 6.790
+     - 4.945
+     - 5.625
+     - 6.752
+     -
+     - extracted core
+     - met
+   * - ``modes_qcode_up_settle``
+     - LP back within 1 mV of its final DC after the Q code steps from 0 to 7 at range A, F = 0 (Q = 0.5, 159 us envelope time constant)
+     - at most 760 us
+     - 0
+     - 0
+     - 439.1
+     -
+     - extracted core
+     - met
+   * - ``modes_qcode_down_settle``
+     - as modes_qcode_up_settle after the Q code steps back from 7 to 0 (Q = 4, 1.27 ms)
+     - at most 5370 us
+     - 0.1625
+     - 0.1625
+     - 2131
+     -
+     - extracted core
+     - met
+   * - ``modes_qcode_up_supply``
+     - supply current at the end of the window after the Q code steps from 0 to 7
+     - at most 9 uA
+     - 5.235
+     - 6.082
+     - 7.547
+     -
+     - extracted core
+     - met
+   * - ``modes_qcode_down_supply``
+     - supply current at the end of the window after the Q code steps from 7 to 0
+     - at most 9 uA
+     - 4.850
+     - 5.496
+     - 6.557
      -
      - extracted core
      - met
@@ -776,9 +1089,216 @@ From the signoff run signoff/moivo.toml of CI at revision e97c8f1.
    * - ``startup_icgm_match``
      - final constant-gm current after the VDD ramp against that after the PD edge; both start paths must reach the same operating point
      - at most 2 %
-     - 2.16e-05
-     - 1.11e-04
-     - 1.11e-04
+     - 2.25e-06
+     - 2.11e-05
+     - 1.37e-04
+     -
+     - extracted core
+     - met
+   * - ``noise_lp_f0``
+     - LP output noise from .noise, 10 Hz to 1 MHz, range A, F = 0, Q code 1; the base segment's pair flicker dominates there
+     - at most 150 uV
+     - 166.4
+     - 170.9
+     - 182.8
+     -
+     - extracted core
+     - missed, open
+   * - ``q_code_table_a``
+     - worst error of Q against 4/(Qc + 1) over every Q code, range A, F = 4
+     - at most 10 %
+     - 17.76
+     - 21.22
+     - 31.86
+     -
+     - extracted core
+     - missed, open
+   * - ``q_code_table_b``
+     - as q_code_table_a, range B
+     - at most 10 %
+     - 18.03
+     - 20.83
+     - 29.67
+     -
+     - extracted core
+     - missed, open
+   * - ``rated_bp_thd``
+     - BP THD with the rated input of Q code 1 (10 mVpp) at f0, range A, F = 4
+     - at most -40 dBc
+     - -57.05
+     - -57.05
+     - -42.04
+     -
+     - extracted core
+     - met
+   * - ``rated_lp_thd``
+     - as rated_bp_thd, LP
+     - at most -40 dBc
+     - -57.33
+     - -56.95
+     - -46.23
+     -
+     - extracted core
+     - met
+   * - ``vin_dc_range``
+     - VIN DC on either side of VREF over which every output stays within 5 mV of its ideal DC, the narrower range of A and B, F = 4, Q code 1
+     - at least 50 mV
+     - 79.70
+     - 137.0
+     - 174.0
+     -
+     - extracted core
+     - met
+   * - ``vin_dc_q``
+     - Q move with VIN DC at VREF - 30 mV and VREF + 30 mV, worse of both ranges
+     - at most 5 %
+     - 0.4070
+     - 0.4070
+     - 1.884
+     -
+     - extracted core
+     - met
+   * - ``vin_dc_shape``
+     - shape error with VIN DC at VREF - 30 mV and VREF + 30 mV, worse of both ranges
+     - at most 1 dB
+     - 0.2920
+     - 0.2920
+     - 0.4905
+     -
+     - extracted core
+     - met
+   * - ``vref_source_q``
+     - Q move with VREF driven through 100 kOhm in place of 1 kOhm, worse of both ranges
+     - at most 5 %
+     - 1.293
+     - 1.426
+     - 1.599
+     -
+     - extracted core
+     - met
+   * - ``vref_source_shape``
+     - shape error with VREF driven through 100 kOhm, worse of both ranges
+     - at most 1 dB
+     - 0.4708
+     - 0.4708
+     - 0.5214
+     -
+     - extracted core
+     - met
+   * - ``load_q``
+     - Q move with 1 GOhm from LP and BP and 10 MOhm from HP, BS and AP to VREF, worse of both ranges
+     - at most 5 %
+     - 0.9219
+     - 0.9219
+     - 0.9853
+     -
+     - extracted core
+     - met
+   * - ``load_shape``
+     - shape error with the loads of load_q, worse of both ranges
+     - at most 1 dB
+     - 0.3056
+     - 0.3104
+     - 0.4738
+     -
+     - extracted core
+     - met
+   * - ``psrr_100hz``
+     - least rejection from VDD to LP, BP and HP at 100 Hz, both ranges, F = 4, Q code 1
+     - at least 30 dB
+     - 37.94
+     - 39.90
+     - 40.18
+     -
+     - extracted core
+     - met
+   * - ``psrr_f0``
+     - as psrr_100hz, at f0
+     - at least 20 dB
+     - 23.91
+     - 28.66
+     - 28.66
+     -
+     - extracted core
+     - met
+   * - ``psrr_10f0``
+     - as psrr_100hz, at 10 f0
+     - at least 20 dB
+     - 26.54
+     - 27.90
+     - 29.96
+     -
+     - extracted core
+     - met
+   * - ``ibias_pin``
+     - IBIAS pin voltage with 120 % of the reference current, the headroom that the host's sink gets
+     - at least 0.5 V
+     - 0.5432
+     - 0.7162
+     - 0.8983
+     -
+     - extracted core
+     - met
+   * - ``ibias_sensitivity``
+     - d ln f0 / d ln IBIAS from IBIAS at 80 % and 120 %, range A, F = 4
+     - 0.8 to 1.1
+     - 0.8695
+     - 0.8695
+     - 0.9413
+     -
+     - extracted core
+     - met
+   * - ``ibias_q``
+     - Q move with IBIAS at 80 %, 120 % or a flat 100 nA, range A, F = 4
+     - at most 2 %
+     - 0.1065
+     - 0.1065
+     - 0.5305
+     -
+     - extracted core
+     - met
+   * - ``code_threshold_low``
+     - least switching threshold of the eight code pins, in % of VDD
+     - at least 30 %
+     - 46.95
+     - 48.23
+     - 49.80
+     -
+     - extracted core
+     - met
+   * - ``code_threshold_high``
+     - greatest switching threshold of the eight code pins, in % of VDD
+     - at most 70 %
+     - 46.95
+     - 48.23
+     - 49.80
+     -
+     - extracted core
+     - met
+   * - ``code_cin``
+     - greatest capacitance of a code pin at 100 kHz
+     - at most 50 fF
+     - 24.25
+     - 24.76
+     - 25.20
+     -
+     - extracted core
+     - met
+   * - ``output_offset_range_a``
+     - worst DC of LP, BP, HP, BS and AP from VREF at range A, F = 0 and F = 7, Q code 7, from the operating point; the swing budget of output_offset
+     - at most 10 mV
+     - 4.265
+     - 4.265
+     - 25.00
+     -
+     - extracted core
+     - missed, open
+   * - ``output_offset_range_b``
+     - as output_offset_range_a, range B
+     - at most 10 mV
+     - 3.274
+     - 4.666
+     - 8.599
      -
      - extracted core
      - met
@@ -786,7 +1306,7 @@ From the signoff run signoff/moivo.toml of CI at revision e97c8f1.
 Core alone
 ~~~~~~~~~~
 
-From the signoff run signoff/moivo_core.toml of CI at revision e97c8f1.
+From the signoff run signoff/moivo_core.toml of CI at revision da80693.
 
 .. list-table::
    :header-rows: 1
@@ -854,17 +1374,70 @@ These rows hold at tt only:
 - ``integrator_gm_id_b``: the DAC units are set from the gm/Id of the pair at tt.
 - ``supply_tt_margin``: the 10 % margin is held at the typical corner, where the specification states supply current.
 
-Open rows
-~~~~~~~~~
+Open items
+~~~~~~~~~~
 
-``integrator_phase`` (missed, open). signoff/pending gives this reason: best figure 0.60 deg at tt
-(0.61 at slow_cold, 0.64 at fast_hot) on the extracted core, bench integ in the clean-clone CI run
-of e97c8f1, 0.48 to 0.77 deg over the six crossings, against the project's 0.19 deg (the loss of a
-gain of 300). Three designs of the integrator were recorded without meeting it (NMOS pair with loss
-cancellers, mirror-pole trim, segmented PMOS pairs with split mirrors), and the analysis in the
-design notes ("Integrator phase error stays over 0.19 deg") puts the limit at the NMOS mirror's
-output conductance at Vds = VREF. The shape, Q and phase rows that this budget serves are met at
-every corner and crossing.
+Each item of signoff/pending is given here with the reason it gives.
+
+``integrator_phase`` (missed, open): best figure 0.60 deg at tt (0.61 at slow_cold, 0.63 at
+fast_hot) on the extracted core, bench integ in the clean-clone CI run of db253b6, 0.48 to 0.77 deg
+over the six crossings, against the project's 0.19 deg (the loss of a gain of 300). Three designs
+of the integrator were recorded without meeting it (NMOS pair with loss cancellers, mirror-pole
+trim, segmented PMOS pairs with split mirrors), and the analysis in the design notes ("Integrator
+phase error stays over 0.19 deg") puts the limit at the NMOS mirror's output conductance at Vds =
+VREF. The shape, Q and phase rows that this budget serves are met at every corner and crossing.
+
+``shape_every_f_and_q``: the shape error stays within 1 dB at the middle codes, every F at Q code 1
+and every Q at F = 4 (rows function, function_all_codes, function_every_code), but make sweeps at
+revision 201ce08 (every F against every Q, extracted core) reads over 1 dB at six points, all at Q
+code 0 with AP the worst output: 1.16 dB at tt (range B, F = 7), 1.07 and 1.34 dB at slow_cold
+(range B, F = 6 and 7), 1.09, 1.02 and 1.09 dB at fast_hot (range A F = 0, range B F = 0 and F =
+7). No design change has been tried; the points lie where the integrators' phase errors are largest
+(see integrator_phase).
+
+``noise_lp_f0`` (missed, open): LP noise at range A, F = 0, Q code 1 reads 170.9 uV at tt, 166.4 uV
+at slow_cold and 182.8 uV at fast_hot (bench noise at fcode = 0, extracted core) against the 150 uV
+that the specification holds at the middle code. Flicker of the base segment's 0.2 um by 3.2 um
+pair devices gives most of it, R1 about 66 uV. No design change has been tried; the integrator's
+next design takes it.
+
+``q_code_table_a`` (missed, open): Q against 4/(Qc + 1) over every Q code at range A, F = 4 is off
+by at most 21.2 % at tt, 17.7 % at slow_cold and 32.0 % at fast_hot (bench codes, extracted core),
+the worst at Q code 7, where the Q pair (W/L = 1) is in moderate inversion and gm3 R1 reads 1.64 at
+tt against 2.0. No design change has been tried; the Q OTA's next design takes it.
+
+``q_code_table_b`` (missed, open): as q_code_table_a in range B: 20.8 % at tt, 18.0 % at slow_cold
+and 29.8 % at fast_hot (bench codes, extracted core).
+
+``pd_current`` (missed, open): host current in the power-down steady state, less IBIAS: 5.3 nA at
+tt, 0.71 nA at slow_cold and 107.6 nA at fast_hot against 50 nA, bench pd on the extracted core in
+the clean-clone CI run of db253b6 (at fast_hot 47.0 nA on VDD, 46.8 nA on VREF and 14.0 nA on VIN
+at revision 0a6baee). The VREF and VIN currents are leakage of the idle integrator segments and the
+unbiased Q OTA in the core; see the design notes ("Power-down current over 50 nA at fast_hot").
+
+``output_offset_range_a`` (missed, open): range A at Q code 7 reads 4.3 mV at tt and 4.3 mV at
+slow_cold but 25.0 mV at fast_hot (LP at F = 0), bench offset on the extracted core with one pool
+bias in both ranges. The cause is the range-A integrator segment's NMOS mirror, whose diode sits at
+Vds = 43 mV (first integrator) and 70 mV (second) at fast_hot and copies 1.51 times into the output
+device (design notes, "Range-A output offset at fast_hot comes from the integrator mirror"). The
+fix is in the drawn core and waits for its redraw.
+
+``output_offset_mismatch`` (missed, open): worst output 34.5 mV from VREF at F = 0, Q code 7, over
+10 mismatch samples at tt (9.8 to 34.5 mV, 9 of 10 over 10 mV), bench offset on the extracted core
+in the clean-clone CI run of db253b6 (26.2 mV worst with the range halves of revision b54118d); the
+integrators dominate it. The spread comes from the one-unit integrator segments at F = 0 and
+doubles on AP; the swing budget and the rated input are restated in the design notes ("Output
+offset over mismatch and the swing budget").
+
+``range_a_pools``: range A keeps the range-B pool bias, so range A at F = 7 draws about 6.2 uA at
+tt against the 1.8 uA that the plan aims at (stretch row supply_a_top_stretch, 2 uA). Range halves
+at a tenth of the W/L and current were designed and met every pool row in both ranges at every
+corner and at fast_hot_low, with range A at F = 7 drawing 1.67 uA at tt (revision b54118d, bench
+supply at tt), but with them in the filter bench modes and bench wake stop with 'timestep too
+small' at some corners: a device evaluation returns NaN, and no part of the range-A half alone
+carries it (design notes, 'RANGE and PD edges stop the simulator with the range halves'). One
+design and thirteen variants of it were run; the halves were taken out again so that every
+mode-change and wake row is judged.
 
 Behavioural model
 -----------------
@@ -879,23 +1452,23 @@ low, and the transistor figures are the ones to use.
 ==========================================  ======  =========  ========
 figure                                      tt      slow_cold  fast_hot
 ==========================================  ======  =========  ========
-LP f0 range A, model (Hz)                   4827    4379       4926
-LP f0 range A, transistors (Hz)             4833    4385       4916
-LP f0 range B, model (Hz)                   48670   44187      52474
-LP f0 range B, transistors (Hz)             48753   44209      52545
-f0 error, worst of both ranges (%)          0.1709  0.1473     0.2068
-Q range A, model                            2.006   2.033      2.061
-Q range A, transistors                      1.996   2.031      2.013
-Q range B, model                            2.001   2.046      2.030
-Q range B, transistors                      1.996   2.052      1.996
-shape error, model (dB)                     0.2873  0.3024     0.3017
-shape error, transistors (dB)               0.3098  0.3611     0.2518
-largest magnitude difference, range A (dB)  0.3265  0.2918     0.7800
-largest magnitude difference, range B (dB)  0.3108  0.1039     0.1567
-LP THD range A, model (dBc)                 -58.78  -52.58     -57.25
-LP THD range B, model (dBc)                 -60.02  -53.68     -65.72
-LP THD range A, transistors (dBc)           -52.38  -48.24     -46.88
-LP THD range B, transistors (dBc)           -52.88  -48.31     -48.92
+LP f0 range A, model (Hz)                   4826    4379       4928
+LP f0 range A, transistors (Hz)             4831    4383       4916
+LP f0 range B, model (Hz)                   48643   44190      52430
+LP f0 range B, transistors (Hz)             48705   44193      52477
+f0 error, worst of both ranges (%)          0.1282  0.1042     0.2445
+Q range A, model                            2.010   2.034      2.064
+Q range A, transistors                      2.000   2.032      2.017
+Q range B, model                            2.005   2.047      2.033
+Q range B, transistors                      2.000   2.053      2.000
+shape error, model (dB)                     0.2870  0.3025     0.3020
+shape error, transistors (dB)               0.3095  0.3610     0.2514
+largest magnitude difference, range A (dB)  0.2283  0.2031     0.8908
+largest magnitude difference, range B (dB)  0.1815  0.1410     0.1510
+LP THD range A, model (dBc)                 -58.77  -52.58     -57.26
+LP THD range B, model (dBc)                 -59.99  -53.68     -65.68
+LP THD range A, transistors (dBc)           -52.36  -48.23     -46.87
+LP THD range B, transistors (dBc)           -52.85  -48.30     -48.90
 ==========================================  ======  =========  ========
 
 Layout and area
@@ -918,15 +1491,16 @@ The factor covers wells, rings, spacing and wiring.
 ====================  ==================  =====================
 block (estimate)      device area (um^2)  estimated area (um^2)
 ====================  ==================  =====================
-moivo_dac (xdac)      246.1               5635
+moivo_dac (xdac)      266.6               6105
 moivo_cgm (xcgm)      277.0               6343
 moivo_pool (xhp)      251.5               5759
 moivo_pool (xap)      251.5               5759
 moivo_follower (xbs)  138.9               3182
-all outside the core  1165                26679
+moivo_hold (xhold)    0.5340              12.23
+all outside the core  1186                27161
 ====================  ==================  =====================
 
-The whole IP is then about 0.144 mm^2 (an estimate), of which 81.5 % is the drawn core.
+The whole IP is then about 0.144 mm^2 (an estimate), of which 81.2 % is the drawn core.
 
 Kit rules on the core
 ~~~~~~~~~~~~~~~~~~~~~
@@ -973,4 +1547,5 @@ supply_codes.csv     32 rows    tt                       fd7561e
 supply_codes_op.csv  32 rows    tt                       fd7561e
 mismatch.csv         100 rows   tt                       fd7561e
 thd_amplitude.csv    176 rows   tt, slow_cold, fast_hot  9a048f6
+rated_inputs.csv     81 rows    tt, slow_cold, fast_hot  6b59b34
 ===================  =========  =======================  ============

@@ -67,50 +67,78 @@ left off.
 <!-- results: written by doc/datasheet.py from a signoff run -->
 
 All figures come from the signoff runs signoff/moivo.toml and signoff/moivo_core.toml of CI at
-revision e97c8f1, at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C).
+revision da80693, at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C).
 The core (integrator segments, Q OTA, canceller on X, range references, C1, C2, R1 and R2) is
-simulated from its extracted layout. The DAC, the constant-gm cell and the pools are on the
-schematic, so the sign-off tool labels every row "on the schematic". Mismatch rows are at tt with
-fixed seeds. `doc/datasheet.rst` gives every row with its source and condition, and the plots.
+simulated from its extracted layout. The DAC, the constant-gm cell, the pools and the power-down
+hold are not drawn yet and run from their schematics. The sign-off tool labels every row of
+signoff/moivo.toml "on the schematic" because those blocks are in its netlist, although the core in
+it is extracted. Mismatch rows are at tt with fixed seeds. `doc/datasheet.rst` gives every row with
+its source and condition, and the plots.
+
+That run ends with SIGNOFF OPEN for moivo and SIGNOFF PASS for moivo_core. Only SIGNOFF PASS is
+signed off.
+
+The open items of `signoff/pending` are `integrator_phase`, `shape_every_f_and_q`, `noise_lp_f0`,
+`q_code_table_a`, `q_code_table_b`, `pd_current`, `output_offset_range_a`, `output_offset_mismatch`
+and `range_a_pools`. Rows among them are run and printed, and a miss on one of them leaves the
+verdict open rather than failed.
 
 | figure | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| LP f0, range A / B, F = 4 (Hz) | 3750 to 6250 Hz / 37500 to 62500 Hz | 4833 / 48753 | 4385 / 44209 | 4916 / 52545 | met |
-| LP f0 over mismatch, 3 sigma, range A / B (Hz) | 3750 to 6250 Hz / 37500 to 62500 Hz | 4401 to 5283 / 45772 to 51492 |  |  | met |
+| LP f0, range A / B, F = 4 (Hz) | 3750 to 6250 Hz / 37500 to 62500 Hz | 4831 / 48705 | 4383 / 44193 | 4916 / 52477 | met |
+| LP f0 over mismatch, 3 sigma, range A / B (Hz) | 3750 to 6250 Hz / 37500 to 62500 Hz | 4435 to 5219 / 44612 to 52223 |  |  | met |
 | span, range A / B | at least 7 | 7.946 / 7.925 | 7.948 / 7.931 | 8.034 / 7.884 | met |
 | monotonic in F, range A / B | at least 1 | 1 / 1 | 1 / 1 | 1 / 1 | met |
 | monotonic in F in every mismatch sample, range A / B | at least 1 | 1 / 1 |  |  | met |
-| f0 move over Q codes, range A / B (%) | at most 5 % | 0.3942 / 0.4705 | 0.3138 / 0.4461 | 0.4004 / 0.5538 | met |
-| Q at Q code 1, range A / B | 1.5 to 2.7 | 1.996 / 1.996 | 2.031 / 2.052 | 2.013 / 1.996 | met |
-| Q over mismatch, 3 sigma, range A / B | 1.5 to 2.7 | 1.612 to 2.359 / 1.627 to 2.369 |  |  | met |
-| Q at Q code 1 over every F code, least / greatest | at least 1.5 / at most 2.7 | 1.925 / 2.052 | 1.971 / 2.112 | 1.920 / 2.057 | met |
-| gm3 R1 at Q code 1 | 0.45 to 0.55 | 0.5047 | 0.4961 | 0.5031 | met |
-| LP noise, 10 Hz to 1 MHz (uV) | at most 150 uV | 105.9 | 101.3 | 120.3 | met |
-| LP THD, range A / B, 100 mVpp at f0/4 (dBc) | at most -30 dBc | -52.38 / -52.88 | -48.24 / -48.31 | -46.88 / -48.92 | met |
-| LP THD over mismatch, 3 sigma, range A (dBc) | at most -30 dBc | -55.60 to -48.81 |  |  | met |
-| supply, range B, F = 7, Q code 7 (uA) | at most 9 uA | 7.066 | 6.114 | 8.725 | met |
-| supply at tt, range B, F = 7, against 9 uA / 8.1 uA (uA) | at most 9 uA / at most 8.1 uA | 7.066 |  |  | met |
-| supply in power-down, less IBIAS (nA) | at most 50 nA | 2.158 | 0.5109 | 47.63 | met |
-| output DC from VREF, worst output (mV) | at most 10 mV | 4.632 | 3.218 | 8.549 | met |
-| shape error, middle codes (dB) | at most 1 dB | 0.3098 | 0.3611 | 0.2518 | met |
-| shape error, middle codes, every mismatch sample (dB) | at most 1 dB | 0.2735 to 0.5226 |  |  | met |
-| shape error, every code (dB) | at most 1 dB | 0.6636 | 0.7605 | 0.6652 | met |
-| shape error, every code, row held at tt only (dB) | at most 1 dB | 0.6636 |  |  | met |
-| shape error, every code, every mismatch sample (dB) | at most 1 dB | 0.6227 to 0.7403 |  |  | met |
-| AP and HP phase at f0 (deg) | at most 20 deg | 3.101 | 3.013 | 2.961 | met |
+| f0 move over Q codes, range A / B (%) | at most 5 % | 0.3941 / 0.4699 | 0.3127 / 0.4454 | 0.4002 / 0.5546 | met |
+| Q at Q code 1, range A / B | 1.5 to 2.7 | 2.000 / 2.000 | 2.032 / 2.053 | 2.017 / 2.000 | met |
+| Q over mismatch, 3 sigma, range A / B | 1.5 to 2.7 | 1.561 to 2.439 / 1.564 to 2.430 |  |  | met |
+| Q at Q code 1 over every F code, least / greatest | at least 1.5 / at most 2.7 | 1.930 / 2.056 | 1.972 / 2.113 | 1.923 / 2.060 | met |
+| gm3 R1 at Q code 1 | 0.45 to 0.55 | 0.5035 | 0.4957 | 0.5023 | met |
+| Q against 4/(Qc + 1), worst Q code, range A / B (%) | at most 10 % | 21.22 / 20.83 | 17.76 / 18.03 | 31.86 / 29.67 | missed, open |
+| LP noise, 10 Hz to 1 MHz, F = 4 / F = 0 (uV) | at most 150 uV | 105.9 / 170.9 | 101.3 / 166.4 | 120.3 / 182.8 | met / missed, open |
+| LP THD, range A / B, 100 mVpp at f0/4 (dBc) | at most -30 dBc | -52.36 / -52.85 | -48.23 / -48.30 | -46.87 / -48.90 | met |
+| LP THD over mismatch, 3 sigma, range A (dBc) | at most -30 dBc | -54.75 to -49.52 |  |  | met |
+| BP / LP THD at f0, rated input of Q code 1 (dBc) | at most -40 dBc | -57.05 / -56.95 | -57.03 / -57.33 | -42.04 / -46.23 | met |
+| supply, range B, F = 7, Q code 7 (uA) | at most 9 uA | 7.062 | 6.113 | 8.722 | met |
+| supply at tt, range B, F = 7, against 9 uA / 8.1 uA (uA) | at most 9 uA / at most 8.1 uA | 7.062 |  |  | met |
+| host current on VDD, VREF and VIN in power-down, less IBIAS (nA) | at most 50 nA | 5.312 | 0.7084 | 107.6 | missed, open |
+| output DC from VREF, worst output (mV) | at most 10 mV | 4.633 | 3.217 | 8.552 | met |
+| output DC from VREF at F = 0 and 7, range A / B (mV) | at most 10 mV | 4.265 / 4.666 | 4.344 / 3.274 | 25.00 / 8.599 | missed, open / met |
+| output DC from VREF at F = 0, every mismatch sample (mV) | at most 10 mV | 9.809 to 34.53 |  |  | missed, open |
+| shape error, middle codes (dB) | at most 1 dB | 0.3095 | 0.3610 | 0.2514 | met |
+| shape error, middle codes, every mismatch sample (dB) | at most 1 dB | 0.2807 to 0.5579 |  |  | met |
+| shape error, every code (dB) | at most 1 dB | 0.6642 | 0.7605 | 0.6669 | met |
+| shape error, every code, row held at tt only (dB) | at most 1 dB | 0.6642 |  |  | met |
+| shape error, every code, every mismatch sample (dB) | at most 1 dB | 0.5894 to 0.9009 |  |  | met |
+| AP and HP phase at f0 (deg) | at most 20 deg | 3.102 | 3.013 | 2.961 | met |
 | pool gain error (dB) | at most 0.2 dB | 0.06974 | 0.07378 | 0.1138 | met |
 | pool pole over 1.04 MHz | at least 1 | 1.105 | 1.064 | 1.159 | met |
 | pool phase margin (deg) | at least 60 deg | 86.33 | 86.52 | 86.30 | met |
-| DAC off-leg current (nA) | at most 0.8 nA | 5.00e-04 | 7.91e-05 | 0.01051 | met |
-| constant-gm settle after PD / after VDD ramp (us) | at most 100 us | 1.214 / 0 | 4.645 / 1.884 | 1.311 / 0 | met |
-| constant-gm output copy (nA) / match of both starts (%) | 8 to 40 nA / at most 2 % | 17.15 / 1.11e-04 | 11.62 / 2.71e-05 | 30.01 / 2.16e-05 | met |
-| LP settling after RANGE A to B / B to A / PD pulse / F step (us) | at most 150 us / at most 1200 us / at most 1200 us / at most 1200 us | 38.64 / 0 / 300.4 / 4.393 | 58.35 / 116.0 / 50.69 / 69.18 | 63.83 / 428.2 / 607.8 / 198.6 | met |
-| supply after RANGE A to B / B to A / PD pulse / F step (uA) | at most 9 uA | 6.231 / 5.626 / 5.626 / 5.658 | 5.485 / 4.945 / 4.945 / 4.974 | 7.464 / 6.751 / 6.751 / 6.790 | met |
-| integrator phase error at unity gain (deg) | at most 0.19 deg | 0.5976 | 0.6134 | 0.6356 | missed, open |
+| DAC off-leg current (nA) | at most 0.8 nA | 0.001719 | 1.15e-04 | 0.06192 | met |
+| constant-gm settle after PD / after VDD ramp (us) | at most 100 us | 1.302 / 1.560 | 4.456 / 2.359 | 1.290 / 0 | met |
+| constant-gm output copy (nA) / match of both starts (%) | 8 to 40 nA / at most 2 % | 17.15 / 2.11e-05 | 11.62 / 2.25e-06 | 30.01 / 1.37e-04 | met |
+| LP settling after RANGE A to B / B to A / first B to A / F 3 to 4 (us) | at most 150 us / at most 1200 us / at most 1200 us / at most 1200 us | 35.55 / 0 / 0 / 64.14 | 43.15 / 121.7 / 130.0 / 85.86 | 66.04 / 502.9 / 503.9 / 197.3 | met |
+| HP, BS and AP settling after RANGE A to B / B to A / first B to A (us) | at most 150 us / at most 1200 us / at most 1200 us | 41.55 / 38.40 / 40.46 | 53.15 / 167.7 / 213.0 | 65.04 / 497.9 / 497.9 | met |
+| supply after RANGE A to B / B to A / F step (uA) | at most 9 uA | 6.116 / 5.615 / 5.625 | 5.384 / 4.935 / 4.945 | 7.332 / 6.742 / 6.752 | met |
+| LP settling after Q code 0 to 7 / 7 to 0, range A, F = 0 (us) | at most 760 us / at most 5370 us | 0 / 0.1625 | 302.7 / 719.3 | 439.1 / 2131 | met |
+| supply after Q code 0 to 7 / 7 to 0 (uA) | at most 9 uA | 6.082 / 5.496 | 5.235 / 4.850 | 7.547 / 6.557 | met |
+| wake from power-down, range A, F = 4, Q code 1 / F = 0, Q code 0, 1, 7 (us) | at most 630 us / at most 5370 us / at most 2740 us / at most 760 us | 273.9 / 2141 / 1112 / 443.9 | 216.0 / 1235 / 689.9 / 464.8 | 433.8 / 3189 / 1723 / 527.5 | met |
+| wake from power-down, range B, F = 0 (us) / supply after wake (uA) | at most 365 us / at most 9 uA | 125.8 / 5.625 | 82.75 / 4.945 | 120.0 / 6.752 | met |
+| VIN DC range around VREF, outputs within 5 mV (mV) | at least 50 mV | 137.0 | 174.0 | 79.70 | met |
+| Q shift / shape error, VIN DC at VREF -+ 30 mV (% / dB) | at most 5 % / at most 1 dB | 0.4070 / 0.2920 | 0.5999 / 0.3257 | 1.884 / 0.4905 | met |
+| Q shift / shape error, VREF through 100 kOhm (% / dB) | at most 5 % / at most 1 dB | 1.426 / 0.4708 | 1.293 / 0.5214 | 1.599 / 0.4821 | met |
+| Q shift / shape error, 1 GOhm on LP and BP, 10 MOhm on HP, BS, AP (% / dB) | at most 5 % / at most 1 dB | 0.9219 / 0.3104 | 0.9618 / 0.3056 | 0.9853 / 0.4738 | met |
+| PSRR of LP, BP and HP at 100 Hz / f0 / 10 f0, least (dB) | at least 30 dB / at least 20 dB / at least 20 dB | 39.90 / 28.66 / 27.90 | 40.18 / 28.54 / 26.54 | 37.94 / 23.91 / 29.96 | met |
+| IBIAS pin at 120 % of IBIAS (V) | at least 0.5 V | 0.7162 | 0.5432 | 0.8983 | met |
+| f0 sensitivity to IBIAS / Q shift over IBIAS (%) | 0.8 to 1.1 / at most 2 % | 0.8695 / 0.1065 | 0.8711 / 0.1127 | 0.9413 / 0.5305 | met |
+| code-pin threshold, least / greatest (% of VDD) | at least 30 % / at most 70 % | 48.23 / 48.23 | 49.80 / 49.80 | 46.95 / 46.95 | met |
+| code-pin capacitance (fF) | at most 50 fF | 24.76 | 24.25 | 25.20 | met |
+| integrator phase error at unity gain (deg) | at most 0.19 deg | 0.5970 | 0.6130 | 0.6348 | missed, open |
 | integrator gm/Id, range A / B (1/V) | at least 13 /V | 14.27 / 13.77 |  |  | met |
-| model LP f0 against the transistors (%) | at most 5 % | 0.1709 | 0.1473 | 0.2068 | met |
-| stretch: LP THD, range A / B (dBc) | at most -40 dBc | -52.38 / -52.88 | -48.24 / -48.31 | -46.88 / -48.92 | stretch, met |
-| stretch: supply, range A, F = 7 (uA) | at most 2 uA | 6.158 |  |  | stretch, missed |
+| model LP f0 against the transistors (%) | at most 5 % | 0.1282 | 0.1042 | 0.2445 | met |
+| stretch: LP THD, range A / B (dBc) | at most -40 dBc | -52.36 / -52.85 | -48.23 / -48.30 | -46.87 / -48.90 | stretch, met |
+| stretch: supply, range A, F = 7 (uA) | at most 2 uA | 6.157 |  |  | stretch, missed |
 | core alone: LP f0, range A, F = 4 (Hz) | 3750 to 6250 Hz | 4926 | 4477 | 5016 | met |
 | core alone: R2/R1 / C1/C2 of the drawn arrays | 3.92 to 4.08 / 0.98 to 1.02 | 4.000 / 1.001 | 4.000 / 1.001 | 4.000 / 1.001 | met |
 | core alone: R2/R1 / C1/C2 in every mismatch sample | 3.92 to 4.08 / 0.98 to 1.02 | 3.987 to 4.025 / 1.001 to 1.001 |  |  | met |
@@ -122,7 +150,7 @@ with their causes and best figures in `signoff/pending`. The datasheet is `doc/d
 design review, with the first cut's faults and the reviews of the segmented integrators, is in
 `doc/design_review.rst`, the design notes, with the crossings, the model and the failures found by
 the long records, in `doc/design_notes.rst`, and the long records in `doc/records.rst`. The
-clean-clone CI run of e97c8f1 took 1065 s on 8 cores.
+clean-clone CI run of da80693 took 1338 s on 8 cores.
 
 ## Layout
 
