@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from .biquad import OUTPUTS, Response, Sweep, check_grid, find_f0, find_q, shape_errors
-from .wrdata import MeasureError, read_text, read_wrdata
+from .wrdata import MeasureError, data_lines, number_rows, read_wrdata
 
 DC_COLUMNS = ("v-sweep", "vin", "lp", "bp", "hp", "bs", "ap")
 DC_FOLLOWERS = ("lp", "bs", "ap")
@@ -81,28 +81,14 @@ def read_complex(path, names):
     """(frequency, {name: complex array}) of a wrdata file of complex vectors, where ngspice
     writes each vector's name over both its real and its imaginary column."""
     path = Path(path)
-    rows = [(number, line.split()) for number, line in enumerate(read_text(path).splitlines(), 1)
-            if line.strip()]
-    if not rows:
-        raise MeasureError(path, "file is empty")
+    rows = data_lines(path)
     expected = ["frequency"] + [name for name in names for _ in range(2)]
     if rows[0][1] != expected:
         raise MeasureError(path, f"columns are {' '.join(rows[0][1])}, expected "
                                  f"{' '.join(expected)}")
     if len(rows) < 4:
         raise MeasureError(path, f"{len(rows) - 1} data rows, at least 3 needed")
-
-    values = np.empty((len(rows) - 1, len(expected)))
-    for row, (number, tokens) in enumerate(rows[1:]):
-        if len(tokens) != len(expected):
-            raise MeasureError(path, f"line {number} has {len(tokens)} values, expected "
-                                     f"{len(expected)} (truncated?)")
-        try:
-            values[row] = [float(token) for token in tokens]
-        except ValueError:
-            raise MeasureError(path, f"line {number}: a value is not a number") from None
-        if not np.all(np.isfinite(values[row])):
-            raise MeasureError(path, f"line {number}: a value is not finite")
+    values = number_rows(path, rows[1:], expected)
 
     frequency = values[:, 0]
     if frequency[0] <= 0:

@@ -36,26 +36,19 @@ def read_text(path):
         raise MeasureError(path, f"can't be read ({error.strerror})") from None
 
 
-def read_wrdata(path, columns):
-    """Return {name: array} sorted on the first of `columns`, which is the scale."""
-    path = Path(path)
-    text = read_text(path)
-
-    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1)
+def data_lines(path):
+    """The non-blank lines of a data file as (line number, tokens), the header first."""
+    lines = [(number, line.split()) for number, line in enumerate(read_text(path).splitlines(), 1)
              if line.strip()]
     if not lines:
         raise MeasureError(path, "file is empty")
+    return lines
 
-    # header
-    _, names = lines[0]
-    if all(_is_number(token) for token in names):
-        raise MeasureError(path, "first line holds no column names (wr_vecnames not set?)")
-    if len(set(names)) != len(names) or set(names) != set(columns):
-        raise MeasureError(path, f"columns are {' '.join(names)}, expected {' '.join(columns)}")
 
-    # rows
-    values = np.empty((len(lines) - 1, len(names)))
-    for row, (number, tokens) in enumerate(lines[1:]):
+def number_rows(path, rows, names):
+    """The rows under a header of `names` as an array, every value a finite number."""
+    values = np.empty((len(rows), len(names)))
+    for row, (number, tokens) in enumerate(rows):
         if len(tokens) != len(names):
             raise MeasureError(path, f"line {number} has {len(tokens)} values, "
                                      f"expected {len(names)} (truncated?)")
@@ -67,6 +60,22 @@ def read_wrdata(path, columns):
             if not math.isfinite(value):
                 raise MeasureError(path, f"line {number}: {names[column]} is {token}")
             values[row, column] = value
+    return values
+
+
+def read_wrdata(path, columns):
+    """Return {name: array} sorted on the first of `columns`, which is the scale."""
+    path = Path(path)
+    lines = data_lines(path)
+
+    # header
+    _, names = lines[0]
+    if all(_is_number(token) for token in names):
+        raise MeasureError(path, "first line holds no column names (wr_vecnames not set?)")
+    if len(set(names)) != len(names) or set(names) != set(columns):
+        raise MeasureError(path, f"columns are {' '.join(names)}, expected {' '.join(columns)}")
+
+    values = number_rows(path, lines[1:], names)
 
     if len(values) < 2:
         raise MeasureError(path, f"{len(values)} data rows, at least 2 needed")
