@@ -127,11 +127,9 @@ def rated_input(points, target=RATED_DBC):
 def measure_rated_sweep(folder):
     """Figures of one rated-sweep run: THD and fundamentals at both inputs, rated inputs."""
     figures = {}
-    found = []
     for index in (1, 2):
         outputs, frequency = tone(folder / f"rated_{index}.dat", SWEEP_COLUMNS,
                                   ("vin", "lp", "bp"))
-        found.append(outputs)
         figures["frequency_hz"] = frequency
         figures[f"vin{index}_vpp"] = 2 * outputs["vin"][1]
         for output in ("lp", "bp"):

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
-# Runs each named bench at tt with no mismatch and prints its table. A missed row that
-# signoff/pending lists does not stop the run; any other miss, or a run that fails, does.
+# Runs each named bench at tt with no mismatch and prints its table. Every bench runs. The exit
+# is non-zero if a run failed or a row missed that signoff/pending does not list by its own key.
 set -u
 
 failed=()

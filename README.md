@@ -224,9 +224,9 @@ configurations in `signoff/` and ends with one verdict line, and only a run whos
 SIGNOFF PASS is signed off.
 
 `make` takes about 13 minutes on an 8-core machine, most of it in the benches codes, thd_a and
-thd_b. It prints the name of each bench as it starts and its table when it ends, and stops only if
-a run fails or a row misses that `signoff/pending` does not list. `make test` takes about
-24 minutes.
+thd_b. It prints the name of each bench as it starts and its table when it ends, runs every
+bench, and ends with an error only if a run failed or a row missed that `signoff/pending` does not
+list. `make test` takes about 24 minutes.
 
 ```
 make          # the Verilog-A model, then the main benches at tt, one table per bench
