@@ -288,3 +288,31 @@ def test_ac_shape_by_output(tmp_path):
     assert figures["shape_bs_a_db"] == pytest.approx(1.0, abs=0.005)
     assert figures["shape_lp_b_db"] == pytest.approx(2.0, abs=0.005)
     assert figures["shape_lp_a_db"] < 0.005
+
+
+# shape peak between the points of the shape grid
+
+def true_shape_db(output, response, f0, q):
+    """Worst error of one analytic output on a grid of 2 million points, f0/10 to 4 f0."""
+    frequency = f0 * np.geomspace(0.1, 4.0, 2_000_001)
+    gain_db = 20 * math.log10(q if output == "bp" else 1.0)
+    floor = 10 ** (-20 / 20)
+    measured = np.maximum(np.abs(response(frequency)) / 10 ** (gain_db / 20), floor)
+    wanted = np.maximum(np.abs(ideal(output, frequency, f0, q)) / 10 ** (gain_db / 20), floor)
+    return float(np.max(np.abs(20 * np.log10(measured / wanted))))
+
+
+@pytest.mark.xfail(strict=True, reason="the shape grid of 40 points a decade steps over the peak")
+@pytest.mark.parametrize("ratio", [1.005, 1.01, 1.014])
+@pytest.mark.parametrize("q", [0.5, 2.0, 4.0])
+def test_bandstop_notch_above_f0_on_a_dense_sweep(tmp_path, q, ratio):
+    # The error of a notch 0.5 to 1.4 % above f0 peaks in a band narrower than a step of a
+    # grid of 40 points a decade, where the ideal notch leaves the floor.
+    def notch(frequency, response):
+        return make_cases.offset_notch(frequency, 5000.0, q, ratio)
+
+    result = measure_sweep(write_case(tmp_path / "ac.dat", 5000.0, q, per_decade=1000,
+                                      bs=notch))
+    expected = true_shape_db("bs", lambda f: make_cases.offset_notch(f, 5000.0, q, ratio),
+                             5000.0, q)
+    assert result.shape_by_output["bs"] == pytest.approx(expected, abs=0.02)

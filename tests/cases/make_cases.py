@@ -33,6 +33,12 @@ def finite_notch(frequency, f0, q, depth_db):
     return (s ** 2 + s / q_zero + 1) / (s ** 2 + s / q + 1)
 
 
+def offset_notch(frequency, f0, q, ratio):
+    """Bandstop whose notch sits at ratio times f0, over the poles of f0 and q."""
+    s = 1j * frequency / f0
+    return ((s / ratio) ** 2 + 1) / (s ** 2 + s / q + 1)
+
+
 def write_wrdata(path, names, columns):
     # Same layout as ngspice: 16-character fields, "% .8e" values.
     rows = np.column_stack(columns)
