@@ -1,7 +1,10 @@
 Moivo host interface in AC: supply rejection, VREF source, loads, VIN DC and IBIAS
 
 * VREF through rvref, every output loaded to VREF (LP and BP by rload_int, the rest by
-* rload_pool), VIN at VREF -+ vin_dc_mv, and IBIAS at 80 %, 120 % and a flat 100 nA
+* rload_pool), VIN at VREF -+ vin_dc_mv, and IBIAS at 80 %, 120 % and a flat 100 nA. Each response
+* is swept at 50 points a decade over four decades, then at 500 points a decade from 15 % under
+* the last point where LP lags its DC phase by less than 90 deg to 15 % over the next, which holds
+* f0 and the band where the shape error peaks (a_base_near.dat).
 .param range=0 fcode=4 qcode=1 rvref=100k rload_int=1g rload_pool=10meg vin_dc_mv=30
 .csparam vref_v={vref}
 .csparam iref_a={iref}
@@ -44,6 +47,19 @@ let hp = v(hp)/v(vin)
 let bs = v(bs)/v(vin)
 let ap = v(ap)/v(vin)
 wrdata a_base.dat lp bp hp bs ap
+let lp_phase = cph(lp)
+let lp_lag = pi*floor(lp_phase[0]/pi + 0.5) - lp_phase
+let f_cross = vecmin(real(frequency) + 1e12*(lp_lag lt pi/2))
+let f_before = vecmax(real(frequency)*(real(frequency) lt f_cross))
+let near_low = f_before/1.15
+let near_high = f_cross*1.15
+ac dec 500 $&near_low $&near_high
+let lp = v(lp)/v(vin)
+let bp = v(bp)/v(vin)
+let hp = v(hp)/v(vin)
+let bs = v(bs)/v(vin)
+let ap = v(ap)/v(vin)
+wrdata a_base_near.dat lp bp hp bs ap
 
 * supply rejection, VIN held at VREF
 alter @vsig[acmag] = 0
@@ -65,6 +81,19 @@ let hp = v(hp)/v(vin)
 let bs = v(bs)/v(vin)
 let ap = v(ap)/v(vin)
 wrdata a_vref.dat lp bp hp bs ap
+let lp_phase = cph(lp)
+let lp_lag = pi*floor(lp_phase[0]/pi + 0.5) - lp_phase
+let f_cross = vecmin(real(frequency) + 1e12*(lp_lag lt pi/2))
+let f_before = vecmax(real(frequency)*(real(frequency) lt f_cross))
+let near_low = f_before/1.15
+let near_high = f_cross*1.15
+ac dec 500 $&near_low $&near_high
+let lp = v(lp)/v(vin)
+let bp = v(bp)/v(vin)
+let hp = v(hp)/v(vin)
+let bs = v(bs)/v(vin)
+let ap = v(ap)/v(vin)
+wrdata a_vref_near.dat lp bp hp bs ap
 alter rref = 1k
 
 * resistive loads
@@ -80,6 +109,19 @@ let hp = v(hp)/v(vin)
 let bs = v(bs)/v(vin)
 let ap = v(ap)/v(vin)
 wrdata a_load.dat lp bp hp bs ap
+let lp_phase = cph(lp)
+let lp_lag = pi*floor(lp_phase[0]/pi + 0.5) - lp_phase
+let f_cross = vecmin(real(frequency) + 1e12*(lp_lag lt pi/2))
+let f_before = vecmax(real(frequency)*(real(frequency) lt f_cross))
+let near_low = f_before/1.15
+let near_high = f_cross*1.15
+ac dec 500 $&near_low $&near_high
+let lp = v(lp)/v(vin)
+let bp = v(bp)/v(vin)
+let hp = v(hp)/v(vin)
+let bs = v(bs)/v(vin)
+let ap = v(ap)/v(vin)
+wrdata a_load_near.dat lp bp hp bs ap
 alter rload_lp = 1e15
 alter rload_bp = 1e15
 alter rload_hp = 1e15
@@ -96,6 +138,19 @@ let hp = v(hp)/v(vin)
 let bs = v(bs)/v(vin)
 let ap = v(ap)/v(vin)
 wrdata a_vin_low.dat lp bp hp bs ap
+let lp_phase = cph(lp)
+let lp_lag = pi*floor(lp_phase[0]/pi + 0.5) - lp_phase
+let f_cross = vecmin(real(frequency) + 1e12*(lp_lag lt pi/2))
+let f_before = vecmax(real(frequency)*(real(frequency) lt f_cross))
+let near_low = f_before/1.15
+let near_high = f_cross*1.15
+ac dec 500 $&near_low $&near_high
+let lp = v(lp)/v(vin)
+let bp = v(bp)/v(vin)
+let hp = v(hp)/v(vin)
+let bs = v(bs)/v(vin)
+let ap = v(ap)/v(vin)
+wrdata a_vin_low_near.dat lp bp hp bs ap
 let level = vref_v + vin_dc_v
 alter @vsig[dc] = $&level
 ac dec 50 10 1e5
@@ -105,6 +160,19 @@ let hp = v(hp)/v(vin)
 let bs = v(bs)/v(vin)
 let ap = v(ap)/v(vin)
 wrdata a_vin_high.dat lp bp hp bs ap
+let lp_phase = cph(lp)
+let lp_lag = pi*floor(lp_phase[0]/pi + 0.5) - lp_phase
+let f_cross = vecmin(real(frequency) + 1e12*(lp_lag lt pi/2))
+let f_before = vecmax(real(frequency)*(real(frequency) lt f_cross))
+let near_low = f_before/1.15
+let near_high = f_cross*1.15
+ac dec 500 $&near_low $&near_high
+let lp = v(lp)/v(vin)
+let bp = v(bp)/v(vin)
+let hp = v(hp)/v(vin)
+let bs = v(bs)/v(vin)
+let ap = v(ap)/v(vin)
+wrdata a_vin_high_near.dat lp bp hp bs ap
 alter @vsig[dc] = $&vref_v
 
 * IBIAS at 80 % and 120 %, and 100 nA at every temperature
@@ -117,6 +185,19 @@ let hp = v(hp)/v(vin)
 let bs = v(bs)/v(vin)
 let ap = v(ap)/v(vin)
 wrdata a_ibias_low.dat lp bp hp bs ap
+let lp_phase = cph(lp)
+let lp_lag = pi*floor(lp_phase[0]/pi + 0.5) - lp_phase
+let f_cross = vecmin(real(frequency) + 1e12*(lp_lag lt pi/2))
+let f_before = vecmax(real(frequency)*(real(frequency) lt f_cross))
+let near_low = f_before/1.15
+let near_high = f_cross*1.15
+ac dec 500 $&near_low $&near_high
+let lp = v(lp)/v(vin)
+let bp = v(bp)/v(vin)
+let hp = v(hp)/v(vin)
+let bs = v(bs)/v(vin)
+let ap = v(ap)/v(vin)
+wrdata a_ibias_low_near.dat lp bp hp bs ap
 let current = 1.2*iref_a
 alter @ibias[dc] = $&current
 ac dec 50 10 1e5
@@ -126,6 +207,19 @@ let hp = v(hp)/v(vin)
 let bs = v(bs)/v(vin)
 let ap = v(ap)/v(vin)
 wrdata a_ibias_high.dat lp bp hp bs ap
+let lp_phase = cph(lp)
+let lp_lag = pi*floor(lp_phase[0]/pi + 0.5) - lp_phase
+let f_cross = vecmin(real(frequency) + 1e12*(lp_lag lt pi/2))
+let f_before = vecmax(real(frequency)*(real(frequency) lt f_cross))
+let near_low = f_before/1.15
+let near_high = f_cross*1.15
+ac dec 500 $&near_low $&near_high
+let lp = v(lp)/v(vin)
+let bp = v(bp)/v(vin)
+let hp = v(hp)/v(vin)
+let bs = v(bs)/v(vin)
+let ap = v(ap)/v(vin)
+wrdata a_ibias_high_near.dat lp bp hp bs ap
 alter @ibias[dc] = 100n
 ac dec 50 10 1e5
 let lp = v(lp)/v(vin)
@@ -134,6 +228,19 @@ let hp = v(hp)/v(vin)
 let bs = v(bs)/v(vin)
 let ap = v(ap)/v(vin)
 wrdata a_ibias_flat.dat lp bp hp bs ap
+let lp_phase = cph(lp)
+let lp_lag = pi*floor(lp_phase[0]/pi + 0.5) - lp_phase
+let f_cross = vecmin(real(frequency) + 1e12*(lp_lag lt pi/2))
+let f_before = vecmax(real(frequency)*(real(frequency) lt f_cross))
+let near_low = f_before/1.15
+let near_high = f_cross*1.15
+ac dec 500 $&near_low $&near_high
+let lp = v(lp)/v(vin)
+let bp = v(bp)/v(vin)
+let hp = v(hp)/v(vin)
+let bs = v(bs)/v(vin)
+let ap = v(ap)/v(vin)
+wrdata a_ibias_flat_near.dat lp bp hp bs ap
 alter @ibias[dc] = $&iref_a
 
 * range B
@@ -148,6 +255,19 @@ let hp = v(hp)/v(vin)
 let bs = v(bs)/v(vin)
 let ap = v(ap)/v(vin)
 wrdata b_base.dat lp bp hp bs ap
+let lp_phase = cph(lp)
+let lp_lag = pi*floor(lp_phase[0]/pi + 0.5) - lp_phase
+let f_cross = vecmin(real(frequency) + 1e12*(lp_lag lt pi/2))
+let f_before = vecmax(real(frequency)*(real(frequency) lt f_cross))
+let near_low = f_before/1.15
+let near_high = f_cross*1.15
+ac dec 500 $&near_low $&near_high
+let lp = v(lp)/v(vin)
+let bp = v(bp)/v(vin)
+let hp = v(hp)/v(vin)
+let bs = v(bs)/v(vin)
+let ap = v(ap)/v(vin)
+wrdata b_base_near.dat lp bp hp bs ap
 
 * supply rejection, VIN held at VREF
 alter @vsig[acmag] = 0
@@ -169,6 +289,19 @@ let hp = v(hp)/v(vin)
 let bs = v(bs)/v(vin)
 let ap = v(ap)/v(vin)
 wrdata b_vref.dat lp bp hp bs ap
+let lp_phase = cph(lp)
+let lp_lag = pi*floor(lp_phase[0]/pi + 0.5) - lp_phase
+let f_cross = vecmin(real(frequency) + 1e12*(lp_lag lt pi/2))
+let f_before = vecmax(real(frequency)*(real(frequency) lt f_cross))
+let near_low = f_before/1.15
+let near_high = f_cross*1.15
+ac dec 500 $&near_low $&near_high
+let lp = v(lp)/v(vin)
+let bp = v(bp)/v(vin)
+let hp = v(hp)/v(vin)
+let bs = v(bs)/v(vin)
+let ap = v(ap)/v(vin)
+wrdata b_vref_near.dat lp bp hp bs ap
 alter rref = 1k
 
 * resistive loads
@@ -184,6 +317,19 @@ let hp = v(hp)/v(vin)
 let bs = v(bs)/v(vin)
 let ap = v(ap)/v(vin)
 wrdata b_load.dat lp bp hp bs ap
+let lp_phase = cph(lp)
+let lp_lag = pi*floor(lp_phase[0]/pi + 0.5) - lp_phase
+let f_cross = vecmin(real(frequency) + 1e12*(lp_lag lt pi/2))
+let f_before = vecmax(real(frequency)*(real(frequency) lt f_cross))
+let near_low = f_before/1.15
+let near_high = f_cross*1.15
+ac dec 500 $&near_low $&near_high
+let lp = v(lp)/v(vin)
+let bp = v(bp)/v(vin)
+let hp = v(hp)/v(vin)
+let bs = v(bs)/v(vin)
+let ap = v(ap)/v(vin)
+wrdata b_load_near.dat lp bp hp bs ap
 alter rload_lp = 1e15
 alter rload_bp = 1e15
 alter rload_hp = 1e15
@@ -200,6 +346,19 @@ let hp = v(hp)/v(vin)
 let bs = v(bs)/v(vin)
 let ap = v(ap)/v(vin)
 wrdata b_vin_low.dat lp bp hp bs ap
+let lp_phase = cph(lp)
+let lp_lag = pi*floor(lp_phase[0]/pi + 0.5) - lp_phase
+let f_cross = vecmin(real(frequency) + 1e12*(lp_lag lt pi/2))
+let f_before = vecmax(real(frequency)*(real(frequency) lt f_cross))
+let near_low = f_before/1.15
+let near_high = f_cross*1.15
+ac dec 500 $&near_low $&near_high
+let lp = v(lp)/v(vin)
+let bp = v(bp)/v(vin)
+let hp = v(hp)/v(vin)
+let bs = v(bs)/v(vin)
+let ap = v(ap)/v(vin)
+wrdata b_vin_low_near.dat lp bp hp bs ap
 let level = vref_v + vin_dc_v
 alter @vsig[dc] = $&level
 ac dec 50 100 1e6
@@ -209,6 +368,19 @@ let hp = v(hp)/v(vin)
 let bs = v(bs)/v(vin)
 let ap = v(ap)/v(vin)
 wrdata b_vin_high.dat lp bp hp bs ap
+let lp_phase = cph(lp)
+let lp_lag = pi*floor(lp_phase[0]/pi + 0.5) - lp_phase
+let f_cross = vecmin(real(frequency) + 1e12*(lp_lag lt pi/2))
+let f_before = vecmax(real(frequency)*(real(frequency) lt f_cross))
+let near_low = f_before/1.15
+let near_high = f_cross*1.15
+ac dec 500 $&near_low $&near_high
+let lp = v(lp)/v(vin)
+let bp = v(bp)/v(vin)
+let hp = v(hp)/v(vin)
+let bs = v(bs)/v(vin)
+let ap = v(ap)/v(vin)
+wrdata b_vin_high_near.dat lp bp hp bs ap
 alter @vsig[dc] = $&vref_v
 
 .endc

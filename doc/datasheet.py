@@ -19,7 +19,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure import MeasureError, measure_sweep, read_sweep  # noqa: E402
+from measure import MeasureError, measure_sweep, near_path, read_sweep  # noqa: E402
 from measure.biquad import OUTPUTS, Response  # noqa: E402
 from measure.records import FIGURE  # noqa: E402
 from measure.wrdata import read_text  # noqa: E402
@@ -516,7 +516,7 @@ def combined_status(row):
 
 def sweep_figures(path):
     try:
-        return measure_sweep(path)
+        return measure_sweep(path, near_path(path))
     except MeasureError:
         return None
 
@@ -1420,7 +1420,9 @@ def responses(context):
         rows.append(cells)
     lines += paragraph(
         "The shape error is the worst difference in dB between an output and the ideal response,",
-        "from f0/10 to 4 f0, floored at -20 dB of the passband:")
+        "from f0/10 to 4 f0, floored at -20 dB of the passband. Each case is swept at 50 points a",
+        "decade and again at 500 points a decade around f0, where the error peaks; the error is",
+        "read on 1000 points a decade and each peak is then refined between them:")
     lines += simple_table(("output", "range A, tt", "range A, worst corner", "range B, tt",
                            "range B, worst corner"), rows)
     lines += allpass(context)
@@ -2414,8 +2416,8 @@ def read_ac(run, warnings):
         if not path.exists():
             warnings.append(f"{path}: not found, responses left out")
             continue
-        sweep = read_sweep(path)
-        ac[letter] = (sweep, measure_sweep(path))
+        sweep = read_sweep(path, near_path(path))
+        ac[letter] = (sweep, measure_sweep(path, near_path(path)))
     return ac
 
 

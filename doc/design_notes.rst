@@ -1550,3 +1550,33 @@ A fresh clone could not run make
   ``build/venv`` first, and the Makefile puts that environment first on PATH for the sign-off
   posts.
 :Run: ``make`` on a clean clone with an empty HOME.
+
+Measurement
+-----------
+
+Shape error read between the points of its grid
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: The shape rows read low. On a sweep of 1000 points a decade BS read 1.25 to 1.29 dB at
+  slow_cold in range B (F = 7, Q code 1 and F = 4, Q code 0), where row function_every_code gave
+  0.76 dB as its worst over every code. The analytic case of a bandstop notch 1 % above f0 at
+  Q = 2 read 1.74 dB against its true 2.95 dB, and the finite-notch cases of the tests held
+  expectations (under 0.1 dB for a 30 dB notch, 5.0 dB for a 15 dB notch) that the true errors
+  (0.41 and 6.2 dB) contradict.
+:Cause: The error was read on 40 points a decade aligned on f0, so the two points nearest the
+  notch were f0 and 1.059 f0. The BS notch sits 0.5 to 1.4 % above the LP f0 (see "Integrator
+  phase error stays over 0.19 deg"), and its error peaks where the ideal response leaves the
+  -20 dB floor, in a band about 1 % wide between those two points. The benches swept 50 points a
+  decade, whose interpolant near the notch was not checked against a denser sweep.
+:Fix: Every bench that reads a shape (ac, codes, host_ac, sweep, and through bench ac the model
+  bench and ``make mismatch``) sweeps each case a second time at 500 points a decade from 15 %
+  under to 15 % over the LP -90 deg crossing of the first sweep, and ``measure`` merges the two.
+  The shape is refused unless the sweep holds 400 points a decade from 0.9 f0 to 1.1 f0. It is
+  read on 1000 points a decade, and each of the eight greatest local maxima is refined between
+  its neighbours. On the analytic cases the reading is within 0.02 dB of the error found on two
+  million points.
+:Run: Bench codes at slow_cold: shape_b_f7_db 1.26 dB and shape_b_q0_db 1.34 dB (rows
+  function_b_f7 and function_b_q0), shape_worst_db 1.34 dB; the cases
+  ``test_bandstop_notch_above_f0_*`` and ``test_finite_notch_*`` of ``tests/test_measure_ac.py``.
+  Shape figures in the entries above this one were read on the former grid and read low near
+  f0.

@@ -2,12 +2,12 @@
 
 from .benches import measure_ac, measure_codes
 from .biquad import (AC_COLUMNS, OUTPUTS, find_f0, find_q, ideal, measure_sweep,
-                     phase_error, read_sweep, shape_errors)
+                     near_path, phase_error, read_sweep, shape_errors)
 from .thd import THD_COLUMNS, measure_thd
 from .wrdata import MeasureError, read_wrdata
 
 __all__ = [
     "AC_COLUMNS", "OUTPUTS", "THD_COLUMNS", "MeasureError", "find_f0", "find_q", "ideal",
-    "measure_ac", "measure_codes", "measure_sweep", "measure_thd", "phase_error",
+    "measure_ac", "measure_codes", "measure_sweep", "measure_thd", "near_path", "phase_error",
     "read_sweep", "read_wrdata", "shape_errors",
 ]

@@ -2,15 +2,20 @@
 
 from pathlib import Path
 
-from .biquad import OUTPUTS, measure_sweep
+from .biquad import OUTPUTS, measure_sweep, near_path
 
 CODES = range(8)
 Q_CODE_NOMINAL = 1
 
 
+def bench_sweep(path):
+    """Figures of one AC file of a bench, with the bench's dense sweep near f0 beside it."""
+    return measure_sweep(path, near_path(path))
+
+
 def measure_ac(directory):
     directory = Path(directory)
-    a, b = (measure_sweep(directory / f"ac_{name}.dat") for name in ("a", "b"))
+    a, b = (bench_sweep(directory / f"ac_{name}.dat") for name in ("a", "b"))
     phase_errors = {
         "ap_phase_err_a_deg": a.ap_phase_err_deg,
         "ap_phase_err_b_deg": b.ap_phase_err_deg,
@@ -66,15 +71,19 @@ def measure_codes(directory):
     by_range = {}
     shapes = []
     sweeps_by_f = {}
+    by_code = {}
     for name in ("a", "b"):
-        by_f = [measure_sweep(directory / f"codes_{name}_f{code}.dat") for code in CODES]
-        by_q = [measure_sweep(directory / f"codes_{name}_q{code}.dat") for code in CODES]
+        by_f = [bench_sweep(directory / f"codes_{name}_f{code}.dat") for code in CODES]
+        by_q = [bench_sweep(directory / f"codes_{name}_q{code}.dat") for code in CODES]
         by_range[name] = code_figures(name, [result.f0 for result in by_f],
                                       [result.q for result in by_f],
                                       [result.f0 for result in by_q],
                                       [result.q for result in by_q])
         shapes += [result.shape_db for result in by_f + by_q]
         sweeps_by_f[name] = by_f
+        for kind, results in (("f", by_f), ("q", by_q)):
+            for code, result in zip(CODES, results):
+                by_code[f"shape_{name}_{kind}{code}_db"] = result.shape_db
 
     # a and b side by side for each figure
     figures = {}
@@ -88,4 +97,7 @@ def measure_codes(directory):
 
     # each output over the F codes at Q code 1
     figures.update(output_shapes(sweeps_by_f))
+
+    # each code's own file: F codes at Q code 1, then Q codes at F = 4
+    figures.update(by_code)
     return figures

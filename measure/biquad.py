@@ -11,10 +11,25 @@ OUTPUTS = ("lp", "bp", "hp", "bs", "ap")
 AC_COLUMNS = ("frequency",) + tuple(f"{output}_{part}" for output in OUTPUTS
                                     for part in ("re", "im"))
 
-GRID_PER_DECADE = 40
+# The shape is read on a grid aligned on f0, from f0/10 to 4 f0, and each of the PEAKS greatest
+# local maxima of the error is then refined between its grid neighbours. With a notch 1 % off f0,
+# the bandstop error peaks in a corner where the ideal response leaves the floor, and falls by
+# 0.25 dB within 0.1 % of f0 on either side of it.
+GRID_PER_DECADE = 1000
 GRID_LOW = -GRID_PER_DECADE
 GRID_HIGH = round(GRID_PER_DECADE * np.log10(4))
 FLOOR_DB = -20.0
+PEAKS = 8
+PEAK_POINTS = 33
+PEAK_PASSES = 3
+
+# The shape needs the sweep itself dense near f0, where the error peaks: from NEAR_LOW f0 to
+# NEAR_HIGH f0, at least NEAR_PER_DECADE points a decade. Each bench writes a second sweep of
+# 500 points a decade there (near_path), which read_sweep merges into the main one.
+NEAR_LOW = 0.9
+NEAR_HIGH = 1.1
+NEAR_PER_DECADE = 400
+NEAR_SUFFIX = "_near"
 
 # ngspice prints nine significant digits, so a grid end can miss the sweep end by that much
 RANGE_TOLERANCE = 1e-7
@@ -24,7 +39,11 @@ RANGE_TOLERANCE = 1e-7
 STEP_TOLERANCE = 0.01
 
 REFINEMENTS = 5
-BISECTIONS = 40
+
+# f0 is found by narrowing the step around the crossing SEARCH_POINTS - 1 times a pass, to
+# under 1e-12 of a step after SEARCH_PASSES
+SEARCH_POINTS = 65
+SEARCH_PASSES = 7
 
 
 @dataclass
@@ -34,7 +53,13 @@ class Sweep:
     outputs: dict
 
 
-def read_sweep(path):
+def near_path(path):
+    """The dense sweep near f0 that a bench writes beside an AC file: ac_a.dat, ac_a_near.dat."""
+    path = Path(path)
+    return path.with_name(f"{path.stem}{NEAR_SUFFIX}{path.suffix}")
+
+
+def read_one_sweep(path):
     data = read_wrdata(path, AC_COLUMNS)
     frequency = data["frequency"]
     if frequency[0] <= 0:
@@ -42,6 +67,53 @@ def read_sweep(path):
     check_grid(path, frequency)
     outputs = {output: data[f"{output}_re"] + 1j * data[f"{output}_im"] for output in OUTPUTS}
     return Sweep(Path(path), frequency, outputs)
+
+
+def read_sweep(path, near=None):
+    """One AC sweep, with the dense sweep `near` merged in when it is given."""
+    sweep = read_one_sweep(path)
+    if near is None:
+        return sweep
+    return merge_sweeps(sweep, read_one_sweep(near))
+
+
+def merge_sweeps(sweep, near):
+    """The main sweep with its points inside the dense one's span replaced by the dense ones.
+
+    Main points within one dense step of that span are dropped too, so that no two points of
+    the merged sweep lie closer than a dense step. A main sweep that never reaches f0 fails
+    first, with f0 not found."""
+    find_f0(sweep)
+    low, high = near.frequency[0], near.frequency[-1]
+    if low < sweep.frequency[0] * (1 - RANGE_TOLERANCE) or \
+            high > sweep.frequency[-1] * (1 + RANGE_TOLERANCE):
+        raise MeasureError(near.path, f"dense sweep {low:g} to {high:g} Hz lies outside the "
+                                      f"main sweep, {sweep.frequency[0]:g} to "
+                                      f"{sweep.frequency[-1]:g} Hz")
+    step = 10 ** np.median(np.diff(np.log10(near.frequency)))
+    keep = (sweep.frequency < low / step) | (sweep.frequency > high * step)
+    frequency = np.concatenate([sweep.frequency[keep], near.frequency])
+    order = np.argsort(frequency, kind="stable")
+    outputs = {output: np.concatenate([sweep.outputs[output][keep], near.outputs[output]])[order]
+               for output in OUTPUTS}
+    return Sweep(sweep.path, frequency[order], outputs)
+
+
+def check_near(sweep, f0):
+    """Raise MeasureError unless the sweep has NEAR_PER_DECADE points a decade near f0."""
+    low, high = NEAR_LOW * f0, NEAR_HIGH * f0
+    frequency = sweep.frequency
+    if frequency[0] > low or frequency[-1] < high:
+        raise MeasureError(sweep.path, f"sweep {frequency[0]:g} to {frequency[-1]:g} Hz does not "
+                                       f"hold {low:g} to {high:g} Hz around f0")
+    first = int(np.searchsorted(frequency, low, side="right")) - 1
+    last = int(np.searchsorted(frequency, high, side="left"))
+    widest = float(np.max(np.diff(np.log10(frequency[first:last + 1]))))
+    if widest * NEAR_PER_DECADE > 1 + STEP_TOLERANCE:
+        raise MeasureError(sweep.path, f"sweep has steps of {1 / widest:.4g} points a decade "
+                                       f"between {low:g} and {high:g} Hz around f0, where the "
+                                       f"shape needs {NEAR_PER_DECADE} (dense sweep near f0 "
+                                       f"missing?)")
 
 
 def check_grid(path, frequency):
@@ -150,18 +222,17 @@ def find_f0(sweep, response=None):
     if lag[k] == 90.0:
         return float(sweep.frequency[k])
 
-    # bisect the crossing on the interpolant
+    # close in on the crossing on the interpolant, SEARCH_POINTS at a time
     def lag_at(log_f):
-        value = response.at("lp", 10 ** log_f)[0]
+        value = response.at("lp", 10 ** log_f)
         return lag[k - 1] - np.degrees(np.angle(value / lp[k - 1]))
 
     low, high = np.log10(sweep.frequency[k - 1:k + 1])
-    for _ in range(BISECTIONS):
-        middle = 0.5 * (low + high)
-        if lag_at(middle) < 90.0:
-            low = middle
-        else:
-            high = middle
+    for _ in range(SEARCH_PASSES):
+        points = np.linspace(low, high, SEARCH_POINTS)
+        below = np.nonzero(lag_at(points[1:-1]) < 90.0)[0]
+        last = below[-1] + 1 if below.size else 0
+        low, high = points[last], points[last + 1]
     return float(10 ** (0.5 * (low + high)))
 
 
@@ -183,25 +254,53 @@ def shape_grid(sweep, f0):
     return np.clip(grid, low, high)
 
 
+def shape_difference(response, output, frequency, f0, q):
+    """|measured - ideal| in dB at each frequency, both floored at FLOOR_DB."""
+    gain_db = 20 * np.log10(passband_gain(output, q))
+
+    # A notch exactly on a point is held at -300 dB to keep the log finite.
+    measured = np.abs(response.at(output, frequency))
+    measured_db = 20 * np.log10(np.maximum(measured, 1e-15)) - gain_db
+
+    ideal_magnitude = np.abs(ideal(output, frequency, f0, q)) / passband_gain(output, q)
+    ideal_db = 20 * np.log10(np.maximum(ideal_magnitude, 10 ** (FLOOR_DB / 20)))
+    return np.abs(np.maximum(measured_db, FLOOR_DB) - ideal_db)
+
+
+def worst_difference(difference, grid):
+    """Greatest value of difference(frequency), read on the grid and then refined between the
+    grid neighbours of its PEAKS greatest local maxima, PEAK_PASSES times."""
+    log_grid = np.log10(grid)
+    values = difference(grid)
+    inner = np.r_[True, values[1:] >= values[:-1]] & np.r_[values[:-1] >= values[1:], True]
+    peaks = np.nonzero(inner)[0]
+    peaks = peaks[np.argsort(values[peaks])[::-1][:PEAKS]]
+    low = log_grid[np.maximum(peaks - 1, 0)]
+    high = log_grid[np.minimum(peaks + 1, len(grid) - 1)]
+    worst = float(values.max())
+    share = np.linspace(0.0, 1.0, PEAK_POINTS)
+    rows = np.arange(len(peaks))
+    for _ in range(PEAK_PASSES):
+        # one row of PEAK_POINTS for each peak
+        points = low[:, None] + share[None, :] * (high - low)[:, None]
+        found = difference(10 ** points.ravel()).reshape(points.shape)
+        best = np.argmax(found, axis=1)
+        worst = max(worst, float(found.max()))
+        low = points[rows, np.maximum(best - 1, 0)]
+        high = points[rows, np.minimum(best + 1, PEAK_POINTS - 1)]
+    return worst
+
+
 def shape_errors(sweep, f0, q, response=None):
-    """Worst |measured - ideal| in dB for each output, both floored at FLOOR_DB."""
+    """Worst |measured - ideal| in dB for each output, f0/10 to 4 f0, both floored at FLOOR_DB."""
+    check_near(sweep, f0)
     if response is None:
         response = Response(sweep)
     grid = shape_grid(sweep, f0)
-    errors = {}
-    for output in OUTPUTS:
-        gain_db = 20 * np.log10(passband_gain(output, q))
-
-        # A notch exactly on a grid point is held at -300 dB to keep the log finite.
-        measured = np.abs(response.at(output, grid))
-        measured_db = 20 * np.log10(np.maximum(measured, 1e-15)) - gain_db
-
-        ideal_magnitude = np.abs(ideal(output, grid, f0, q)) / passband_gain(output, q)
-        ideal_db = 20 * np.log10(np.maximum(ideal_magnitude, 10 ** (FLOOR_DB / 20)))
-
-        difference = np.abs(np.maximum(measured_db, FLOOR_DB) - ideal_db)
-        errors[output] = float(difference.max())
-    return errors
+    return {output: worst_difference(
+                lambda frequency, output=output: shape_difference(response, output, frequency,
+                                                                  f0, q), grid)
+            for output in OUTPUTS}
 
 
 def phase_error(sweep, output, f0, target_deg, response=None):
@@ -227,8 +326,9 @@ class Figures:
     hp_phase_err_deg: float
 
 
-def measure_sweep(path):
-    sweep = read_sweep(path)
+def measure_sweep(path, near=None):
+    """Figures of one AC file, with its dense sweep near f0 merged in when `near` is given."""
+    sweep = read_sweep(path, near)
     response = Response(sweep)
     for _ in range(REFINEMENTS):
         f0 = find_f0(sweep, response)

@@ -4,7 +4,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .biquad import OUTPUTS, Response, Sweep, check_grid, find_f0, find_q, shape_errors
+from .biquad import (OUTPUTS, Response, Sweep, check_grid, find_f0, find_q, merge_sweeps,
+                     near_path, shape_errors)
 from .wrdata import MeasureError, data_lines, number_rows, read_wrdata
 
 DC_COLUMNS = ("v-sweep", "vin", "lp", "bp", "hp", "bs", "ap")
@@ -100,9 +101,8 @@ def read_complex(path, names):
                        for index, name in enumerate(names)}
 
 
-def biquad_figures(frequency, outputs, path):
-    """(f0, Q, {output: shape error in dB}, Response) of one AC file."""
-    sweep = Sweep(Path(path), frequency, outputs)
+def biquad_figures(sweep):
+    """(f0, Q, {output: shape error in dB}, Response) of one AC sweep."""
     response = Response(sweep)
     for _ in range(REFINEMENTS):
         f0 = find_f0(sweep, response)
@@ -112,9 +112,10 @@ def biquad_figures(frequency, outputs, path):
 
 
 def read_response(folder, name):
-    path = Path(folder) / name
-    frequency, outputs = read_complex(path, OUTPUTS)
-    return biquad_figures(frequency, outputs, path)
+    """Figures of one AC file and the dense sweep near f0 that the bench writes beside it."""
+    sweeps = [Sweep(path, *read_complex(path, OUTPUTS))
+              for path in (Path(folder) / name, near_path(Path(folder) / name))]
+    return biquad_figures(merge_sweeps(*sweeps))
 
 
 def rejection_db(frequency, response, at):

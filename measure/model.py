@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .biquad import measure_sweep, read_sweep
+from .biquad import measure_sweep, near_path, read_sweep
 from .fit import fit_tanh, inversion_factor, mirror_pole, slope_at_zero, slope_factor
 from .netlist import ROOT, body_lines, flatten, run_deck, signoff_spiceinit, subckt_names, use_model
 from .thd import measure_thd
@@ -526,10 +526,13 @@ def filter_figures(folder, prefix):
     figures = {}
     sweeps = {}
     for band, letter in RANGES.items():
-        sweeps[letter] = measure_sweep(folder / f"ac_{letter}.dat")
+        path = folder / f"ac_{letter}.dat"
+        sweeps[letter] = measure_sweep(path, near_path(path))
         figures[f"f0_{prefix}_{letter}_hz"] = sweeps[letter].f0
         figures[f"q_{prefix}_{letter}"] = sweeps[letter].q
     figures[f"shape_{prefix}_db"] = max(sweep.shape_db for sweep in sweeps.values())
+
+    # the main sweeps alone, which lie on the same grid in the model's run and the transistors'
     return figures, {letter: read_sweep(folder / f"ac_{letter}.dat") for letter in sweeps}
 
 

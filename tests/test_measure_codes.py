@@ -31,9 +31,13 @@ def write_codes(folder, f_codes=None, f0_at_q=None, lp_gain=None, q_at_f=None, q
                                            q_at_q.get(name, NOMINAL_Q)[code]),
             }
             for stem, (f0, q) in cases.items():
-                outputs = make_cases.biquad(GRID, f0 * unit, q)
-                outputs["lp"] = outputs["lp"] * lp_gain.get(stem, 1.0)
-                make_cases.write_sweep(folder / f"{stem}.dat", GRID, outputs)
+                def outputs_at(frequency, f0=f0, q=q, gain=lp_gain.get(stem, 1.0)):
+                    outputs = make_cases.biquad(frequency, f0 * unit, q)
+                    outputs["lp"] = outputs["lp"] * gain
+                    return outputs
+
+                make_cases.write_sweep(folder / f"{stem}.dat", GRID, outputs_at(GRID))
+                make_cases.write_near(folder / f"{stem}.dat", GRID, outputs_at)
 
 
 def test_nominal_codes(tmp_path):
@@ -44,7 +48,8 @@ def test_nominal_codes(tmp_path):
         "q_min_a", "q_min_b", "q_max_a", "q_max_b", "f0_shift_a_pct", "f0_shift_b_pct",
         "q_ratio_a", "q_ratio_b", "q_code_err_a_pct", "q_code_err_b_pct", "q_every_code_min",
         "q_every_code_max", "q_code_err_pct", "shape_worst_db",
-    ] + [f"shape_{output}_{name}_db" for output in OUTPUTS for name in UNIT]
+    ] + [f"shape_{output}_{name}_db" for output in OUTPUTS for name in UNIT] + [
+        f"shape_{name}_{kind}{code}_db" for name in UNIT for kind in "fq" for code in range(8)]
     for name in UNIT:
         assert figures[f"span_{name}"] == pytest.approx(8.0, rel=1e-4)
         assert figures[f"monotonic_{name}"] == 1
@@ -97,6 +102,15 @@ def test_f0_shift_is_taken_from_q_code_1(tmp_path):
 def test_shape_worst_over_all_files_either_way(tmp_path, worse, better):
     write_codes(tmp_path, lp_gain={worse: 10 ** (3 / 20), better: 10 ** (2 / 20)})
     assert measure_codes(tmp_path)["shape_worst_db"] == pytest.approx(3.0, abs=0.01)
+
+
+def test_each_code_has_its_own_shape(tmp_path):
+    write_codes(tmp_path, lp_gain={"codes_b_f7": 10 ** (1.5 / 20), "codes_b_q0": 10 ** (2 / 20)})
+    figures = measure_codes(tmp_path)
+    assert figures["shape_b_f7_db"] == pytest.approx(1.5, abs=0.01)
+    assert figures["shape_b_q0_db"] == pytest.approx(2.0, abs=0.01)
+    assert figures["shape_a_f7_db"] < 0.01
+    assert figures["shape_b_q1_db"] < 0.01
 
 
 @pytest.mark.parametrize("q_a, q_b", [

@@ -24,6 +24,8 @@ def run(*arguments, environment=None):
 def write_ac(folder):
     for name, f0 in (("a", 5e3), ("b", 50e3)):
         make_cases.write_sweep(folder / f"ac_{name}.dat", GRID, make_cases.biquad(GRID, f0, 2.0))
+        make_cases.write_near(folder / f"ac_{name}.dat", GRID,
+                              lambda grid, f0=f0: make_cases.biquad(grid, f0, 2.0))
 
 
 def lines_of(path):
@@ -150,6 +152,39 @@ def test_fault_in_the_second_file_prints_nothing(tmp_path):
     result = run("ac", "--dir", str(tmp_path))
     assert (result.returncode, result.stdout) == (2, "")
     assert "ac_b.dat" in result.stderr
+
+
+# faults of the dense sweep near f0, each applied to ac_a_near.dat
+
+def near_coarse(path):
+    frequency = make_cases.log_grid(5e3 / 1.2, 5e3 * 1.2, 100)
+    make_cases.write_sweep(path, frequency, make_cases.biquad(frequency, 5e3, 2.0))
+
+
+def near_outside(path):
+    frequency = make_cases.log_grid(5e5, 2e6, 500)
+    make_cases.write_sweep(path, frequency, make_cases.biquad(frequency, 5e3, 2.0))
+
+
+NEAR_FAULTS = {
+    missing: "file not found",
+    empty: "file is empty",
+    truncated: "has 9 values, expected 11",
+    wrong_columns: "columns are",
+    near_coarse: "points a decade",
+    near_outside: "lies outside the main sweep",
+}
+
+
+@pytest.mark.parametrize("fault", NEAR_FAULTS, ids=lambda fault: fault.__name__)
+def test_near_fault_exits_2_with_one_line_and_no_figures(tmp_path, fault):
+    write_ac(tmp_path)
+    fault(tmp_path / "ac_a_near.dat")
+    result = run("ac", "--dir", str(tmp_path))
+    assert (result.returncode, result.stdout) == (2, "")
+    message = result.stderr.strip()
+    assert "\n" not in message
+    assert "ac_a" in message and NEAR_FAULTS[fault] in message
 
 
 def test_missing_code_file(tmp_path):

@@ -102,6 +102,14 @@ def write_complex(path, frequency, responses):
     return path
 
 
+def write_response(path, frequency, f0, q):
+    """A biquad response as bench host_ac writes it, and its dense sweep near f0 beside it."""
+    write_complex(path, frequency, make_cases.biquad(frequency, f0, q))
+    near = make_cases.near_frequencies(frequency, make_cases.biquad(frequency, f0, q)["lp"])
+    write_complex(make_cases.near_path(path), near, make_cases.biquad(near, f0, q))
+    return path
+
+
 def grid(f0):
     return make_cases.log_grid(f0 / 500, f0 * 20, 50)
 
@@ -157,8 +165,7 @@ def write_host_ac(folder, f0_a=5e3, f0_b=5e4, supply=(0.01, 0.02, 0.005)):
                 continue
             if letter == "b" and condition == "load":
                 scale, q = 0.99, 2.0
-            write_complex(folder / f"{letter}_{condition}.dat", frequency,
-                          make_cases.biquad(frequency, f0 * scale, q))
+            write_response(folder / f"{letter}_{condition}.dat", frequency, f0 * scale, q)
         write_complex(folder / f"{letter}_psrr.dat", frequency,
                       {name: np.full(len(frequency), value, dtype=complex)
                        for name, value in zip(("lp", "bp", "hp"), supply)})
@@ -190,8 +197,7 @@ def test_host_ac_sensitivity_of_a_square_root(tmp_path):
     write_host_ac(tmp_path)
     frequency = grid(5e3)
     for name, ratio in (("ibias_low", 0.8), ("ibias_high", 1.2)):
-        write_complex(tmp_path / f"a_{name}.dat", frequency,
-                      make_cases.biquad(frequency, 5e3 * math.sqrt(ratio), 2.0))
+        write_response(tmp_path / f"a_{name}.dat", frequency, 5e3 * math.sqrt(ratio), 2.0)
     assert measure_host_ac(tmp_path)["ibias_sensitivity"] == pytest.approx(0.5, abs=0.005)
 
 
@@ -199,4 +205,11 @@ def test_host_ac_missing_condition(tmp_path):
     write_host_ac(tmp_path)
     (tmp_path / "b_vin_low.dat").unlink()
     with pytest.raises(MeasureError, match="b_vin_low.dat: file not found"):
+        measure_host_ac(tmp_path)
+
+
+def test_host_ac_missing_dense_sweep(tmp_path):
+    write_host_ac(tmp_path)
+    (tmp_path / "a_load_near.dat").unlink()
+    with pytest.raises(MeasureError, match="a_load_near.dat: file not found"):
         measure_host_ac(tmp_path)

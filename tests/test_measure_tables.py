@@ -57,9 +57,11 @@ def sweep_bench(tmp_path, corners=("tt",)):
             for band, unit in RANGE_UNITS.items():
                 frequency = make_cases.log_grid(RANGE_STARTS[band], RANGE_STARTS[band] * 1e4, 50)
                 for qcode in tables.CODES:
-                    make_cases.write_sweep(folder / f"sweep_{band}_q{qcode}.dat", frequency,
-                                           make_cases.biquad(frequency, unit * (fcode + 1),
-                                                             4 / (qcode + 1)))
+                    f0, q = unit * (fcode + 1), 4 / (qcode + 1)
+                    path = folder / f"sweep_{band}_q{qcode}.dat"
+                    make_cases.write_sweep(path, frequency, make_cases.biquad(frequency, f0, q))
+                    make_cases.write_near(path, frequency, lambda grid, f0=f0, q=q:
+                                          make_cases.biquad(grid, f0, q))
     return bench
 
 

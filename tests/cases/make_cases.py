@@ -8,6 +8,11 @@ import numpy as np
 
 OUTPUTS = ("lp", "bp", "hp", "bs", "ap")
 
+# The benches sweep each AC case a second time at 500 points a decade around f0, into a file
+# named as the first with _near before its suffix.
+NEAR_PER_DECADE = 500
+NEAR_MARGIN = 1.15
+
 
 def log_grid(low, high, per_decade):
     count = int(np.floor(per_decade * np.log10(high / low) + 1e-9)) + 1
@@ -45,6 +50,36 @@ def write_wrdata(path, names, columns):
     lines = [" " + "".join(f"{name:<16}" for name in names)]
     lines += ["".join(f"{value: .8e} " for value in row) for row in rows]
     Path(path).write_text("\n".join(lines) + "\n")
+
+
+def near_path(path):
+    path = Path(path)
+    return path.with_name(f"{path.stem}_near{path.suffix}")
+
+
+def near_frequencies(frequency, lp):
+    """The dense grid that a bench sweeps beside a main sweep of LP on `frequency`: from 15 %
+    under the last point where LP lags its DC phase by less than 90 deg to 15 % over the next,
+    within the main sweep. None where LP never lags that far."""
+    order = np.argsort(frequency)
+    frequency, lp = frequency[order], lp[order]
+    phase = np.unwrap(np.angle(lp))
+    lag = np.pi * np.floor(phase[0] / np.pi + 0.5) - phase
+    past = np.nonzero(lag >= np.pi / 2)[0]
+    if past.size == 0:
+        return None
+    before = frequency[max(past[0] - 1, 0)]
+    near_low = max(frequency[0], before / NEAR_MARGIN)
+    near_high = min(frequency[-1], frequency[past[0]] * NEAR_MARGIN)
+    return log_grid(near_low, near_high, NEAR_PER_DECADE) if near_low < near_high else None
+
+
+def write_near(path, frequency, outputs_at, descending=False):
+    """The dense sweep beside the sweep at path, on the grid of near_frequencies;
+    outputs_at(frequency) gives the outputs. Nothing is written where LP never lags 90 deg."""
+    near = near_frequencies(frequency, outputs_at(frequency)["lp"])
+    if near is not None:
+        write_sweep(near_path(path), near, outputs_at(near), descending)
 
 
 def write_sweep(path, frequency, outputs, descending=False):
@@ -101,6 +136,7 @@ def write_examples(folder):
     for name, f0 in (("a", 5e3), ("b", 50e3)):
         frequency = log_grid(10.0, 1e6, 100)
         write_sweep(folder / f"ac_{name}.dat", frequency, biquad(frequency, f0, 2.0))
+        write_near(folder / f"ac_{name}.dat", frequency, lambda grid, f0=f0: biquad(grid, f0, 2.0))
 
     # codes bench, F = 5 of range A a little below F = 4
     for name, unit in (("a", 1e3), ("b", 10e3)):
@@ -109,8 +145,12 @@ def write_examples(folder):
             f0 = unit * (code + 1) * (0.78 if (name, code) == ("a", 5) else 1.0)
             write_sweep(folder / f"codes_{name}_f{code}.dat", frequency,
                         biquad(frequency, f0, 2.0))
+            write_near(folder / f"codes_{name}_f{code}.dat", frequency,
+                       lambda grid, f0=f0: biquad(grid, f0, 2.0))
             write_sweep(folder / f"codes_{name}_q{code}.dat", frequency,
                         biquad(frequency, 5 * unit, 4 / (code + 1)))
+            write_near(folder / f"codes_{name}_q{code}.dat", frequency,
+                       lambda grid, unit=unit, code=code: biquad(grid, 5 * unit, 4 / (code + 1)))
 
     # thd bench, f0/4 of range A
     frequency = 1250.0
