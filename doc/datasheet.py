@@ -164,9 +164,12 @@ def read_values(path):
 
 @dataclass
 class Record:
+    """The rows of a record with every value, and the points that its target could not measure,
+    which it writes with their measured values empty (key columns only)."""
     name: str
     path: Path
     rows: list
+    failed: list = field(default_factory=list)
 
     def where(self, **conditions):
         return [row for row in self.rows
@@ -175,11 +178,17 @@ class Record:
 
 def read_record(name, path):
     columns, key = RECORDS[name]
-    rows = []
+    rows, failed = [], []
     seen = {}
     for line, fields in read_csv(path, columns):
+        measured = [column for column in columns if column not in key]
+        empty = [column for column in measured if not fields[column]]
+        if empty and len(empty) < len(measured):
+            raise MeasureError(path, f"line {line}: {empty[0]} is empty beside measured values")
         row = {}
         for column, text in fields.items():
+            if empty and column not in key:
+                continue
             if column == "corner":
                 if not IDENTIFIER.match(text):
                     raise MeasureError(path, f"line {line}: corner '{text}' is not a corner name")
@@ -202,8 +211,8 @@ def read_record(name, path):
             raise MeasureError(path, f"line {line} repeats line {seen[identity]} "
                                      f"({', '.join(key)})")
         seen[identity] = line
-        rows.append(row)
-    return Record(name, Path(path), rows)
+        (failed if empty else rows).append(row)
+    return Record(name, Path(path), rows, failed)
 
 
 def read_records(folder):
@@ -1378,6 +1387,12 @@ def sweep_record(context):
                       "it holds:")
     lines += simple_table(("corner", "range", "codes", "span", "Q at Q code 1",
                            "worst shape (dB)", "worst AP phase (deg)"), rows)
+    if record.failed:
+        points = [f"{entry['corner']}, range {RANGES[entry['range']]}, F = {entry['fcode']}, "
+                  f"Q code {entry['qcode']}" for entry in record.failed]
+        lines += paragraph(f"The record could not measure {len(points)} point"
+                           f"{'' if len(points) == 1 else 's'}, left out above:",
+                           "; ".join(points) + ".")
     return lines
 
 
@@ -2189,7 +2204,10 @@ def records_section(context):
         else:
             corners = sorted({entry["corner"] for entry in record.rows if "corner" in entry},
                              key=corner_rank)
-            rows.append((f"{name}.csv", f"{len(record.rows)} rows",
+            status = f"{len(record.rows)} rows"
+            if record.failed:
+                status += f", {len(record.failed)} failed"
+            rows.append((f"{name}.csv", status,
                          ", ".join(corners) if corners else "tt",
                          record_revision(record.path) or "not committed"))
     lines += simple_table(("record", "status", "corners", "committed at"), rows)

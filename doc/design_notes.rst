@@ -942,9 +942,12 @@ segment: the mirror alone gives 130 to 300, the PMOS pair alone 247 to 1716). A 
 the mirror past 600, and a longer mirror moves its pole down until its lag, which grows with f0,
 breaks the shape at the top codes ("Whole-OTA gain set by the NMOS mirror"). A cascoded mirror was
 not tried. Trimming the lead with a lag only holds at one frequency, and the split mirror lengths
-already use the lag to hold the BS notch on f0. The rows that this budget serves (shape at every code and corner, Q, the AP and HP
-phase at f0) are met at every corner and crossing, so the row stays open with its best figure,
-0.60 deg at tt on the extracted core, rather than the OTA growing a gain stage.
+already use the lag to hold the BS notch on f0. Of the rows that this budget serves, Q and the AP
+and HP phase at f0 are met at every corner. The shape is missed where the BS notch lies furthest
+above the LP f0: at range B, F = 4, Q code 0 (1.06 dB at tt, 1.34 dB at slow_cold) and at range
+B, F = 7, Q code 1 (1.26 dB at slow_cold), bench codes on the extracted core (see "Shape error
+read between the points of its grid"). The row stays open with its best figure, 0.60 deg at tt on
+the extracted core, and so do the shape rows that it misses.
 
 Verilog-A model
 ---------------
@@ -1024,17 +1027,34 @@ Found by the long records
 The first is open and stands in ``signoff/pending`` with its figures. The second is closed by
 "Wake takes milliseconds at range A, F = 0" below.
 
-Allpass over 1 dB at Q code 0
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Bandstop over 1 dB at Q code 0 and at the top codes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-:Symptom: Every F code against every Q code reads over 1 dB of shape error at six of 384 points,
-  all at Q code 0 (Q near 4) with AP the worst output, up to 1.34 dB at slow_cold in range B at
-  F = 7. The function rows, which sample every F at Q code 1 and every Q at F = 4, are met.
-:Cause: Not analysed. AP doubles any error of X, and at Q = 4 the loss that the integrators leave
-  is a larger share of the damping 1/Q, as \|AP(f0)\| = (1/Q - 2/A)/(1/Q + 2/A) shows. The points
-  lie where the integrator phase errors are largest (range B at F = 7, F = 0 at fast_hot).
+:Symptom: Every F code against every Q code reads over 1 dB of shape error at 17 of 383 points,
+  14 of them in range B at Q code 0, up to 3.34 dB at slow_cold in range B at F = 7 and Q code 0
+  (2.72 dB at tt, 2.29 dB at fast_hot). BS is the worst output at all 17, and AP passes 1 dB at
+  six of them (up to 1.36 dB). The rows function_every_code, function_b_f7 and function_b_q0
+  sample some of these codes and are missed.
+:Cause: The BS notch sits where the loop gain of the two integrators is 1, 0.5 to 1.4 % above the
+  LP f0, because of the integrators' phase errors (see "BS notch off the LP f0 in range B" and
+  "Integrator phase error stays over 0.19 deg"). At Q = 4 the notch is four times narrower
+  against f0 than at Q = 1, so the same offset costs more. AP doubles any error of X, and at
+  Q = 4 the loss that the integrators leave is a larger share of the damping 1/Q.
 :Fix: None tried yet.
-:Run: ``make sweeps`` at revision 201ce08 (extracted core), record "Code sweeps".
+:Run: ``make sweeps`` at revision cc388dd (extracted core), record "Code sweeps".
+
+Operating point fails at one code of the sweep record
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Symptom: At slow_cold, range A, F = 6, Q code 0, the first case of its run of bench sweep, the
+  operating point failed gmin and source stepping. ngspice fell back on a transient operating
+  point, in which LP lags at most 16.3 deg up to 100 kHz, so the point has no f0, Q or shape. The
+  same point was measured at revision 201ce08, and bench codes finds the operating point of
+  range A, F = 6 at Q code 1 at slow_cold.
+:Cause: Not looked into.
+:Fix: None tried yet.
+:Run: ``make sweeps`` at revision cc388dd, record "Code sweeps" (the empty row of
+  ``doc/records/sweeps.csv``).
 
 Range A slow to wake at F = 0
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -394,3 +394,15 @@ N3 is the fault that the review of the range-A pool plan found before its design
      - Recorded for the core's redraw. The modes bench's F step toggles every F bit, so the
        coupling of the enables onto pb_a and pb_b is exercised today.
      - bench modes (F step), every corner
+   * - C22
+     - The shape, read on 40 points a decade, stepped over the BS error near f0: figures read low,
+       and function_every_code (1.34 dB at slow_cold) was called met.
+     - medium
+     - Sweeps dense near f0, each peak refined.
+     - rows function_b_f7, function_b_q0
+   * - C23
+     - RANGE settling rows stated their bounds for any code, though bench modes runs F = 3, Q code 1
+       alone.
+     - low
+     - Conditions and labels name F = 3, Q code 1.
+     - rows modes_range_*

@@ -25,48 +25,63 @@ Code sweeps
 ``make sweeps`` runs bench sweep at every F code against every Q code in both ranges, 128 AC runs a
 corner and 384 in all. Each run of the bench takes one F code (``--at fcode``) and sweeps the eight
 Q codes of both ranges, 10 Hz to 100 kHz in range A and 100 Hz to 1 MHz in range B at 50 points a
-decade. f0, Q, the shape error (the worst of the five outputs) and the AP phase error at f0 are
-measured as in bench ac. The run was made at revision 201ce08 and took 570 s. Every one of the
-384 points was measured, none failed, and ``doc/records/sweeps.csv`` was written by the target.
+decade, and each case again at 500 points a decade around f0. f0, Q, the shape error (the worst of
+the five outputs) and the AP phase error at f0 are measured as in bench ac. The run was made at
+revision cc388dd and took 2282 s beside other runs on the machine. 383 of the 384 points were
+measured, and ``doc/records/sweeps.csv`` was written by the target. The point slow_cold, range A,
+F = 6, Q code 0 failed: its operating point did not converge, and the transient operating point
+that ngspice fell back on left LP lagging at most 16.3 deg up to 100 kHz (design notes, "Operating
+point fails at one code of the sweep record"). It stays in the file as a row with empty values.
 
-=========  =====  ==============  =============  ===========  ==============
-corner     range  f0 (Hz)         Q              worst shape  worst AP phase
-=========  =====  ==============  =============  ===========  ==============
-tt         A      970 to 7722     0.598 to 3.92  0.72 dB      0.59 deg
-tt         B      9801 to 77787   0.594 to 4.03  1.16 dB      5.76 deg
-slow_cold  A      880 to 7002     0.582 to 4.03  0.66 dB      0.52 deg
-slow_cold  B      8900 to 70678   0.580 to 4.25  1.34 dB      5.89 deg
-fast_hot   A      984 to 7919     0.651 to 3.82  1.09 dB      0.76 deg
-fast_hot   B      10599 to 83709  0.637 to 3.95  1.09 dB      5.21 deg
-=========  =====  ==============  =============  ===========  ==============
+=========  =====  ======  ==============  =============  ===========  ==============
+corner     range  points  f0 (Hz)         Q              worst shape  worst AP phase
+=========  =====  ======  ==============  =============  ===========  ==============
+tt         A      64      970 to 7718     0.598 to 3.92  1.14 dB      0.58 deg
+tt         B      64      9792 to 77714   0.594 to 4.04  2.72 dB      5.77 deg
+slow_cold  A      63      879 to 6999     0.582 to 4.04  0.87 dB      0.52 deg
+slow_cold  B      64      8897 to 70658   0.580 to 4.25  3.34 dB      5.89 deg
+fast_hot   A      64      984 to 7919     0.651 to 3.82  1.40 dB      0.77 deg
+fast_hot   B      64      10585 to 83602  0.636 to 3.95  2.29 dB      5.21 deg
+=========  =====  ======  ==============  =============  ===========  ==============
 
-Six points exceed 1 dB, the bound of the specification's function rows. Those rows judge the
-middle codes, every F code at Q code 1 and every Q code at F = 4 (bench codes), so none of the six
-is judged by a row or in CI. All are at Q code 0 (Q near 4), and in each the allpass is the worst
-output.
+17 points exceed 1 dB, the bound of the specification's function rows, and BS is the worst output
+at every one of them. The rows function_every_code, function_b_f7 and function_b_q0 (bench codes)
+judge three of them and are open in ``signoff/pending``. The shape of each output was read from
+the run folders with the ``measure`` package:
 
-=========  =====  ======  ==========  ============
-corner     range  F code  AP shape    next output
-=========  =====  ======  ==========  ============
-tt         B      7       1.16 dB     BS 0.62 dB
-slow_cold  B      6       1.07 dB     BS 0.61 dB
-slow_cold  B      7       1.34 dB     BS 0.73 dB
-fast_hot   A      0       1.09 dB     HP 0.24 dB
-fast_hot   B      0       1.02 dB     BS 0.19 dB
-fast_hot   B      7       1.09 dB     BS 0.45 dB
-=========  =====  ======  ==========  ============
+=========  =====  ======  ======  ========  ===============
+corner     range  F code  Q code  BS shape  AP shape
+=========  =====  ======  ======  ========  ===============
+tt         A      7       0       1.14 dB   0.66 dB
+tt         B      0       0       1.14 dB   0.82 dB
+tt         B      4       0       1.07 dB   0.42 dB
+tt         B      5       0       1.50 dB   0.66 dB
+tt         B      6       0       2.05 dB   0.91 dB
+tt         B      7       0       2.72 dB   1.17 dB
+slow_cold  B      0       0       1.12 dB   0.81 dB
+slow_cold  B      4       0       1.34 dB   0.54 dB
+slow_cold  B      5       0       1.90 dB   0.80 dB
+slow_cold  B      6       0       2.57 dB   1.08 dB
+slow_cold  B      7       0       3.34 dB   1.36 dB
+slow_cold  B      7       1       1.26 dB   0.76 dB
+fast_hot   A      0       0       1.40 dB   1.09 dB
+fast_hot   B      0       0       1.38 dB   1.03 dB
+fast_hot   B      5       0       1.07 dB   0.55 dB
+fast_hot   B      6       0       1.60 dB   0.82 dB
+fast_hot   B      7       0       2.29 dB   1.10 dB
+=========  =====  ======  ======  ========  ===============
 
-The allpass is the most sensitive output, because AP = 2X - VIN doubles any error of X, and the
-six points lie where the design notes give the largest integrator phase errors (range B at F = 7,
-and F = 0 at fast_hot, in section Results under Segmented integrators). The cause has not been
-analysed beyond that.
+The BS notch sits 0.5 to 1.4 % above the LP f0, where the integrators' phase errors put it, and at
+Q code 0 (Q near 4) the notch is narrowest against f0, so the same offset costs the most there.
+The points lie where the design notes give the largest integrator phase errors (range B at the top
+codes, and F = 0 at fast_hot, in section Results under Segmented integrators).
 
-Over the whole sweep f0 rises with F at every Q code, corner and range, by at least 13.9 % a step,
-and the span from F = 0 to F = 7 lies between 7.81 and 8.05. Over the Q codes f0 moves by at most
-0.96 % (fast_hot, range B, F = 7, Q code 7). Q reads 1.92 to 2.11 at Q code 1 and 3.48 to 4.25 at Q
-code 0, against the nominal 2 and 4. At the low-Q end it reads high, 0.58 to 0.67 at Q code 7
-against the nominal 0.5, which no row of the specification bounds. The worst AP phase error, 5.89
-deg at slow_cold in range B at F = 7 and Q code 0, is well inside the 20 deg of the row
+Over the whole sweep f0 rises with F at every Q code, corner and range, by at least 13.9 % a step
+(at slow_cold, range A, Q code 0 from F = 5 straight to F = 7, where F = 6 is missing), and the span from F = 0 to F = 7 lies between 7.81 and 8.05. Over the Q codes f0 moves by at most
+0.96 % (fast_hot, range B, F = 7). Q reads 1.92 to 2.11 at Q code 1 and 3.49 to 4.25 at Q code 0,
+against the nominal 2 and 4. At the low-Q end it reads high, 0.58 to 0.66 at Q code 7 against the
+nominal 0.5, which no row of the specification bounds. The worst AP phase error, 5.89 deg at
+slow_cold in range B at F = 7 and Q code 0, is well inside the 20 deg of the row
 allpass_highpass_phase.
 
 Noise density
@@ -216,25 +231,25 @@ Mismatch
 --------
 
 ``make mismatch`` runs bench ac at tt over 100 mismatch samples with the fixed seeds 1 to
-100, at the middle codes of both ranges. The run was made at revision 201ce08 and took
-277 s. Every sample gave its five figures, and ``doc/records/mismatch.csv``, one row a sample,
+100, at the middle codes of both ranges. The run was made at revision 879f067 and took
+751 s. Every sample gave its five figures, and ``doc/records/mismatch.csv``, one row a sample,
 was written by the target. Sigma is taken with n - 1, and the 3-sigma bounds are about the mean.
 
 ==============  =========  =========  =======================  ===================
 figure          mean       sigma      mean - 3 sigma to + 3    least to greatest
 ==============  =========  =========  =======================  ===================
-LP f0, range A  4834.5 Hz  130.7 Hz   4442 to 5227 Hz          4463 to 5111 Hz
-LP f0, range B  48.63 kHz  1.133 kHz  45.23 to 52.03 kHz       45.83 to 51.15 kHz
-Q, range A      1.999      0.106      1.679 to 2.318           1.710 to 2.239
-Q, range B      1.999      0.102      1.693 to 2.305           1.747 to 2.255
-shape           0.360 dB   0.082 dB   0.112 to 0.607 dB        0.239 to 0.620 dB
+LP f0, range A  4834.0 Hz  153.2 Hz   4374 to 5294 Hz          4442 to 5229 Hz
+LP f0, range B  48.55 kHz  1.247 kHz  44.81 to 52.29 kHz       44.79 to 52.70 kHz
+Q, range A      2.014      0.118      1.659 to 2.369           1.751 to 2.353
+Q, range B      2.016      0.115      1.671 to 2.362           1.765 to 2.362
+shape           0.490 dB   0.050 dB   0.341 to 0.639 dB        0.396 to 0.639 dB
 ==============  =========  =========  =======================  ===================
 
 Every 3-sigma bound lies inside the specification's limits (f0 within 25 % of 5 kHz and 50 kHz, Q
-1.5 to 2.7, shape at most 1 dB), and so does every sample. The shape error is skewed upward, so
-its worst sample (0.620 dB, sample 70) lies just above mean + 3 sigma. Against the run at revision
-1e906de in the design notes (section Mismatch, 100 samples) f0 is unchanged and Q has moved up
-from a mean of 1.966 to 1.999, as expected from the 2 % narrower Q legs of the DAC.
+1.5 to 2.7, shape at most 1 dB), and so does every sample. The worst shape, 0.639 dB in sample 80,
+is BP in range B. The first 20 samples, which row function_mismatch runs,
+read 0.408 to 0.571 dB.
+
 LP distortion against amplitude and frequency
 ---------------------------------------------
 

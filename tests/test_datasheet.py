@@ -150,6 +150,36 @@ def test_record_values_out_of_place(tmp_path, name, old, new, fault):
         datasheet.read_record(name, path)
 
 
+def test_record_failed_point_is_kept_apart(tmp_path):
+    path = copy_with(tmp_path, RECORDS / "sweeps.csv",
+                     lambda text: text.replace("tt,0,1,1,1930.0,1.964,0.24,0.1", "tt,0,1,1,,,,", 1))
+    record = datasheet.read_record("sweeps", path)
+    assert record.failed == [{"corner": "tt", "range": 0, "fcode": 1, "qcode": 1}]
+    assert all(entry["fcode"] != 1 or entry["qcode"] != 1 or entry["corner"] != "tt"
+               or entry["range"] != 0 for entry in record.rows)
+    assert len(record.rows) == len(datasheet.read_record("sweeps", RECORDS / "sweeps.csv").rows) - 1
+
+
+def test_record_partly_empty_row_is_an_error(tmp_path):
+    path = copy_with(tmp_path, RECORDS / "sweeps.csv",
+                     lambda text: text.replace("tt,0,1,1,1930.0,1.964,0.24,0.1",
+                                               "tt,0,1,1,1930.0,,0.24,0.1", 1))
+    with pytest.raises(MeasureError, match="line 3: q is empty beside measured values"):
+        datasheet.read_record("sweeps", path)
+
+
+def test_generator_lists_a_failed_sweep_point(tmp_path):
+    pytest.importorskip("matplotlib")
+    records = tmp_path / "records"
+    shutil.copytree(RECORDS, records)
+    path = records / "sweeps.csv"
+    path.write_text(path.read_text().replace("tt,0,1,1,1930.0,1.964,0.24,0.1", "tt,0,1,1,,,,", 1))
+    code, out = generate(tmp_path, "--records", str(records), "--revision", "made-up")
+    assert code == 0
+    flat = " ".join((out / "datasheet.rst").read_text().split())
+    assert "The record could not measure 1 point, left out above: tt, range A, F = 1, Q code 1." in flat
+
+
 def test_records_missing_are_listed(tmp_path):
     shutil.copy(RECORDS / "noise.csv", tmp_path / "noise.csv")
     present, missing = datasheet.read_records(tmp_path)
