@@ -881,28 +881,35 @@ Crossings
 
 ``make crossings`` runs the block benches (gm_id, integ, gm3r1, pool_block, dac_leak, stability,
 startup) and the whole-filter benches ac and codes at six crossings of the specification's ranges.
-Each crossing keeps the PTAT IBIAS of its temperature and VREF at half its supply. The table is
-the run at revision 1e906de, with the core from its extracted layout.
+Each crossing keeps the PTAT IBIAS of its temperature and VREF at half its supply. The column
+"result" is the whole target at revision 1e906de, with the core from its extracted layout, whose
+shape figures were read on the former grid of 40 points a decade. The last column is benches ac
+and codes alone at the same crossings at revision fb201c1, on sweeps dense near f0
+(``signoff sim sweeps/crossings.toml ac codes`` at the six crossings): the worst shape over every
+code, against the 1 dB of rows function_every_code, function_b_f7 and function_b_q0.
 
-==================  =======  ====  =====  =========  ==================================
-crossing            process  VDD   temp   passives   result
-==================  =======  ====  =====  =========  ==================================
-slow_cold_high      ss       1.32  0 C    wcs        met
-fast_hot_low        ff       1.08  70 C   bcs        met (pool_gain 0.158 dB)
-slow_hot_low        ss       1.08  70 C   wcs        met
-fast_cold_high      ff       1.32  0 C    bcs        met
-slow_passives_low   ss       1.08  0 C    bcs        met (every code 0.914 dB)
-fast_passives_high  ff       1.32  70 C   wcs        missed: q_loop_gain 0.5506 against
-                                                     at most 0.55
-==================  =======  ====  =====  =========  ==================================
+==================  =======  ====  =====  =========  ========================  ===============
+crossing            process  VDD   temp   passives   result at 1e906de         every code
+==================  =======  ====  =====  =========  ========================  ===============
+slow_cold_high      ss       1.32  0 C    wcs        met                       1.28 dB, missed
+fast_hot_low        ff       1.08  70 C   bcs        met (pool_gain 0.158 dB)  0.88 dB
+slow_hot_low        ss       1.08  70 C   wcs        met                       0.99 dB
+fast_cold_high      ff       1.32  0 C    bcs        met                       1.06 dB, missed
+slow_passives_low   ss       1.08  0 C    bcs        met                       1.35 dB, missed
+fast_passives_high  ff       1.32  70 C   wcs        missed: q_loop_gain       1.03 dB, missed
+                                                     0.5506 against 0.55
+==================  =======  ====  =====  =========  ========================  ===============
 
-"Met" covers every row that the benches feed, except the open row integrator_phase (0.48 to
-0.77 deg) and the tt-only rows integrator_gm_id_a and integrator_gm_id_b, which read 10.6 and
-11.7 /V at fast_passives_high. Over the six crossings, f0 at the middle codes lies between 4214
-and 5356 Hz and 43.8 and 54.0 kHz, Q between 1.82 and 2.12, the shape at the middle codes between
-0.27 and 0.43 dB, the shape over every code between 0.57 and 0.91 dB, and span between 7.87 and
-8.04. At fast_passives_high gm3 R1 at Q code 1 reads 0.5506, 0.1 % over its window, while Q
-itself reads 1.85 and 1.82 there. gm3 R1 sat at 0.513 at tt, above the middle of its window, so
+"Met" at 1e906de covers every row that the benches feed, except the open row integrator_phase
+(0.48 to 0.77 deg) and the tt-only rows integrator_gm_id_a and integrator_gm_id_b, which read 10.6
+and 11.7 /V at fast_passives_high. At fb201c1 the worst shape over every code is at range B, F = 4,
+Q code 0 at every crossing but fast_hot_low (range B, F = 0 there), and range B, F = 7, Q code 1 reads 0.58 to 1.27 dB (over 1 dB
+at slow_cold_high and slow_passives_low). The middle codes read 0.33 to 0.62 dB (row function,
+met), f0 at the middle codes lies between 4214 and 5353 Hz and 43.8 and 53.9 kHz, Q between 1.85
+and 2.16, span between 7.87 and 8.04, and Q at Q code 1 over every F code between 1.79 and 2.23.
+The rows q_code_table_a and q_code_table_b, open at every corner, are missed at every crossing
+too. At fast_passives_high gm3 R1 at Q code 1 read 0.5506 at 1e906de, 0.1 % over its window, while
+Q itself read 1.85 and 1.82 there. gm3 R1 sat at 0.513 at tt, above the middle of its window, so
 the DAC's Q legs were narrowed from 0.49 um to 0.48 um (2 %, ``wq`` in ``ip/moivo_dac.sp``). Bench
 gm3r1 then reads 0.477 to 0.543 over the six crossings and 0.496 to 0.505 at tt, slow_cold and
 fast_hot, and Q at Q code 1 rises by about 2 %. The case stays in ``make crossings``, because a

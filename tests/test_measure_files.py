@@ -134,15 +134,21 @@ def test_fault_raises(tmp_path, fault):
     assert error.value.path == tmp_path / "ac_a.dat"
 
 
-@pytest.mark.parametrize("fault", FAULTS, ids=lambda fault: fault.__name__)
-def test_fault_exits_2_with_one_line_and_no_figures(tmp_path, fault):
+def one_line_error(tmp_path, fault, name):
+    """The message of measure ac on the files of write_ac with fault applied to one of them,
+    once it has exited 2 with one line and no figures."""
     write_ac(tmp_path)
-    fault(tmp_path / "ac_a.dat")
+    fault(tmp_path / name)
     result = run("ac", "--dir", str(tmp_path))
-    assert result.returncode == 2
-    assert result.stdout == ""
+    assert (result.returncode, result.stdout) == (2, "")
     message = result.stderr.strip()
     assert "\n" not in message
+    return message
+
+
+@pytest.mark.parametrize("fault", FAULTS, ids=lambda fault: fault.__name__)
+def test_fault_exits_2_with_one_line_and_no_figures(tmp_path, fault):
+    message = one_line_error(tmp_path, fault, "ac_a.dat")
     assert "ac_a.dat" in message and FAULTS[fault] in message
 
 
@@ -178,12 +184,7 @@ NEAR_FAULTS = {
 
 @pytest.mark.parametrize("fault", NEAR_FAULTS, ids=lambda fault: fault.__name__)
 def test_near_fault_exits_2_with_one_line_and_no_figures(tmp_path, fault):
-    write_ac(tmp_path)
-    fault(tmp_path / "ac_a_near.dat")
-    result = run("ac", "--dir", str(tmp_path))
-    assert (result.returncode, result.stdout) == (2, "")
-    message = result.stderr.strip()
-    assert "\n" not in message
+    message = one_line_error(tmp_path, fault, "ac_a_near.dat")
     assert "ac_a" in message and NEAR_FAULTS[fault] in message
 
 
