@@ -2267,6 +2267,8 @@ README_LINES = [
     ("shape error, every code (dB)", ("function_every_code",)),
     ("shape error, every code, row held at tt only (dB)", ("function_all_codes",)),
     ("shape error, every code, every mismatch sample (dB)", ("function_all_codes_mismatch",)),
+    ("shape error, range B, F = 7, Q code 1 / F = 4, Q code 0 (dB)",
+     ("function_b_f7", "function_b_q0")),
     ("AP and HP phase at f0 (deg)", ("allpass_highpass_phase",)),
     ("pool gain error (dB)", ("pool_gain",)),
     ("pool pole over 1.04 MHz", ("pool_bandwidth",)),

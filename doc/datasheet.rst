@@ -10,14 +10,14 @@ From one input VIN it gives lowpass (LP), bandpass (BP), highpass (HP), bandstop
 integrator OTAs, which the host's PTAT reference current on IBIAS sets, and Q rests on the ratio
 R2/R1 of two matched rhigh resistors.
 
-The figures of the whole filter come from the signoff run signoff/moivo.toml of CI at revision
-da80693, and those of the drawn core alone from signoff/moivo_core.toml in the same run. Where a
-figure comes from another run, such as a record of a long sweep, it names that run. In every bench
-of the whole filter the core (integrator segments, Q OTA, canceller on X, range references, C1, C2,
-R1 and R2) is simulated from its extracted layout, while the DAC, the constant-gm cell, the pools
-and the power-down hold are on the schematic. The sign-off tool labels every row of that
-configuration "schematic", because the configuration is of kind models, so this datasheet gives the
-source of each figure from the cells that each bench actually ran:
+The figures of the whole filter come from the signoff run signoff/moivo.toml of CI whose circuits
+and benches match revision fe00d46, and those of the drawn core alone from signoff/moivo_core.toml
+in the same run. Where a figure comes from another run, such as a record of a long sweep, it names
+that run. In every bench of the whole filter the core (integrator segments, Q OTA, canceller on X,
+range references, C1, C2, R1 and R2) is simulated from its extracted layout, while the DAC, the
+constant-gm cell, the pools and the power-down hold are on the schematic. The sign-off tool labels
+every row of that configuration "schematic", because the configuration is of kind models, so this
+datasheet gives the source of each figure from the cells that each bench actually ran:
 
 ================  ========================================================================================
 source            what was simulated
@@ -133,7 +133,7 @@ F  range A nominal (Hz)  range A at tt (Hz)  range B nominal (Hz)  range B at tt
 4  5000                  4831                50000                 48705
 5  6000                  5791                60000                 58356
 6  7000                  6750                70000                 68013
-7  8000                  7707                80000                 77610
+7  8000                  7707                80000                 77611
 =  ====================  ==================  ====================  ==================
 
 ======  =========  ==============  ============  ================  ================
@@ -161,18 +161,20 @@ falls short of (Qc + 1)/4 at the upper Q codes, so Q reads high there.
 
    Q against the Q code at F = 4, at each corner. From bench codes of the run (extracted core).
 
-The sweep record (sweeps.csv, last changed at revision fd7561e) gives, over the codes it holds:
+The sweep record (sweeps.csv, last changed at revision fb201c1) gives, over the codes it holds:
 
 =========  =====  =====  =====  ==============  ================  ====================
 corner     range  codes  span   Q at Q code 1   worst shape (dB)  worst AP phase (deg)
 =========  =====  =====  =====  ==============  ================  ====================
-tt         A      64     7.946  1.946 to 2.031  0.7205            0.5852
-slow_cold  A      64     7.948  1.985 to 2.064  0.6585            0.5218
-fast_hot   A      64     8.034  1.959 to 2.043  1.088             0.7643
-tt         B      64     7.925  1.925 to 2.052  1.162             5.764
-slow_cold  B      64     7.931  1.971 to 2.112  1.339             5.892
-fast_hot   B      64     7.884  1.920 to 2.057  1.087             5.214
+tt         A      64     7.946  1.950 to 2.036  1.137             0.5846
+slow_cold  A      63     7.948  1.986 to 2.066  0.8710            0.5221
+fast_hot   A      64     8.034  1.962 to 2.046  1.396             0.7664
+tt         B      64     7.925  1.930 to 2.056  2.724             5.766
+slow_cold  B      64     7.931  1.972 to 2.113  3.339             5.894
+fast_hot   B      64     7.884  1.923 to 2.060  2.290             5.211
 =========  =====  =====  =====  ==============  ================  ====================
+
+The record could not measure 1 point, left out above: slow_cold, range A, F = 6, Q code 0.
 
 Responses
 ---------
@@ -186,16 +188,18 @@ core), at F = 4 and Q code 1 in both ranges.
    Magnitude of the five outputs and phase of AP, range A and B, at tt.
 
 The shape error is the worst difference in dB between an output and the ideal response, from f0/10
-to 4 f0, floored at -20 dB of the passband:
+to 4 f0, floored at -20 dB of the passband. Each case is swept at 50 points a decade and again at
+500 points a decade around f0, where the error peaks; the error is read on 1000 points a decade and
+each peak is then refined between them:
 
 ======  ===========  =====================  ===========  =====================
 output  range A, tt  range A, worst corner  range B, tt  range B, worst corner
 ======  ===========  =====================  ===========  =====================
-LP      0.09500      0.1022                 0.2328       0.2681
-BP      0.1017       0.1963                 0.3095       0.3095
-HP      0.1016       0.2408                 0.1741       0.2086
-BS      0.1041       0.1041                 0.2691       0.3190
-AP      0.1118       0.2299                 0.2976       0.3610
+LP      0.09500      0.1157                 0.2327       0.2680
+BP      0.1017       0.1963                 0.3097       0.3097
+HP      0.1017       0.2484                 0.1743       0.2087
+BS      0.2682       0.2682                 0.4758       0.5878
+AP      0.1120       0.2313                 0.2988       0.3610
 ======  ===========  =====================  ===========  =====================
 
 Allpass
@@ -203,10 +207,10 @@ Allpass
 
 The AP pool forms 2 X - VIN. Its magnitude stays flat, within 0.11 dB and 0.30 dB of the ideal in
 range A and B at tt, and its phase falls from 0 to -360 deg, through -180 deg at f0. At tt the
-phase at f0 lies 0.086 deg and 3.1 deg from 180 deg in range A and B. The row
+phase at f0 lies 0.085 deg and 3.1 deg from 180 deg in range A and B. The row
 allpass_highpass_phase judges it together with HP at every corner. Group delay, from the AP phase
-of bench ac at tt, is 33.2 us at 10.00 Hz and 260 us at f0 in range A and 3.55 us at 100.0 Hz and
-25.8 us at f0 in range B. It peaks near f0 and, for a given Q, scales with 1/f0.
+of bench ac at tt, is 33.2 us at 10.00 Hz and 264 us at f0 in range A and 3.55 us at 100.0 Hz and
+26.2 us at f0 in range B. It peaks near f0 and, for a given Q, scales with 1/f0.
 
 .. figure:: datasheet_group_delay.png
 
@@ -384,7 +388,7 @@ run at the fixture's own conditions, and the row column names the row that holds
      - none
    * - f0 shift, VIN DC at VREF -+ 30.0 mV (%)
      - 0.0549 / 0.0490
-     - 0.0303 / 0.0440
+     - 0.0304 / 0.0440
      - 0.144 / 0.0930
      - none
    * - Q shift, VIN DC at VREF -+ 30.0 mV (%)
@@ -403,9 +407,9 @@ run at the fixture's own conditions, and the row column names the row that holds
      - 1.60
      - vref_source_q (at most 5 %)
    * - shape error, VREF through 100 kOhm (dB)
-     - 0.471
-     - 0.521
-     - 0.482
+     - 0.654
+     - 0.777
+     - 0.495
      - vref_source_shape (at most 1 dB)
    * - IBIAS pin at 80 / 100 / 120 % of IBIAS (V)
      - 0.749 / 0.732 / 0.716
@@ -428,8 +432,8 @@ run at the fixture's own conditions, and the row column names the row that holds
      - -11.9
      - none
    * - Q shift, IBIAS at 80 % / 120 % / flat (%)
-     - -0.106 / 0.0926 / -1.58e-04
-     - -0.113 / 0.0985 / 0.0506
+     - -0.106 / 0.0923 / -1.58e-04
+     - -0.113 / 0.0982 / 0.0504
      - 0.531 / -0.214 / 0.275
      - none
    * - code-pin threshold, least / greatest (% of VDD)
@@ -458,9 +462,9 @@ run at the fixture's own conditions, and the row column names the row that holds
      - 0.985
      - load_q (at most 5 %)
    * - shape error, the same loads (dB)
-     - 0.310
-     - 0.306
-     - 0.474
+     - 0.442
+     - 0.539
+     - 0.475
      - load_shape (at most 1 dB)
 
 The code pins drive the gates of the DAC's input inverters and the power-down inverters of the
@@ -521,9 +525,9 @@ lower dynamic range.
 range  input                  f0 (Hz)  power (uW)  input (mVpp)  LP noise (uV)  DR (dB)  FOM (fJ)
 =====  =====================  =======  ==========  ============  =============  =======  ========
 A      -40 dBc input at f0/4  7707     6.790       208.7         97.04          57.6     579.4
-B      -40 dBc input at f0/4  77610    7.876       214.0         111.7          56.6     74.93
+B      -40 dBc input at f0/4  77611    7.876       214.0         111.7          56.6     74.93
 A      rated input at f0      7707     6.790       9.445         97.04          30.7     12800
-B      rated input at f0      77610    7.876       9.445         111.7          29.5     1698
+B      rated input at f0      77611    7.876       9.445         111.7          29.5     1698
 =====  =====================  =======  ==========  ============  =============  =======  ========
 
 Both ranges take the supply current from the supply record at Q code 1.
@@ -540,7 +544,7 @@ limit.
 Whole filter
 ~~~~~~~~~~~~
 
-From the signoff run signoff/moivo.toml of CI at revision da80693.
+From the signoff run signoff/moivo.toml of CI whose circuits and benches match revision fe00d46.
 
 .. list-table::
    :header-rows: 1
@@ -613,16 +617,16 @@ From the signoff run signoff/moivo.toml of CI at revision da80693.
      - largest move of f0 over all Q codes, from its value at Q code 1, range A, F = 4
      - at most 5 %
      - 0.3127
-     - 0.3941
-     - 0.4002
+     - 0.3942
+     - 0.4004
      -
      - extracted core
      - met
    * - ``f0_vs_q_b``
      - largest move of f0 over all Q codes, from its value at Q code 1, range B, F = 4
      - at most 5 %
-     - 0.4454
-     - 0.4699
+     - 0.4459
+     - 0.4703
      - 0.5546
      -
      - extracted core
@@ -711,21 +715,21 @@ From the signoff run signoff/moivo.toml of CI at revision da80693.
    * - ``function``
      - worst error of LP, BP, HP, BS and AP magnitudes (from the VIN pin, floored at -20 dB of the passband) against the ideal biquad with the measured f0 and Q, f0/10 to 4 f0, both middle codes, Q code 1
      - at most 1 dB
-     - 0.2514
-     - 0.3095
-     - 0.3610
-     - 0.1809 to 0.5537 (20 samples)
+     - 0.2517
+     - 0.4758
+     - 0.5878
+     - 0.3547 to 0.6248 (20 samples)
      - extracted core
      - met
    * - ``function_all_codes``
      - as function, at every F in both ranges and every Q code at both middle codes
      - at most 1 dB
      -
-     - 0.6642
+     - 1.065
      -
-     - 0.4801 to 0.9565 (10 samples)
+     - 0.8360 to 1.204 (10 samples)
      - extracted core
-     - met
+     - missed, open
    * - ``pool_stability``
      - worst phase margin of the pool-circuit followers with their real loads, lowest and highest bias
      - at least 60 deg
@@ -765,12 +769,30 @@ From the signoff run signoff/moivo.toml of CI at revision da80693.
    * - ``function_every_code``
      - as function_all_codes, at every corner
      - at most 1 dB
-     - 0.6642
-     - 0.6642
-     - 0.7605
+     - 0.8126
+     - 1.065
+     - 1.336
      -
      - extracted core
-     - met
+     - missed, open
+   * - ``function_b_f7``
+     - as function at range B, F = 7, Q code 1, where the BS notch lies furthest above the LP f0, on the sweep of 500 points a decade near f0
+     - at most 1 dB
+     - 0.6204
+     - 0.9653
+     - 1.258
+     -
+     - extracted core
+     - missed, open
+   * - ``function_b_q0``
+     - as function at range B, F = 4, Q code 0 (Q = 4), on the sweep of 500 points a decade near f0
+     - at most 1 dB
+     - 0.7099
+     - 1.065
+     - 1.336
+     -
+     - extracted core
+     - missed, open
    * - ``q_every_code_min``
      - least Q at Q code 1 over every F code in both ranges
      - at least 1.5
@@ -898,7 +920,7 @@ From the signoff run signoff/moivo.toml of CI at revision da80693.
      - extracted core
      - met; over mismatch missed, open
    * - ``modes_range_b_settle``
-     - LP back within 1 mV of its final DC after RANGE goes from A to B, 100 ns edge, no forced time step
+     - LP back within 1 mV of its final DC after RANGE goes from A to B at F = 3, Q code 1, 100 ns edge, no forced time step
      - at most 150 us
      - 35.55
      - 35.55
@@ -907,7 +929,7 @@ From the signoff run signoff/moivo.toml of CI at revision da80693.
      - extracted core
      - met
    * - ``modes_range_a_first_settle``
-     - LP back within 1 mV of its final DC after RANGE goes from B to A, leaving the range-B steady state (operating point)
+     - LP back within 1 mV of its final DC after RANGE goes from B to A at F = 3, Q code 1, leaving the range-B steady state (operating point)
      - at most 1200 us
      - 0
      - 0
@@ -925,7 +947,7 @@ From the signoff run signoff/moivo.toml of CI at revision da80693.
      - extracted core
      - met
    * - ``modes_range_b_pools``
-     - worst of HP, BS and AP back within 1 mV of its final DC after RANGE goes from A to B, which also moves the pool bias
+     - worst of HP, BS and AP back within 1 mV of its final DC after RANGE goes from A to B at F = 3, Q code 1, which also moves the pool bias
      - at most 150 us
      - 41.55
      - 41.55
@@ -934,7 +956,7 @@ From the signoff run signoff/moivo.toml of CI at revision da80693.
      - extracted core
      - met
    * - ``modes_range_a_pools``
-     - as modes_range_b_pools after RANGE goes from B to A
+     - as modes_range_b_pools after RANGE goes from B to A at F = 3, Q code 1
      - at most 1200 us
      - 38.40
      - 38.40
@@ -943,7 +965,7 @@ From the signoff run signoff/moivo.toml of CI at revision da80693.
      - extracted core
      - met
    * - ``modes_range_a_settle``
-     - LP back within 1 mV of its final DC after RANGE goes from B to A
+     - LP back within 1 mV of its final DC after RANGE goes from B to A at F = 3, Q code 1
      - at most 1200 us
      - 0
      - 0
@@ -1006,7 +1028,7 @@ From the signoff run signoff/moivo.toml of CI at revision da80693.
      - extracted core
      - met
    * - ``modes_range_b_supply``
-     - supply current at the end of the range-B window
+     - supply current at the end of the range-B window, after RANGE goes from A to B at F = 3, Q code 1
      - at most 9 uA
      - 5.384
      - 6.116
@@ -1015,7 +1037,7 @@ From the signoff run signoff/moivo.toml of CI at revision da80693.
      - extracted core
      - met
    * - ``modes_range_a_supply``
-     - supply current at the end of the range-A window after the return from range B
+     - supply current at the end of the range-A window, after RANGE goes from B to A at F = 3, Q code 1
      - at most 9 uA
      - 4.935
      - 5.615
@@ -1161,9 +1183,9 @@ From the signoff run signoff/moivo.toml of CI at revision da80693.
    * - ``vin_dc_shape``
      - shape error with VIN DC at VREF - 30 mV and VREF + 30 mV, worse of both ranges
      - at most 1 dB
-     - 0.2920
-     - 0.2920
-     - 0.4905
+     - 0.4865
+     - 0.4865
+     - 0.6306
      -
      - extracted core
      - met
@@ -1172,16 +1194,16 @@ From the signoff run signoff/moivo.toml of CI at revision da80693.
      - at most 5 %
      - 1.293
      - 1.426
-     - 1.599
+     - 1.598
      -
      - extracted core
      - met
    * - ``vref_source_shape``
      - shape error with VREF driven through 100 kOhm, worse of both ranges
      - at most 1 dB
-     - 0.4708
-     - 0.4708
-     - 0.5214
+     - 0.4949
+     - 0.6543
+     - 0.7774
      -
      - extracted core
      - met
@@ -1197,9 +1219,9 @@ From the signoff run signoff/moivo.toml of CI at revision da80693.
    * - ``load_shape``
      - shape error with the loads of load_q, worse of both ranges
      - at most 1 dB
-     - 0.3056
-     - 0.3104
-     - 0.4738
+     - 0.4422
+     - 0.4422
+     - 0.5391
      -
      - extracted core
      - met
@@ -1253,7 +1275,7 @@ From the signoff run signoff/moivo.toml of CI at revision da80693.
      - at most 2 %
      - 0.1065
      - 0.1065
-     - 0.5305
+     - 0.5307
      -
      - extracted core
      - met
@@ -1306,7 +1328,8 @@ From the signoff run signoff/moivo.toml of CI at revision da80693.
 Core alone
 ~~~~~~~~~~
 
-From the signoff run signoff/moivo_core.toml of CI at revision da80693.
+From the signoff run signoff/moivo_core.toml of CI whose circuits and benches match revision
+fe00d46.
 
 .. list-table::
    :header-rows: 1
@@ -1352,17 +1375,17 @@ From the signoff run signoff/moivo_core.toml of CI at revision da80693.
 Mismatch record
 ~~~~~~~~~~~~~~~
 
-The mismatch record (mismatch.csv, last changed at revision fd7561e) holds f0, Q and the shape
+The mismatch record (mismatch.csv, last changed at revision fb201c1) holds f0, Q and the shape
 error of each sample at both middle codes. Sigma is taken with n - 1:
 
 ========  =======  ======  =======  ================  =================
 figure    samples  mean    sigma    mean and 3 sigma  limit
 ========  =======  ======  =======  ================  =================
-f0_a_hz   100      4834    130.7    4442 to 5227      3750 to 6250 Hz
-f0_b_hz   100      48629   1133     45230 to 52028    37500 to 62500 Hz
-q_a       100      1.999   0.1065   1.679 to 2.318    1.5 to 2.7
-q_b       100      1.999   0.1020   1.693 to 2.305    1.5 to 2.7
-shape_db  100      0.3597  0.08242  0.1125 to 0.6069  at most 1 dB
+f0_a_hz   100      4834    153.2    4374 to 5294      3750 to 6250 Hz
+f0_b_hz   100      48555   1247     44814 to 52295    37500 to 62500 Hz
+q_a       100      2.014   0.1184   1.659 to 2.369    1.5 to 2.7
+q_b       100      2.016   0.1153   1.671 to 2.362    1.5 to 2.7
+shape_db  100      0.4903  0.04962  0.3414 to 0.6391  at most 1 dB
 ========  =======  ======  =======  ================  =================
 
 These rows hold at tt only:
@@ -1385,15 +1408,44 @@ over the six crossings, against the project's 0.19 deg (the loss of a gain of 30
 of the integrator were recorded without meeting it (NMOS pair with loss cancellers, mirror-pole
 trim, segmented PMOS pairs with split mirrors), and the analysis in the design notes ("Integrator
 phase error stays over 0.19 deg") puts the limit at the NMOS mirror's output conductance at Vds =
-VREF. The shape, Q and phase rows that this budget serves are met at every corner and crossing.
+VREF. Of the rows that this budget serves, Q at Q code 1 and the AP and HP phase at f0 are met at
+every corner, while the shape is missed where the BS notch lies furthest above the LP f0:
+function_every_code at tt and slow_cold, function_all_codes, function_b_f7 at slow_cold,
+function_b_q0 at tt and slow_cold, and function_all_codes_mismatch (see shape_every_f_and_q).
 
-``shape_every_f_and_q``: the shape error stays within 1 dB at the middle codes, every F at Q code 1
-and every Q at F = 4 (rows function, function_all_codes, function_every_code), but make sweeps at
-revision 201ce08 (every F against every Q, extracted core) reads over 1 dB at six points, all at Q
-code 0 with AP the worst output: 1.16 dB at tt (range B, F = 7), 1.07 and 1.34 dB at slow_cold
-(range B, F = 6 and 7), 1.09, 1.02 and 1.09 dB at fast_hot (range A F = 0, range B F = 0 and F =
-7). No design change has been tried; the points lie where the integrators' phase errors are largest
-(see integrator_phase).
+``shape_every_f_and_q``: the shape error, read on sweeps of 500 points a decade near f0, stays
+within 1 dB at the middle codes (row function: 0.48, 0.59 and 0.25 dB at tt, slow_cold and
+fast_hot, bench ac) but not over every F at Q code 1 and every Q code at F = 4 (bench codes,
+extracted core, clean-clone CI run of fe00d46): 1.06 dB at tt, 1.34 dB at slow_cold and 0.81 dB at
+fast_hot, worst at range B, F = 4, Q code 0, then range B, F = 7, Q code 1 (0.97, 1.26 and 0.62
+dB), BS the worst output in each. make sweeps at revision cc388dd (every F against every Q) reads
+over 1 dB at 17 of 383 points, 14 of them in range B at Q code 0, up to 3.34 dB at slow_cold, range
+B, F = 7, Q code 0 (2.72 dB at tt, 2.29 dB at fast_hot), with BS the worst output at every one of
+them. Benches ac and codes at the six crossings of sweeps/crossings.toml (revision fb201c1) read
+0.88 to 1.35 dB over every code, over 1 dB at slow_cold_high, fast_cold_high, slow_passives_low and
+fast_passives_high. The BS notch sits 0.5 to 1.4 % above the LP f0, which is the integrator phase
+error of integrator_phase; its analysis and three recorded attempts are in the design notes. No
+design change has been tried for the shape itself.
+
+``function_every_code`` (missed, open): worst shape error over every F at Q code 1 and every Q code
+at F = 4, both ranges: 1.06 dB at tt and 1.34 dB at slow_cold against 1 dB (0.81 dB at fast_hot),
+BS at range B, F = 4, Q code 0, bench codes on the extracted core in the clean-clone CI run of
+fe00d46; cause in shape_every_f_and_q.
+
+``function_all_codes`` (missed, open): as function_every_code at tt: 1.06 dB against 1 dB (range B,
+F = 4, Q code 0, BS), bench codes in the clean-clone CI run of fe00d46.
+
+``function_b_f7`` (missed, open): range B, F = 7, Q code 1: 1.26 dB at slow_cold against 1 dB (0.97
+dB at tt, 0.62 dB at fast_hot), BS, bench codes in the clean-clone CI run of fe00d46; cause in
+shape_every_f_and_q.
+
+``function_b_q0`` (missed, open): range B, F = 4, Q code 0: 1.06 dB at tt and 1.34 dB at slow_cold
+against 1 dB (0.71 dB at fast_hot), BS, bench codes in the clean-clone CI run of fe00d46; cause in
+shape_every_f_and_q.
+
+``function_all_codes_mismatch`` (missed, open): worst shape error over every code in 10 mismatch
+samples at tt: 0.93 to 1.16 dB, 6 of 10 over 1 dB, bench codes in the clean-clone CI run of
+fe00d46; the nominal reads 1.06 dB (function_all_codes).
 
 ``noise_lp_f0`` (missed, open): LP noise at range A, F = 0, Q code 1 reads 170.9 uV at tt, 166.4 uV
 at slow_cold and 182.8 uV at fast_hot (bench noise at fcode = 0, extracted core) against the 150 uV
@@ -1439,6 +1491,12 @@ carries it (design notes, 'RANGE and PD edges stop the simulator with the range 
 design and thirteen variants of it were run; the halves were taken out again so that every
 mode-change and wake row is judged.
 
+``sweep_operating_point``: make sweeps at revision cc388dd: at slow_cold, range A, F = 6, Q code 0,
+the first case of its run, the operating point failed gmin and source stepping, and the transient
+operating point that ngspice fell back on left a filter whose LP lags at most 16.3 deg up to 100
+kHz, so the point has no figures. Every other of the 384 points, and the same point at revision
+201ce08, was measured. The cause has not been looked into.
+
 Behavioural model
 -----------------
 
@@ -1461,8 +1519,8 @@ Q range A, model                            2.010   2.034      2.064
 Q range A, transistors                      2.000   2.032      2.017
 Q range B, model                            2.005   2.047      2.033
 Q range B, transistors                      2.000   2.053      2.000
-shape error, model (dB)                     0.2870  0.3025     0.3020
-shape error, transistors (dB)               0.3095  0.3610     0.2514
+shape error, model (dB)                     0.2870  0.3987     0.3026
+shape error, transistors (dB)               0.4758  0.5878     0.2517
 largest magnitude difference, range A (dB)  0.2283  0.2031     0.8908
 largest magnitude difference, range B (dB)  0.1815  0.1410     0.1510
 LP THD range A, model (dBc)                 -58.77  -52.58     -57.26
@@ -1479,7 +1537,7 @@ Layout and area
    moivo_cap, moivo_res, moivo_qbias, moivo_int and moivo_core, left to right.
 
 The drawn core (moivo_core) is 357.6 um by 328.0 um, or 0.117 mm^2, from the bounding box of
-moivo_core.gds, the same GDS that the run simulated.
+moivo_core.gds, which is not the GDS that the run simulated.
 
 The DAC, the constant-gm cell, the pools and the BS follower are not drawn yet. Their area is an
 estimate from the devices in the circuits of ip/. Each transistor counts its fingers with one
@@ -1536,16 +1594,16 @@ the rest on the schematic, except the model rows of THD against amplitude. A rec
 was not run, and the datasheet gives none of its figures. The last column is the commit that last
 changed the CSV file.
 
-===================  =========  =======================  ============
-record               status     corners                  committed at
-===================  =========  =======================  ============
-sweeps.csv           384 rows   tt, slow_cold, fast_hot  fd7561e
-noise.csv            1506 rows  tt, slow_cold, fast_hot  fd7561e
-noise_top.csv        6 rows     tt, slow_cold, fast_hot  fd7561e
-group_delay.csv      2406 rows  tt, slow_cold, fast_hot  fd7561e
-supply_codes.csv     32 rows    tt                       fd7561e
-supply_codes_op.csv  32 rows    tt                       fd7561e
-mismatch.csv         100 rows   tt                       fd7561e
-thd_amplitude.csv    176 rows   tt, slow_cold, fast_hot  9a048f6
-rated_inputs.csv     81 rows    tt, slow_cold, fast_hot  6b59b34
-===================  =========  =======================  ============
+===================  ==================  =======================  ============
+record               status              corners                  committed at
+===================  ==================  =======================  ============
+sweeps.csv           383 rows, 1 failed  tt, slow_cold, fast_hot  fb201c1
+noise.csv            1506 rows           tt, slow_cold, fast_hot  fd7561e
+noise_top.csv        6 rows              tt, slow_cold, fast_hot  fd7561e
+group_delay.csv      2406 rows           tt, slow_cold, fast_hot  fd7561e
+supply_codes.csv     32 rows             tt                       fd7561e
+supply_codes_op.csv  32 rows             tt                       fd7561e
+mismatch.csv         100 rows            tt                       fb201c1
+thd_amplitude.csv    176 rows            tt, slow_cold, fast_hot  9a048f6
+rated_inputs.csv     81 rows             tt, slow_cold, fast_hot  6b59b34
+===================  ==================  =======================  ============

@@ -949,12 +949,12 @@ segment: the mirror alone gives 130 to 300, the PMOS pair alone 247 to 1716). A 
 the mirror past 600, and a longer mirror moves its pole down until its lag, which grows with f0,
 breaks the shape at the top codes ("Whole-OTA gain set by the NMOS mirror"). A cascoded mirror was
 not tried. Trimming the lead with a lag only holds at one frequency, and the split mirror lengths
-already use the lag to hold the BS notch on f0. Of the rows that this budget serves, Q and the AP
-and HP phase at f0 are met at every corner. The shape is missed where the BS notch lies furthest
-above the LP f0: at range B, F = 4, Q code 0 (1.06 dB at tt, 1.34 dB at slow_cold) and at range
-B, F = 7, Q code 1 (1.26 dB at slow_cold), bench codes on the extracted core (see "Shape error
-read between the points of its grid"). The row stays open with its best figure, 0.60 deg at tt on
-the extracted core, and so do the shape rows that it misses.
+already use the lag to hold the BS notch on f0. Of the rows that this budget serves, Q at Q
+code 1 and the AP and HP phase at f0 are met at every corner. The shape is missed where the BS
+notch lies furthest above the LP f0: at range B, F = 4, Q code 0 (1.06 dB at tt, 1.34 dB at
+slow_cold) and at range B, F = 7, Q code 1 (1.26 dB at slow_cold), bench codes on the extracted
+core (see "Shape error read between the points of its grid"). The row stays open with its best
+figure, 0.60 deg at tt on the extracted core, and so do the shape rows that it misses.
 
 Verilog-A model
 ---------------

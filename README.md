@@ -66,22 +66,24 @@ left off.
 
 <!-- results: written by doc/datasheet.py from a signoff run -->
 
-All figures come from the signoff runs signoff/moivo.toml and signoff/moivo_core.toml of CI at
-revision da80693, at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C).
-The core (integrator segments, Q OTA, canceller on X, range references, C1, C2, R1 and R2) is
-simulated from its extracted layout. The DAC, the constant-gm cell, the pools and the power-down
-hold are not drawn yet and run from their schematics. The sign-off tool labels every row of
-signoff/moivo.toml "on the schematic" because those blocks are in its netlist, although the core in
-it is extracted. Mismatch rows are at tt with fixed seeds. `doc/datasheet.rst` gives every row with
-its source and condition, and the plots.
+All figures come from the signoff runs signoff/moivo.toml and signoff/moivo_core.toml of CI whose
+circuits and benches match revision fe00d46, at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and
+fast_hot (ff, 1.32 V, 70 C). The core (integrator segments, Q OTA, canceller on X, range
+references, C1, C2, R1 and R2) is simulated from its extracted layout. The DAC, the constant-gm
+cell, the pools and the power-down hold are not drawn yet and run from their schematics. The
+sign-off tool labels every row of signoff/moivo.toml "on the schematic" because those blocks are in
+its netlist, although the core in it is extracted. Mismatch rows are at tt with fixed seeds.
+`doc/datasheet.rst` gives every row with its source and condition, and the plots.
 
 That run ends with SIGNOFF OPEN for moivo and SIGNOFF PASS for moivo_core. Only SIGNOFF PASS is
 signed off.
 
-The open items of `signoff/pending` are `integrator_phase`, `shape_every_f_and_q`, `noise_lp_f0`,
-`q_code_table_a`, `q_code_table_b`, `pd_current`, `output_offset_range_a`, `output_offset_mismatch`
-and `range_a_pools`. Rows among them are run and printed, and a miss on one of them leaves the
-verdict open rather than failed.
+The open items of `signoff/pending` are `integrator_phase`, `shape_every_f_and_q`,
+`function_every_code`, `function_all_codes`, `function_b_f7`, `function_b_q0`,
+`function_all_codes_mismatch`, `noise_lp_f0`, `q_code_table_a`, `q_code_table_b`, `pd_current`,
+`output_offset_range_a`, `output_offset_mismatch`, `range_a_pools` and `sweep_operating_point`.
+Rows among them are run and printed, and a miss on one of them leaves the verdict open rather than
+failed.
 
 | figure | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
@@ -90,7 +92,7 @@ verdict open rather than failed.
 | span, range A / B | at least 7 | 7.946 / 7.925 | 7.948 / 7.931 | 8.034 / 7.884 | met |
 | monotonic in F, range A / B | at least 1 | 1 / 1 | 1 / 1 | 1 / 1 | met |
 | monotonic in F in every mismatch sample, range A / B | at least 1 | 1 / 1 |  |  | met |
-| f0 move over Q codes, range A / B (%) | at most 5 % | 0.3941 / 0.4699 | 0.3127 / 0.4454 | 0.4002 / 0.5546 | met |
+| f0 move over Q codes, range A / B (%) | at most 5 % | 0.3942 / 0.4703 | 0.3127 / 0.4459 | 0.4004 / 0.5546 | met |
 | Q at Q code 1, range A / B | 1.5 to 2.7 | 2.000 / 2.000 | 2.032 / 2.053 | 2.017 / 2.000 | met |
 | Q over mismatch, 3 sigma, range A / B | 1.5 to 2.7 | 1.561 to 2.439 / 1.564 to 2.430 |  |  | met |
 | Q at Q code 1 over every F code, least / greatest | at least 1.5 / at most 2.7 | 1.930 / 2.056 | 1.972 / 2.113 | 1.923 / 2.060 | met |
@@ -106,11 +108,12 @@ verdict open rather than failed.
 | output DC from VREF, worst output (mV) | at most 10 mV | 4.633 | 3.217 | 8.552 | met |
 | output DC from VREF at F = 0 and 7, range A / B (mV) | at most 10 mV | 4.265 / 4.666 | 4.344 / 3.274 | 25.00 / 8.599 | missed, open / met |
 | output DC from VREF at F = 0, every mismatch sample (mV) | at most 10 mV | 9.809 to 34.53 |  |  | missed, open |
-| shape error, middle codes (dB) | at most 1 dB | 0.3095 | 0.3610 | 0.2514 | met |
-| shape error, middle codes, every mismatch sample (dB) | at most 1 dB | 0.2807 to 0.5579 |  |  | met |
-| shape error, every code (dB) | at most 1 dB | 0.6642 | 0.7605 | 0.6669 | met |
-| shape error, every code, row held at tt only (dB) | at most 1 dB | 0.6642 |  |  | met |
-| shape error, every code, every mismatch sample (dB) | at most 1 dB | 0.5894 to 0.9009 |  |  | met |
+| shape error, middle codes (dB) | at most 1 dB | 0.4758 | 0.5878 | 0.2517 | met |
+| shape error, middle codes, every mismatch sample (dB) | at most 1 dB | 0.4080 to 0.5712 |  |  | met |
+| shape error, every code (dB) | at most 1 dB | 1.065 | 1.336 | 0.8126 | missed, open |
+| shape error, every code, row held at tt only (dB) | at most 1 dB | 1.065 |  |  | missed, open |
+| shape error, every code, every mismatch sample (dB) | at most 1 dB | 0.9293 to 1.157 |  |  | missed, open |
+| shape error, range B, F = 7, Q code 1 / F = 4, Q code 0 (dB) | at most 1 dB | 0.9653 / 1.065 | 1.258 / 1.336 | 0.6204 / 0.7099 | missed, open |
 | AP and HP phase at f0 (deg) | at most 20 deg | 3.102 | 3.013 | 2.961 | met |
 | pool gain error (dB) | at most 0.2 dB | 0.06974 | 0.07378 | 0.1138 | met |
 | pool pole over 1.04 MHz | at least 1 | 1.105 | 1.064 | 1.159 | met |
@@ -118,20 +121,20 @@ verdict open rather than failed.
 | DAC off-leg current (nA) | at most 0.8 nA | 0.001719 | 1.15e-04 | 0.06192 | met |
 | constant-gm settle after PD / after VDD ramp (us) | at most 100 us | 1.302 / 1.560 | 4.456 / 2.359 | 1.290 / 0 | met |
 | constant-gm output copy (nA) / match of both starts (%) | 8 to 40 nA / at most 2 % | 17.15 / 2.11e-05 | 11.62 / 2.25e-06 | 30.01 / 1.37e-04 | met |
-| LP settling after RANGE A to B / B to A / first B to A / F 3 to 4 (us) | at most 150 us / at most 1200 us / at most 1200 us / at most 1200 us | 35.55 / 0 / 0 / 64.14 | 43.15 / 121.7 / 130.0 / 85.86 | 66.04 / 502.9 / 503.9 / 197.3 | met |
-| HP, BS and AP settling after RANGE A to B / B to A / first B to A (us) | at most 150 us / at most 1200 us / at most 1200 us | 41.55 / 38.40 / 40.46 | 53.15 / 167.7 / 213.0 | 65.04 / 497.9 / 497.9 | met |
-| supply after RANGE A to B / B to A / F step (uA) | at most 9 uA | 6.116 / 5.615 / 5.625 | 5.384 / 4.935 / 4.945 | 7.332 / 6.742 / 6.752 | met |
+| LP settling after RANGE A to B / B to A / first B to A at F = 3, Q code 1 / F 3 to 4 (us) | at most 150 us / at most 1200 us / at most 1200 us / at most 1200 us | 35.55 / 0 / 0 / 64.14 | 43.15 / 121.7 / 130.0 / 85.86 | 66.04 / 502.9 / 503.9 / 197.3 | met |
+| HP, BS and AP settling after RANGE A to B / B to A / first B to A at F = 3, Q code 1 (us) | at most 150 us / at most 1200 us / at most 1200 us | 41.55 / 38.40 / 40.46 | 53.15 / 167.7 / 213.0 | 65.04 / 497.9 / 497.9 | met |
+| supply after RANGE A to B / B to A at F = 3, Q code 1 / F step (uA) | at most 9 uA | 6.116 / 5.615 / 5.625 | 5.384 / 4.935 / 4.945 | 7.332 / 6.742 / 6.752 | met |
 | LP settling after Q code 0 to 7 / 7 to 0, range A, F = 0 (us) | at most 760 us / at most 5370 us | 0 / 0.1625 | 302.7 / 719.3 | 439.1 / 2131 | met |
 | supply after Q code 0 to 7 / 7 to 0 (uA) | at most 9 uA | 6.082 / 5.496 | 5.235 / 4.850 | 7.547 / 6.557 | met |
 | wake from power-down, range A, F = 4, Q code 1 / F = 0, Q code 0, 1, 7 (us) | at most 630 us / at most 5370 us / at most 2740 us / at most 760 us | 273.9 / 2141 / 1112 / 443.9 | 216.0 / 1235 / 689.9 / 464.8 | 433.8 / 3189 / 1723 / 527.5 | met |
 | wake from power-down, range B, F = 0 (us) / supply after wake (uA) | at most 365 us / at most 9 uA | 125.8 / 5.625 | 82.75 / 4.945 | 120.0 / 6.752 | met |
 | VIN DC range around VREF, outputs within 5 mV (mV) | at least 50 mV | 137.0 | 174.0 | 79.70 | met |
-| Q shift / shape error, VIN DC at VREF -+ 30 mV (% / dB) | at most 5 % / at most 1 dB | 0.4070 / 0.2920 | 0.5999 / 0.3257 | 1.884 / 0.4905 | met |
-| Q shift / shape error, VREF through 100 kOhm (% / dB) | at most 5 % / at most 1 dB | 1.426 / 0.4708 | 1.293 / 0.5214 | 1.599 / 0.4821 | met |
-| Q shift / shape error, 1 GOhm on LP and BP, 10 MOhm on HP, BS, AP (% / dB) | at most 5 % / at most 1 dB | 0.9219 / 0.3104 | 0.9618 / 0.3056 | 0.9853 / 0.4738 | met |
+| Q shift / shape error, VIN DC at VREF -+ 30 mV (% / dB) | at most 5 % / at most 1 dB | 0.4070 / 0.4865 | 0.5999 / 0.6306 | 1.884 / 0.5015 | met |
+| Q shift / shape error, VREF through 100 kOhm (% / dB) | at most 5 % / at most 1 dB | 1.426 / 0.6543 | 1.293 / 0.7774 | 1.598 / 0.4949 | met |
+| Q shift / shape error, 1 GOhm on LP and BP, 10 MOhm on HP, BS, AP (% / dB) | at most 5 % / at most 1 dB | 0.9219 / 0.4422 | 0.9618 / 0.5391 | 0.9853 / 0.4746 | met |
 | PSRR of LP, BP and HP at 100 Hz / f0 / 10 f0, least (dB) | at least 30 dB / at least 20 dB / at least 20 dB | 39.90 / 28.66 / 27.90 | 40.18 / 28.54 / 26.54 | 37.94 / 23.91 / 29.96 | met |
 | IBIAS pin at 120 % of IBIAS (V) | at least 0.5 V | 0.7162 | 0.5432 | 0.8983 | met |
-| f0 sensitivity to IBIAS / Q shift over IBIAS (%) | 0.8 to 1.1 / at most 2 % | 0.8695 / 0.1065 | 0.8711 / 0.1127 | 0.9413 / 0.5305 | met |
+| f0 sensitivity to IBIAS / Q shift over IBIAS (%) | 0.8 to 1.1 / at most 2 % | 0.8695 / 0.1065 | 0.8711 / 0.1129 | 0.9413 / 0.5307 | met |
 | code-pin threshold, least / greatest (% of VDD) | at least 30 % / at most 70 % | 48.23 / 48.23 | 49.80 / 49.80 | 46.95 / 46.95 | met |
 | code-pin capacitance (fF) | at most 50 fF | 24.76 | 24.25 | 25.20 | met |
 | integrator phase error at unity gain (deg) | at most 0.19 deg | 0.5970 | 0.6130 | 0.6348 | missed, open |
@@ -150,7 +153,10 @@ with their causes and best figures in `signoff/pending`. The datasheet is `doc/d
 design review, with the first cut's faults and the reviews of the segmented integrators, is in
 `doc/design_review.rst`, the design notes, with the crossings, the model and the failures found by
 the long records, in `doc/design_notes.rst`, and the long records in `doc/records.rst`. The
-clean-clone CI run of da80693 took 1338 s on 8 cores.
+clean-clone CI run of fe00d46 took 3614 s on 8 cores, twice the 30 minutes that CI aims at: every
+AC case of the shape benches finds a second operating point for its sweep near f0, and bench codes
+runs sixteen times in it (three corners, ten mismatch samples, and the planted fault
+dac_f1_f2_swapped at three corners).
 
 ## Layout
 
@@ -223,10 +229,10 @@ nothing is installed into the system's Python and an empty HOME will do.
 configurations in `signoff/` and ends with one verdict line, and only a run whose last line is
 SIGNOFF PASS is signed off.
 
-`make` takes about 13 minutes on an 8-core machine, most of it in the benches codes, thd_a and
-thd_b. It prints the name of each bench as it starts and its table when it ends, runs every
+`make` took 29 minutes on an 8-core machine at revision fe00d46, one bench at a time, most of it
+in the benches codes, supply and startup. It prints the name of each bench as it starts and its table when it ends, runs every
 bench, and ends with an error only if a run failed or a row missed that `signoff/pending` does not
-list. `make test` takes about 24 minutes.
+list. `make test` takes about an hour.
 
 ```
 make          # the Verilog-A model, then the main benches at tt, one table per bench
