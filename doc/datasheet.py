@@ -19,7 +19,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure import MeasureError, measure_sweep, near_path, read_sweep  # noqa: E402
+from measure import MeasureError, measure_bench_sweep, near_path, read_sweep  # noqa: E402
 from measure.biquad import OUTPUTS, Response  # noqa: E402
 from measure.records import FIGURE  # noqa: E402
 from measure.wrdata import read_text  # noqa: E402
@@ -180,8 +180,8 @@ def read_record(name, path):
     columns, key = RECORDS[name]
     rows, failed = [], []
     seen = {}
+    measured = [column for column in columns if column not in key]
     for line, fields in read_csv(path, columns):
-        measured = [column for column in columns if column not in key]
         empty = [column for column in measured if not fields[column]]
         if empty and len(empty) < len(measured):
             raise MeasureError(path, f"line {line}: {empty[0]} is empty beside measured values")
@@ -525,7 +525,7 @@ def combined_status(row):
 
 def sweep_figures(path):
     try:
-        return measure_sweep(path, near_path(path))
+        return measure_bench_sweep(path)
     except MeasureError:
         return None
 
@@ -2437,7 +2437,7 @@ def read_ac(run, warnings):
             warnings.append(f"{path}: not found, responses left out")
             continue
         sweep = read_sweep(path, near_path(path))
-        ac[letter] = (sweep, measure_sweep(path, near_path(path)))
+        ac[letter] = (sweep, measure_bench_sweep(path))
     return ac
 
 

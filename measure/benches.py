@@ -2,20 +2,15 @@
 
 from pathlib import Path
 
-from .biquad import OUTPUTS, measure_sweep, near_path
+from .biquad import OUTPUTS, measure_bench_sweep
 
 CODES = range(8)
 Q_CODE_NOMINAL = 1
 
 
-def bench_sweep(path):
-    """Figures of one AC file of a bench, with the bench's dense sweep near f0 beside it."""
-    return measure_sweep(path, near_path(path))
-
-
 def measure_ac(directory):
     directory = Path(directory)
-    a, b = (bench_sweep(directory / f"ac_{name}.dat") for name in ("a", "b"))
+    a, b = (measure_bench_sweep(directory / f"ac_{name}.dat") for name in ("a", "b"))
     phase_errors = {
         "ap_phase_err_a_deg": a.ap_phase_err_deg,
         "ap_phase_err_b_deg": b.ap_phase_err_deg,
@@ -73,8 +68,8 @@ def measure_codes(directory):
     sweeps_by_f = {}
     by_code = {}
     for name in ("a", "b"):
-        by_f = [bench_sweep(directory / f"codes_{name}_f{code}.dat") for code in CODES]
-        by_q = [bench_sweep(directory / f"codes_{name}_q{code}.dat") for code in CODES]
+        by_f = [measure_bench_sweep(directory / f"codes_{name}_f{code}.dat") for code in CODES]
+        by_q = [measure_bench_sweep(directory / f"codes_{name}_q{code}.dat") for code in CODES]
         by_range[name] = code_figures(name, [result.f0 for result in by_f],
                                       [result.q for result in by_f],
                                       [result.f0 for result in by_q],

@@ -81,12 +81,12 @@ def merge_sweeps(sweep, near):
     """The main sweep with its points inside the dense one's span replaced by the dense ones.
 
     Main points within one dense step of that span are dropped too, so that no two points of
-    the merged sweep lie closer than a dense step. A main sweep that never reaches f0 fails
-    first, with f0 not found."""
-    find_f0(sweep)
+    the merged sweep lie closer than a dense step. A dense sweep outside the main one is an
+    error, reported as f0 not found where the main sweep never reaches f0."""
     low, high = near.frequency[0], near.frequency[-1]
     if low < sweep.frequency[0] * (1 - RANGE_TOLERANCE) or \
             high > sweep.frequency[-1] * (1 + RANGE_TOLERANCE):
+        find_f0(sweep)
         raise MeasureError(near.path, f"dense sweep {low:g} to {high:g} Hz lies outside the "
                                       f"main sweep, {sweep.frequency[0]:g} to "
                                       f"{sweep.frequency[-1]:g} Hz")
@@ -326,14 +326,21 @@ class Figures:
     hp_phase_err_deg: float
 
 
-def measure_sweep(path, near=None):
-    """Figures of one AC file, with its dense sweep near f0 merged in when `near` is given."""
-    sweep = read_sweep(path, near)
+def fit_biquad(sweep):
+    """(f0, Q, Response) of a sweep: f0 and Q read again REFINEMENTS times on the interpolant
+    with the biquad denominator of the last reading divided out."""
     response = Response(sweep)
     for _ in range(REFINEMENTS):
         f0 = find_f0(sweep, response)
         q = find_q(sweep, f0, response)
         response = Response(sweep, f0, q)
+    return f0, q, response
+
+
+def measure_sweep(path, near=None):
+    """Figures of one AC file, with its dense sweep near f0 merged in when `near` is given."""
+    sweep = read_sweep(path, near)
+    f0, q, response = fit_biquad(sweep)
     errors = shape_errors(sweep, f0, q, response)
     return Figures(
         f0=f0,
@@ -343,3 +350,8 @@ def measure_sweep(path, near=None):
         ap_phase_err_deg=phase_error(sweep, "ap", f0, AP_PHASE_DEG, response),
         hp_phase_err_deg=phase_error(sweep, "hp", f0, HP_PHASE_DEG, response),
     )
+
+
+def measure_bench_sweep(path):
+    """Figures of one AC file of a bench, with the dense sweep near f0 that it writes beside it."""
+    return measure_sweep(path, near_path(path))

@@ -4,14 +4,12 @@ from pathlib import Path
 
 import numpy as np
 
-from .biquad import (OUTPUTS, Response, Sweep, check_grid, find_f0, find_q, merge_sweeps,
-                     near_path, shape_errors)
+from .biquad import OUTPUTS, Sweep, check_grid, fit_biquad, merge_sweeps, near_path, shape_errors
 from .wrdata import MeasureError, data_lines, number_rows, read_wrdata
 
 DC_COLUMNS = ("v-sweep", "vin", "lp", "bp", "hp", "bs", "ap")
 DC_FOLLOWERS = ("lp", "bs", "ap")
 DC_TOLERANCE_V = 5e-3
-REFINEMENTS = 5
 
 # Each output's DC follows VIN (LP, BS, AP) or stays at VREF (BP, HP).
 IDEAL_DC = {output: (1.0 if output in DC_FOLLOWERS else 0.0) for output in DC_COLUMNS[2:]}
@@ -102,13 +100,9 @@ def read_complex(path, names):
 
 
 def biquad_figures(sweep):
-    """(f0, Q, {output: shape error in dB}, Response) of one AC sweep."""
-    response = Response(sweep)
-    for _ in range(REFINEMENTS):
-        f0 = find_f0(sweep, response)
-        q = find_q(sweep, f0, response)
-        response = Response(sweep, f0, q)
-    return f0, q, shape_errors(sweep, f0, q, response), response
+    """(f0, Q, {output: shape error in dB}) of one AC sweep."""
+    f0, q, response = fit_biquad(sweep)
+    return f0, q, shape_errors(sweep, f0, q, response)
 
 
 def read_response(folder, name):
@@ -132,7 +126,7 @@ IBIAS_LOW, IBIAS_HIGH = 0.8, 1.2
 
 
 def condition_figures(base, other, name):
-    f0, q, shapes, _ = other
+    f0, q, shapes = other
     return {f"{name}_f0_shift_pct": 100 * (f0 / base[0] - 1),
             f"{name}_q_shift_pct": 100 * (q / base[1] - 1),
             f"{name}_shape_db": max(shapes.values())}

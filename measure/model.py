@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .biquad import measure_sweep, near_path, read_sweep
+from .biquad import measure_bench_sweep, read_sweep
 from .fit import fit_tanh, inversion_factor, mirror_pole, slope_at_zero, slope_factor
 from .netlist import ROOT, body_lines, flatten, run_deck, signoff_spiceinit, subckt_names, use_model
 from .thd import measure_thd
@@ -526,8 +526,7 @@ def filter_figures(folder, prefix):
     figures = {}
     sweeps = {}
     for band, letter in RANGES.items():
-        path = folder / f"ac_{letter}.dat"
-        sweeps[letter] = measure_sweep(path, near_path(path))
+        sweeps[letter] = measure_bench_sweep(folder / f"ac_{letter}.dat")
         figures[f"f0_{prefix}_{letter}_hz"] = sweeps[letter].f0
         figures[f"q_{prefix}_{letter}"] = sweeps[letter].q
     figures[f"shape_{prefix}_db"] = max(sweep.shape_db for sweep in sweeps.values())

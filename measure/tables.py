@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .biquad import check_grid, measure_sweep, near_path
+from .biquad import check_grid, measure_bench_sweep
 from .records import figures_of
 from .wrdata import MeasureError, read_wrdata
 
@@ -92,7 +92,7 @@ def sweeps(bench_folder, corners):
                 for qcode in CODES:
                     path = folder / f"sweep_{BANDS[range_pin]}_q{qcode}.dat"
                     try:
-                        figures = measure_sweep(path, near_path(path))
+                        figures = measure_bench_sweep(path)
                     except MeasureError as error:
                         table.fail(f"{corner} range {range_pin} F {fcode} Q {qcode}", error)
                         table.add(corner, range_pin, fcode, qcode, None, None, None, None)
